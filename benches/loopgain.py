@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# benches/loopgain.py  critical-point loop gain on transistors
+# ----------------------------------------------------------------------------
+"""Command bench: one corner, temperature and mismatch sample a run.
+
+Network (a) is every block on XI and XO but C1 and C2, on transistors, enabled.
+Network (b) is kobrel_caps with the pin strays; the crystal is added in closed
+form from benches/xtal16m.spice.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from kobrel import loopgain, spice  # noqa: E402
+
+AMPLIFIER = """\
+* supply, every enable high
+Vsupply vdd 0 {vdd}
+
+* bias, amplifier, loads on XI
+Xbias    vdd 0 vdd ibamp ibdet ibcmp biasok kobrel_bias
+Xamp     vdd 0 xi xo ibamp vdd biasok       kobrel_amp
+Xslicer  vdd 0 xi clkr vdd biasok           kobrel_slicer
+Xpeakdet vdd 0 xi vpk vref ibdet vdd        kobrel_peakdet
+Xcmp     vdd 0 vpk vref ibcmp det vdd       kobrel_cmp
+"""
+
+FEEDBACK = """\
+Xcaps xi xo 0 kobrel_caps
+
+* pin strays
+Cpin_xi xi 0 {cstray:.6g}
+Cpin_xo xo 0 {cstray:.6g}
+"""
+
+
+def fail(message):
+    print(f"loopgain: error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def setting(name):
+    value = os.environ.get(f"SIGNOFF_{name}", "")
+    if not value:
+        fail(f"SIGNOFF_{name} is not set")
+    return value
+
+
+def main():
+    header = Path(setting("HEADER"))
+    netlist = Path(setting("NETLIST"))
+    folder = Path(setting("DIR"))
+    for path in (header, netlist):
+        if not path.is_file():
+            fail(f"missing {path}")
+    try:
+        vdd = float(setting("VDD"))
+    except ValueError:
+        fail(f"SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a number")
+
+    try:
+        crystal = loopgain.read_crystal()
+        figures = loopgain.probe_crystal(AMPLIFIER, FEEDBACK.format(cstray=crystal.cstray),
+                                         folder / "loopgain", crystal,
+                                         includes=(header.resolve(), netlist.resolve()),
+                                         rails=(0.0, vdd))
+    except (loopgain.LoopGainError, spice.SpiceError) as error:
+        fail(str(error))
+
+    for warning in figures.warnings:
+        print(f"loopgain: warning: {warning}", file=sys.stderr)
+    print("\n".join(figures.lines()))
+
+
+if __name__ == "__main__":
+    main()
