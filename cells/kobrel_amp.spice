@@ -30,6 +30,6 @@ XMQP XI RUN XO VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps
 XMCL XO ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds XI, XO at VSS in power-down
 
 * estimated wire loads
-CWI XI VSS 50f
-CWO XO VSS 50f
+CWI XI VSS 50f $ plan's wire estimate for the XI run from pad to amp, slicer and detector
+CWO XO VSS 50f $ plan's wire estimate for the XO run from pad to amp drain and C2
 .ends kobrel_amp

@@ -12,13 +12,35 @@ signoff; runs named "signoff sim" are `signoff sim signoff/kobrel.toml BENCH --c
 | 2 | At slow the beta multiplier sat at 9 nA with its start-up branch on. | pfet_01v8 needs 1.22 V of VSG at -40 C on the ss corner, so the diode PMOS over the K=4 NMOS left the NMOS in triode and a low-current state held. | The mirrors of the bias and the amplifier's load are pfet_01v8_lvt (0.9 V at slow). | standalone .op at slow: 150 uA in the amplifier, gm 2.78 mS |
 | 3 | At slow XO took 6.9 us to settle after enable. | The equaliser (W 2 NMOS with W 4 PMOS) was weak at 0.7 V and 1.5 V, cold, and BIASOK opened it 0.4 us after enable, so XO was 0.19 V off XI and then settled through Rf and the Miller-multiplied C0 (design review R2). | Equaliser NMOS is nfet_01v8_lvt W 10 L 0.5; the BIASOK delay capacitor is a 1.8 pF MIM (1 us at every corner). | standalone 40 us transient of bias, amplifier and caps: XO settles in 0.24 us at slow |
 
-## 2. Benches
+## 2. Slicer, detector and comparator
 
 | # | what failed | cause | fix | run |
 |---|---|---|---|---|
-| 4 | The top bench took 17.5 min of CPU at tt. | reltol 1e-4 and a 0.25 ns step on 231 transistors. | Default reltol and a 0.5 ns step (125 points a cycle, trapezoidal). | signoff sim top at tt, and 4 us segments of its deck |
+| 5 | Detector mirror currents were 2.3 times too high. | Output mirror devices narrower than their diode drew far more current. | Every mirror is built from identical units. | standalone .op of peakdet and cmp at tt |
+| 6 | Comparator hysteresis was 23%, with about 1 us of decision lag. | The extra hysteresis device ran at 2.4 times the current density, and a large second-stage gate was slow. | One switched unit of eight against seven, and a smaller second stage. | standalone DC sweeps of cmp |
+| 7 | The first threshold was 191 to 199 mV. | A weak-inversion follower rises only 1/n per mV of peak, so VPK moves 0.67 mV per mV near the threshold. | Offset changed from VGS/6 to VGS/9 from static curves. | standalone detector sweeps |
+| 8 | The slicer's duty was 48.4% at 75 mV at slow, with a mismatch sigma of 2.7% (one seed at 45.6%). | Unbalanced first stage. | Three balanced units in the first stage, one-unit copies after it, degeneration resistors. | standalone slicer sweeps, seeds 1 to 6 |
+| 9 | Slicer power-down leakage was 198 nA at fast, 85 C. | Short PMOS devices held full VDS while off. | L 0.5 headers, squaring stage clamped low, stacked output PMOS: 2.1 nA. | standalone power-down transient at fast |
+| 10 | The slicer drew 94 uA with no signal at fast. | With matched stages the third stage and the NOR rested at mid-rail. | Third stage made a degenerated unit: 53 uA. | standalone .op at fast |
+| 11 | Precharging the low-pass node to remove the DET pulse after enable dropped the threshold to 131.5 mV at slow. | The series switch does not conduct at 1.5 V, cold. | Reverted; a shorter low-pass (0.5 us) instead. | standalone detector run at slow |
 
-## 3. Integration method (design review R8)
+## 3. Logic and clock gate
+
+| # | what failed | cause | fix | run |
+|---|---|---|---|---|
+| 12 | ngspice stopped with "timestep too small" at 93.75 ns in the gate bench. | A PULSE width of 31.05 ns put two breakpoints too close. | Width 31 ns. | standalone gate bench |
+| 13 | The clock-gate timers were 3.5 times short (0.3 and 0.87 us). | The MOS capacitor charged up from 0 V, where it is in depletion and small. | The node is held at VDD and discharged through the resistor. | standalone timer runs |
+| 14 | The clock gate drew 275 nA in power-down at fast, 85 C. | pfet_01v8 at L 0.15 leaks 50 nA per um at 85 C. | pfet_01v8_hvt throughout: 0.49 nA. | standalone power-down transient |
+| 15 | RDY returned for 57 ns during a committed shutdown. | RDY was clk_en and en only. | RDY also needs the sticky en-low flag clear. | standalone RTL-view system run at tt |
+| 16 | Yosys check -assert failed with undriven outputs. | The liberty was read after the dont-use list. | read_liberty -lib first. | make logic |
+
+## 4. Benches
+
+| # | what failed | cause | fix | run |
+|---|---|---|---|---|
+| 17 | The top bench took 17.5 min of CPU at tt. | reltol 1e-4 and a 0.25 ns step on 231 transistors. | Default reltol and a 0.5 ns step (125 points a cycle, trapezoidal). | signoff sim top at tt, and 4 us segments of its deck |
+
+## 5. Integration method (design review R8)
 
 The supported crystal with 16 pF on each pin and no amplifier, started at 1,300 V on Cm
 (uic, 0.5 ns step, 50 us), kept 0.9244 of its amplitude between 1.5 us and 48.5 us with
