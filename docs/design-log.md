@@ -16,29 +16,31 @@ signoff; runs named "signoff sim" are `signoff sim signoff/kobrel.toml BENCH --c
 
 | # | what failed | cause | fix | run |
 |---|---|---|---|---|
-| 5 | Detector mirror currents were 2.3 times too high. | Output mirror devices narrower than their diode drew far more current. | Every mirror is built from identical units. | standalone .op of peakdet and cmp at tt |
-| 6 | Comparator hysteresis was 23%, with about 1 us of decision lag. | The extra hysteresis device ran at 2.4 times the current density, and a large second-stage gate was slow. | One switched unit of eight against seven, and a smaller second stage. | standalone DC sweeps of cmp |
-| 7 | The first threshold was 191 to 199 mV. | A weak-inversion follower rises only 1/n per mV of peak, so VPK moves 0.67 mV per mV near the threshold. | Offset changed from VGS/6 to VGS/9 from static curves. | standalone detector sweeps |
-| 8 | The slicer's duty was 48.4% at 75 mV at slow, with a mismatch sigma of 2.7% (one seed at 45.6%). | Unbalanced first stage. | Three balanced units in the first stage, one-unit copies after it, degeneration resistors. | standalone slicer sweeps, seeds 1 to 6 |
-| 9 | Slicer power-down leakage was 198 nA at fast, 85 C. | Short PMOS devices held full VDS while off. | L 0.5 headers, squaring stage clamped low, stacked output PMOS: 2.1 nA. | standalone power-down transient at fast |
-| 10 | The slicer drew 94 uA with no signal at fast. | With matched stages the third stage and the NOR rested at mid-rail. | Third stage made a degenerated unit: 53 uA. | standalone .op at fast |
-| 11 | Precharging the low-pass node to remove the DET pulse after enable dropped the threshold to 131.5 mV at slow. | The series switch does not conduct at 1.5 V, cold. | Reverted; a shorter low-pass (0.5 us) instead. | standalone detector run at slow |
+| 4 | Detector mirror currents were 2.3 times too high. | Output mirror devices narrower than their diode drew far more current. | Every mirror is built from identical units. | standalone .op of peakdet and cmp at tt |
+| 5 | Comparator hysteresis was 23%, with about 1 us of decision lag. | The extra hysteresis device ran at 2.4 times the current density, and a large second-stage gate was slow. | One switched unit of eight against seven, and a smaller second stage. | standalone DC sweeps of cmp |
+| 6 | The first threshold was 191 to 199 mV. | A weak-inversion follower rises only 1/n per mV of peak, so VPK moves 0.67 mV per mV near the threshold. | Offset changed from VGS/6 to VGS/9 from static curves. | standalone detector sweeps |
+| 7 | The slicer's duty was 48.4% at 75 mV at slow, with a mismatch sigma of 2.7% (one seed at 45.6%). | Unbalanced first stage. | Three balanced units in the first stage, one-unit copies after it, degeneration resistors. | standalone slicer sweeps, seeds 1 to 6 |
+| 8 | Slicer power-down leakage was 198 nA at fast, 85 C. | Short PMOS devices held full VDS while off. | L 0.5 headers, squaring stage clamped low, stacked output PMOS: 2.1 nA. | standalone power-down transient at fast |
+| 9 | The slicer drew 94 uA with no signal at fast. | With matched stages the third stage and the NOR rested at mid-rail. | Third stage made a degenerated unit: 53 uA. | standalone .op at fast |
+| 10 | Precharging the low-pass node to remove the DET pulse after enable dropped the threshold to 131.5 mV at slow. | The series switch does not conduct at 1.5 V, cold. | Reverted; a shorter low-pass (0.5 us) instead. | standalone detector run at slow |
 
 ## 3. Logic and clock gate
 
 | # | what failed | cause | fix | run |
 |---|---|---|---|---|
-| 12 | ngspice stopped with "timestep too small" at 93.75 ns in the gate bench. | A PULSE width of 31.05 ns put two breakpoints too close. | Width 31 ns. | standalone gate bench |
-| 13 | The clock-gate timers were 3.5 times short (0.3 and 0.87 us). | The MOS capacitor charged up from 0 V, where it is in depletion and small. | The node is held at VDD and discharged through the resistor. | standalone timer runs |
-| 14 | The clock gate drew 275 nA in power-down at fast, 85 C. | pfet_01v8 at L 0.15 leaks 50 nA per um at 85 C. | pfet_01v8_hvt throughout: 0.49 nA. | standalone power-down transient |
-| 15 | RDY returned for 57 ns during a committed shutdown. | RDY was clk_en and en only. | RDY also needs the sticky en-low flag clear. | standalone RTL-view system run at tt |
-| 16 | Yosys check -assert failed with undriven outputs. | The liberty was read after the dont-use list. | read_liberty -lib first. | make logic |
+| 11 | ngspice stopped with "timestep too small" at 93.75 ns in the gate bench. | A PULSE width of 31.05 ns put two breakpoints too close. | Width 31 ns. | standalone gate bench |
+| 12 | The clock-gate timers were 3.5 times short (0.3 and 0.87 us). | The MOS capacitor charged up from 0 V, where it is in depletion and small. | The node is held at VDD and discharged through the resistor. | standalone timer runs |
+| 13 | The clock gate drew 275 nA in power-down at fast, 85 C. | pfet_01v8 at L 0.15 leaks 50 nA per um at 85 C. | pfet_01v8_hvt throughout: 0.49 nA. | standalone power-down transient |
+| 14 | RDY returned for 57 ns during a committed shutdown. | RDY was clk_en and en only. | RDY also needs the sticky en-low flag clear. | standalone RTL-view system run at tt |
+| 15 | Yosys check -assert failed with undriven outputs. | The liberty was read after the dont-use list. | read_liberty -lib first. | make logic |
 
 ## 4. Benches
 
 | # | what failed | cause | fix | run |
 |---|---|---|---|---|
-| 17 | The top bench took 17.5 min of CPU at tt. | reltol 1e-4 and a 0.25 ns step on 231 transistors. | Default reltol and a 0.5 ns step (125 points a cycle, trapezoidal). | signoff sim top at tt, and 4 us segments of its deck |
+| 16 | The top bench took 17.5 min of CPU at tt. | reltol 1e-4 and a 0.25 ns step on 231 transistors. | Default reltol and a 0.5 ns step (125 points a cycle, trapezoidal). | signoff sim top at tt, and 4 us segments of its deck |
+| 17 | A count of 1,024 cycles on the gate netlist of kobrel_ctrl cannot run in CI: 5 us of it took 7.5 min. | 61 kit cells at a 0.1 ns step cost about 9 ms a step. | The enable bench runs the RTL view in d_cosim around the transistor macro; the gate netlist stays in pdcurrent, which is a 20 us power-down run. | standalone gate-view run of kobrel_ctrl and kobrel_clkgate at tt, 5 us |
+| 18 | The first enable-bench post script gave 1 cycle from the shutdown to the new clock. | It counted from EN rising again, and the whole pulses that the gate lets out before ANAEN falls came after that. | The count runs from ANAEN falling to the first CLK edge after it: 1,030 cycles. | standalone enable bench at tt, EN low 130 ns |
 
 ## 5. Integration method (design review R8)
 

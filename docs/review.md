@@ -16,13 +16,13 @@ names its entry in signoff/pending.
 | R5 | -(loop gain) x Rm is 7 to 15% off the negative resistance, and two definitions differ by 2. | medium | One definition, Re(Zc) seen by the motional arm with C0 and strays on the circuit side, at f0. | loopgain.rneg_over_rm on transistors; the model's closed form and row model_rneg wait for the model (pending) |
 | R6 | At slow and cold the amplitude is current-limited near the threshold. | high | The amplifier carries 150 uA at slow and -40 C (gm/ID 18, 2.78 mS); threshold 150 mV +-20% with about 11% hysteresis. | rows detector_threshold (138 to 150 mV over corners, 127 to 150 mV over 30 mismatch samples at slow), detector_hysteresis; the top bench qualifies at every corner; startup_time and the amplitude flag wait for the model (pending) |
 | R7 | The wide PMOS load holds full VDD in power-down and leaks 0.4 to 0.8 uA. | medium | A series power-down PMOS (W 23, L 0.15) stacks the lvt load off; XI and XO are held at VSS; clock-gate timers use pfet_01v8_hvt. | row pd_current from a 20 us transient with the gate-level logic, at 85 C at every corner (0.09 uA at fast) |
-| R8 | Gear integration damps the crystal 3.7 times faster than its own loss. | medium | Trapezoidal integration in the top bench, 0.5 ns step. | design log section 3: amplitude ratio 0.9244 (trapezoidal) against 0.9243 expected and 0.7964 (gear) over 47 us |
+| R8 | Gear integration damps the crystal 3.7 times faster than its own loss. | medium | Trapezoidal integration in the top bench, 0.5 ns step. | design log section 5: amplitude ratio 0.9244 (trapezoidal) against 0.9243 expected and 0.7964 (gear) over 47 us |
 
 ## 2. Second review
 
 | id | failing case | severity | fix | covered by |
 |---|---|---|---|---|
 | S1 | With EN high during a supply ramp, an unsettled slicer can leave the gate latch closed on a random 1, and CLK high. | high | The slicer holds CLKR low while its EN or BIASOK is low, which opens the latch onto the cleared CLKEN; the clock-gate latch is also cleared while the sequencer is off, and its timers start the sequencer off at power-up. | row pd_outputs (CLK and RDY low in power-down, every corner); the ramp bench with EN high and low waits (pending startup_ramp) |
-| S2 | EN low for about 130 ns drops clk_en but never ana_en, so the qualification survives. | high | The en synchroniser is sticky: once it samples en low, STOP rises and the shutdown completes whatever EN does; ana_en then stays low for a minimum off time of 1.1 to 1.7 us. | standalone RTL-view system runs only; the committed sweep of the EN-low width is pending (en_low_sweep) |
-| S3 | EN falling just after clk_en rises cuts ana_en at once and can emit a runt. | high | ana_en is held in a latch in kobrel_clkgate, released only when STOP is high and GATEQ low, or on the timeout. | standalone RTL-view system run (EN falling 2.5 ns after clk_en rose gave whole pulses); the committed transistor bench is pending (en_fall_at_qualify) |
+| S2 | EN low for about 130 ns drops clk_en but never ana_en, so the qualification survives. | high | The en synchroniser is sticky: once it samples en low, STOP rises and the shutdown completes whatever EN does; ana_en then stays low for a minimum off time of 1.1 to 1.7 us. | rows enable_pulse_runts, enable_pulse_early and enable_pulse_restart (benches/enable.spice, whole macro with the crystal, logic in d_cosim): EN low for 130 ns (high again before the gate shuts) and 205 ns (high again 0.4 ns after ANAEN falls at tt), at every corner; 1,030 cycles from the shutdown to the new clock at tt; widths below one cycle and of several microseconds are pending (en_low_sweep) |
+| S3 | EN falling just after clk_en rises cuts ana_en at once and can emit a runt. | high | ana_en is held in a latch in kobrel_clkgate, released only when STOP is high and GATEQ low, or on the timeout. | the same enable rows: EN falls 15.7 ns (tt) after the qualifying CLKR edge, inside its high phase, at every corner, with no runt; the run with the gate netlist is pending (en_fall_at_qualify) |
 | S4 | No row fails if DET is high with no oscillation. | high | New rows detector_rest (DET low at 0 and 100 mV peak) and detector_threshold (120 to 180 mV), at every corner and over a 30-sample mismatch run at slow, on the real bias and amplifier. | benches/detector.spice; a standalone run showed DET high for 0.17 to 0.28 us right after enable at tt and slow, which no row judges yet; it can at most start a count that restarts when DET falls |
