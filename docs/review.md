@@ -23,6 +23,6 @@ names its entry in signoff/pending.
 | id | failing case | severity | fix | covered by |
 |---|---|---|---|---|
 | S1 | With EN high during a supply ramp, an unsettled slicer can leave the gate latch closed on a random 1, and CLK high. | high | The slicer holds CLKR low while its EN or BIASOK is low, which opens the latch onto the cleared CLKEN; the clock-gate latch is also cleared while the sequencer is off, and its timers start the sequencer off at power-up. | row pd_outputs (CLK and RDY low in power-down, every corner); the ramp bench with EN high and low waits (pending startup_ramp) |
-| S2 | EN low for about 130 ns drops clk_en but never ana_en, so the qualification survives. | high | The en synchroniser is sticky: once it samples en low, STOP rises and the shutdown completes whatever EN does; ana_en then stays low for a minimum off time of 1.1 to 1.7 us. | rows enable_pulse_runts, enable_pulse_early and enable_pulse_restart (benches/enable.spice, whole macro with the crystal, logic in d_cosim): EN low for 130 ns (high again before the gate shuts) and 205 ns (high again 0.4 ns after ANAEN falls at tt), at every corner; 1,030 cycles from the shutdown to the new clock at tt; widths below one cycle and of several microseconds are pending (en_low_sweep) |
-| S3 | EN falling just after clk_en rises cuts ana_en at once and can emit a runt. | high | ana_en is held in a latch in kobrel_clkgate, released only when STOP is high and GATEQ low, or on the timeout. | the same enable rows: EN falls 15.7 ns (tt) after the qualifying CLKR edge, inside its high phase, at every corner, with no runt; the run with the gate netlist is pending (en_fall_at_qualify) |
+| S2 | EN low for about 130 ns drops clk_en but never ana_en, so the qualification survives. | high | The en synchroniser is sticky: once it samples en low, STOP rises and the shutdown completes whatever EN does; ana_en then stays low for a minimum off time of 1.1 to 1.7 us. | rows enable_pulse_runts, enable_pulse_early and enable_pulse_restart (benches/enable.spice, whole macro with the crystal, logic in d_cosim): EN low for 130 ns (high again before the gate shuts) and 205 ns (high again -0.2 to +2.3 ns from ANAEN falling), at every corner; 1,030 to 1,047 CLKR cycles from the shutdown to the new clock (CI run of commit f52a860); widths below one cycle and of several microseconds are pending (en_low_sweep) |
+| S3 | EN falling just after clk_en rises cuts ana_en at once and can emit a runt. | high | ana_en is held in a latch in kobrel_clkgate, released only when STOP is high and GATEQ low, or on the timeout. | the same enable rows: EN falls 15.6 to 16.3 ns after the qualifying CLKR edge, inside its high phase, at every corner, with no runt; the run with the gate netlist is pending (en_fall_at_qualify) |
 | S4 | No row fails if DET is high with no oscillation. | high | New rows detector_rest (DET low at 0 and 100 mV peak) and detector_threshold (120 to 180 mV), at every corner and over a 30-sample mismatch run at slow, on the real bias and amplifier. | benches/detector.spice; a standalone run showed DET high for 0.17 to 0.28 us right after enable at tt and slow, which no row judges yet; it can at most start a count that restarts when DET falls |
