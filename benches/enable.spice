@@ -9,8 +9,8 @@ Kobrel enable bench: EN low pulses after qualification, whole macro
 * ---- Timeline -----------------------------------------------------------------
 * EN rises at t_on. The host drops EN en_fall_ns after RDY first rises (with
 * CLKEN, on the qualifying CLKR edge), so that the fall keeps its place against
-* that edge at every corner, holds it low for en_low_ns and raises it again. The run ends about
-* 70 us later, after the count of 1,024 cycles has had time to finish again.
+* that edge at every corner, holds it low for en_low_ns and raises it again.
+* The run ends about 70 us later, once the new count of 1,024 cycles is done.
 .param en_fall_ns = 10
 .param en_low_ns = 130
 .param t_on = 0.2u

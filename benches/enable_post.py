@@ -31,21 +31,16 @@ def fail(message):
     sys.exit(1)
 
 
-def edges(t, v, level):
-    times, dirs = clock.crossings(t, v, level)
-    return times[dirs > 0], times[dirs < 0]
-
-
 def figures(t, clk, rdy, en, clkr, ana_en, vdd):
     half = vdd / 2
-    en_up, en_down = edges(t, en, half)
+    en_up, en_down = clock.edges(t, en, half)
     if len(en_up) != 2 or len(en_down) != 1:
         raise ValueError(f"expected EN to rise twice and fall once, saw {len(en_up)} and {len(en_down)}")
     fall, again = en_down[0], en_up[1]
-    clkr_up, _ = edges(t, clkr, half)
-    clk_up, _ = edges(t, clk, half)
-    rdy_up, _ = edges(t, rdy, half)
-    ana_up, ana_down = edges(t, ana_en, half)
+    clkr_up, _ = clock.edges(t, clkr, half)
+    clk_up, _ = clock.edges(t, clk, half)
+    rdy_up, _ = clock.edges(t, rdy, half)
+    ana_up, ana_down = clock.edges(t, ana_en, half)
     if len(rdy_up) == 0 or rdy_up[0] > fall:
         raise ValueError("RDY never rose before EN fell: the clock was not qualified")
     before = clkr_up[clkr_up <= fall]

@@ -23,19 +23,14 @@ def fail(message):
     sys.exit(1)
 
 
-def rising(t, v, level):
-    times, dirs = clock.crossings(t, v, level)
-    return times[dirs > 0], times[dirs < 0]
-
-
 def figures(t, clk, rdy, en, supply, vdd):
     half = vdd / 2
-    en_up, en_down = rising(t, en, half)
+    en_up, en_down = clock.edges(t, en, half)
     if len(en_up) != 2 or len(en_down) != 1:
         raise ValueError(f"expected EN to rise twice and fall once, saw {len(en_up)} and {len(en_down)}")
     first_on, off, again = en_up[0], en_down[0], en_up[1]
-    rdy_up, rdy_down = rising(t, rdy, half)
-    clk_up, _ = rising(t, clk, half)
+    rdy_up, rdy_down = clock.edges(t, rdy, half)
+    clk_up, _ = clock.edges(t, clk, half)
     if len(rdy_up) == 0 or rdy_up[0] > off:
         raise ValueError("RDY never rose in the first run: the clock was not qualified")
     release = rdy_up[0]

@@ -63,6 +63,12 @@ def crossings(t, v, level):
     return times, np.where(above[k + 1], 1, -1)
 
 
+def edges(t, v, level):
+    """Rising and falling crossing times of level, as two arrays."""
+    times, dirs = crossings(t, v, level)
+    return times[dirs > 0], times[dirs < 0]
+
+
 def _excursions(t, v, start, stop, level, high):
     """Sub-intervals of [start, stop] on the wrong side of a rail level.
 

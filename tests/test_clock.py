@@ -43,6 +43,13 @@ def test_clean_square_has_no_runt():
     assert clock.runts(t, v, VDD, T) == 0
 
 
+def test_edges_split_rising_and_falling_at_mid_rail():
+    t, v = square(n=3, high=0.3 * T)
+    rises, falls = clock.edges(t, v, VDD / 2)
+    assert rises == pytest.approx([0.25 * T, 1.25 * T, 2.25 * T], abs=1e-15)
+    assert falls == pytest.approx([0.55 * T, 1.55 * T, 2.55 * T], abs=1e-15)
+
+
 def test_duty_known_value():
     t, v = square(high=0.4 * T)
     assert clock.duty(t, v, VDD, 0, 10 * T) == pytest.approx(40.0, abs=0.01)
