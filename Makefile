@@ -27,11 +27,16 @@ $(PACKAGES): requirements.txt
 
 # ---- Logic views ------------------------------------------------------------
 
-logic: $(LOGIC)/kobrel_ctrl.vvp $(LOGIC)/kobrel_ctrl_gates.spice
+logic: $(LOGIC)/kobrel_ctrl.vvp $(LOGIC)/kobrel_ctrl_fastforward.vvp $(LOGIC)/kobrel_ctrl_gates.spice
 
 $(LOGIC)/kobrel_ctrl.vvp: rtl/kobrel_ctrl.sv
 	mkdir -p $(LOGIC)
 	iverilog -g2012 -o $@ $<
+
+# bench view: the first count shortened (top and enable benches only)
+$(LOGIC)/kobrel_ctrl_fastforward.vvp: rtl/kobrel_ctrl.sv benches/ctrl_fastforward.sv
+	mkdir -p $(LOGIC)
+	iverilog -g2012 -s kobrel_ctrl_fastforward -o $@ $^
 
 $(LOGIC)/kobrel_ctrl_gates.json: rtl/kobrel_ctrl.sv rtl/synth.tcl
 	mkdir -p $(LOGIC)

@@ -1,8 +1,11 @@
 * ----------------------------------------------------------------------------
 * benches/ctrl_cosim.spice  kobrel_ctrl RTL in d_cosim behind kit buffers
 * ----------------------------------------------------------------------------
-* Needs build/logic/kobrel_ctrl.vvp (iverilog of rtl/kobrel_ctrl.sv); $ROOT is
-* the project root that signoff substitutes. Same ports as the gate view.
+* Same ports as the gate view. The deck that includes it gives the model
+* ctrl_rtl, the d_cosim of a build/logic vvp ($ROOT is the project root that
+* signoff substitutes): kobrel_ctrl.vvp (iverilog of rtl/kobrel_ctrl.sv), or
+* kobrel_ctrl_fastforward.vvp (the same with its first count shortened, for
+* the long whole-macro transients; benches/ctrl_fastforward.sv).
 .subckt kobrel_ctrl VDD VSS CLKR DET EN BIASOK ANAEN CLKEN RDY STOP
 
 * inputs: one threshold at half the supply
@@ -11,7 +14,6 @@ ASENSE [CLKR DET EN BIASOK ANAEN] [clock_in detect_in enable_in bias_in analog_i
 
 * the RTL in Icarus
 ALOGIC [clock_in detect_in enable_in bias_in analog_in] [clken_out rdy_out stop_out] ctrl_rtl
-.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/kobrel_ctrl.vvp"]
 
 * outputs: fast bridges into kit buffers for real edges
 ADRIVE [clken_out rdy_out stop_out] [clken_ideal rdy_ideal stop_ideal] ctrl_drive

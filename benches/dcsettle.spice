@@ -4,6 +4,7 @@ Kobrel DC settling after enable, crystal at rest
 * ----------------------------------------------------------------------------
 .include ../cells/kobrel_top.spice
 .include ctrl_cosim.spice
+.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/kobrel_ctrl.vvp"]
 .include xtal16m.spice
 
 Vsupply VDD 0 {vdd}

@@ -4,17 +4,22 @@ Kobrel enable bench: EN low pulses after qualification, whole macro
 * ----------------------------------------------------------------------------
 .include ../cells/kobrel_top.spice
 .include ctrl_cosim.spice
+* the logic's RTL with its first count shortened to its last 64 cycles
+* (benches/ctrl_fastforward.sv); every later count runs whole
+.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/kobrel_ctrl_fastforward.vvp"]
 .include xtal16m.spice
 
 * ---- Timeline -----------------------------------------------------------------
 * EN rises at t_on. The host drops EN en_fall_ns after RDY first rises (with
 * CLKEN, on the qualifying CLKR edge), so that the fall keeps its place against
 * that edge at every corner, holds it low for en_low_ns and raises it again.
-* The run ends about 70 us later, once the new count of 1,024 cycles is done.
+* RDY first rises about 7 us after EN (the first count shortened, see the
+* logic's model below). The run ends 76 us after that, once the new count of
+* 1,024 cycles, which runs whole, is done.
 .param en_fall_ns = 10
 .param en_low_ns = 130
 .param t_on = 0.2u
-.param t_end = {142u + (en_fall_ns + en_low_ns) * 1n}
+.param t_end = {84u + (en_fall_ns + en_low_ns) * 1n}
 
 * ---- Supply -------------------------------------------------------------------
 Vsupply VDD 0 {vdd}

@@ -4,15 +4,19 @@ Kobrel top: wake-up, qualification, run, power-down and a second enable
 * ----------------------------------------------------------------------------
 .include ../cells/kobrel_top.spice
 .include ctrl_cosim.spice
+* the logic's RTL with its first count shortened to its last 64 cycles
+* (benches/ctrl_fastforward.sv); every later count runs whole
+.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/kobrel_ctrl_fastforward.vvp"]
 .include xtal16m.spice
 
 * ---- Timeline (us) -----------------------------------------------------------
-* 0.2 EN rises; about 66 the clock is qualified; 80 EN falls; 82 EN rises again;
-* 88 end, with CLK still low.
+* 0.2 EN rises; about 7 the clock is qualified (the first count shortened, see
+* the logic's model below); 24 EN falls; 26 EN rises again; 32 end, with CLK
+* still low, since the second count runs whole.
 .param t_on = 0.2u
-.param t_off = 80u
-.param t_again = 82u
-.param t_end = 88u
+.param t_off = 24u
+.param t_again = 26u
+.param t_end = 32u
 
 * ---- Supply and enable -------------------------------------------------------
 Vsupply VDD 0 {vdd}
@@ -29,7 +33,7 @@ XDUT VDD 0 EN XI XO CLK RDY kobrel_top
 .nodeset v(XDUT.ANAEN)=0
 * The crystal starts charge-neutral with 1.2 mA of motional current, about the
 * steady level at tt: above the highest threshold plus hysteresis (198 mV), and
-* close enough to the steady amplitude for it to settle before EN falls
+* close to the steady amplitude, whose envelope moves by under 1% in 10 us
 XXTAL XI XO 0 xtal16m_board istart=1.2m
 CCLK CLK 0 50f
 CRDY RDY 0 50f
@@ -40,7 +44,7 @@ CRDY RDY 0 50f
 .control
 set num_threads=1
 save v(CLK) v(RDY) v(EN) v(XI) i(Vsupply) v(XO) v(XXTAL.Xcrystal.arm)
-tran 0.5n 88u
+tran 0.5n 32u
 wrdata top.txt v(CLK) v(RDY) v(EN) v(XI) i(Vsupply) v(XO) v(XXTAL.Xcrystal.arm)
 .endc
 .end

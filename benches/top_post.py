@@ -45,7 +45,7 @@ def figures(t, clk, rdy, en, supply, vdd):
     en_up, en_down = clock.edges(t, en, half)
     if len(en_up) != 2 or len(en_down) != 1:
         raise ValueError(f"expected EN to rise twice and fall once, saw {len(en_up)} and {len(en_down)}")
-    first_on, off, again = en_up[0], en_down[0], en_up[1]
+    off, again = en_down[0], en_up[1]
     rdy_up, rdy_down = clock.edges(t, rdy, half)
     clk_up, _ = clock.edges(t, clk, half)
     if len(rdy_up) == 0 or rdy_up[0] > off:
@@ -61,7 +61,6 @@ def figures(t, clk, rdy, en, supply, vdd):
         "runts": clock.runts(t, clk, vdd, PERIOD),
         "duty_pct": clock.duty(t, clk, vdd, *window),
         "i_run_ua": float(-np.trapezoid(supply[run], t[run]) / (t[run][-1] - t[run][0]) * 1e6),
-        "t_qualify_us": (release - first_on) * 1e6,
         "clk_unqualified": early,
         "rdy_after_reenable": int(np.sum(rdy_up > again)),
     }

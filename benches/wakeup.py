@@ -91,7 +91,9 @@ def deck(corner):
         raise spice.SpiceError(f"missing standard cells {kit}")
     if not LOGIC.is_file():
         raise spice.SpiceError(f"missing {LOGIC}: run make logic")
+    # the whole count: the RTL itself, not the fast-forwarded view of top and enable
     cosim = (ROOT / "benches" / "ctrl_cosim.spice").read_text().replace("$ROOT", str(ROOT))
+    cosim += f'.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["{LOGIC}"]\n'
     cells = "\n".join(f".include {ROOT}/cells/kobrel_{name}.spice" for name in CELLS)
     vdd = float(table["vdd"])
     return DECK.format(corner=corner, header=spice.header(corner), kit=kit, cells=cells,

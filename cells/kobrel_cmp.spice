@@ -2,34 +2,20 @@
 * cells/kobrel_cmp.spice  detector comparator with hysteresis
 * ----------------------------------------------------------------------------
 .subckt kobrel_cmp VDD VSS VPK VREF IBCMP DET EN
+* Parallel units are one device with mult and m (m multiplies it, mult scales its mismatch
+* sigma as 1 / sqrt(w l mult), as for separate units), so that each costs one
+* model evaluation in the long whole-macro transients
 * enable inverter
 XMe1 disable EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ L 0.5: leakage, static logic
 XMe2 disable EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ L 0.5: leakage, static logic
 * bias input, five units
-XMpd1 IBCMP IBCMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode unit: 0.25 uA/square; pin VDD - 1.07 V at tt, - 1.19 V at slow
-XMpd2 IBCMP IBCMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode unit: 0.25 uA/square; pin VDD - 1.07 V at tt, - 1.19 V at slow
-XMpd3 IBCMP IBCMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode unit: 0.25 uA/square; pin VDD - 1.07 V at tt, - 1.19 V at slow
-XMpd4 IBCMP IBCMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode unit: 0.25 uA/square; pin VDD - 1.07 V at tt, - 1.19 V at slow
-XMpd5 IBCMP IBCMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode unit: 0.25 uA/square; pin VDD - 1.07 V at tt, - 1.19 V at slow
+XMpd IBCMP IBCMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=5 m=5  $ five diode units: 0.25 uA/square each; pin VDD - 1.07 V at tt, - 1.19 V at slow
 XMpu IBCMP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the mirrors off while disabled
-XMt1 tail IBCMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two units, 1 uA tail: 0.23 V across it at slow with VREF at 0.21 V
-XMt2 tail IBCMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two units, 1 uA tail: 0.23 V across it at slow with VREF at 0.21 V
+XMt tail IBCMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2  $ two units, 1 uA tail: 0.23 V across it at slow with VREF at 0.21 V
 XMtc tail disable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ defines the tail while disabled; off, it leaks pA of the 1 uA
 * input pair: seven units a side
-XM1u1 left VPK tail VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 18 at 70 nA a unit: pair offset sigma 1.7 mV
-XM1u2 left VPK tail VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 18 at 70 nA a unit: pair offset sigma 1.7 mV
-XM1u3 left VPK tail VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 18 at 70 nA a unit: pair offset sigma 1.7 mV
-XM1u4 left VPK tail VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 18 at 70 nA a unit: pair offset sigma 1.7 mV
-XM1u5 left VPK tail VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 18 at 70 nA a unit: pair offset sigma 1.7 mV
-XM1u6 left VPK tail VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 18 at 70 nA a unit: pair offset sigma 1.7 mV
-XM1u7 left VPK tail VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 18 at 70 nA a unit: pair offset sigma 1.7 mV
-XM2u1 right VREF tail VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 18 at 70 nA a unit: pair offset sigma 1.7 mV
-XM2u2 right VREF tail VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 18 at 70 nA a unit: pair offset sigma 1.7 mV
-XM2u3 right VREF tail VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 18 at 70 nA a unit: pair offset sigma 1.7 mV
-XM2u4 right VREF tail VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 18 at 70 nA a unit: pair offset sigma 1.7 mV
-XM2u5 right VREF tail VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 18 at 70 nA a unit: pair offset sigma 1.7 mV
-XM2u6 right VREF tail VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 18 at 70 nA a unit: pair offset sigma 1.7 mV
-XM2u7 right VREF tail VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 18 at 70 nA a unit: pair offset sigma 1.7 mV
+XM1 left VPK tail VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=7 m=7  $ gm/ID 18 at 70 nA a unit: pair offset sigma 1.7 mV
+XM2 right VREF tail VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=7 m=7  $ gm/ID 18 at 70 nA a unit: pair offset sigma 1.7 mV
 * hysteresis unit
 XMh1 hyst hold tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch, on while DET is high
 XMh2 right VREF hyst VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 8:7 against VPK: ln(8/7)/18 = 7.5 mV, 10% of A_th

@@ -83,3 +83,12 @@ the other blocks as their schematics.
 | 34 | CI run of commit f6c396e: pd_current 1,263 uA at slow, 85 C (0.0027 uA in the run before it, with the drawn slicer in the netlist). | Under signoff's HSPICE compatibility mode the power-down operating point, started from ANAEN low alone, settled on a false state of the clock gate's minimum-off timer: WAIT at -386 V and its drain at +5,400 V across the 1.4 Mohm res_xhigh_po, whose voltage coefficients turn its resistance negative there. Run by hand without that mode the same deck gave 0.0027 uA. | The pdcurrent bench also starts both timers discharged (`.nodeset` of WAIT, LIMIT and their drains at 0 V), the state that power-down holds them in. | signoff sim pdcurrent at tt, slow and fast: 0.0153, 0.0027 and 0.101 uA |
 | 35 | CI run of commit f6c396e: the planted circuit fault bias_resistor_length was not caught ("no item of spec:loop_gain went from pass to fail"). | Its patch edited cells/kobrel_bias.spice, which signoff/kobrel.toml no longer simulates since the bias is extracted from its layout. | The patch draws XRB at twice its length in layout/kobrel_core.py, and the fault rebuilds the layout (`build = "make layout"`). | signoff run signoff/kobrel.toml --only faults |
 | 36 | `make mc200` on the final netlists: sample 115 at slow, 85 C gave no figure ("singular matrix" at the slicer's input in the probe); the other 399 samples gave 3.868 or more. | Not found yet: the slicer's schematic input has no resistor chain, so the probe's nodeset of it at mid-supply is its only help. | Open; the sample stays in docs/mc200.md as a failed sample with its cause. | make mc200 (docs/mc200.md) |
+
+## 8. CI time (issue 6)
+
+| # | what failed | cause | fix | run |
+|---|---|---|---|---|
+| 37 | CI took 82 min (the harness's run of main at stop 8, 4,918 s; .ci/run of f6c396e 92 min) against the 30-minute aim. | CPU a bench in that run (from its run folders): enable 16,175 s in 6 runs, detector 11,061 s in 33, top 7,523 s in 3, the other decks 1,870 s. The top and enable runs spent 64 us each on the first 1,024-cycle count at transistor level. | A bench view of the logic, benches/ctrl_fastforward.sv (tests/test_fastforward.py): once the counter has counted 16 cycles of the real DET, it moves the count to 960, so the first qualification comes 4 us later on the real logic; every later count runs whole. The top deck shrinks from 88 to 32 us, the enable deck from 142 to 84 us. | signoff sim top --corner tt: 992 s with up to 19 other runs on the machine, duty 50.85 %, run current 294.6 uA, no runt; signoff sim enable --corner tt: 1,416 s, the same figures as before (1,030 CLKR cycles to requalify, restarted) |
+| 38 | The detector bench's hysteresis was 2.7 points high: threshold 147.6 / 149.7 / 151.0 mV and release 132.1 / 130.0 / 128.6 mV with the envelope at 3 / 6 / 8 mV/us at tt. | The peak detector and comparator follow the envelope about 0.66 us late, so a ramp reads the threshold high and the release low by the rate times that lag. | Two sweeps in one run, at 8 and at 16 mV/us, extrapolated linearly to zero rate (2 x slow - fast); XI's amplitude from its RMS at the 100 mV hold. 71 us of transient against 110. | signoff sim detector --samples 0: tt 145.55 mV, 8.17 %; slow 141.5 mV, 7.22 %; fast 148.5 mV, 9.45 % |
+| 39 | A 6 us segment of the top deck at tt spent 68 of its 91 s loading devices, 1.41 ms a Newton iteration. | The kit's poly resistors carry a voltage-dependent body expression: with the deck's 26 res_xhigh_po and res_high_po replaced by linear resistors, for this measurement only, a load took 0.82 ms, so each costs about as much as nine BSIM4 transistors. The peak detector and comparator also wrote their parallel units as one instance each (46 transistors where 12 serve). | Parallel units of the peak detector and comparator are one device with mult and m (the kit scales mismatch by 1 / sqrt(w l mult), as for separate units); the detector's eight-unit upper divider is one resistor of the summed length (LVS matches folded segments to it, layout notes). | signoff sim detector --corner tt --samples 0: 112 s to 75 s, threshold 145.52 against 145.55 mV, hysteresis 8.19 against 8.17 % |
+| 40 | Tried and dropped for CI time: a 1 ns step in the top deck (1.4 times faster; XO amplitude 2.6 % low against 0.5 ns), a 4 ns step in the detector deck (2.2 times faster; threshold 1.5 % low) and ngspice's device bypass (XO amplitude 15 % off). | Each costs accuracy in a figure that a row or the datasheet reads. | Kept: 0.5 ns (top), 1 ns (enable), 2 ns (detector), no bypass. | standalone 6 us segments of the top deck at tt; signoff sim detector at tt |
