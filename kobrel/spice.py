@@ -128,6 +128,33 @@ def read_wrdata(path, columns):
     return [data[:, 0]] + [data[:, 2 * k + 1] for k in range(columns)]
 
 
+def logical_lines(text):
+    """Lines of a netlist with their '+' continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt_span(lines, cell):
+    """(first, end, ports) of subcircuit cell in logical lines: the index of its
+    .subckt line, of its .ends line, and its port names in lower case."""
+    start = [n for n, line in enumerate(lines)
+             if re.match(rf"\s*\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)]
+    if len(start) != 1:
+        raise SpiceError(f"the netlist defines subcircuit {cell} {len(start)} times, not once")
+    first = start[0]
+    end = next((n for n in range(first + 1, len(lines))
+                if re.match(r"\s*\.ends\b", lines[n], re.I)), None)
+    if end is None:
+        raise SpiceError(f"subcircuit {cell} has no .ends")
+    ports = [name.lower() for name in lines[first].split()[2:] if "=" not in name]
+    return first, end, ports
+
+
 def resistor_chain(netlist, cell, end):
     """Inner nodes of the resistor chain that leaves node end of subcircuit cell.
 
@@ -138,21 +165,11 @@ def resistor_chain(netlist, cell, end):
     chain that carries no DC current sits at its ends' voltage throughout,
     which an operating point can be given as its first guess.
     """
-    lines = []
-    for line in netlist.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    start = [n for n, line in enumerate(lines)
-             if re.match(rf"\s*\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)]
-    if len(start) != 1:
-        raise SpiceError(f"the netlist defines subcircuit {cell} {len(start)} times, not once")
-    ports = {name.lower() for name in lines[start[0]].split()[2:] if "=" not in name}
+    lines = logical_lines(netlist)
+    first, last, port_list = subckt_span(lines, cell)
+    ports = set(port_list)
     uses, names, links = {}, {}, {}
-    for line in lines[start[0] + 1:]:
-        if re.match(r"\s*\.ends\b", line, re.I):
-            break
+    for line in lines[first + 1:last]:
         fields = line.split()
         if not fields or not fields[0].lower().startswith("x"):
             continue
@@ -185,17 +202,12 @@ def resistor_chain(netlist, cell, end):
 
 def cell_words(netlist, cell):
     """Lower-case words of the element lines of subcircuit cell (nodes among them)."""
-    words, inside = set(), False
-    for line in netlist.splitlines():
+    lines = logical_lines(netlist)
+    first, end, _ = subckt_span(lines, cell)
+    words = set()
+    for line in lines[first + 1:end]:
         fields = line.split()
-        if not fields:
-            continue
-        head = fields[0].lower()
-        if head == ".subckt":
-            inside = len(fields) > 1 and fields[1].lower() == cell.lower()
-        elif head.startswith(".ends"):
-            inside = False
-        elif inside and not head.startswith("*"):
+        if fields and not fields[0].startswith("*"):
             words.update(f.lower() for f in fields[1:] if "=" not in f)
     if not words:
         raise SpiceError(f"the netlist has no subcircuit {cell} with elements")

@@ -11,10 +11,11 @@ sign taken so that the closed loop divides by 1 + T: a negative-feedback
 loop reads T > 0 at DC, a positive-feedback one T < 0.
 """
 
-import re
 from pathlib import Path
 
 import numpy as np
+
+from kobrel import spice
 
 
 class StabilityError(RuntimeError):
@@ -22,17 +23,6 @@ class StabilityError(RuntimeError):
 
 
 # ---- Netlist ------------------------------------------------------------------
-
-def _logical_lines(text):
-    """Lines with their '+' continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
 
 def break_gates(netlist, cell, net, probe, drain=None):
     """Netlist with the gates of cell's MOS on net moved to a new port probe.
@@ -43,19 +33,12 @@ def break_gates(netlist, cell, net, probe, drain=None):
     probe. probe, and net when it is internal, are added to the ports.
     Returns the new netlist and the ports added, in order.
     """
-    lines = _logical_lines(netlist)
-    start = [n for n, line in enumerate(lines)
-             if re.match(rf"\s*\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)]
-    if len(start) != 1:
-        raise StabilityError(f"the netlist defines subcircuit {cell} {len(start)} times, not once")
-    first = start[0]
-    end = next((n for n in range(first + 1, len(lines))
-                if re.match(r"\s*\.ends\b", lines[n], re.I)), None)
-    if end is None:
-        raise StabilityError(f"subcircuit {cell} has no .ends")
-
+    lines = spice.logical_lines(netlist)
+    try:
+        first, end, ports = spice.subckt_span(lines, cell)
+    except spice.SpiceError as err:
+        raise StabilityError(str(err)) from None
     header = lines[first].split()
-    ports = [name.lower() for name in header[2:] if "=" not in name]
     if probe.lower() in ports:
         raise StabilityError(f"{cell} already has a port {probe}")
     moved = 0
