@@ -631,12 +631,15 @@ def slicer():
         mos("n", 0.42, 0.15, ["first", "VSS"], "disable"),              # XMc1
         mos("n", 0.84, 0.15, ["second", "foot4", "sink2"], "first"),    # XMn2a, XMn2b
         mos("n", 0.42, 0.15, ["second", "VSS"], "disable"),             # XMc2
+        mos("n", 0.42, 0.5, ["second", "hyn"], "first"),                # XMin
+        mos("n", 0.42, 0.15, ["hyn", "hys"], "third"),                  # XMhn
         mos("n", 0.84, 0.15, ["third", "foot5", "sink3"], "second"),    # XMn3a, XMn3b
         mos("n", 0.84, 0.15, ["CLKR", "VSS"], "third"),                 # XMn4
         mos("n", 0.84, 0.15, ["CLKR", "VSS"], "disable"),               # XMn5
         mos("n", 0.42, 0.5, ["disable", "stack"], "EN"),                # XMa3
         mos("n", 0.42, 0.5, ["stack", "VSS"], "BIASOK"),                # XMa4
         tap("n", "VSS", 1.0),
+        resistors("high", 0.35, [("VSS", "hys", 2, 6)], vertical=False),  # XRhn
     ]
     row_p = [
         tap("p", "VDD", 1.0),
@@ -645,16 +648,21 @@ def slicer():
         mos("p", 3, 0.5, ["VDD", "head1", "VDD"], "disable"),           # XMh1 6/0.5
         mos("p", 2, 0.5, ["head2", "VDD"], "disable"),                  # XMh2
         mos("p", 1.26, 0.15, ["second", "source2"], "first"),           # XMp2
+        mos("p", 2.52, 0.15, ["second", "hyp"], "first"),               # XMip
+        mos("p", 2.52, 0.15, ["hyp", "hyr"], "third"),                  # XMhp
         mos("p", 1.26, 0.15, ["third", "source3"], "second"),           # XMp3
         mos("p", 2.52, 0.15, ["pass", "VDD"], "disable"),               # XMp4
         mos("p", 2.52, 0.15, ["CLKR", "pass"], "third"),                # XMp5
         mos("p", 0.42, 0.5, ["disable", "VDD"], "EN"),                  # XMa1
         mos("p", 0.42, 0.5, ["disable", "VDD"], "BIASOK"),              # XMa2
         tap("p", "VDD", 1.0),
+        resistors("high", 0.35, [("hyr", "head2", 2, 9)], vertical=False),  # XRhp
     ]
-    # degeneration resistors, one segment each, and the 680 um feedback resistor as 40 x 17
+    # degeneration resistors, one segment each, and the 680 um feedback resistor as 34 x 20:
+    # taller and narrower than 40 x 17, which won back the width of the Schmitt trigger's
+    # hysteresis unit (its two resistors lie flat at the ends of the transistor rows)
     row_r = [
-        resistors("xhigh", 0.35, [("input", "first", 40, 17)]),         # XRfb
+        resistors("xhigh", 0.35, [("input", "first", 34, 20)]),         # XRfb
         resistors("high", 0.35, [("head1", "source1", 1, 6), ("sink1", "VSS", 1, 4),
                                  ("head2", "source2", 1, 18), ("sink2", "VSS", 2, 6),
                                  ("VDD", "source3", 1, 18), ("sink3", "VSS", 2, 6)]),
