@@ -27,10 +27,13 @@ XMc1 first disable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * squaring stage: inverting Schmitt trigger. One unit as in the first stage, so its
 * trip tracks the first stage's rest point, and a switched unit with its own current
 * limit on the side that holds the present state (gates on third, which is in phase
-* with first): its trip moves up while second is high and down while it is low, by
-* about 20, 60 and 95 mV (slow, tt, fast) either side of the rest point, against a
-* few mV that the layout couples back and several hundred mV of swing at 'first'.
-* At rest 'first' lies inside that window, so second, third and CLKR sit at rails.
+* with first): its trip moves up while second is high and down while it is low.
+* Thresholds, drawn slicer extracted (benches/slicer_hysteresis.spice): 50, 116 and
+* 188 mV apart at slow, tt and fast, centred within 8 mV on the first stage's rest point,
+* against a few mV to about 20 mV that the layout couples back into 'first' as the
+* chain switches and +-490 mV or more of swing at 'first' with 75 mV peak on XI.
+* At rest 'first' lies inside that window, so third and CLKR sit at rails and second
+* within about 0.5 V of one (slow, 20 mismatch seeds).
 XMh2 head2 disable VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a third of the first header; off while disabled
 XRp2 head2 source2 VSS sky130_fd_pr__res_high_po_0p35 l=18  $ three times the first stage's, a third of its current
 XRn2 sink2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=12  $ three times the first stage's, a third of its current
@@ -40,8 +43,8 @@ XMn2b foot2 first sink2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 XMc2 second disable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: low while disabled, so both output PMOS are off in series and third holds the hysteresis unit's NMOS switch on
 XRhp head2 hyr VSS sky130_fd_pr__res_high_po_0p35 l=18  $ hysteresis unit: its own 18 kohm as the unit's, so its share of the current tracks the unit's
 XMhp hyp third hyr VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ switch: on while second is high (third low); wide, so the input device sets the share
-XMip second first hyp VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ two units wide: trip up by 58 mV at tt, 19 mV at slow (weak inversion)
-XMin second first hyn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one device, no floating stack node when disabled; 0.42/0.5: trip down as far as the PMOS moves it up (tt 59, fast 91, slow 28 mV)
+XMip second first hyp VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ two units wide: trip up by 58 mV at tt, 19 mV at slow (weak inversion; schematic)
+XMin second first hyn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one device, no floating stack node when disabled; 0.42/0.5: trip down about as far as the PMOS moves it up (tt 59, fast 91, slow 28 mV; schematic)
 XMhn hyn third hys VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ switch: on while second is low (third high), and while disabled, so hyn is held
 XRhn hys VSS VSS sky130_fd_pr__res_high_po_0p35 l=12  $ hysteresis unit: its own 12 kohm as the unit's
 * third stage, one more unit
