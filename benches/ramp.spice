@@ -39,6 +39,10 @@ CRDY RDY 0 50f
 * every node (1.5 pA at 1.5 V, which no figure of this bench reads) and 500
 * Newton steps give it a path and converge directly.
 .option itl1=500 rshunt=1e12
+* Gear integration: the crystal is at rest (C0) in this bench, so nothing is
+* damped that a figure reads, and with trapezoidal steps of 1 us the 1 ms ramp at
+* slow left the slicer's input at -1.9 MV (design log, section 8)
+.options method=gear
 
 * ---- Runs ---------------------------------------------------------------------
 * Each EN-high run goes on 40 us after VDD is up, so that every self-biased node

@@ -8,7 +8,7 @@ XMa2 disable BIASOK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.
 XMa3 disable EN stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ L 0.5: leakage, static logic
 XMa4 stack BIASOK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ L 0.5: leakage, static logic
 * coupling
-XCc input XI sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 0.29 pF: 0.8 of XI on the input; bottom plate on XI, where C1 absorbs it
+XCc input XI sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 0.29 pF: 0.8 of XI on the input; bottom plate on XI, where C1 absorbs it; no larger, since the step of the input as the stage turns on kicks XI through it (dc_settle)
 * self-biased first stage: three units
 XMh1 head1 disable VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ header, L 0.5: 1 nA off at fast, 85 C; three of the squaring stage's
 XRp1 head1 source1 VSS sky130_fd_pr__res_high_po_0p35 l=6  $ 6 kohm: first stage at rest 13 uA tt, 30 uA fast, 1.95 V
@@ -22,13 +22,14 @@ XMn1u2b foot1u2 input sink1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 
 XMp1u3 first input source1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ unit 3: short, |Vtp| 0.6 V, so the stage conducts at 1.5 V, cold
 XMn1u3a first input foot1u3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ unit 3: two short in series, trip within 35 mV of VDD/2
 XMn1u3b foot1u3 input sink1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ unit 3: two short in series, trip within 35 mV of VDD/2
-XRfb first input VSS sky130_fd_pr__res_xhigh_po_0p35 l=680  $ 5 Mohm: high-pass 1.5 MHz with the stage's gain, start 1 us
+XRfb first input VSS sky130_fd_pr__res_xhigh_po_0p35 l=177  $ 1.3 Mohm: high-pass 6 MHz with XCc and the stage gain of 12 (0.94 at 16 MHz), input settled within 0.3 us; six segments, not 34 (each is a model evaluation in every transient)
 XMc1 first disable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: holds the stage low while disabled
 * squaring stage: inverting Schmitt trigger. One unit as in the first stage, so its
 * trip tracks the first stage's rest point, and a switched unit with its own current
 * limit on the side that holds the present state (gates on third, which is in phase
 * with first): its trip moves up while second is high and down while it is low.
-* Thresholds, drawn slicer extracted (benches/slicer_hysteresis.spice): 50, 116 and
+* Thresholds, drawn slicer extracted (benches/slicer_hysteresis.spice, on the layout before
+* the feedback resistor was shortened; the squaring stage is drawn alike): 50, 116 and
 * 188 mV apart at slow, tt and fast, centred within 8 mV on the first stage's rest point,
 * against a few mV to about 20 mV that the layout couples back into 'first' as the
 * chain switches and +-490 mV or more of swing at 'first' with 75 mV peak on XI.

@@ -658,20 +658,21 @@ def slicer():
         tap("p", "VDD", 1.0),
         resistors("high", 0.35, [("hyr", "head2", 2, 9)], vertical=False),  # XRhp
     ]
-    # degeneration resistors, one segment each, and the 680 um feedback resistor as 34 x 20:
-    # taller and narrower than 40 x 17, which won back the width of the Schmitt trigger's
-    # hysteresis unit (its two resistors lie flat at the ends of the transistor rows)
+    # degeneration resistors, one segment each, and the 177 um feedback resistor as
+    # 6 x 29.5: every segment is one more model evaluation in each transient of the
+    # macro, so the resistor is short (1.3 Mohm, with the 0.29 pF coupling capacitor)
+    # and its segments long
     row_r = [
-        resistors("xhigh", 0.35, [("input", "first", 34, 20)]),         # XRfb
+        resistors("xhigh", 0.35, [("input", "first", 6, 29.5)]),        # XRfb
         resistors("high", 0.35, [("head1", "source1", 1, 6), ("sink1", "VSS", 1, 4),
-                                 ("head2", "source2", 1, 18), ("sink2", "VSS", 2, 6),
-                                 ("VDD", "source3", 1, 18), ("sink3", "VSS", 2, 6)]),
+                                 ("head2", "source2", 1, 18), ("sink2", "VSS", 1, 12),
+                                 ("VDD", "source3", 1, 18), ("sink3", "VSS", 1, 12)]),
     ]
     # the stage's output takes the top lane of each channel: a spine of the
     # later stages crossing its track coupled CLKR back into it (0.07 fF against
     # a gain of hundreds) and took the self-bias loop's margin to 31 degrees
     block.build([row_n, row_p, row_r], spine_limit=18, spined=("input",), last=("first", "sink1", "head1", "source1"))
-    # coupling capacitor over the feedback resistor, bottom plate on XI
+    # coupling capacitor over the rows, bottom plate on XI
     block.mim_over(12, 12, "input", "XI", block.top - 14)
     return block
 
