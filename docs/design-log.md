@@ -92,3 +92,7 @@ the other blocks as their schematics.
 | 38 | The detector bench's hysteresis was 2.7 points high: threshold 147.6 / 149.7 / 151.0 mV and release 132.1 / 130.0 / 128.6 mV with the envelope at 3 / 6 / 8 mV/us at tt. | The peak detector and comparator follow the envelope about 0.66 us late, so a ramp reads the threshold high and the release low by the rate times that lag. | Two sweeps in one run, at 8 and at 16 mV/us, extrapolated linearly to zero rate (2 x slow - fast); XI's amplitude from its RMS at the 100 mV hold. 71 us of transient against 110. | signoff sim detector --samples 0: tt 145.55 mV, 8.17 %; slow 141.5 mV, 7.22 %; fast 148.5 mV, 9.45 % |
 | 39 | A 6 us segment of the top deck at tt spent 68 of its 91 s loading devices, 1.41 ms a Newton iteration. | The kit's poly resistors carry a voltage-dependent body expression: with the deck's 26 res_xhigh_po and res_high_po replaced by linear resistors, for this measurement only, a load took 0.82 ms, so each costs about as much as nine BSIM4 transistors. The peak detector and comparator also wrote their parallel units as one instance each (46 transistors where 12 serve). | Parallel units of the peak detector and comparator are one device with mult and m (the kit scales mismatch by 1 / sqrt(w l mult), as for separate units); the detector's eight-unit upper divider is one resistor of the summed length (LVS matches folded segments to it, layout notes). | signoff sim detector --corner tt --samples 0: 112 s to 75 s, threshold 145.52 against 145.55 mV, hysteresis 8.19 against 8.17 % |
 | 40 | Tried and dropped for CI time: a 1 ns step in the top deck (1.4 times faster; XO amplitude 2.6 % low against 0.5 ns), a 4 ns step in the detector deck (2.2 times faster; threshold 1.5 % low) and ngspice's device bypass (XO amplitude 15 % off). | Each costs accuracy in a figure that a row or the datasheet reads. | Kept: 0.5 ns (top), 1 ns (enable), 2 ns (detector), no bypass. | standalone 6 us segments of the top deck at tt; signoff sim detector at tt |
+| 41 | The drawn slicer could not be simulated extracted in the macro: its chain chattered at rest (row 31). | Every stage of the all-linear chain sat at its trip point, a gain of about 10^5 against the layout's 0.1 to 0.3 fF from the later stages back into the first. | The squaring stage is an inverting Schmitt trigger: a switched unit with its own current limit moves its trip up while second is high and down while it is low, so at rest the chain holds a state and the coupling finds no gain. signoff/kobrel.toml simulates the drawn slicer extracted; benches/slicer_hysteresis.spice reads the window (stretch rows in signoff/kobrel_slicer.toml). | ramp at tt, extracted: no CLKR edge in 41 us of the 1 us ramp; slicer_hysteresis on the layout of that commit: 50, 116 and 188 mV apart at slow, tt and fast |
+| 42 | With the drawn slicer extracted, a 6 us segment of the top deck at tt took 2.05 ms a Newton iteration against 1.17 ms with its schematic: the whole-macro benches would run 75 % longer. | The extracted slicer carried 45 poly-resistor segments, 34 of them the 680 um feedback resistor folded as 34 x 20 um, each a voltage-dependent model (row 39). | Feedback resistor 1.3 Mohm (177 um) in six segments of 29.5 um, degeneration resistors one segment each: 14 segments in all. | standalone 6 us segments of the top deck at tt; signoff sim top --corner tt with the drawn slicer: 563 s, duty 50.80 %, no runt |
+| 43 | A coupling capacitor of 1.15 pF with the 1.3 Mohm resistor (the former time constant) took dc_settle from 2.0 to 6.6 us at tt; 0.58 pF gave 4.7 us. | When the slicer turns on, its input steps by about 0.6 V and kicks XI through the capacitor; the amplifier turns the millivolts on XI into about 100 mV on XO, which recovers through its 1 Mohm bias loop. | The coupling capacitor stays 0.29 pF: high-pass 6 MHz with the stage's gain (0.94 at 16 MHz); dc_settle 3.5 to 3.7 us. | signoff sim dcsettle at tt and slow, extracted: 3.549 and 3.678 us; slicer at tt and slow: duty 50.60 and 49.28 % at 75 mV |
+| 44 | Ramp bench at slow with the new slicer: startup_ramp 25.9 us; the slicer's input ran to -1.9 MV at VDD 0.86 V in the 1 ms ramp. | A trapezoidal step of up to 1 us through the supply ramp: at 570.47 us one step took the input from 0.32 V to -32 V, and the resistor model's voltage coefficients held it there. Standalone, a 0.2 us step or gear integration with 1 us steps both stayed at 0.71 V. | Gear integration in the ramp deck, where the crystal is at rest as C0 and no oscillation is read. | signoff sim ramp: 1.52, 3.56 and 2.46 us at tt, slow and fast, CLK and RDY low |

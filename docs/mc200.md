@@ -9,11 +9,7 @@ The table below gives the yield and spread at each end of the temperature range.
 
 | temp (C) | samples | with a figure | at least 3 | yield | least | mean | sigma | command |
 |---|---|---|---|---|---|---|---|---|
-| -40 | 200 | 200 | 200 | 100.0% | 3.868 | 4.748 | 0.313 | `signoff sim signoff/kobrel.toml loopgain --corner slow --samples 200 --at temp=-40` |
-| 85 | 200 | 199 | 199 | 99.5% | 4.027 | 4.597 | 0.199 | `signoff sim signoff/kobrel.toml loopgain --corner slow --samples 200 --at temp=85` |
+| -40 | 200 | 200 | 200 | 100.0% | 3.864 | 4.741 | 0.313 | `signoff sim signoff/kobrel.toml loopgain --corner slow --samples 200 --at temp=-40` |
+| 85 | 200 | 200 | 200 | 100.0% | 3.987 | 4.555 | 0.197 | `signoff sim signoff/kobrel.toml loopgain --corner slow --samples 200 --at temp=85` |
 
-Every failed sample, with its cause:
-
-| temp (C) | sample | cause |
-|---|---|---|
-| 85 | 115 | loopgain: error: /work/main/build/signoff/kobrel.sim.loopgain/spec/loopgain/slow_temp_85.0_vdd_1.5_sample_115/loopgain/probe.sp: Warning: singular matrix:  check node xslicer.input (log /work/main/build/signoff/kobrel.sim.loopgain/spec/loopgain/slow_temp_85.0_vdd_1.5_sample_115/loopgain/probe.log) |
+No sample failed.
