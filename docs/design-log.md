@@ -82,7 +82,7 @@ the other blocks as their schematics.
 | 33 | The top bench did not finish within signoff's 30-minute time-out at tt, slow or fast, with 8 to 11 runs sharing the 8 cores. | The drawn amplifier and bias add about 90 transistor fingers and 170 capacitors; 3 us of the top deck took 52 s against 38 s on the schematics (and 87 s with the drawn slicer too), so 88 us at a 0.5 ns step takes 15 to 30 CPU minutes. | `patience = 3` in signoff/kobrel.toml (90-minute time-outs); the CI run's time is in the README. | signoff sim top at tt, slow and fast; standalone 3 us runs of the top deck |
 | 34 | CI run of commit f6c396e: pd_current 1,263 uA at slow, 85 C (0.0027 uA in the run before it, with the drawn slicer in the netlist). | Under signoff's HSPICE compatibility mode the power-down operating point, started from ANAEN low alone, settled on a false state of the clock gate's minimum-off timer: WAIT at -386 V and its drain at +5,400 V across the 1.4 Mohm res_xhigh_po, whose voltage coefficients turn its resistance negative there. Run by hand without that mode the same deck gave 0.0027 uA. | The pdcurrent bench also starts both timers discharged (`.nodeset` of WAIT, LIMIT and their drains at 0 V), the state that power-down holds them in. | signoff sim pdcurrent at tt, slow and fast: 0.0153, 0.0027 and 0.101 uA |
 | 35 | CI run of commit f6c396e: the planted circuit fault bias_resistor_length was not caught ("no item of spec:loop_gain went from pass to fail"). | Its patch edited cells/kobrel_bias.spice, which signoff/kobrel.toml no longer simulates since the bias is extracted from its layout. | The patch draws XRB at twice its length in layout/kobrel_core.py, and the fault rebuilds the layout (`build = "make layout"`). | signoff run signoff/kobrel.toml --only faults |
-| 36 | `make mc200` on the final netlists: sample 115 at slow, 85 C gave no figure ("singular matrix" at the slicer's input in the probe); the other 399 samples gave 3.868 or more. | Not found yet: the slicer's schematic input has no resistor chain, so the probe's nodeset of it at mid-supply is its only help. | Open; the sample stays in docs/mc200.md as a failed sample with its cause. | make mc200 (docs/mc200.md) |
+| 36 | `make mc200` on the final netlists: sample 115 at slow, 85 C gave no figure ("singular matrix" at the slicer's input in the probe); the other 399 samples gave 3.868 or more. | Not found yet: the slicer's schematic input has no resistor chain, so the probe's nodeset of it at mid-supply is its only help. | Open then; after the slicer's feedback resistor was shortened (row 42) the same sample gave a figure: make mc200 of commit 13e3ff2 had all 400 samples (least 3.864). | make mc200 (docs/mc200.md) |
 
 ## 8. CI time (issue 6)
 
