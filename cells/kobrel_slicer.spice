@@ -28,13 +28,14 @@ XMc1 first disable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * trip tracks the first stage's rest point, and a switched unit with its own current
 * limit on the side that holds the present state (gates on third, which is in phase
 * with first): its trip moves up while second is high and down while it is low.
-* Thresholds, drawn slicer extracted (benches/slicer_hysteresis.spice, on the layout before
-* the feedback resistor was shortened; the squaring stage is drawn alike): 50, 116 and
-* 188 mV apart at slow, tt and fast, centred within 8 mV on the first stage's rest point,
-* against a few mV to about 20 mV that the layout couples back into 'first' as the
-* chain switches and +-490 mV or more of swing at 'first' with 75 mV peak on XI.
-* At rest 'first' lies inside that window, so third and CLKR sit at rails and second
-* within about 0.5 V of one (slow, 20 mismatch seeds).
+* Thresholds, drawn slicer extracted (benches/slicer_hysteresis.spice in the CI run of
+* commit 13e3ff2): 49, 113 and 183 mV apart at slow, tt and fast, centred within 6 mV
+* on the first stage's rest point, against a few mV to about 20 mV that the layout
+* couples back into 'first' as the chain switches and about +-460 mV of swing at
+* 'first' with 75 mV peak on XI (+-490 mV measured with the former 5 Mohm feedback
+* resistor, 0.94 of it through the 6 MHz high-pass). At rest 'first' lies inside
+* that window, so third and CLKR sit at rails and second within about 0.5 V of one
+* (slow, 20 mismatch seeds, with the former resistor).
 XMh2 head2 disable VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a third of the first header; off while disabled
 XRp2 head2 source2 VSS sky130_fd_pr__res_high_po_0p35 l=18  $ three times the first stage's, a third of its current
 XRn2 sink2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=12  $ three times the first stage's, a third of its current

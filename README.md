@@ -34,104 +34,108 @@ devices, -40 to 85 C, no trim.
 The table below gives each measured row at the typical (tt, 1.8 V, 27 C), slow (ss, 1.5 V,
 -40 C, res and cap high) and fast (ff, 1.95 V, 85 C, res and cap low) corners. A range
 spans the temperatures, parameters or mismatch samples that the row runs at that corner.
-Every figure comes from one run, the `.ci/run` of commit f6c396e on a clean clone with an
-empty HOME (2026-12-25, 92 min 19 s, SIGNOFF FAIL on signoff/kobrel.toml, which stopped the run before the drawn blocks' own configurations; those passed alone, `signoff run signoff/kobrel_amp.toml` and the others, on the same layout). The amplifier and the bias are simulated as
-their extracted layouts (capacitance only, from `make layout`); the slicer, detector,
-comparator, capacitors, clock gate and logic as their schematics, so signoff labels every
-row "schematic" (its label whenever any cell of a bench is a schematic). The drawn slicer is
-signed off alone (section 5) but not in these rows: its extracted netlist chatters at rest
-(signoff/pending, drawn_core). The table was printed by `python3 -m kobrel.results` from
-that run's build/signoff/kobrel/spec/values.csv.
+Every figure comes from one run, the `.ci/run` of commit 13e3ff2 on a clean clone with an
+empty HOME (2026-12-25, 42 min 10 s, exit 0): SIGNOFF OPEN on signoff/kobrel.toml, whose
+only open items are the eight rows of the model, the logic bench and the flow (not built
+yet, signoff/pending), and SIGNOFF PASS on signoff/kobrel_amp.toml, kobrel_bias.toml and
+kobrel_slicer.toml. The amplifier, the bias and the slicer are simulated as their
+extracted layouts (capacitance only, from `make layout`); the detector, comparator,
+capacitors, clock gate and logic as their schematics, so signoff labels a row "schematic"
+whenever one of those is in its bench, and "configured" where every cell is drawn. The
+table was printed by `python3 -m kobrel.results` from that run's
+build/signoff/kobrel/spec/values.csv.
 
 | row | limit | unit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|---|
-| loop_gain | >= 3 |  | 5.829 to 6.084 | 4.595 to 4.742 | 7.474 to 7.911 | schematic |
-| loop_gain_mismatch | >= 3 |  | - | 4.28 to 5.216 | - | schematic |
-| dc_settle | <= 10 | us | 1.951 | 2.63 | 1.564 | schematic |
-| duty_cycle | >= 45, <= 55 | % | 50.66 | 51.89 | 50.5 | schematic |
+| loop_gain | >= 3 |  | 5.757 to 6.058 | 4.553 to 4.734 | 7.368 to 7.822 | schematic |
+| loop_gain_mismatch | >= 3 |  | - | 4.27 to 5.21 | - | schematic |
+| dc_settle | <= 10 | us | 3.549 | 3.678 | 2.842 | schematic |
+| duty_cycle | >= 45, <= 55 | % | 50.77 | 52.01 | 50.65 | schematic |
 | runt_transistor | <= 0 |  | 0 | 0 | 0 | schematic |
 | runt_gate | <= 0 |  | 0 | 0 | 0 | schematic |
-| pd_current | <= 1 | uA | 0.01527 | 1263 | 0.1011 | schematic |
-| run_current | <= 400 | uA | 295.3 | - | - | schematic |
-| startup_ramp | <= 10 | us | 1.69 | 2.51 | 1.2 | schematic |
-| stability_margin | >= 45 | deg | 92.53 | 80.78 | 94.11 | schematic |
+| pd_current | <= 1 | uA | 0.01529 | 0.002722 | 0.1011 | schematic |
+| run_current | <= 400 | uA | 296 | - | - | schematic |
+| startup_ramp | <= 10 | us | 1.52 | 3.56 | 2.46 | schematic |
+| stability_margin | >= 45 | deg | 87.17 | 68.23 | 91.74 | schematic |
 | bias_loop | <= 0.9 |  | 0.5093 | 0.4999 | 0.5215 | schematic |
-| supply_pulling | <= 2 | ppm | 0.01984 | 0.009857 | 0.02899 | schematic |
+| supply_pulling | <= 2 | ppm | 0.08408 | 0.06188 | 0.05245 | schematic |
+| enable_pulse_runts | <= 0 |  | 0 | 0 | 0 | schematic |
+| enable_pulse_early | <= 0 |  | 0 | 0 | 0 | schematic |
+| enable_pulse_restart | >= 1 |  | 1 | 1 | 1 | schematic |
 | detector_rest | <= 0 |  | 0 | 0 | 0 | schematic |
 | detector_rest_mismatch | <= 0 |  | - | 0 | - | schematic |
-| detector_threshold | >= 120, <= 180 | mV | 147.6 | 144.2 | 150.3 | schematic |
-| detector_threshold_mismatch | >= 120, <= 180 | mV | - | 133.8 to 159.9 | - | schematic |
-| detector_hysteresis | >= 5, <= 20 | % | 10.51 | 9.997 | 11.21 | schematic |
-| slicer_duty_small | >= 45, <= 55 | % | 50.72 | 48.32 | 49.64 | schematic |
-| slicer_swing | >= 95 | % | 100 | 100 | 100 | schematic |
+| detector_threshold | >= 120, <= 180 | mV | 145.5 | 141.4 | 148.4 | schematic |
+| detector_threshold_mismatch | >= 120, <= 180 | mV | - | 133.2 to 156.8 | - | schematic |
+| detector_hysteresis | >= 5, <= 20 | % | 8.194 | 7.242 | 9.208 | schematic |
+| slicer_duty_small | >= 45, <= 55 | % | 50.6 | 49.28 | 50.04 | configured |
+| slicer_swing | >= 95 | % | 100 | 100 | 99.99 | configured |
 | top_unqualified_clock | <= 0 |  | 0 | 0 | 0 | schematic |
 | top_ready_again | <= 0 |  | 0 | 0 | 0 | schematic |
 | pd_outputs | <= 0 |  | 0 | 0 | 0 | schematic |
 | ramp_outputs_low | <= 0 |  | 0 | 0 | 0 | schematic |
-| enable_pulse_runts | <= 0 |  | 0 | 0 | 0 | schematic |
-| enable_pulse_early | <= 0 |  | 0 | 0 | 0 | schematic |
-| enable_pulse_restart | >= 1 |  | 1 | 1 | 1 | schematic |
-| dc_settle_hot | <= 10 | us | - | 2.181 | - | schematic |
-| loop_gain_mismatch_fast | >= 3 |  | - | - | 7.099 to 7.839 | schematic |
+| dc_settle_hot | <= 10 | us | - | 3.561 | - | schematic |
+| loop_gain_mismatch_fast | >= 3 |  | - | - | 6.996 to 7.726 | schematic |
 
-Two failures of that run were mended after it and are not in the table: pd_current at slow
-read 1,263 uA because the power-down operating point settled on a false state of the clock
-gate's timer under signoff's HSPICE mode; with both timers started discharged the same bench
-reads 0.0153, 0.0027 and 0.101 uA at tt, slow and fast (`signoff sim signoff/kobrel.toml
-pdcurrent --corner C`, design log row 34). The planted circuit fault was not caught, since its
-patch still edited the bias schematic that the macro no longer simulates; it now draws the
-bias resistor at twice its length in layout/kobrel_core.py (design log row 35).
+The rows from enable_pulse_runts down are
+the design's own, from signoff/kobrel.toml. The same run measured loop-gain frequency
+errors of +2.7 to +2.8 ppm at tt, -10.2 to -10.0 ppm at slow and +16.8 to +16.9 ppm at
+fast, and -Re(Zc)/Rm of 6.1 to 6.3 at tt, 4.8 to 4.9 at slow and 7.8 to 8.1 at fast. The
+stability bench's least margins were the slicer's self-bias loop (87.2, 68.2 and 91.7
+degrees at tt, slow and fast); the amplifier's self-bias loop had 95.1, 95.6 and 95.0
+degrees, and the beta multiplier's return ratio was 0.51, 0.50 and 0.52. The running
+current is bounded at the typical corner only; the same top bench read 187.1 uA at slow
+and 419.5 uA at fast. The drawn slicer's Schmitt window (signoff/kobrel_slicer.toml,
+stretch rows) was 48.8, 112.7 and 182.7 mV at slow, tt and fast, with its first stage's
+rest point 19.3 to 94.2 mV inside either edge.
 
-The rows from detector_rest down, with dc_settle_hot and loop_gain_mismatch_fast, are the
-design's own, from signoff/kobrel.toml. The same run measured loop-gain frequency errors of
-+2.6 to +2.7 ppm at tt, -10.2 to -10.1 ppm at slow and +16.8 to +16.9 ppm at fast, and
--Re(Zc)/Rm of 6.1 to 6.4 at tt, 4.8 to 4.9 at slow and 7.8 to 8.1 at fast. The stability
-bench's least margins were the slicer's self-bias loop (92.5, 80.8 and 94.1 degrees at tt,
-slow and fast); the amplifier's self-bias loop had 94.9, 95.3 and 94.8 degrees, and the
-beta multiplier's return ratio was 0.51, 0.50 and 0.52. The running current is bounded at
-the typical corner only; the same top bench read 185.3 uA at slow and 419.1 uA at fast. The
-clock was qualified 65.9 us after EN at tt, 66.0 us at slow and 65.6 us at fast.
+The top and enable benches shorten the first qualification count of each run to its last
+64 cycles (benches/ctrl_fastforward.sv, a bench view of the logic; tests/test_fastforward.py):
+the qualifying edge, the runts around it and every later count run on the real logic,
+and the whole count from reset is run by `make wakeup` below. So RDY rises about 7 us after
+EN in those benches, not 66 us.
 
 ### Amplitude and drive level
 
-Steady amplitudes and the crystal's drive level (Rm times the mean square of the motional
-current) from the top bench of the same run, over the 5 us before EN falls, with the
-crystal started charge-neutral at 1.2 mA of motional current. The highest drive level over
-the corners is 69.0 uW, at fast; crystals of this size are commonly rated 100 to 200 uW.
+Amplitudes and the crystal's drive level (Rm times the mean square of the motional current)
+from the top bench of the same run, over the 5 us before EN falls at 24 us, with the
+crystal started charge-neutral at 1.2 mA of motional current. The envelope's own time
+constant is about 0.6 ms, so these are the amplitudes about 20 us after that start, not
+settled ones: XI moved by +0.03, -0.47 and -0.19 % over the 5 us before that window. The
+highest drive level over the corners is 60.7 uW, at fast; crystals of this size are
+commonly rated 100 to 200 uW.
 
 | corner | XI (V peak) | XO (V peak) | drive level (uW) |
 |---|---|---|---|
-| tt | 0.513 | 0.567 | 62.2 |
-| slow | 0.444 | 0.487 | 53.9 |
-| fast | 0.583 | 0.650 | 69.0 |
+| tt | 0.499 | 0.573 | 58.4 |
+| slow | 0.454 | 0.484 | 55.1 |
+| fast | 0.552 | 0.663 | 60.7 |
 
 The top bench at tt of the same run is plotted below (XI, EN and RDY, CLK): the clock is
-released after the count, EN falls at 80 us, and CLK stays low after the second EN rise at
-82 us.
+released after the shortened first count, EN falls at 24 us, and CLK stays low after the
+second EN rise at 26 us, since the second count runs whole.
 
 ![Top bench at typical](docs/wakeup_tt.png)
 
 ### Wake-up from a small amplitude
 
-`make wakeup` ran the whole macro with the logic from under 50 mV peak on XI to a qualified
-clock (docs/wakeup.md, blocks as their schematics): at tt from 41.3 mV, DET rose 160.1 us
-and RDY 224.3 us after EN; at slow from 38.6 mV, 248.7 us and 312.9 us. Neither run had a
-runt or a CLK edge before RDY. DET fell once within 70 ns of its first rise at both corners
-(the 16 MHz ripple on the held peak at the threshold), and the count started again.
+`make wakeup` ran the whole macro with the logic, counting the whole 1,024 cycles, from
+under 50 mV peak on XI to a qualified clock (docs/wakeup.md, blocks as their schematics,
+commit 13e3ff2's netlists): at tt from 41.2 mV, DET rose 160.7 us and RDY 224.9 us after
+EN; at slow from 38.6 mV, 248.9 us and 313.1 us. Neither run had a runt or a CLK edge
+before RDY. DET fell once within 70 ns of its first rise at both corners (the 16 MHz
+ripple on the held peak at the threshold), and the count started again.
 
 ![Wake-up envelopes](docs/wakeup_envelope.png)
 
 ### Mismatch, crossings, layout
 
-docs/mc200.md records the loop gain over 200 mismatch samples at slow, 1.5 V, and
-docs/crossings.md each block's shortest bench at ten crossings of the ranges: every row met
-where a figure came, and four pdcurrent runs at the cold crossings gave none (signoff/pending,
-crossings). The drawn
-amplifier, bias and slicer are pictured below, from the script's GDS; they take 1,813,
-1,534 and 2,206 um^2 (5,553 in all, against a 3,000 um^2 budget, pending as core_area),
-each clean in Magic's and KLayout's DRC and matched by netgen in single runs of `signoff run
-signoff/kobrel_amp.toml`, `kobrel_bias.toml` and `kobrel_slicer.toml` on the same layout (not in
-the CI run, which stopped before them).
+docs/mc200.md records the loop gain over 200 mismatch samples at slow, 1.5 V, at -40 and
+85 C: all 400 samples gave a figure, the least 3.864. docs/crossings.md records each
+block's shortest bench at ten crossings of the ranges: 70 runs, every row met, none voided
+by the simulator. The drawn amplifier, bias and slicer are pictured below, from the
+script's GDS; they take 1,813, 1,534 and 2,516 um^2 (5,863 in all, against a 3,000 um^2
+budget, pending as core_area), each clean in Magic's and KLayout's DRC and matched by
+netgen in the CI run above.
 
 ![Layout](docs/layout.png)
 
@@ -159,34 +163,37 @@ Other targets: `make tables` (gm/ID and inverter delay tables in build/tables), 
 amplifier, bias and slicer in build/gds, which `make signoff` draws first; Magic, netgen and
 KLayout check it) and `make layout-png` (docs/layout.png). Three records run outside CI, each
 writing its table with its run into docs/: `make wakeup` (the whole macro from 41 mV peak on
-XI to a qualified clock at slow and tt, about 90 minutes, docs/wakeup.md), `make mc200` (the
+XI to a qualified clock at slow and tt, about 55 minutes, docs/wakeup.md), `make mc200` (the
 loop gain over 200 mismatch samples at slow, 1.5 V, docs/mc200.md) and `make crossings`
 (each block's shortest bench at ten crossings of the ranges, docs/crossings.md).
 
 ## 4. Benches
 
 Each bench prints its figures as `name = number`. The times are wall-clock seconds of one
-run at tt in the CI run named above, with eight runs sharing the cores; the drawn amplifier
-and bias make the transistor benches two to four times slower than on the schematics.
+run at tt in the CI run named above, where the runs shared the eight cores with up to three
+other ngspice processes (the wake-up record and checks of the slicer). signoff's spec stage
+took 2,442 s of that run's 42 min; the decks' runs summed to 18,200 s (enable 9,387 s in
+six runs, detector 3,941 s in 33, top 2,663 s in three), against 36,600 s in the CI run
+of commit f6c396e (design log, section 8).
 
 | bench | what it runs | one run at tt |
 |---|---|---|
-| loopgain | return-ratio probe on the amplifier and feedback networks (kobrel/loopgain.py) | 4 s |
-| stability | phase margins of the amplifier's and slicer's self-bias loops, return ratio of the beta multiplier (kobrel/stability.py) | 20 s |
+| loopgain | return-ratio probe on the amplifier and feedback networks (kobrel/loopgain.py) | 3 s |
+| stability | phase margins of the amplifier's and slicer's self-bias loops, return ratio of the beta multiplier (kobrel/stability.py) | 11 s |
 | pulling | zero-phase frequency from the probe at 1.5 and 1.95 V | 5 s |
-| dcsettle | EN edge from power-down, crystal at rest, 40 us | 93 s |
-| ramp | supply ramps of 1 us and 1 ms, EN high and low, crystal at rest as C0, logic as its gate netlist | 152 s |
-| top | whole macro with the crystal: qualify, run, EN low, EN high again, 88 us, logic in d_cosim | 2,512 s |
-| gate | clock gate with CLKEN edges every 0.5 ns through the CLKR cycle | 119 s |
+| dcsettle | EN edge from power-down, crystal at rest, 40 us | 86 s |
+| ramp | supply ramps of 1 us and 1 ms, EN high and low, crystal at rest as C0, logic as its gate netlist, gear integration | 159 s |
+| top | whole macro with the crystal: qualify (first count shortened), run, EN low, EN high again, 32 us, logic in d_cosim | 865 s |
+| gate | clock gate with CLKEN edges every 0.5 ns through the CLKR cycle | 104 s |
 | pdcurrent | power-down current over 20 us, logic as its gate netlist, 85 C | 53 s |
-| detector | real bias, amplifier, peak detector and comparator on a 16 MHz drive | 299 s |
-| slicer | slicer duty and swing at 75 and 800 mV peak | 128 s |
-| enable | whole macro with the crystal, EN low for 130 or 205 ns just after the qualifying edge | 2,898 s |
+| detector | real bias, amplifier, peak detector and comparator on a 16 MHz drive swept at 8 and 16 mV/us, extrapolated to zero rate | 174 s |
+| slicer | slicer duty and swing at 75 and 800 mV peak | 288 s |
+| enable | whole macro with the crystal, EN low for 130 or 205 ns just after the qualifying edge (first count shortened), then the whole new count, 84 us | 1,661 s |
 
 The drawn blocks have their own configurations, each with DRC in Magic and KLayout, LVS in
-netgen and one row on the extracted block at tt, slow and fast: signoff/kobrel_amp.toml
+netgen and rows on the extracted block at tt, slow and fast: signoff/kobrel_amp.toml
 (amp_gm), kobrel_bias.toml (bias_current, with the planted layout fault) and
-kobrel_slicer.toml (slicer_trip).
+kobrel_slicer.toml (slicer_trip, and the Schmitt window as stretch rows).
 
 ## 5. Repository
 
