@@ -4,10 +4,10 @@ Kobrel is a crystal oscillator hard macro for a SKY130 microcontroller. One NMOS
 common-source amplifier with a PMOS current-source load and a res_xhigh_po gate-bias
 resistor drives the crystal between XI and XO, loaded by two on-chip MIM capacitors. A
 beta-multiplier constant-gm bias sets the amplifier's transconductance, a peak detector and
-comparator report the amplitude, an AC-coupled self-biased slicer squares XI, and a
-SystemVerilog qualification counter keeps the clock pin low, with no runt pulse, until the
-crystal has run 1,024 cycles above the detector threshold. One supply (1.5 to 1.95 V), core
-devices, -40 to 85 C, no trim.
+comparator report the amplitude, an AC-coupled self-biased slicer with a Schmitt squaring
+stage squares XI, and a SystemVerilog qualification counter keeps the clock pin low, with
+no runt pulse, until the crystal has run 1,024 cycles above the detector threshold. One
+supply (1.5 to 1.95 V), core devices, -40 to 85 C, no trim.
 
 ## 1. Block diagram
 
@@ -20,7 +20,7 @@ devices, -40 to 85 C, no trim.
       │              │ PMOS load  │    │
       │         Rf ~1 Mohm XI-XO, equaliser, power-down clamps
       │              └─────▲──────┘
-      ├──► slicer (AC-coupled, self-biased) ──► CLKR ──┬──► clock gate ──► CLK
+      ├──► slicer (AC-coupled, Schmitt) ─────► CLKR ──┬──► clock gate ──► CLK
       │                                               │    (latch + AND,
       └──► peak detector ──► VPK, VREF ──► cmp ──► DET │     sequencer)
                                                        ▼         ▲ │
