@@ -202,7 +202,8 @@ kobrel_slicer.toml (slicer_trip, and the Schmitt window as stretch rows).
 | cells/ | one hand-written SPICE subcircuit a block; kobrel_top.spice joins them |
 | layout/ | gdstk script of the drawn amplifier, bias and slicer; its plot |
 | rtl/ | kobrel_ctrl.sv and its synthesis script |
-| benches/ | ngspice decks, the crystal model, command and post scripts |
+| benches/ | ngspice decks, the crystal model, command and post scripts; logic/ the Icarus bench and reset test of kobrel_ctrl; ctrl_fastforward.sv the bench view of the logic |
+| flow/ | the kit's stock OpenROAD flow for kobrel_ctrl on sky130hd: config.mk, constraint.sdc, run.py |
 | kobrel/ | Python: simulation helper, return-ratio probe, clock and settling measurements, tables |
 | tests/ | pytest; cases/ the project's own inputs, faults/ planted bugs |
 | signoff/ | configuration, locked limits copy, pending list |

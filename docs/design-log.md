@@ -97,3 +97,4 @@ the other blocks as their schematics.
 | 43 | A coupling capacitor of 1.15 pF with the 1.3 Mohm resistor (the former time constant) took dc_settle from 2.0 to 6.6 us at tt; 0.58 pF gave 4.7 us. | When the slicer turns on, its input steps by about 0.6 V and kicks XI through the capacitor; the amplifier turns the millivolts on XI into about 100 mV on XO, which recovers through its 1 Mohm bias loop. | The coupling capacitor stays 0.29 pF: high-pass 6 MHz with the stage's gain (0.94 at 16 MHz); dc_settle 3.5 to 3.7 us. | signoff sim dcsettle at tt and slow, extracted: 3.549 and 3.678 us; slicer at tt and slow: duty 50.60 and 49.28 % at 75 mV |
 | 44 | Ramp bench at slow with the new slicer: startup_ramp 25.9 us; the slicer's input ran to -1.9 MV at VDD 0.86 V in the 1 ms ramp. | A trapezoidal step of up to 1 us through the supply ramp: at 570.47 us one step took the input from 0.32 V to -32 V, and the resistor model's voltage coefficients held it there. Standalone, a 0.2 us step or gear integration with 1 us steps both stayed at 0.71 V. | Gear integration in the ramp deck, where the crystal is at rest as C0 and no oscillation is read. | signoff sim ramp: 1.52, 3.56 and 2.46 us at tt, slow and fast, CLK and RDY low |
 | 45 | CI still took 42 min 10 s against the 30-minute aim after rows 37 to 42 (from 92 min). | The decks' runs summed to 18,200 s: the enable bench 9,387 s in six runs (its 64 us second count must run whole at transistor level, about 1,650 s a run), the detector 3,941 s in 33, the top 2,663 s in three; the whole-macro deck still spends about half its device time in the kit's 26 poly-resistor segments (row 39). Up to three other ngspice runs shared the machine during this CI run. | Not mended: the remaining steps each cost accuracy or coverage that a row reads (row 40), or a redesign of the slicer's current-limit resistors and the amplifier's gate resistor into fewer segments. | .ci/run of commit 13e3ff2 on a clean clone, empty HOME: exit 0, SIGNOFF OPEN (kobrel), PASS (kobrel_amp, kobrel_bias, kobrel_slicer) |
+| 46 | On the way to row 41, two Schmitt squaring stages failed: a keeper of weak long transistors (W 0.42, L 4 and 8) gave windows of 476, 168 and 122 mV at slow, tt and fast, off-centre by up to 122 mV; a switched unit sharing the stage's head and sink resistors held second 0.38 to 0.6 V from a rail at rest, with a gain of 13 to 20. | The keeper was not current-limited while the stage's current varies about 40-fold over corners; the shared resistors starved the holding side. | The switched unit is built from the stage's own kind of current-limited unit, with its own 18 and 12 kohm; a single 0.42/0.5 NMOS instead of a two-device stack, so no node floats in power-down. | standalone threshold sweeps of the slicer schematic at slow, tt and fast; benches/slicer_hysteresis.spice |
