@@ -207,4 +207,4 @@ kobrel_slicer.toml (slicer_trip, and the Schmitt window as stretch rows).
 | kobrel/ | Python: simulation helper, return-ratio probe, clock and settling measurements, tables |
 | tests/ | pytest; cases/ the project's own inputs, faults/ planted bugs |
 | signoff/ | configuration, locked limits copy, pending list |
-| docs/ | design log, review table, wake-up, mismatch and crossing records, layout picture |
+| docs/ | datasheet (first edition, without the model), design log, review table, wake-up, mismatch and crossing records, plots |
