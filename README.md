@@ -34,11 +34,13 @@ supply (1.5 to 1.95 V), core devices, -40 to 85 C, no trim.
 The table below gives each measured row at the typical (tt, 1.8 V, 27 C), slow (ss, 1.5 V,
 -40 C, res and cap high) and fast (ff, 1.95 V, 85 C, res and cap low) corners. A range
 spans the temperatures, parameters or mismatch samples that the row runs at that corner.
-Every figure comes from one run, the `.ci/run` of commit 13e3ff2 on a clean clone with an
-empty HOME (2026-12-25, 42 min 10 s, exit 0): SIGNOFF OPEN on signoff/kobrel.toml, whose
-only open items are the eight rows of the model, the logic bench and the flow (not built
-yet, signoff/pending), and SIGNOFF PASS on signoff/kobrel_amp.toml, kobrel_bias.toml and
-kobrel_slicer.toml. The amplifier, the bias and the slicer are simulated as their
+Every figure comes from one run, the `.ci/run` of commit 38e4b63 on a clean clone with an
+empty HOME (2026-12-25, 43 min 34 s, exit 0): SIGNOFF OPEN on signoff/kobrel.toml, whose
+only open items are the model's two rows, startup_time and model_rneg (not built yet,
+signoff/pending), with both planted faults caught, and SIGNOFF PASS on
+signoff/kobrel_amp.toml, kobrel_bias.toml and kobrel_slicer.toml. The analog rows read the
+same, to every digit of the table, as in the run of commit 13e3ff2 before the logic bench
+and the flow were added. The amplifier, the bias and the slicer are simulated as their
 extracted layouts (capacitance only, from `make layout`); the detector, comparator,
 capacitors, clock gate and logic as their schematics, so signoff labels a row "schematic"
 whenever one of those is in its bench, and "configured" where every cell is drawn. The
@@ -53,11 +55,17 @@ build/signoff/kobrel/spec/values.csv.
 | duty_cycle | >= 45, <= 55 | % | 50.77 | 52.01 | 50.65 | schematic |
 | runt_transistor | <= 0 |  | 0 | 0 | 0 | schematic |
 | runt_gate | <= 0 |  | 0 | 0 | 0 | schematic |
+| runt_logic | <= 0 |  | 0 | - | - | configured |
 | pd_current | <= 1 | uA | 0.01529 | 0.002722 | 0.1011 | schematic |
 | run_current | <= 400 | uA | 296 | - | - | schematic |
 | startup_ramp | <= 10 | us | 1.52 | 3.56 | 2.46 | schematic |
 | stability_margin | >= 45 | deg | 87.17 | 68.23 | 91.74 | schematic |
 | bias_loop | <= 0.9 |  | 0.5093 | 0.4999 | 0.5215 | schematic |
+| logic_bench | <= 0 |  | 0 | - | - | configured |
+| logic_reset | <= 0 |  | 0 | - | - | configured |
+| flow_violations | <= 0 |  | 0 | - | - | configured |
+| flow_setup_slack | >= 0 | ns | 3.819 | - | - | configured |
+| flow_hold_slack | >= 0 | ns | 0.0834 | - | - | configured |
 | supply_pulling | <= 2 | ppm | 0.08408 | 0.06188 | 0.05245 | schematic |
 | enable_pulse_runts | <= 0 |  | 0 | 0 | 0 | schematic |
 | enable_pulse_early | <= 0 |  | 0 | 0 | 0 | schematic |
@@ -170,25 +178,27 @@ loop gain over 200 mismatch samples at slow, 1.5 V, docs/mc200.md) and `make cro
 ## 4. Benches
 
 Each bench prints its figures as `name = number`. The times are wall-clock seconds of one
-run at tt in the CI run named above, where the runs shared the eight cores with up to three
-other ngspice processes (the wake-up record and checks of the slicer). signoff's spec stage
-took 2,442 s of that run's 42 min; the decks' runs summed to 18,200 s (enable 9,387 s in
-six runs, detector 3,941 s in 33, top 2,663 s in three), against 36,600 s in the CI run
-of commit f6c396e (design log, section 8).
+run at tt in the CI run named above, where the runs shared the eight cores with up to two
+other processes of a model under development. signoff's spec stage took 2,523 s of that
+run's 43.6 min; the decks' runs summed to 18,800 s (enable 9,362 s in six runs, detector
+4,731 s in 33, top 2,503 s in three), against 36,600 s in the CI run of commit f6c396e
+(design log, section 8), and CI's 30-minute aim is not met (signoff/pending, ci_time).
 
 | bench | what it runs | one run at tt |
 |---|---|---|
 | loopgain | return-ratio probe on the amplifier and feedback networks (kobrel/loopgain.py) | 3 s |
-| stability | phase margins of the amplifier's and slicer's self-bias loops, return ratio of the beta multiplier (kobrel/stability.py) | 11 s |
-| pulling | zero-phase frequency from the probe at 1.5 and 1.95 V | 5 s |
-| dcsettle | EN edge from power-down, crystal at rest, 40 us | 86 s |
-| ramp | supply ramps of 1 us and 1 ms, EN high and low, crystal at rest as C0, logic as its gate netlist, gear integration | 159 s |
-| top | whole macro with the crystal: qualify (first count shortened), run, EN low, EN high again, 32 us, logic in d_cosim | 865 s |
-| gate | clock gate with CLKEN edges every 0.5 ns through the CLKR cycle | 104 s |
-| pdcurrent | power-down current over 20 us, logic as its gate netlist, 85 C | 53 s |
-| detector | real bias, amplifier, peak detector and comparator on a 16 MHz drive swept at 8 and 16 mV/us, extrapolated to zero rate | 174 s |
-| slicer | slicer duty and swing at 75 and 800 mV peak | 288 s |
-| enable | whole macro with the crystal, EN low for 130 or 205 ns just after the qualifying edge (first count shortened), then the whole new count, 84 us | 1,661 s |
+| stability | phase margins of the amplifier's and slicer's self-bias loops, return ratio of the beta multiplier (kobrel/stability.py) | 12 s |
+| pulling | zero-phase frequency from the probe at 1.5 and 1.95 V | 6 s |
+| dcsettle | EN edge from power-down, crystal at rest, 40 us | 79 s |
+| ramp | supply ramps of 1 us and 1 ms, EN high and low, crystal at rest as C0, logic as its gate netlist, gear integration | 160 s |
+| top | whole macro with the crystal: qualify (first count shortened), run, EN low, EN high again, 32 us, logic in d_cosim | 827 s |
+| gate | clock gate with CLKEN edges every 0.5 ns through the CLKR cycle | 94 s |
+| pdcurrent | power-down current over 20 us, logic as its gate netlist, 85 C | 47 s |
+| detector | real bias, amplifier, peak detector and comparator on a 16 MHz drive swept at 8 and 16 mV/us, extrapolated to zero rate | 137 s |
+| slicer | slicer duty and swing at 75 and 800 mV peak | 318 s |
+| enable | whole macro with the crystal, EN low for 130 or 205 ns just after the qualifying edge (first count shortened), then the whole new count, 84 us | 1,660 s |
+| logic | Icarus: self-checking bench of kobrel_ctrl around a behavioural analog, clock gate and sequencer, and a reset test (benches/logic.py); no corners | 7 s |
+| flow | the kit's stock OpenROAD flow for kobrel_ctrl on sky130hd, slow and fast corners with a 5 % derate (flow/run.py); no corners | 123 s |
 
 The drawn blocks have their own configurations, each with DRC in Magic and KLayout, LVS in
 netgen and rows on the extracted block at tt, slow and fast: signoff/kobrel_amp.toml

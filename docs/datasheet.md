@@ -49,7 +49,7 @@ of the temperature range at every corner.
 
 ## 5. Electrical characteristics
 
-From the `.ci/run` of commit 13e3ff2 (clean clone, 2026-12-25, signoff/kobrel.toml),
+From the `.ci/run` of commit 38e4b63 (clean clone, 2026-12-25, signoff/kobrel.toml; the README's table comes from the same run),
 amplifier, bias and slicer extracted, the other blocks schematic, logic as RTL in d_cosim
 or as its gate netlist (ramp, pdcurrent). A range spans temperatures, parameters or
 mismatch samples.
@@ -81,13 +81,13 @@ The slicer's Schmitt window, referred to its first stage's output, is 112.7 / 48
 
 | characteristic | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| DC settle from the EN edge, crystal at rest | <= 10 us | 3.55 us | 3.68 us | 2.84 us | CI run of 13e3ff2 |
+| DC settle from the EN edge, crystal at rest | <= 10 us | 3.55 us | 3.68 us | 2.84 us | CI run of 38e4b63 |
 | DC settle, slow corner at 85 C | <= 10 us | - | 3.56 us | - | same |
 | self-biased blocks settled after a 1 us or 1 ms supply ramp, EN high | <= 10 us | 1.52 us | 3.56 us | 2.46 us | same |
 | EN to RDY from a 41 / 39 mV start, whole count | (5 ms, model pending) | 224.9 us | 313.1 us | not run | make wakeup, docs/wakeup.md |
 | EN to DET from the same start | - | 160.7 us | 248.9 us | not run | same |
 | CLKR cycles from DET to RDY | 1,024 plus synchronisers | 1,028 | 1,028 | not run | same |
-| cycles to requalify after an EN-low pulse | 1,024 plus synchronisers | 1,030 | 1,030 | 1,030 | enable bench, CI run of 13e3ff2 |
+| cycles to requalify after an EN-low pulse | 1,024 plus synchronisers | 1,030 | 1,030 | 1,030 | enable bench, CI run of 38e4b63 |
 | analog off time after such a pulse (minimum-off timer) | - | 1.31 us | 1.68 us | 1.10 us | same |
 
 The start-up time from a noise-level start (row startup_time, 5 ms) needs the model and is
@@ -101,7 +101,7 @@ the qualifying edge, with no failure (section 10).
 
 ## 7. Amplitude and drive level
 
-From the top bench of the CI run of 13e3ff2, over the 5 us before EN falls, with the
+From the top bench of the CI run of 38e4b63, over the 5 us before EN falls, with the
 crystal started charge-neutral at 1.2 mA of motional current (about 20 us earlier): not a
 settled amplitude, since the envelope's own time constant is about 0.6 ms; XI's amplitude
 moved by +0.03, -0.47 and -0.19 % over the 5 us before. The settled amplitude from the
@@ -131,16 +131,16 @@ at ten crossings of process, supply, temperature and passives, 70 runs, every ro
 ## 10. Logic
 
 kobrel_ctrl (rtl/kobrel_ctrl.sv): Icarus bench benches/logic.py (failures 0, runts 0,
-unknown outputs after reset 0; `signoff sim signoff/kobrel.toml logic` on commit 38e4b63).
+unknown outputs after reset 0; CI run of 38e4b63).
 The kit's stock OpenROAD flow on sky130hd (flow/run.py, slow ss_100C_1v60 and fast
 ff_n40C_1v95, 5 % derate): 0 violations, setup slack 3.819 ns (slow), hold slack
-0.083 ns (fast) (`signoff sim signoff/kobrel.toml flow`, same commit).
+0.083 ns (fast) (same run).
 
 ## 11. Layout
 
 The amplifier, bias and slicer are drawn by layout/kobrel_core.py: 1,813, 1,534 and
 2,516 um^2, 5,863 um^2 in all, each clean in Magic's and KLayout's DRC and matched by
-netgen (CI run of 13e3ff2). The detector, comparator, capacitor arrays, clock gate and logic
+netgen (CI run of 38e4b63). The detector, comparator, capacitor arrays, clock gate and logic
 are not drawn.
 
 ![Layout](layout.png)
@@ -155,4 +155,4 @@ are not drawn.
   RTL level only (en_low_sweep).
 - A plot of the loop gain over corners and of the model's start-up envelope against the
   transistor run are not made yet.
-- CI takes about 42 minutes against the 30 that issue 6 sets (signoff/pending, ci_time).
+- CI takes about 43 minutes against the 30 that issue 6 sets (signoff/pending, ci_time).
