@@ -1,0 +1,168 @@
+# ----------------------------------------------------------------------------
+# tests/test_model.py  the oscillator model against hand-solved cases
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from kobrel import loopgain, model  # noqa: E402
+
+F = 16e6
+W = 2 * np.pi * F
+C1 = C2 = 18e-12
+C0 = 3e-12
+GM = 1.4e-3
+
+
+def ideal(gm=GM):
+    """A pure transconductance: y21 = gm, no input or output conductance."""
+    return np.array([[0, 0], [gm, 0]], dtype=complex)
+
+
+# ---- closed form ------------------------------------------------------------------
+
+def test_ideal_pierce_by_hand():
+    # 1.4e-3 / ((2 pi 16e6)^2 * 18e-12 * 18e-12) = 427.546 ohm, worked on paper
+    rneg = model.negative_resistance(ideal(), F, C1, C2, 0.0)
+    assert rneg == pytest.approx(427.546, rel=1e-5)
+    assert rneg == pytest.approx(model.ideal_pierce_rneg(GM, F, C1, C2), rel=1e-12)
+    # the reactance is that of C1 and C2 in series
+    z = model.circuit_impedance(ideal(), F, C1, C2, 0.0)
+    assert np.imag(z) == pytest.approx(-1 / (W * C1 * C2 / (C1 + C2)), rel=1e-12)
+
+
+def test_swapped_sign_gives_loss():
+    assert model.negative_resistance(ideal(-GM), F, C1, C2) == pytest.approx(-427.546, rel=1e-5)
+
+
+def test_unequal_capacitors_not_doubled():
+    # C2 twice C1 halves the negative resistance
+    assert model.negative_resistance(ideal(), F, C1, 2 * C2) == pytest.approx(427.546 / 2,
+                                                                              rel=1e-5)
+
+
+def test_with_c0_exact_expression():
+    # pure gm with C0: -Re Zc = gm C1 C2 / ((gm C0)^2 + w^2 (C1 C2 + C0 (C1 + C2))^2)
+    want = GM * C1 * C2 / ((GM * C0) ** 2 + W ** 2 * (C1 * C2 + C0 * (C1 + C2)) ** 2)
+    assert model.negative_resistance(ideal(), F, C1, C2, C0) == pytest.approx(want, rel=1e-9)
+
+
+def test_closed_form_matches_probe_algebra():
+    # a full y matrix with every term; the probe's floating impedance is other algebra
+    y = np.array([[2e-6 + 1j * W * 0.4e-12, -1e-6 - 1j * W * 0.1e-12],
+                  [2.5e-3 - 1j * 1e-4, 8e-5 + 1j * W * 0.3e-12]])
+    total = y + np.array([[1j * W * (C1 + C0), -1j * W * C0], [-1j * W * C0, 1j * W * (C2 + C0)]])
+    assert model.circuit_impedance(y, F, C1, C2, C0) == pytest.approx(
+        loopgain.floating_impedance(total), rel=1e-12)
+
+
+def test_loop_gain_of_ideal_pierce_on_crystal():
+    # architecture.md: an ideal 1.40 mS stage on 18 + 18 pF has a true loop gain of 3.00,
+    # 0.466 mS is critical
+    crystal = loopgain.read_crystal()
+    f0 = model.oscillation_frequency(ideal(), crystal, C1, C2, crystal.c0)
+    assert 1 / model.critical_scale(ideal(), f0, crystal.rm, C1, C2, crystal.c0) == \
+        pytest.approx(3.00, rel=0.01)
+    f0 = model.oscillation_frequency(ideal(0.466e-3), crystal, C1, C2, crystal.c0)
+    assert model.negative_resistance(ideal(0.466e-3), f0, C1, C2, crystal.c0) == \
+        pytest.approx(crystal.rm, rel=0.01)
+    # the crystal sees 9 pF: f0 is its load frequency
+    assert f0 == pytest.approx(crystal.fl, rel=2e-6)
+
+
+# ---- describing function ----------------------------------------------------------
+
+def test_hard_limiter_four_over_pi():
+    current = lambda v: 1e-4 * np.sign(v)  # noqa: E731
+    for amplitude in (0.01, 0.3):
+        assert model.describing_function(current, amplitude) * amplitude / 1e-4 == \
+            pytest.approx(4 / np.pi, rel=1e-4)
+
+
+def test_linear_and_half_wave():
+    assert model.describing_function(lambda v: 2e-3 * v, 0.5) == pytest.approx(2e-3, rel=1e-9)
+    # a half-wave rectifier passes half the fundamental...
+    half = lambda v: 2e-3 * np.maximum(v, 0)  # noqa: E731
+    assert model.describing_function(half, 0.5) == pytest.approx(1e-3, rel=1e-4)
+    # ...and with the DC held by a shift it is a class-C stage: less again
+    assert model.describing_function(half, 0.5, shift=True) < 0.9e-3
+
+
+def test_current_limited_amplitude():
+    # saturating stage i = gm clip(v, -a, a): N / gm = (2/pi)(asin r + r sqrt(1 - r^2)),
+    # r = a / A; at k = 1/3, r = 0.264932 (bisection on the formula), A = 3.77455 a
+    a = 0.05
+    current = lambda v: GM * np.clip(v, -a, a)  # noqa: E731
+    n0 = model.describing_function(current, 1e-4, shift=True)
+    amplitude = model.steady_amplitude(
+        lambda x: model.describing_function(current, x, shift=True) / n0, 1 / 3, 1e-4, 2.0)
+    r = a / amplitude
+    assert 2 / np.pi * (np.arcsin(r) + r * np.sqrt(1 - r * r)) == pytest.approx(1 / 3, rel=1e-4)
+    assert amplitude == pytest.approx(3.77455 * a, rel=1e-4)
+
+
+# ---- start-up -----------------------------------------------------------------------
+
+def test_growth_time():
+    # ln(1000) / 1000 per s = 6.9078 ms
+    assert model.growth_time(1000.0, 1e-6, 1e-3) == pytest.approx(6.907755e-3, rel=1e-6)
+    assert model.envelope_time(lambda a: 1000.0, 1e-6, 1e-3) == pytest.approx(6.907755e-3,
+                                                                               rel=1e-6)
+
+
+def test_growth_rate_sign_and_factor():
+    # (400 - 80) / (2 * 0.02) = 8000 per s
+    assert model.growth_rate(400.0, 80.0, 0.02) == pytest.approx(8000.0, rel=1e-12)
+    assert model.growth_rate(40.0, 80.0, 0.02) < 0
+
+
+def test_startup_sum():
+    want = 10e-6 + 1e-3 + (1024 + model.SYNC_CYCLES) / 16e6
+    assert model.startup_time(10e-6, 1e-3, 16e6) == pytest.approx(want, rel=1e-12)
+
+
+def test_noise_start_equipartition():
+    # motional current rms sqrt(kT / Lm) at 300 K, peak sqrt(2) of it, times 1 V/A
+    lm = 0.0238773645893
+    want = np.sqrt(2 * model.K_BOLTZMANN * 300.0 / lm)
+    assert model.noise_start(80.0, lm, 300.0 - 273.15, 1.0) == pytest.approx(want, rel=1e-9)
+    assert model.noise_bandwidth(80.0, lm) == pytest.approx(837.58, rel=1e-4)
+
+
+# ---- bad inputs -----------------------------------------------------------------------
+
+@pytest.mark.parametrize("y", [None, [[0, 0], [1e-3]], [[0, 0], [np.nan, 0]], "y21",
+                               np.zeros((3, 3))])
+def test_garbled_y_raises(y):
+    with pytest.raises(model.ModelError):
+        model.negative_resistance(y, F, C1, C2)
+
+
+@pytest.mark.parametrize("c1, c2, c0", [(-1e-12, C2, 0), (C1, None, 0), (C1, C2, np.nan),
+                                        (C1, "18p", 0)])
+def test_bad_capacitors_raise(c1, c2, c0):
+    with pytest.raises(model.ModelError):
+        model.circuit_impedance(ideal(), F, c1, c2, c0)
+
+
+def test_bad_start_up_inputs_raise():
+    with pytest.raises(model.ModelError):
+        model.growth_time(-5.0, 1e-6, 1e-3)
+    with pytest.raises(model.ModelError):
+        model.growth_time(1000.0, 1e-3, 1e-6)
+    with pytest.raises(model.ModelError):
+        model.envelope_time(lambda a: 1000.0 if a < 1e-4 else -1.0, 1e-6, 1e-3)
+    with pytest.raises(model.ModelError):
+        model.startup_time(None, 1e-3, 16e6)
+    with pytest.raises(model.ModelError):
+        model.characteristic([0, 1, 0.5, 2], [0, 1, 2, 3], 0.5)
+
+
+def test_no_oscillation_raises():
+    crystal = loopgain.read_crystal()
+    with pytest.raises(model.ModelError):
+        model.critical_scale(ideal(0.2e-3), crystal.fl, crystal.rm, C1, C2, crystal.c0)
