@@ -75,6 +75,59 @@ wrdata large.txt i(Vhold_xo)
 """
 
 
+NOISE = """\
+* phase-noise estimate: open-circuit noise emf of the circuit side across XI-XO,
+* the motional arm removed (C0 kept); poly resistor check
+{includes}
+{network_a}
+{feedback}
+Cmodel_c0 xi xo {c0:.6g}
+* a lone res_xhigh_po, the kind of Rf, carrying 1 uA: its .noise must be 4kTR
+Imodel_check 0 model_check dc 1u ac 1
+* the noise analysis's input: a current across the arm's terminals, no DC
+Imodel_in xi xo dc 0 ac 1
+Xmodel_check model_check 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=150
+* the default solver: KLU breaks .noise (tool-notes.md)
+.option sparse
+.control
+set num_threads=1
+op
+let r_check = v(model_check) / 1u
+echo "noise_r_check = $&r_check"
+noise v(xi,xo) Imodel_in lin 2 {f0:.10g} {f1:.10g}
+setplot noise1
+let emf = onoise_spectrum[0]
+echo "noise_emf = $&emf"
+* at 1 kHz, below the corner of the resistor's own capacitance to its body
+noise v(model_check) Imodel_check lin 2 1e3 1.001e3
+setplot noise3
+let check = onoise_spectrum[0]
+echo "noise_check = $&check"
+.endc
+.end
+"""
+PN_OFFSET = 1e3  # Hz
+
+
+def circuit_noise(network_a, feedback, c0, f0, folder, includes, temp):
+    """Noise emf density (V^2/Hz) of the circuit side across XI-XO at f0."""
+    deck = NOISE.format(includes="\n".join(f".include {p}" for p in includes),
+                        network_a=network_a.strip(), feedback=feedback.strip(), c0=c0,
+                        f0=f0, f1=f0 * 1.000001)
+    found = spice.figures(spice.run(deck, folder, name="noise"))
+    for name in ("noise_r_check", "noise_emf", "noise_check"):
+        if name not in found:
+            raise model.ModelError(f"the noise run printed no {name}")
+    # the kit's res_xhigh_po read 1.8 to 1.9 nV/rtHz at 1 kHz against the 128 to 136
+    # nV/rtHz of its 4kTR at tt, slow and fast: its noise is lost in ngspice, so the
+    # estimate is withheld (a warning, not a failure of the bench's other figures)
+    want = 4 * model.K_BOLTZMANN * (temp + 273.15) * found["noise_r_check"]
+    if not 0.8 < found["noise_check"] ** 2 / want < 1.25:
+        return None, (f"res_xhigh_po makes {found['noise_check']:.3g} V/rtHz of noise, not the "
+                      f"{want ** 0.5:.3g} of its 4kTR: the phase-noise estimate is withheld")
+    return found["noise_emf"] ** 2, None
+
+
 def fail(message):
     print(f"model: error: {message}", file=sys.stderr)
     sys.exit(1)
@@ -168,6 +221,15 @@ def main():
         probe = loopgain.probe_crystal(network_a, bench.FEEDBACK.format(cstray=crystal.cstray),
                                        folder / "probe", crystal, includes=includes,
                                        rails=(0.0, vdd))
+        # 4. phase-noise estimate
+        feedback = bench.FEEDBACK.format(cstray=crystal.cstray)
+        emf, why = circuit_noise(network_a, feedback, crystal.c0, result.f0_hz,
+                                 folder / "noise", includes, temp)
+        if why is None:
+            factor = model.noise_factor(emf, crystal.rm, temp)
+            pn = model.leeson(PN_OFFSET, result.f0_hz, crystal.q, factor, result.drive_w, temp)
+        else:
+            done.warnings.append(why)
     except (loopgain.LoopGainError, model.ModelError, spice.SpiceError) as error:
         fail(str(error))
 
@@ -207,6 +269,9 @@ def main():
         ("i_bias_ua", i_bias * 1e6),
         ("i_supply_ua", op["large_i_supply"] * 1e6),
     ]
+    if why is None:
+        # an estimate: Leeson's form on the .noise figure, ngspice has no periodic noise
+        lines += [("pn_1khz_dbc_estimate", pn), ("noise_factor", factor)]
     for name, value in lines:
         print(f"{name} = {value:.6g}")
 

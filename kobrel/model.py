@@ -337,3 +337,24 @@ def run(ya, crystal, c1, c2, c0, current, temp_c, v_threshold, t_settle,
                   growth_small_signal_s=growth_time(sigma, v_noise, v_threshold),
                   startup_s=startup_time(t_settle, growth, f0), amplitude_v=amplitude,
                   drive_w=drive)
+
+
+# ---- Phase noise: an estimate -------------------------------------------------
+
+def noise_factor(emf_density, rm, temp_c):
+    """F = 1 + S_amp / (4 k T Rm): the circuit side's open-circuit noise emf across XI-XO
+    (V^2/Hz, from .noise with the motional arm removed) against Rm's own thermal noise."""
+    kelvin = float(temp_c) + 273.15
+    if not np.isfinite(float(emf_density)) or float(emf_density) < 0:
+        raise ModelError(f"noise density must be a number >= 0, not {emf_density!r}")
+    return 1 + float(emf_density) / (4 * K_BOLTZMANN * kelvin * _positive("Rm", rm))
+
+
+def leeson(offset, f0, q, factor, power, temp_c):
+    """Estimate, not a periodic noise analysis: Leeson's form without flicker,
+    L(df) = F k T / (2 P) (1 + (f0 / (2 Q df))^2), P the power in Rm, in dBc/Hz."""
+    kelvin = float(temp_c) + 273.15
+    ratio = _positive("f0", f0) / (2 * _positive("Q", q) * _positive("offset", offset))
+    value = _positive("noise factor", factor) * K_BOLTZMANN * kelvin / \
+        (2 * _positive("power", power)) * (1 + ratio ** 2)
+    return float(10 * np.log10(value))

@@ -166,3 +166,12 @@ def test_no_oscillation_raises():
     crystal = loopgain.read_crystal()
     with pytest.raises(model.ModelError):
         model.critical_scale(ideal(0.2e-3), crystal.fl, crystal.rm, C1, C2, crystal.c0)
+
+
+def test_leeson_estimate():
+    # F = 2, 100 uW, 300 K, Q = 30,000, 1 kHz: 2 k 300 / 2e-4 = 4.1419e-17, times
+    # 1 + (16e6 / 6e7)^2 = 1.071111: 4.4365e-17, -163.530 dBc/Hz
+    assert model.leeson(1e3, 16e6, 3e4, 2.0, 1e-4, 300 - 273.15) == pytest.approx(-163.530,
+                                                                                abs=0.01)
+    assert model.noise_factor(4 * model.K_BOLTZMANN * 300 * 80, 80, 300 - 273.15) == \
+        pytest.approx(2.0, rel=1e-12)
