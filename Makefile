@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC   := build/logic
 
-.PHONY: all setup logic layout layout-png tables demo check test signoff plots mc200 crossings wakeup clean
+.PHONY: all setup logic layout layout-png tables demo check test signoff plots mc200 crossings wakeup model-wakeup clean
 
 all: logic
 
@@ -72,6 +72,21 @@ demo: $(PACKAGES) logic layout
 wakeup: $(PACKAGES) logic layout
 	$(PYTHON) benches/wakeup.py --out docs/wakeup.md slow tt
 	$(PYTHON) benches/wakeup_plot.py docs/wakeup_envelope.png slow tt
+
+# ---- The model's start-up against the wake-up record (standalone) ---------------
+
+# Needs the transistor runs of `make wakeup` in build/wakeup/; runs the model bench
+# at slow and tt (a few minutes each, in parallel) and compares.
+MODEL_WAKEUP := build/model_wakeup
+
+model-wakeup: $(PACKAGES) logic layout
+	@test -f build/wakeup/tt/wakeup.txt -a -f build/wakeup/slow/wakeup.txt || \
+	  { echo "model-wakeup: run make wakeup first (build/wakeup/CORNER/wakeup.txt)" >&2; exit 1; }
+	$(SIGNOFF) sim signoff/kobrel.toml model --corner tt --samples 0 --out $(MODEL_WAKEUP)/tt & tt=$$!; \
+	$(SIGNOFF) sim signoff/kobrel.toml model --corner slow --samples 0 --out $(MODEL_WAKEUP)/slow & slow=$$!; \
+	wait $$tt; a=$$?; wait $$slow; b=$$?; test $$a = 0 -a $$b = 0
+	$(PYTHON) benches/model_wakeup.py --out docs/model_wakeup.md --plot docs/model_wakeup.png \
+	  tt=$(MODEL_WAKEUP)/tt/spec/model/tt slow=$(MODEL_WAKEUP)/slow/spec/model/slow
 
 # ---- Tests and sign-off ------------------------------------------------------
 

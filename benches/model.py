@@ -5,28 +5,34 @@
 """Command bench: one corner a run, every simulation through $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST in $SIGNOFF_DIR; nothing is shared with other benches or cached.
 
-Simulations (network (a) is the loopgain bench's: bias, amplifier, slicer,
-peak detector and comparator, enabled):
-  1. yparams: the amplifier's y-parameters around 16 MHz, each port held at its
-     operating point (kobrel.loopgain.measure), and the MIM capacitors C1, C2 of
-     kobrel_caps alone, at this corner's cap corner;
-  2. large: the current that the amplifier sinks from XO, XO held at its
-     operating point, against XI swept over the supply (DC): the large-signal
-     characteristic, and the load's bias current where XI = 0 turns the NMOS off;
-  3. probe: the transistor figure of Re(Zc), kobrel.loopgain.probe_crystal as
-     the loopgain bench runs it (caps and pin strays as network (b)).
+Network (a) is the loopgain bench's: bias, amplifier, slicer, peak detector and
+comparator, enabled. The model's inputs, each a block simulation at this corner:
+  1. ylow: the y-parameters of network (a) at 1 MHz, each port held at its
+     operating point, turned into conductances and capacitances (kobrel.model.lumped),
+     and the MIM capacitors of kobrel_caps;
+  2. large: the current that the amplifier (with its bias) sinks from XO on a grid
+     of XI and XO voltages (DC): the large-signal characteristic;
+  3. detector: the detector's threshold on a rising 16 MHz envelope at XI, with
+     the real bias and amplifier.
+The model's references, on transistors at the same corner:
+  4. probe: Re(Zc) and the loop gain from the return-ratio probe at f0, as the
+     loopgain bench runs it (row model_rneg);
+  5. amplitude: network (a) with the caps, strays and a crystal of lower Q, to a
+     settled amplitude (row model_amplitude).
+And the estimate:
+  6. noise: the circuit side's noise emf across XI-XO at f0 from .noise (default
+     solver), each kind of kit poly resistor checked to make its 4kTR and given a
+     thermal-noise stand-in where it makes none; Leeson's form on it.
 
-Stated values, not simulated here (each bounded by a row that signoff checks at
-every corner):
-  - detector threshold: 180 mV peak at XI, the top of row detector_threshold
-    (measured 135 to 152 mV); the top is the slower start;
-  - DC settle: 10 us, the bound of row dc_settle (measured 1.6 to 6 us); the
-    whole-macro transient that measures it takes minutes a corner.
-Both are read from the configuration, so they follow the rows.
+Stated, not simulated here: the DC settle, taken as the 10 us bound of row
+dc_settle (measured 2.8 to 3.7 us), read from the configuration so that it follows
+the row; the whole-macro transient that measures it takes minutes a corner, and
+it is under 1 % of the start-up time.
 """
 
 import importlib.util
 import os
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -44,13 +50,35 @@ bench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(bench)
 
 CAPS = "Xcaps xi xo 0 kobrel_caps\n"
-Y_POINTS = 9
-SWEEP_STEP = 2e-3  # V
+# the model's small-signal amplifier: y-parameters at 1 MHz, 16 times below f0,
+# where every device is quasi-static, turned into conductances and capacitances
+F_LOW = 1e6
+# the large-signal characteristic: XI and XO each swept over the rails and 0.5 V
+# beyond (XO bottoms out below ground at the fast corner), in 50 mV steps: the
+# cubic surface through them gave the steady amplitude within 0.01 % of a 20 mV
+# grid's at tt (0.5702 V both), at a sixth of its 5 minutes
+SWEEP_STEP = 0.05  # V
+SWEEP_MARGIN = 0.5  # V
+# the transistor reference of the steady amplitude. The supported crystal's envelope
+# settles over milliseconds (2 Lm / Rm = 0.6 ms), which no transistor run in CI
+# covers, the top bench's included. Here its Q is divided by 200 (Rm, C0 and the
+# load frequency kept): from the top bench's start of 1.2 mA the envelope relaxes
+# with a time constant of about 7 us, and the amplitude's last approach is
+# extrapolated from three windows 2 us apart (Aitken: a single exponential)
+Q_SCALE = 200
+AMP_START = 1.2e-3  # A of motional current at t = 0, the top bench's start
+AMP_END = 20e-6  # s
+AMP_WINDOW = 1e-6  # s: each window 16 cycles
+AMP_SPACING = 2e-6  # s
 
 LARGE = """\
-* large-signal characteristic: XO held at its operating point, XI swept
+* large-signal characteristic: XI and XO held, each swept; the bias and the
+* amplifier alone, since the other blocks on XI draw no DC from XO
 {includes}
-{network_a}
+Vsupply vdd 0 {vdd}
+Xbias    vdd 0 vdd ibamp ibdet ibcmp biasok kobrel_bias
+Xamp     vdd 0 xi xo ibamp vdd biasok       kobrel_amp
+{strategy}
 Rhold_xi xi hold_xi 1e12
 Vhold_xi hold_xi 0 dc 0
 Rhold_xo xo hold_xo 1e12
@@ -68,64 +96,288 @@ alter Vhold_xi dc = v_xi_op
 alter Vhold_xo dc = v_xo_op
 alter Rhold_xi = 1e-3
 alter Rhold_xo = 1e-3
-dc Vhold_xi 0 {vdd} {step}
+dc Vhold_xo {low} {high} {step} Vhold_xi {low} {high} {step}
 wrdata large.txt i(Vhold_xo)
 .endc
 .end
 """
 
+DETECTOR = """\
+* detector threshold: the real bias and amplifier, a 16 MHz sine through C1 on XI
+{includes}
+Vsupply vdd 0 {vdd}
+Xbias    vdd 0 vdd ibamp ibdet ibcmp biasok kobrel_bias
+Xamp     vdd 0 xi xo ibamp vdd biasok       kobrel_amp
+Xpeakdet vdd 0 xi vpk vref ibdet vdd        kobrel_peakdet
+Xcmp     vdd 0 vpk vref ibcmp det vdd       kobrel_cmp
+Cxo xo 0 {c2:.6g}
+* 100 mV held from 1 to 4 us, then up at 16 mV/us: the detector lags the envelope
+* by about 0.7 us, so the reading is about 11 mV high, the slower start
+Venvelope envelope 0 pwl(0 0 1u 0.1 4u 0.1 {t_end:.6g} {top:.6g})
+Bdrive drive 0 v = v(envelope)*sin(2*3.141592653589793*{f0:.10g}*time)
+Cdrive drive xi {c1:.6g}
+.control
+set num_threads=1
+save v(det) v(envelope) v(xi)
+tran 2n {t_end:.6g} 0 2n
+linearize v(det) v(envelope) v(xi)
+let step = time[1] - time[0]
+let xi = v(xi)
+let xihold = xi[floor(3u/step),floor(4u/step)]
+let xiac = xihold - mean(xihold)
+let xigain = sqrt(2*mean(xiac*xiac))/0.1
+let amp = xigain*v(envelope)
+let high = v(det) gt ({vdd}/2)
+let rest = vecmax(high[floor(2u/step),floor(4u/step)])
+echo "det_rest_at_100mv = $&rest"
+let up = amp + 1e4*(1 - high)
+let first = vecmin(up[floor(4u/step),length(up)-1])
+echo "det_threshold = $&first"
+.endc
+.end
+"""
+DET_RATE = 16e3  # V/s: 16 mV/us
+DET_TOP = 0.3  # V of envelope at the end
+
+AMPLITUDE = """\
+* steady amplitude on transistors: network (a), the caps and strays, and the
+* crystal with its Q divided by {scale} at the same Rm, C0 and load frequency
+{includes}
+{network_a}
+{feedback}
+Cm_scaled xi motional {cm:.8g}
+Lm_scaled motional arm {lm:.8g}
+Rm_scaled arm xo {rm:.6g}
+C0_scaled xi xo {c0:.6g}
+* start: motional current in Lm from the operating point, Cm at its DC
+Istart motional arm pwl(0 {istart:.6g} 10p 0)
+.options method=trap
+.control
+set num_threads=1
+save v(xi) v(xo) i(Vsupply)
+tran 0.5n {t_end:.6g} 0 0.5n
+linearize v(xi) v(xo)
+wrdata amplitude.txt v(xi) v(xo)
+.endc
+.end
+"""
 
 NOISE = """\
 * phase-noise estimate: open-circuit noise emf of the circuit side across XI-XO,
-* the motional arm removed (C0 kept); poly resistor check
+* the motional arm removed (C0 kept)
 {includes}
 {network_a}
 {feedback}
 Cmodel_c0 xi xo {c0:.6g}
-* a lone res_xhigh_po, the kind of Rf, carrying 1 uA: its .noise must be 4kTR
-Imodel_check 0 model_check dc 1u ac 1
 * the noise analysis's input: a current across the arm's terminals, no DC
 Imodel_in xi xo dc 0 ac 1
-Xmodel_check model_check 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=150
+{checks}
+{standins}
 * the default solver: KLU breaks .noise (tool-notes.md)
 .option sparse
 .control
 set num_threads=1
 op
-let r_check = v(model_check) / 1u
-echo "noise_r_check = $&r_check"
+{check_values}
 noise v(xi,xo) Imodel_in lin 2 {f0:.10g} {f1:.10g}
 setplot noise1
 let emf = onoise_spectrum[0]
 echo "noise_emf = $&emf"
-* at 1 kHz, below the corner of the resistor's own capacitance to its body
-noise v(model_check) Imodel_check lin 2 1e3 1.001e3
-setplot noise3
-let check = onoise_spectrum[0]
-echo "noise_check = $&check"
+{check_noise}
 .endc
 .end
 """
 PN_OFFSET = 1e3  # Hz
+POLY = re.compile(r"sky130_fd_pr__res_x?high_po\w*$", re.I)
 
 
-def circuit_noise(network_a, feedback, c0, f0, folder, includes, temp):
-    """Noise emf density (V^2/Hz) of the circuit side across XI-XO at f0."""
+def instances(network_a):
+    """{instance: (cell, [nets])} of the X lines of network (a)."""
+    found = {}
+    for line in spice.logical_lines(network_a):
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x"):
+            found[fields[0].lower()] = (fields[-1], [net.lower() for net in fields[1:-1]])
+    return found
+
+
+def poly_resistors(netlist, network_a):
+    """Every kit poly resistor of network (a)'s cells: (name, node, node, kind), nodes
+    as the top level names them (a port's net, or instance.node inside the cell), kind
+    the model and its parameters."""
+    lines = spice.logical_lines(netlist)
+    found = []
+    for instance, (cell, nets) in instances(network_a).items():
+        first, end, ports = spice.subckt_span(lines, cell)
+        if len(ports) != len(nets):
+            raise model.ModelError(f"{instance} connects {len(nets)} nets to {cell}'s "
+                                   f"{len(ports)} ports")
+        outside = dict(zip(ports, nets))
+        for line in lines[first + 1:end]:
+            fields = line.split()
+            if not fields or not fields[0].lower().startswith("x"):
+                continue
+            words = [word for word in fields[1:] if "=" not in word]
+            if not words or not POLY.match(words[-1]):
+                continue
+            if len(words) != 4:
+                raise model.ModelError(f"{cell}: poly resistor {fields[0]} has "
+                                       f"{len(words) - 1} nodes, not 3")
+            params = " ".join(sorted(word.lower() for word in fields[1:] if "=" in word))
+            nodes = [outside.get(node.lower(), f"{instance}.{node.lower()}")
+                     for node in words[:2]]
+            found.append((f"{instance}.{fields[0].lower()}", nodes[0], nodes[1],
+                          f"{words[-1]} {params}"))
+    return found
+
+
+CHECK = """\
+* each kind of kit poly resistor alone, carrying 1 uA: its value, and whether
+* .noise gives it its 4kTR
+{includes}
+{lines}
+.option sparse
+.control
+set num_threads=1
+op
+{values}
+{noises}
+.endc
+.end
+"""
+
+
+def resistor_kinds(kinds, folder, includes, temp):
+    """{kind: (ohms, makes_noise)}: a lone instance of each kind at this corner."""
+    kinds = sorted(kinds)
+    lines, values, noises = [], [], []
+    for n, kind in enumerate(kinds):
+        cell, params = kind.split(" ", 1) if " " in kind else (kind, "")
+        lines.append(f"Icheck{n} 0 check{n} dc 1u ac 1\n"
+                     f"Xcheck{n} check{n} 0 0 {cell} {params}")
+        values.append(f"let r{n} = v(check{n}) / 1u\necho \"check{n}_ohm = $&r{n}\"")
+        # at 1 kHz, below the corner of the resistor's own capacitance to its body;
+        # the n-th noise analysis writes plot noise(2n+1)
+        noises.append(f"noise v(check{n}) Icheck{n} lin 2 1e3 1.001e3\n"
+                      f"setplot noise{2 * n + 1}\nlet s{n} = onoise_spectrum[0]\n"
+                      f"echo \"check{n}_noise = $&s{n}\"")
+    deck = CHECK.format(includes="\n".join(f".include {p}" for p in includes),
+                        lines="\n".join(lines), values="\n".join(values),
+                        noises="\n".join(noises))
+    found = spice.figures(spice.run(deck, folder, name="check"))
+    kelvin = temp + 273.15
+    result = {}
+    for n, kind in enumerate(kinds):
+        for name in (f"check{n}_ohm", f"check{n}_noise"):
+            if name not in found:
+                raise model.ModelError(f"the resistor check printed no {name}")
+        ohms = found[f"check{n}_ohm"]
+        if not ohms > 0:
+            raise model.ModelError(f"{kind} reads {ohms:.4g} ohm at 1 uA")
+        share = found[f"check{n}_noise"] ** 2 / (4 * model.K_BOLTZMANN * kelvin * ohms)
+        if 0.8 < share < 1.25:
+            result[kind] = (ohms, True)
+        elif share < 0.05:
+            result[kind] = (ohms, False)
+        else:
+            raise model.ModelError(f"{kind} makes {share:.2f} of its 4kTR in .noise: neither "
+                                   "its own noise nor none")
+    return result
+
+
+def circuit_noise(netlist, network_a, feedback, c0, f0, folder, includes, temp):
+    """Noise emf density (V^2/Hz) of the circuit side across XI-XO at f0, and the
+    number of poly resistors given a thermal-noise stand-in.
+
+    The kit's poly resistors carry a voltage-dependent body expression, which ngspice
+    treats as noiseless (tool notes, SKY130). A resistor whose kind makes no noise
+    gets a stand-in: a linear resistor of its value, shorted by a 0 V source, whose
+    short-circuit noise current (4kT/R) a current-controlled source copies across
+    the resistor's nodes. It adds the noise and nothing else to the circuit.
+    """
+    resistors = poly_resistors(netlist, network_a)
+    if not resistors:
+        raise model.ModelError("network (a) has no poly resistor: the noise check has nothing "
+                               "to check")
+    kinds = resistor_kinds({kind for *_, kind in resistors}, folder / "check", includes, temp)
+    standins = []
+    for n, (name, a, b, kind) in enumerate(resistors):
+        ohms, noisy = kinds[kind]
+        if not noisy:
+            standins.append(f"* thermal noise of {name}\n"
+                            f"Rnoise{n} noise{n} 0 {ohms:.6g}\nVnoise{n} noise{n} 0 0\n"
+                            f"Fnoise{n} {a} {b} Vnoise{n} 1")
     deck = NOISE.format(includes="\n".join(f".include {p}" for p in includes),
                         network_a=network_a.strip(), feedback=feedback.strip(), c0=c0,
-                        f0=f0, f1=f0 * 1.000001)
+                        f0=f0, f1=f0 * 1.000001, checks="", standins="\n".join(standins),
+                        check_values="", check_noise="")
     found = spice.figures(spice.run(deck, folder, name="noise"))
-    for name in ("noise_r_check", "noise_emf", "noise_check"):
-        if name not in found:
-            raise model.ModelError(f"the noise run printed no {name}")
-    # the kit's res_xhigh_po read 1.8 to 1.9 nV/rtHz at 1 kHz against the 128 to 136
-    # nV/rtHz of its 4kTR at tt, slow and fast: its noise is lost in ngspice, so the
-    # estimate is withheld (a warning, not a failure of the bench's other figures)
-    want = 4 * model.K_BOLTZMANN * (temp + 273.15) * found["noise_r_check"]
-    if not 0.8 < found["noise_check"] ** 2 / want < 1.25:
-        return None, (f"res_xhigh_po makes {found['noise_check']:.3g} V/rtHz of noise, not the "
-                      f"{want ** 0.5:.3g} of its 4kTR: the phase-noise estimate is withheld")
-    return found["noise_emf"] ** 2, None
+    if "noise_emf" not in found:
+        raise model.ModelError("the noise run printed no noise_emf")
+    return found["noise_emf"] ** 2, len(standins), len(resistors)
+
+
+def detector_threshold(folder, includes, vdd, f0, c1, c2):
+    """The detector's threshold, peak volts at XI, read on a rising envelope."""
+    t_end = 4e-6 + (DET_TOP - 0.1) / DET_RATE
+    deck = DETECTOR.format(includes="\n".join(f".include {p}" for p in includes),
+                           vdd=f"{vdd:.6g}", f0=f0, c1=c1, c2=c2, t_end=t_end, top=DET_TOP)
+    found = spice.figures(spice.run(deck, folder, name="detector"))
+    if "det_threshold" not in found or "det_rest_at_100mv" not in found:
+        raise model.ModelError("the detector run printed no threshold")
+    if found["det_rest_at_100mv"] != 0:
+        raise model.ModelError("DET is high with 100 mV on XI")
+    if not 0.1 < found["det_threshold"] < DET_TOP:
+        raise model.ModelError(f"DET never rose up to {DET_TOP * 1e3:.0f} mV on the envelope")
+    return found["det_threshold"]
+
+
+def steady_on_transistors(network_a, feedback, crystal, folder, includes):
+    """The XI amplitude after the Q-scaled crystal's envelope has settled, the change
+    of that amplitude over the last 2 us (%), and the frequency."""
+    lm, cm, fs = model.scaled_crystal(crystal, Q_SCALE)
+    deck = AMPLITUDE.format(includes="\n".join(f".include {p}" for p in includes),
+                            network_a=network_a.strip(), feedback=feedback.strip(),
+                            scale=Q_SCALE, cm=cm, lm=lm, rm=crystal.rm, c0=crystal.c0,
+                            istart=AMP_START, t_end=AMP_END)
+    (folder / "amplitude.txt").unlink(missing_ok=True)
+    spice.run(deck, folder, name="amplitude")
+    time, xi, _ = spice.read_wrdata(folder / "amplitude.txt", 2)
+    windows = [first_harmonic(time, xi, AMP_END - AMP_WINDOW - n * AMP_SPACING,
+                              AMP_END - n * AMP_SPACING) for n in (2, 1, 0)]
+    (a1, _), (a2, _), (a3, freq) = windows
+    return settled(a1, a2, a3), a3, freq
+
+
+def settled(a1, a2, a3):
+    """The limit of an exponential approach sampled at three equal spacings (Aitken);
+    the last sample where the approach is not a single decaying exponential."""
+    d1, d2 = a2 - a1, a3 - a2
+    if d1 == 0 or not 0 < d2 / d1 < 0.95:
+        raise model.ModelError(f"the amplitude's approach ({a1:.4g}, {a2:.4g}, {a3:.4g} V) is "
+                               "not a settling exponential: no steady amplitude")
+    return a3 + d2 * (d2 / d1) / (1 - d2 / d1)
+
+
+def first_harmonic(time, volts, start, end):
+    """(amplitude, frequency) of the fundamental of volts over whole cycles in [start, end]."""
+    keep = (time >= start) & (time <= end)
+    t, v = time[keep], volts[keep]
+    v = v - v.mean()
+    rising = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    if rising.size < 3:
+        raise model.ModelError(f"XI does not oscillate between {start * 1e6:.3g} and "
+                               f"{end * 1e6:.3g} us")
+    # crossings by linear interpolation, then whole cycles from the first to the last
+    cross = t[rising] - v[rising] * (t[rising + 1] - t[rising]) / (v[rising + 1] - v[rising])
+    freq = (cross.size - 1) / (cross[-1] - cross[0])
+    span = (t >= cross[0]) & (t < cross[-1])
+    ts, vs = t[span], v[span]
+    w = 2 * np.pi * freq
+    dt = np.gradient(ts)
+    a = 2 * np.sum(vs * np.cos(w * ts) * dt) / (cross[-1] - cross[0])
+    b = 2 * np.sum(vs * np.sin(w * ts) * dt) / (cross[-1] - cross[0])
+    return float(np.hypot(a, b)), float(freq)
 
 
 def fail(message):
@@ -155,9 +407,13 @@ def row_bound(path, name, key):
     fail(f"{path} has no row {name} with {key}")
 
 
-def large_signal(network_a, folder, includes, vdd):
+def large_signal(strategy, folder, includes, vdd):
+    """The current that the amplifier sinks from XO on a grid of XI and XO voltages."""
+    low, high = -SWEEP_MARGIN, vdd + SWEEP_MARGIN
     deck = LARGE.format(includes="\n".join(f".include {p}" for p in includes),
-                        network_a=network_a.strip(), vdd=f"{vdd:.6g}", step=f"{SWEEP_STEP:g}")
+                        strategy=strategy.strip(), vdd=f"{vdd:.6g}", low=f"{low:.6g}",
+                        high=f"{high:.6g}",
+                        step=f"{SWEEP_STEP:g}")
     (folder / "large.txt").unlink(missing_ok=True)
     log = spice.run(deck, folder, name="large")
     found = spice.figures(log)
@@ -168,13 +424,20 @@ def large_signal(network_a, folder, includes, vdd):
         if not 0 <= found[name] <= vdd:
             raise model.ModelError(f"{name} = {found[name]:.4g} V lies outside the rails: a false "
                                    "operating point")
-    volts, branch = spice.read_wrdata(folder / "large.txt", 1)
+    inner, branch = spice.read_wrdata(folder / "large.txt", 1)
+    # XO is the inner sweep: its values restart for each XI
+    restart = np.nonzero(np.diff(inner) < 0)[0]
+    size = int(restart[0]) + 1 if restart.size else inner.size
+    if inner.size % size:
+        raise model.ModelError(f"the large-signal sweep wrote {inner.size} points, not a whole "
+                               f"number of {size}-point XO sweeps")
+    vd = inner[:size]
+    vg = low + SWEEP_STEP * np.arange(inner.size // size)
+    if abs(vg[-1] - high) > SWEEP_STEP / 2:
+        raise model.ModelError(f"the XI sweep ends at {vg[-1]:.4g} V, not {high:.4g} V")
     # the source's branch current flows into its + terminal: the amplifier sinks the opposite
-    sink = -branch
-    if not (sink[0] < 0 and sink[-1] > 0):
-        raise model.ModelError("the amplifier's current does not cross zero over the sweep: "
-                               f"{sink[0]:.3g} A at XI = 0, {sink[-1]:.3g} A at VDD")
-    return volts, sink, found
+    sink = -branch.reshape(vg.size, size)
+    return vg, vd, sink, found
 
 
 def main():
@@ -186,50 +449,60 @@ def main():
             fail(f"missing {path}")
     vdd, temp = number("VDD"), number("TEMP")
     includes = (header, netlist)
-    network_a = bench.AMPLIFIER + bench.strategy(netlist.read_text())
-
-    v_threshold = row_bound("signoff/kobrel.toml", "detector_threshold", "max") * 1e-3
+    strategy = bench.strategy(netlist.read_text())
+    network_a = bench.AMPLIFIER + strategy
     t_settle = row_bound("signoff/kobrel.limits.toml", "dc_settle", "max") * 1e-6
 
     try:
         crystal = loopgain.read_crystal()
+        feedback = bench.FEEDBACK.format(cstray=crystal.cstray)
 
-        # 1. amplifier y-parameters and MIM capacitors
-        band = loopgain.crystal_band(crystal)
-        done = loopgain.measure(network_a, CAPS, folder / "yparams", band, includes,
-                                rails=(0.0, vdd), points=Y_POINTS)
-        ya = loopgain.interpolate(done.freq, done.ya)
-        yb = done.yb[Y_POINTS // 2]
-        w_mid = 2 * np.pi * done.freq[Y_POINTS // 2]
+        # 1. the amplifier's conductances and capacitances, and the MIM capacitors
+        done = loopgain.measure(network_a, CAPS, folder / "ylow", (F_LOW, F_LOW * 1.2),
+                                includes, rails=(0.0, vdd), points=3)
+        ya = model.lumped(done.ya[0], done.freq[0])
+        yb = done.yb[0]
+        w_low = 2 * np.pi * done.freq[0]
         # kobrel_caps: shunt parts of its two-port, and any coupling XI-XO
-        c1_mim = np.imag(yb[0, 0] + yb[0, 1]) / w_mid
-        c2_mim = np.imag(yb[1, 1] + yb[1, 0]) / w_mid
-        c12 = -np.imag(yb[0, 1]) / w_mid
-        c1 = c1_mim + crystal.cstray
-        c2 = c2_mim + crystal.cstray
-        c0 = crystal.c0 + c12
+        c1 = np.imag(yb[0, 0] + yb[0, 1]) / w_low + crystal.cstray
+        c2 = np.imag(yb[1, 1] + yb[1, 0]) / w_low + crystal.cstray
+        c0 = crystal.c0 - np.imag(yb[0, 1]) / w_low
 
-        # 2. large-signal characteristic
-        volts, sink, op = large_signal(network_a, folder / "large", includes, vdd)
-        current = model.characteristic(volts, sink, op["large_v_xi"])
-        i_bias = -sink[0]
+        # 2. the large-signal characteristic
+        vg, vd, sink, op = large_signal(
+            "\n".join(line for line in strategy.splitlines() if "xslicer." not in line),
+            folder / "large", includes, vdd)
+        current = model.characteristic(vg, vd, sink, op["large_v_xi"], op["large_v_xo"])
+        # with XI at ground the NMOS is off: XO sources the load's whole current
+        i_load = -sink[np.argmin(abs(vg)), np.argmin(abs(vd - op["large_v_xo"]))]
+
+        # 3. the detector's threshold at XI
+        f_guess = crystal.fl
+        v_threshold = detector_threshold(folder / "detector", includes, vdd, f_guess,
+                                         c1 - crystal.cstray, c2)
 
         # the model
         result = model.run(ya, crystal, c1, c2, c0, current, temp, v_threshold, t_settle)
+        # the model's inputs, kept in this run's folder for benches/model_wakeup.py
+        # (the comparison with the wake-up record and its plot); no bench reads them
+        np.savez(folder / "model_inputs.npz", y_low=done.ya[0], f_low=done.freq[0], c1=c1,
+                 c2=c2, c0=c0, vg=vg, vd=vd, sink=sink, vg_op=op["large_v_xi"],
+                 vd_op=op["large_v_xo"], v_threshold=v_threshold, t_settle=t_settle,
+                 temp=temp, vdd=vdd)
 
-        # 3. the transistor figure
-        probe = loopgain.probe_crystal(network_a, bench.FEEDBACK.format(cstray=crystal.cstray),
-                                       folder / "probe", crystal, includes=includes,
-                                       rails=(0.0, vdd))
-        # 4. phase-noise estimate
-        feedback = bench.FEEDBACK.format(cstray=crystal.cstray)
-        emf, why = circuit_noise(network_a, feedback, crystal.c0, result.f0_hz,
-                                 folder / "noise", includes, temp)
-        if why is None:
-            factor = model.noise_factor(emf, crystal.rm, temp)
-            pn = model.leeson(PN_OFFSET, result.f0_hz, crystal.q, factor, result.drive_w, temp)
-        else:
-            done.warnings.append(why)
+        # 4. the transistor figures: Re(Zc) from the return-ratio probe, and the steady
+        # amplitude with a crystal of lower Q
+        probe = loopgain.probe_crystal(network_a, feedback, folder / "probe", crystal,
+                                       includes=includes, rails=(0.0, vdd))
+        a_tran, a_last, f_tran = steady_on_transistors(network_a, feedback, crystal,
+                                                       folder / "amplitude", includes)
+
+        # 5. phase-noise estimate
+        emf, standins, resistors = circuit_noise(netlist.read_text(), network_a, feedback,
+                                                 crystal.c0, result.f0_hz, folder / "noise",
+                                                 includes, temp)
+        factor = model.noise_factor(emf, crystal.rm, temp)
+        pn = model.leeson(PN_OFFSET, result.f0_hz, crystal.q, factor, result.drive_w, temp)
     except (loopgain.LoopGainError, model.ModelError, spice.SpiceError) as error:
         fail(str(error))
 
@@ -240,14 +513,11 @@ def main():
     if not rneg_probe > 0:
         fail(f"the transistor probe reads Re(Zc) = {-rneg_probe:.4g} ohm: no negative resistance")
     y0 = ya(result.f0_hz)[0]
-    w0 = 2 * np.pi * result.f0_hz
-    gm_only = model.ideal_pierce_rneg(np.real(y0[1, 0] - y0[0, 1]), result.f0_hz, c1, c2)
-    hysteresis = 0.10  # the comparator's nominal, architecture.md
+    gm, go = current.slopes
     lines = [
         ("rneg_error_pct", abs(result.rneg_ohm / rneg_probe - 1) * 100),
         ("rneg_model_ohm", result.rneg_ohm),
         ("rneg_probe_ohm", rneg_probe),
-        ("rneg_gm_only_ohm", gm_only),
         ("startup_ms", result.startup_s * 1e3),
         ("growth_ms", result.growth_s * 1e3),
         ("growth_small_signal_ms", result.growth_small_signal_s * 1e3),
@@ -256,22 +526,28 @@ def main():
         ("v_threshold_mv", v_threshold * 1e3),
         ("settle_us", t_settle * 1e6),
         ("amplitude_v", result.amplitude_v),
-        ("amplitude_below_threshold", int(result.amplitude_v < v_threshold * (1 + hysteresis))),
+        ("amplitude_tran_v", a_tran),
+        ("amplitude_tran_last_v", a_last),
+        ("amplitude_error_pct", abs(result.amplitude_v / a_tran - 1) * 100),
+        ("orbit_ratio", abs(result.ratio)),
         ("drive_uw", result.drive_w * 1e6),
         ("loop_gain", result.loop_gain),
         ("loop_gain_probe", probe.loop_gain),
         ("f0_ppm", (result.f0_hz / crystal.fl - 1) * 1e6),
+        ("f_tran_ppm", (f_tran / crystal.fl - 1) * 1e6),
         ("gm_ms", np.real(y0[1, 0] - y0[0, 1]) * 1e3),
-        ("gout_us", np.real(y0[1, 1] + y0[0, 1]) * 1e6),
-        ("cgd_ff", -np.imag(y0[0, 1]) / w0 * 1e15),
+        ("gm_dc_ms", gm * 1e3),
+        ("go_dc_us", go * 1e6),
         ("c1_pf", c1 * 1e12),
         ("c2_pf", c2 * 1e12),
-        ("i_bias_ua", i_bias * 1e6),
+        ("i_load_ua", i_load * 1e6),
         ("i_supply_ua", op["large_i_supply"] * 1e6),
+        ("noise_standins", standins),
+        ("noise_resistors", resistors),
+        ("noise_factor", factor),
+        # an estimate: Leeson's form on the .noise figure; ngspice has no periodic noise
+        ("pn_1khz_dbc_estimate", pn),
     ]
-    if why is None:
-        # an estimate: Leeson's form on the .noise figure, ngspice has no periodic noise
-        lines += [("pn_1khz_dbc_estimate", pn), ("noise_factor", factor)]
     for name, value in lines:
         print(f"{name} = {value:.6g}")
 

@@ -30,11 +30,15 @@ from a noise-level start V_noise to the detector threshold V_th at XI;
 when sigma holds constant. Near the steady amplitude the amplifier compresses and
 sigma falls; the envelope time integrates dA / (sigma(A) A) instead.
 
-Large signal: the describing function N(A) = I1(A) / A of the amplifier's
-current against gate drive, with the gate's DC shifted so that the mean current
-stays at the operating point's (the PMOS load is a current source and C2 passes no
-DC). The active transadmittance y21 - y12 is scaled by k(A) = N(A) / N(0); the
-steady amplitude is where -Re(Zc) at k(A) equals Rm.
+Large signal: the describing function N(A) = I1(A) / A of the current that the
+amplifier sinks from XO, on the orbit XI = A cos(wt), XO = rho A cos(wt) (rho the
+small-signal ratio V(XO) / V(XI), about -C1 / C2), with the DC of both nodes
+shifted so that the mean current stays at the operating point's (the PMOS load is
+a current source, C2 passes no DC and the gate resistor ties the two DC levels).
+The drain conductance's linear share go Re(rho) is taken out, and the active
+transadmittance y21 - y12 is scaled by k(A) = (N(A) - go Re(rho)) / gm; the steady
+amplitude is where -Re(Zc) at k(A) equals Rm. The orbit sees XO bottom out, so
+the amplitude is limited both by the current and by the drain's headroom.
 """
 
 from dataclasses import dataclass
@@ -83,6 +87,24 @@ def _matrix(y):
 
 # ---- Small signal: the Pierce closed form -------------------------------------
 
+def lumped(y_low, f_low):
+    """The amplifier as frequency-independent conductances and capacitances.
+
+    y_low: y-parameters measured at f_low, well below f0, where every device is
+    quasi-static; G = Re(y_low), C = Im(y_low) / (2 pi f_low). Returns f -> G + j 2 pi f C
+    (one 2 x 2 matrix a frequency), the model's small-signal amplifier at any f.
+    """
+    y_low = _matrix(y_low)
+    f_low = _positive("the low frequency", f_low)
+    conductance = np.real(y_low)
+    capacitance = np.imag(y_low) / (2 * np.pi * f_low)
+
+    def at(freq):
+        freq = np.atleast_1d(np.asarray(freq, dtype=float))
+        return conductance[None] + 1j * 2 * np.pi * freq[:, None, None] * capacitance[None]
+    return at
+
+
 def scale_active(y, k):
     """y with its active transadmittance y21 - y12 scaled by k (k = 1: as simulated)."""
     y = _matrix(y).copy()
@@ -113,6 +135,16 @@ def xi_per_motional_amp(y, freq, c1, c2, c0=0.0):
     # the arm takes current out of XI and returns it into XO
     volts = np.linalg.solve(total, np.array([-1.0, 1.0]))
     return float(abs(volts[0]))
+
+
+def orbit_ratio(y, freq, c1, c2, c0=0.0):
+    """V(XO) / V(XI) (complex) when the motional current drives the circuit side."""
+    y = _matrix(y)
+    w = 2 * np.pi * _positive("frequency", freq)
+    total = y + np.array([[1j * w * (c1 + c0), -1j * w * c0],
+                          [-1j * w * c0, 1j * w * (c2 + c0)]])
+    volts = np.linalg.solve(total, np.array([-1.0, 1.0]))
+    return complex(volts[1] / volts[0])
 
 
 def negative_resistance(y, freq, c1, c2, c0=0.0):
@@ -215,68 +247,149 @@ def startup_time(t_settle, t_growth, f0, sync_cycles=SYNC_CYCLES):
         (QUALIFY_CYCLES + sync_cycles) / _positive("f0", f0)
 
 
-# ---- Large signal: describing function ----------------------------------------
+# ---- Large signal: describing function on the orbit ----------------------------
 
-def characteristic(volts, amps, v_op):
-    """Callable i(v) of the amplifier's sampled current against gate drive, v from the
-    operating point v_op and i from the operating point's current; clamped at the ends."""
-    volts = np.asarray(volts, dtype=float)
+def characteristic(vg, vd, amps, vg_op, vd_op):
+    """Callable i(dg, dd): the current that the amplifier sinks from XO, sampled on a
+    grid of gate (XI) and drain (XO) voltages, as offsets from the operating point
+    and from the operating point's current. amps[i, j] is at vg[i], vd[j]."""
+    vg = np.asarray(vg, dtype=float)
+    vd = np.asarray(vd, dtype=float)
     amps = np.asarray(amps, dtype=float)
-    if volts.ndim != 1 or volts.shape != amps.shape or volts.size < 4:
-        raise ModelError("the characteristic needs matching 1-D arrays of 4 or more samples")
-    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(amps))):
+    for name, axis in (("gate", vg), ("drain", vd)):
+        if axis.ndim != 1 or axis.size < 4:
+            raise ModelError(f"the characteristic needs 4 or more {name} voltages")
+        if np.any(np.diff(axis) <= 0):
+            raise ModelError(f"the characteristic's {name} voltages must rise")
+    if amps.shape != (vg.size, vd.size):
+        raise ModelError(f"the characteristic's currents have shape {amps.shape}, not "
+                         f"{(vg.size, vd.size)}")
+    if not (np.all(np.isfinite(amps)) and np.all(np.isfinite(vg)) and np.all(np.isfinite(vd))):
         raise ModelError("the characteristic holds NaN or infinity")
-    if np.any(np.diff(volts) <= 0):
-        raise ModelError("the characteristic's gate voltages must rise")
-    if not volts[0] <= v_op <= volts[-1]:
-        raise ModelError(f"operating point {v_op} V lies outside the sweep")
-    i_op = np.interp(v_op, volts, amps)
-    return lambda v: np.interp(v_op + np.asarray(v, dtype=float), volts, amps) - i_op
+    if not (vg[0] <= vg_op <= vg[-1] and vd[0] <= vd_op <= vd[-1]):
+        raise ModelError(f"operating point ({vg_op}, {vd_op}) V lies outside the sweep")
+    # a smooth cubic surface, so that the describing function at a small drive gives
+    # back the slope at the operating point
+    from scipy.interpolate import RectBivariateSpline
+    table = RectBivariateSpline(vg, vd, amps, kx=3, ky=3, s=0)
+    i_op = float(table.ev(vg_op, vd_op))
+
+    def current(dg, dd):
+        g = vg_op + np.asarray(dg, dtype=float)
+        d = vd_op + np.asarray(dd, dtype=float)
+        g, d = np.broadcast_arrays(g, d)
+        if g.min() < vg[0] or g.max() > vg[-1] or d.min() < vd[0] or d.max() > vd[-1]:
+            raise ModelError("the orbit leaves the characteristic's sweep: gate "
+                             f"{g.min():.3g} to {g.max():.3g} V, drain {d.min():.3g} to "
+                             f"{d.max():.3g} V")
+        return table.ev(g, d) - i_op
+    current.slopes = (float(table.ev(vg_op, vd_op, dx=1)), float(table.ev(vg_op, vd_op, dy=1)))
+    return current
 
 
 def _angles(points=THETA_POINTS):
     return (np.arange(points) + 0.5) * 2 * np.pi / points
 
 
-def bias_shift(current, amplitude, low=-2.0, high=2.0):
-    """Gate DC shift that keeps the mean current at the operating point's under drive A."""
-    cosine = np.cos(_angles())
+def bias_shift(current, amplitude, ratio, low=-1.5, high=1.5):
+    """DC shift of XI and XO (tied by the gate resistor) that keeps the mean current at
+    the operating point's under drive A on the orbit: the PMOS load is a current source
+    and C2 passes no DC."""
+    theta = _angles()
+    gate = amplitude * np.cos(theta)
+    drain = amplitude * abs(ratio) * np.cos(theta + np.angle(ratio))
 
     def mean(shift):
-        return float(np.mean(current(shift + amplitude * cosine)))
+        return float(np.mean(current(shift + gate, shift + drain)))
 
-    if mean(low) * mean(high) > 0:
-        raise ModelError(f"no gate shift keeps the mean current at drive {amplitude:.3g} V")
+    # the sweep's edges bound the shift as well
+    low, high = _bracket(mean, low, high)
     return brentq(mean, low, high, xtol=1e-9)
 
 
-def describing_function(current, amplitude, shift=False):
-    """N(A) = I1 / A: first harmonic of i(shift + A cos theta), in phase with the drive.
+def _bracket(function, low, high, steps=60):
+    """Narrow [low, high] to a sign change of function, skipping ends off the sweep."""
+    grid = np.linspace(low, high, steps + 1)
+    values = []
+    for point in grid:
+        try:
+            values.append(function(point))
+        except ModelError:
+            values.append(np.nan)
+    values = np.array(values)
+    for index in range(steps):
+        a, b = values[index], values[index + 1]
+        if np.isfinite(a) and np.isfinite(b) and a * b <= 0:
+            return grid[index], grid[index + 1]
+    raise ModelError("no DC shift keeps the mean current at the operating point's")
 
-    I1 = (1/pi) * integral over one period of i cos theta d theta. shift=True moves the
-    gate's DC so that the mean current is unchanged (self-biased stage).
+
+def describing_function(current, amplitude, ratio=0.0, shift=True):
+    """N(A) = I1 / A: the first harmonic of the current on the orbit, in phase with the
+    gate drive A cos(theta), with the drain at ratio * A cos(theta) (complex ratio:
+    amplitude and phase of XO against XI).
+
+    I1 = (1/pi) * integral over one period of i cos(theta) d(theta). shift=True moves
+    the DC of both nodes so that the mean current is unchanged (self-biased stage).
     """
     amplitude = _positive("amplitude", amplitude)
     theta = _angles()
-    offset = bias_shift(current, amplitude) if shift else 0.0
-    first = 2 * np.mean(current(offset + amplitude * np.cos(theta)) * np.cos(theta))
+    offset = bias_shift(current, amplitude, ratio) if shift else 0.0
+    gate = offset + amplitude * np.cos(theta)
+    drain = offset + amplitude * abs(ratio) * np.cos(theta + np.angle(ratio))
+    first = 2 * np.mean(current(gate, drain) * np.cos(theta))
     return float(first / amplitude)
 
 
-def steady_amplitude(compression, k_crit, low, high):
-    """A at which the compression k(A) = N(A) / N(0) falls to k_crit."""
-    if not compression(low) > k_crit:
+def compression(current, ratio, a_small=1e-4):
+    """k(A): the amplifier's large-signal transconductance on the orbit against its
+    small-signal gm. The drain's own conductance go on the orbit (go Re(ratio)) is
+    linear and taken out, so k(A) scales the active part alone."""
+    gm, go = current.slopes
+    if not gm > 0:
+        raise ModelError(f"the characteristic's gm at the operating point is {gm:.3g} S")
+
+    def k(amplitude):
+        return (describing_function(current, amplitude, ratio) - go * np.real(ratio)) / gm
+    # at a small amplitude the describing function must give gm back
+    if abs(k(a_small) - 1) > 0.02:
+        raise ModelError(f"the describing function at {a_small:g} V gives k = {k(a_small):.4f}, "
+                         "not 1: the characteristic is too coarse at the operating point")
+    return k
+
+
+def steady_amplitude(k_of, k_crit, low, high, points=60):
+    """A at which the compression k(A) falls to k_crit: the first crossing above low."""
+    if not k_of(low) > k_crit:
         raise ModelError(f"the amplifier is already compressed below k = {k_crit:.3g} at "
                          f"{low:.3g} V")
-    if compression(high) > k_crit:
-        raise ModelError(f"no steady amplitude below {high:.3g} V")
-    return brentq(lambda a: compression(a) - k_crit, low, high, xtol=1e-6)
+    grid = np.geomspace(low, high, points)
+    previous = low
+    for point in grid[1:]:
+        if k_of(point) <= k_crit:
+            return brentq(lambda a: k_of(a) - k_crit, previous, point, xtol=1e-6)
+        previous = point
+    raise ModelError(f"no steady amplitude below {high:.3g} V")
 
 
 def drive_level(rm, amplitude, xi_per_amp):
     """Power in Rm at steady state: Rm Im^2 / 2, Im = A / (XI volts per motional ampere)."""
     current = _positive("amplitude", amplitude) / _positive("XI per motional ampere", xi_per_amp)
     return _positive("Rm", rm) * current ** 2 / 2
+
+
+# ---- A crystal of lower Q for the transistor reference -------------------------
+
+def scaled_crystal(crystal, factor):
+    """Lm, Cm and fs of the crystal with its Q divided by factor at the same Rm, C0 and
+    load frequency fl (fs moved down so that the larger Cm pulls it back to fl):
+    the circuit side sees the same frequency, so the same negative resistance, and the
+    envelope settles factor times faster."""
+    factor = _positive("Q scale", factor)
+    cm = crystal.cm * factor
+    fs = crystal.fl / np.sqrt(1 + cm / (crystal.c0 + crystal.cl))
+    lm = 1 / ((2 * np.pi * fs) ** 2 * cm)
+    return lm, cm, fs
 
 
 # ---- The whole model ----------------------------------------------------------
@@ -293,18 +406,23 @@ class Result:
     startup_s: float
     amplitude_v: float
     drive_w: float
+    ratio: complex
 
 
-def run(ya, crystal, c1, c2, c0, current, temp_c, v_threshold, t_settle,
-        a_min=1e-4, a_max=1.5):
-    """Every figure of the model.
+@dataclass
+class Loop:
+    """The small- and large-signal loop at f0: what run() and an envelope need."""
+    f0: float
+    y0: np.ndarray
+    rneg: float
+    k_crit: float
+    ratio: complex
+    k_of: object
+    sigma_of: object
 
-    ya: amplifier y-parameters, callable f -> (n, 2, 2) or a fixed 2 x 2 matrix;
-    c1, c2: node capacitances including strays; c0: crystal C0 plus any XI-XO
-    coupling of the circuit; current: large-signal characteristic i(v) (see
-    characteristic()); v_threshold: detector threshold, peak volts at XI;
-    t_settle: DC settle after EN in s.
-    """
+
+def loop(ya, crystal, c1, c2, c0, current):
+    """f0, Re(Zc), the critical scale, the orbit and the envelope's growth rate sigma(A)."""
     for name in ("ya", "crystal", "current"):
         if locals()[name] is None:
             raise ModelError(f"the model needs {name}")
@@ -312,31 +430,58 @@ def run(ya, crystal, c1, c2, c0, current, temp_c, v_threshold, t_settle,
     y0 = _matrix(ya(f0)[0] if callable(ya) else ya)
     rneg = negative_resistance(y0, f0, c1, c2, c0)
     k_crit = critical_scale(y0, f0, crystal.rm, c1, c2, c0)
-    sigma = growth_rate(rneg, crystal.rm, crystal.lm)
-
-    n0 = describing_function(current, a_min, shift=True)
-    if not n0 > 0:
-        raise ModelError("the large-signal characteristic has no positive slope at the "
-                         "operating point")
-
-    def compression(a):
-        return describing_function(current, a, shift=True) / n0
+    # the orbit at steady state, where the active part is scaled down to k_crit
+    ratio = orbit_ratio(scale_active(y0, k_crit), f0, c1, c2, c0)
+    k_of = compression(current, ratio)
 
     def sigma_of(a):
-        return growth_rate(negative_resistance(scale_active(y0, min(compression(a), 1.0)), f0,
+        return growth_rate(negative_resistance(scale_active(y0, min(k_of(a), 1.0)), f0,
                                                c1, c2, c0), crystal.rm, crystal.lm)
+    return Loop(f0, y0, rneg, k_crit, ratio, k_of, sigma_of)
 
-    v_noise = noise_start(crystal.rm, crystal.lm, temp_c, xi_per_motional_amp(y0, f0, c1, c2, c0))
+
+def envelope_curve(sigma_of, v_start, v_end, points=400):
+    """(t, A): the envelope dA/dt = sigma(A) A from v_start, t = integral of d(ln A) / sigma."""
+    v_start, v_end = _positive("start amplitude", v_start), _positive("end amplitude", v_end)
+    if v_end <= v_start:
+        raise ModelError(f"the end amplitude {v_end:.3g} V is not above the start {v_start:.3g} V")
+    log_a = np.linspace(np.log(v_start), np.log(v_end), points)
+    rate = np.array([sigma_of(a) for a in np.exp(log_a)], dtype=float)
+    if not np.all(np.isfinite(rate)) or np.any(rate <= 0):
+        raise ModelError(f"the envelope stops growing below {v_end:.3g} V: it never gets there")
+    steps = np.diff(log_a) * (1 / rate[1:] + 1 / rate[:-1]) / 2
+    return np.concatenate([[0.0], np.cumsum(steps)]), np.exp(log_a)
+
+
+def run(ya, crystal, c1, c2, c0, current, temp_c, v_threshold, t_settle,
+        a_min=1e-3, a_max=1.5):
+    """Every figure of the model.
+
+    ya: amplifier y-parameters, callable f -> (n, 2, 2) or a fixed 2 x 2 matrix;
+    c1, c2: node capacitances including strays; c0: crystal C0 plus any XI-XO
+    coupling of the circuit; current: large-signal characteristic i(dg, dd) (see
+    characteristic()); v_threshold: detector threshold, peak volts at XI;
+    t_settle: DC settle after EN in s.
+    """
+    at = loop(ya, crystal, c1, c2, c0, current)
+    sigma = growth_rate(at.rneg, crystal.rm, crystal.lm)
+    v_noise = noise_start(crystal.rm, crystal.lm, temp_c,
+                          xi_per_motional_amp(at.y0, at.f0, c1, c2, c0))
     v_threshold = _positive("detector threshold", v_threshold)
-    growth = envelope_time(sigma_of, v_noise, v_threshold)
-    amplitude = steady_amplitude(compression, k_crit, a_min, a_max)
+    # below a_min the amplifier is linear: the envelope grows at sigma
+    if v_threshold <= a_min:
+        growth = growth_time(sigma, v_noise, v_threshold)
+    else:
+        growth = growth_time(sigma, v_noise, a_min) + envelope_time(at.sigma_of, a_min,
+                                                                     v_threshold)
+    amplitude = steady_amplitude(at.k_of, at.k_crit, a_min, a_max)
     drive = drive_level(crystal.rm, amplitude,
-                        xi_per_motional_amp(scale_active(y0, k_crit), f0, c1, c2, c0))
-    return Result(f0_hz=f0, rneg_ohm=rneg, loop_gain=1 / k_crit, sigma_per_s=sigma,
+                        xi_per_motional_amp(scale_active(at.y0, at.k_crit), at.f0, c1, c2, c0))
+    return Result(f0_hz=at.f0, rneg_ohm=at.rneg, loop_gain=1 / at.k_crit, sigma_per_s=sigma,
                   v_noise_v=v_noise, growth_s=growth,
                   growth_small_signal_s=growth_time(sigma, v_noise, v_threshold),
-                  startup_s=startup_time(t_settle, growth, f0), amplitude_v=amplitude,
-                  drive_w=drive)
+                  startup_s=startup_time(t_settle, growth, at.f0), amplitude_v=amplitude,
+                  drive_w=drive, ratio=at.ratio)
 
 
 # ---- Phase noise: an estimate -------------------------------------------------

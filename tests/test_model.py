@@ -76,33 +76,94 @@ def test_loop_gain_of_ideal_pierce_on_crystal():
 
 # ---- describing function ----------------------------------------------------------
 
+def held(function):
+    """A characteristic of the gate alone (drain held): i(dg, dd) = function(dg)."""
+    return lambda gate, drain: function(np.asarray(gate))
+
+
 def test_hard_limiter_four_over_pi():
-    current = lambda v: 1e-4 * np.sign(v)  # noqa: E731
+    current = held(lambda v: 1e-4 * np.sign(v))
     for amplitude in (0.01, 0.3):
-        assert model.describing_function(current, amplitude) * amplitude / 1e-4 == \
-            pytest.approx(4 / np.pi, rel=1e-4)
+        assert model.describing_function(current, amplitude, shift=False) * amplitude / 1e-4 \
+            == pytest.approx(4 / np.pi, rel=1e-4)
 
 
 def test_linear_and_half_wave():
-    assert model.describing_function(lambda v: 2e-3 * v, 0.5) == pytest.approx(2e-3, rel=1e-9)
+    assert model.describing_function(held(lambda v: 2e-3 * v), 0.5, shift=False) == \
+        pytest.approx(2e-3, rel=1e-9)
     # a half-wave rectifier passes half the fundamental...
-    half = lambda v: 2e-3 * np.maximum(v, 0)  # noqa: E731
-    assert model.describing_function(half, 0.5) == pytest.approx(1e-3, rel=1e-4)
+    half = held(lambda v: 2e-3 * np.maximum(v, 0))
+    assert model.describing_function(half, 0.5, shift=False) == pytest.approx(1e-3, rel=1e-4)
     # ...and with the DC held by a shift it is a class-C stage: less again
-    assert model.describing_function(half, 0.5, shift=True) < 0.9e-3
+    assert model.describing_function(half, 0.5) < 0.9e-3
+
+
+def linear_table(gm, go, vdd=1.8, step=0.05):
+    """characteristic() of i = gm g + go d sampled on a grid, operating point mid-rail."""
+    vg = vd = np.arange(-0.5, vdd + 0.5 + step / 2, step)
+    amps = gm * vg[:, None] + go * vd[None, :]
+    return model.characteristic(vg, vd, amps, vdd / 2, vdd / 2)
+
+
+def test_orbit_linear_by_hand():
+    # i = gm g + go d with XO = rho XI: N = gm + go Re(rho), whatever the amplitude,
+    # and the compression of the active part stays 1
+    current = linear_table(3e-3, 40e-6)
+    assert current.slopes == pytest.approx((3e-3, 40e-6), rel=1e-9)
+    rho = -1.1 * np.exp(0.05j)
+    for amplitude in (0.01, 0.4):
+        assert model.describing_function(current, amplitude, rho) == \
+            pytest.approx(3e-3 + 40e-6 * np.real(rho), rel=1e-6)
+    assert model.compression(current, rho)(0.4) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_orbit_drain_bottoming_limits():
+    # i = gm g while the drain is above 0 V, none below (a stage that dies at the
+    # rail): with XO at 0.9 V and rho = -1, the drain reaches 0 V at A = 0.9 V, so the
+    # compression is 1 up to there (with the shift 0) and falls beyond it
+    step = 0.02
+    vg = vd = np.arange(-1.2, 3.0 + step / 2, step)
+    amps = 3e-3 * vg[:, None] * (vd[None, :] > 0)
+    current = model.characteristic(vg, vd, amps, 0.9, 0.9)
+    k = model.compression(current, -1.0)
+    assert k(0.5) == pytest.approx(1.0, abs=0.02)
+    assert k(1.5) < 0.8
 
 
 def test_current_limited_amplitude():
     # saturating stage i = gm clip(v, -a, a): N / gm = (2/pi)(asin r + r sqrt(1 - r^2)),
     # r = a / A; at k = 1/3, r = 0.264932 (bisection on the formula), A = 3.77455 a
     a = 0.05
-    current = lambda v: GM * np.clip(v, -a, a)  # noqa: E731
-    n0 = model.describing_function(current, 1e-4, shift=True)
+    current = held(lambda v: GM * np.clip(v, -a, a))
+    n0 = model.describing_function(current, 1e-4)
     amplitude = model.steady_amplitude(
-        lambda x: model.describing_function(current, x, shift=True) / n0, 1 / 3, 1e-4, 2.0)
+        lambda x: model.describing_function(current, x) / n0, 1 / 3, 1e-4, 2.0)
     r = a / amplitude
     assert 2 / np.pi * (np.arcsin(r) + r * np.sqrt(1 - r * r)) == pytest.approx(1 / 3, rel=1e-4)
     assert amplitude == pytest.approx(3.77455 * a, rel=1e-4)
+
+
+def test_lumped_by_hand():
+    # 1 mS and 2 pF at 1 MHz: Im(y) = 2 pi 1e6 2e-12 = 12.566 uS; at 16 MHz 201.06 uS
+    y_low = np.array([[1e-6 + 2j * np.pi * 1e6 * 2e-12, 0], [1e-3, 5e-5]], dtype=complex)
+    y = model.lumped(y_low, 1e6)(16e6)[0]
+    assert y[0, 0] == pytest.approx(1e-6 + 201.062e-6j, rel=1e-5)
+    assert y[1, 0] == pytest.approx(1e-3, rel=1e-12)
+
+
+def test_orbit_ratio_of_ideal_pierce():
+    # with gm = 0, the arm's current divides between C1 and C2 in series: XO / XI = -C1 / C2
+    assert model.orbit_ratio(ideal(0.0), F, 20e-12, 10e-12) == pytest.approx(-2.0, rel=1e-9)
+
+
+def test_scaled_crystal_keeps_load_frequency():
+    crystal = loopgain.read_crystal()
+    lm, cm, fs = model.scaled_crystal(crystal, 200)
+    assert cm == pytest.approx(200 * crystal.cm, rel=1e-12)
+    assert 1 / (2 * np.pi * np.sqrt(lm * cm)) == pytest.approx(fs, rel=1e-12)
+    assert fs * np.sqrt(1 + cm / (crystal.c0 + crystal.cl)) == pytest.approx(crystal.fl, rel=1e-12)
+    with pytest.raises(model.ModelError):
+        model.scaled_crystal(crystal, 0)
 
 
 # ---- start-up -----------------------------------------------------------------------
@@ -112,6 +173,15 @@ def test_growth_time():
     assert model.growth_time(1000.0, 1e-6, 1e-3) == pytest.approx(6.907755e-3, rel=1e-6)
     assert model.envelope_time(lambda a: 1000.0, 1e-6, 1e-3) == pytest.approx(6.907755e-3,
                                                                                rel=1e-6)
+
+
+def test_envelope_curve_at_a_constant_rate():
+    # sigma = 8 per ms from 1 mV: A = 1 mV exp(8 t / ms), 100 mV at ln(100) / 8 ms
+    t, a = model.envelope_curve(lambda amplitude: 8e3, 1e-3, 0.1)
+    assert t[-1] == pytest.approx(np.log(100) / 8e3, rel=1e-9)
+    assert np.interp(0.25e-3, t, a) == pytest.approx(1e-3 * np.exp(2.0), rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.envelope_curve(lambda amplitude: 8e3 if amplitude < 0.05 else -1.0, 1e-3, 0.1)
 
 
 def test_growth_rate_sign_and_factor():
@@ -159,7 +229,13 @@ def test_bad_start_up_inputs_raise():
     with pytest.raises(model.ModelError):
         model.startup_time(None, 1e-3, 16e6)
     with pytest.raises(model.ModelError):
-        model.characteristic([0, 1, 0.5, 2], [0, 1, 2, 3], 0.5)
+        model.characteristic([0, 1, 0.5, 2], [0, 1, 2, 3], np.zeros((4, 4)), 0.5, 0.5)
+    with pytest.raises(model.ModelError):
+        model.characteristic([0, 1, 2, 3], [0, 1, 2, 3], np.zeros((4, 3)), 0.5, 0.5)
+    with pytest.raises(model.ModelError):
+        model.characteristic([0, 1, 2, 3], [0, 1, 2, 3], np.full((4, 4), np.nan), 0.5, 0.5)
+    with pytest.raises(model.ModelError):
+        linear_table(3e-3, 40e-6)(2.0, 0.0)  # off the sweep
 
 
 def test_no_oscillation_raises():
