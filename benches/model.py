@@ -12,8 +12,8 @@ comparator, enabled. The model's inputs, each a block simulation at this corner:
      and the MIM capacitors of kobrel_caps;
   2. large: the current that the amplifier (with its bias) sinks from XO on a grid
      of XI and XO voltages (DC): the large-signal characteristic;
-  3. detector: the detector's threshold on a rising 16 MHz envelope at XI, with
-     the real bias and amplifier.
+  3. detector: the detector's threshold on a 16 MHz envelope at XI rising at 8 and
+     at 16 mV/us, extrapolated to zero rate, with the real bias and amplifier.
 The model's references, on transistors at the same corner:
   4. probe: Re(Zc) and the loop gain from the return-ratio probe at f0, as the
      loopgain bench runs it (row model_rneg);
@@ -111,8 +111,7 @@ Xamp     vdd 0 xi xo ibamp vdd biasok       kobrel_amp
 Xpeakdet vdd 0 xi vpk vref ibdet vdd        kobrel_peakdet
 Xcmp     vdd 0 vpk vref ibcmp det vdd       kobrel_cmp
 Cxo xo 0 {c2:.6g}
-* 100 mV held from 1 to 4 us, then up at 16 mV/us: the detector lags the envelope
-* by about 0.7 us, so the reading is about 11 mV high, the slower start
+* 100 mV held from 1 to 4 us, then up at {rate_mv} mV/us
 Venvelope envelope 0 pwl(0 0 1u 0.1 4u 0.1 {t_end:.6g} {top:.6g})
 Bdrive drive 0 v = v(envelope)*sin(2*3.141592653589793*{f0:.10g}*time)
 Cdrive drive xi {c1:.6g}
@@ -136,7 +135,10 @@ echo "det_threshold = $&first"
 .endc
 .end
 """
-DET_RATE = 16e3  # V/s: 16 mV/us
+# the detector lags the envelope by about 0.7 us, so a ramp reads the threshold
+# high by the rate times the lag (design log row 38): two runs, at 8 and 16 mV/us,
+# extrapolated to zero rate (2 x slow - fast), as the detector bench does
+DET_RATES = (8e3, 16e3)  # V/s
 DET_TOP = 0.3  # V of envelope at the end
 
 AMPLITUDE = """\
@@ -318,18 +320,24 @@ def circuit_noise(netlist, network_a, feedback, c0, f0, folder, includes, temp):
 
 
 def detector_threshold(folder, includes, vdd, f0, c1, c2):
-    """The detector's threshold, peak volts at XI, read on a rising envelope."""
-    t_end = 4e-6 + (DET_TOP - 0.1) / DET_RATE
-    deck = DETECTOR.format(includes="\n".join(f".include {p}" for p in includes),
-                           vdd=f"{vdd:.6g}", f0=f0, c1=c1, c2=c2, t_end=t_end, top=DET_TOP)
-    found = spice.figures(spice.run(deck, folder, name="detector"))
-    if "det_threshold" not in found or "det_rest_at_100mv" not in found:
-        raise model.ModelError("the detector run printed no threshold")
-    if found["det_rest_at_100mv"] != 0:
-        raise model.ModelError("DET is high with 100 mV on XI")
-    if not 0.1 < found["det_threshold"] < DET_TOP:
-        raise model.ModelError(f"DET never rose up to {DET_TOP * 1e3:.0f} mV on the envelope")
-    return found["det_threshold"]
+    """The detector's threshold, peak volts at XI, on a rising envelope at zero rate."""
+    readings = []
+    for rate in DET_RATES:
+        t_end = 4e-6 + (DET_TOP - 0.1) / rate
+        deck = DETECTOR.format(includes="\n".join(f".include {p}" for p in includes),
+                               vdd=f"{vdd:.6g}", f0=f0, c1=c1, c2=c2, t_end=t_end, top=DET_TOP,
+                               rate_mv=f"{rate * 1e-3:g}")
+        name = f"detector_{rate * 1e-3:g}"
+        found = spice.figures(spice.run(deck, folder, name=name))
+        if "det_threshold" not in found or "det_rest_at_100mv" not in found:
+            raise model.ModelError(f"the detector run {name} printed no threshold")
+        if found["det_rest_at_100mv"] != 0:
+            raise model.ModelError("DET is high with 100 mV on XI")
+        if not 0.1 < found["det_threshold"] < DET_TOP:
+            raise model.ModelError(f"DET never rose up to {DET_TOP * 1e3:.0f} mV on the envelope")
+        readings.append(found["det_threshold"])
+    slow, fast = readings
+    return 2 * slow - fast
 
 
 def steady_on_transistors(network_a, feedback, crystal, folder, includes):
@@ -526,6 +534,9 @@ def main():
         ("v_threshold_mv", v_threshold * 1e3),
         ("settle_us", t_settle * 1e6),
         ("amplitude_v", result.amplitude_v),
+        # design review R6: a steady amplitude under the threshold plus the comparator's
+        # nominal 10 % hysteresis (architecture) would leave DET chattering or low
+        ("amplitude_below_threshold", int(result.amplitude_v < v_threshold * 1.10)),
         ("amplitude_tran_v", a_tran),
         ("amplitude_tran_last_v", a_last),
         ("amplitude_error_pct", abs(result.amplitude_v / a_tran - 1) * 100),
@@ -535,7 +546,16 @@ def main():
         ("loop_gain_probe", probe.loop_gain),
         ("f0_ppm", (result.f0_hz / crystal.fl - 1) * 1e6),
         ("f_tran_ppm", (f_tran / crystal.fl - 1) * 1e6),
+        # the model's small-signal parameters (1 MHz y-parameters as a pi network):
+        # gm, the output and input conductances, the gate resistor, Cgd, and the
+        # capacitances of XI and XO to ground that the amplifier and its loads add
         ("gm_ms", np.real(y0[1, 0] - y0[0, 1]) * 1e3),
+        ("gout_us", np.real(y0[1, 1] + y0[0, 1]) * 1e6),
+        ("gin_us", np.real(y0[0, 0] + y0[0, 1]) * 1e6),
+        ("rf_mohm", -1e-6 / np.real(y0[0, 1])),
+        ("cgd_ff", -np.imag(y0[0, 1]) / (2 * np.pi * result.f0_hz) * 1e15),
+        ("cin_ff", np.imag(y0[0, 0] + y0[0, 1]) / (2 * np.pi * result.f0_hz) * 1e15),
+        ("cout_ff", np.imag(y0[1, 1] + y0[1, 0]) / (2 * np.pi * result.f0_hz) * 1e15),
         ("gm_dc_ms", gm * 1e3),
         ("go_dc_us", go * 1e6),
         ("c1_pf", c1 * 1e12),

@@ -74,6 +74,24 @@ def test_loop_gain_of_ideal_pierce_on_crystal():
     assert f0 == pytest.approx(crystal.fl, rel=2e-6)
 
 
+def test_closed_form_at_loop_gain_near_8():
+    # design review R5: the closed form at a loop gain near 8 (the fast corner). A
+    # stage of gm = 8 x 0.466 mS with gds 45 uS, Rf 1 Mohm and Cgd 40 fF: the closed
+    # form against a nodal solve written out here
+    crystal = loopgain.read_crystal()
+    gm, gds, g_rf, cgd = 8 * 0.466e-3, 45e-6, 1e-6, 40e-15
+    y = np.array([[g_rf + 1j * W * cgd, -g_rf - 1j * W * cgd],
+                  [gm - g_rf - 1j * W * cgd, gds + g_rf + 1j * W * cgd]])
+    # nodal: inject 1 A into XI and take it out of XO; Zc = V(XI) - V(XO)
+    nodes = y + np.array([[1j * W * (C1 + crystal.c0), -1j * W * crystal.c0],
+                          [-1j * W * crystal.c0, 1j * W * (C2 + crystal.c0)]])
+    volts = np.linalg.solve(nodes, np.array([1.0, -1.0]))
+    assert model.circuit_impedance(y, F, C1, C2, crystal.c0) == \
+        pytest.approx(volts[0] - volts[1], rel=1e-12)
+    loop_gain = 1 / model.critical_scale(y, F, crystal.rm, C1, C2, crystal.c0)
+    assert 7 < loop_gain < 9
+
+
 # ---- describing function ----------------------------------------------------------
 
 def held(function):

@@ -98,3 +98,14 @@ the other blocks as their schematics.
 | 44 | Ramp bench at slow with the new slicer: startup_ramp 25.9 us; the slicer's input ran to -1.9 MV at VDD 0.86 V in the 1 ms ramp. | A trapezoidal step of up to 1 us through the supply ramp: at 570.47 us one step took the input from 0.32 V to -32 V, and the resistor model's voltage coefficients held it there. Standalone, a 0.2 us step or gear integration with 1 us steps both stayed at 0.71 V. | Gear integration in the ramp deck, where the crystal is at rest as C0 and no oscillation is read. | signoff sim ramp: 1.52, 3.56 and 2.46 us at tt, slow and fast, CLK and RDY low |
 | 45 | CI still took 42 min 10 s against the 30-minute aim after rows 37 to 42 (from 92 min). | The decks' runs summed to 18,200 s: the enable bench 9,387 s in six runs (its 64 us second count must run whole at transistor level, about 1,650 s a run), the detector 3,941 s in 33, the top 2,663 s in three; the whole-macro deck still spends about half its device time in the kit's 26 poly-resistor segments (row 39). Up to three other ngspice runs shared the machine during this CI run. | Not mended: the remaining steps each cost accuracy or coverage that a row reads (row 40), or a redesign of the slicer's current-limit resistors and the amplifier's gate resistor into fewer segments. | .ci/run of commit 13e3ff2 on a clean clone, empty HOME: exit 0, SIGNOFF OPEN (kobrel), PASS (kobrel_amp, kobrel_bias, kobrel_slicer) |
 | 46 | On the way to row 41, two Schmitt squaring stages failed: a keeper of weak long transistors (W 0.42, L 4 and 8) gave windows of 476, 168 and 122 mV at slow, tt and fast, off-centre by up to 122 mV; a switched unit sharing the stage's head and sink resistors held second 0.38 to 0.6 V from a rail at rest, with a gain of 13 to 20. | The keeper was not current-limited while the stage's current varies about 40-fold over corners; the shared resistors starved the holding side. | The switched unit is built from the stage's own kind of current-limited unit, with its own 18 and 12 kohm; a single 0.42/0.5 NMOS instead of a two-device stack, so no node floats in power-down. | standalone threshold sweeps of the slicer schematic at slow, tt and fast; benches/slicer_hysteresis.spice |
+
+## 9. The model (issue 7)
+
+| # | what failed | cause | fix | run |
+|---|---|---|---|---|
+| 47 | The model's first cut read model_rneg at 0.003 to 0.009 %: too close to be a check of the model. | Its y-parameters were the probe's own, at f0, on the same network: the closed form then restates the probe's algebra. | The model's amplifier is a pi network of conductances and capacitances taken from the y-parameters at 1 MHz (quasi-static), put into the closed form at f0 (kobrel.model.lumped); the probe stays the reference. Error now 0.2 to 1.1 %. | branch model at 9c88823 (signoff sim model at tt, slow, fast); signoff sim model --corner tt/slow/fast --samples 0 of the model branch after the change |
+| 48 | The model's settled amplitude at fast was 1.2 to 1.4 V on XI, which the amplifier cannot swing at 1.95 V. | Its describing function swept XI with XO held at its operating point: XO's bottoming, which limits the amplitude at every corner (design review C3: XO at -10 mV at tt), was not in it. | A DC characteristic of the current into XO on a grid of XI and XO voltages, and the describing function on the orbit XO = rho XI (rho from the small-signal solve, about -1.08), with the DC of both nodes shifted to keep the mean current. 0.46 to 0.67 V, within 0.8 to 11.2 % of the transistors (row 50). | same runs |
+| 49 | The two-dimensional characteristic on network (a) in 20 mV steps took over 5 minutes a corner. | Every grid point solved the whole network (slicer, detector, comparator) whose DC does not reach XO. | The characteristic is taken on the bias and amplifier alone, in 50 mV steps, through a cubic surface: the settled amplitude from the same data subsampled to 40, 60 and 100 mV moved by under 0.1 %. | standalone benches/model.py at tt from the model branch, subsampled offline |
+| 50 | A transistor reference for the settled amplitude: the supported crystal settles in about 0.6 ms (2 Lm / Rm), and with its Q divided by 100 the XI amplitude after 20 us was still moving 0.33 % a microsecond. | The envelope relaxes with a time constant of about 14 us with Q / 100. | Q divided by 200 at the same Rm, C0 and load frequency, and the limit of the last approach taken from three 1 us windows 2 us apart (Aitken's extrapolation of an exponential): the extrapolation adds 0.3 to 7 % to the last window. | signoff sim model at tt, slow, fast: amplitude_tran_v against amplitude_tran_last_v |
+| 51 | The phase-noise estimate had no noise from the kit's res_xhigh_po: a lone one read 1.8 nV/rtHz at 1 kHz against 128 to 136 nV/rtHz of its 4kTR. | Its body is a voltage-dependent expression, which ngspice's .noise treats as noiseless (tool notes); res_high_po makes its noise. | Each kind of poly resistor is checked alone at the corner; every instance of a noiseless kind gets a stand-in: a linear resistor of its value shorted by a 0 V source, whose noise current a current-controlled source copies across the instance's nodes (14 of the 26 in network (a)). | benches/model.py noise run at tt |
+| 52 | The model's DET came 6.6 % (tt) and 18.7 % (slow) after the wake-up run's, while its envelope reached the transistors' own level at DET within -0.3 and +2.6 %. | The model bench read the detector's threshold on a 16 mV/us ramp, 11 to 19 mV high by the detector's lag (as row 38 found for the detector bench). | Two ramps, at 8 and 16 mV/us, extrapolated to zero rate. | make model-wakeup (docs/model_wakeup.md) |
