@@ -106,6 +106,6 @@ the other blocks as their schematics.
 | 47 | The model's first cut read model_rneg at 0.003 to 0.009 %: too close to be a check of the model. | Its y-parameters were the probe's own, at f0, on the same network: the closed form then restates the probe's algebra. | The model's amplifier is a pi network of conductances and capacitances taken from the y-parameters at 1 MHz (quasi-static), put into the closed form at f0 (kobrel.model.lumped); the probe stays the reference. Error now 0.2 to 1.1 %. | branch model at 9c88823 (signoff sim model at tt, slow, fast); signoff sim model --corner tt/slow/fast --samples 0 of the model branch after the change |
 | 48 | The model's settled amplitude at fast was 1.2 to 1.4 V on XI, which the amplifier cannot swing at 1.95 V. | Its describing function swept XI with XO held at its operating point: XO's bottoming, which limits the amplitude at every corner (design review C3: XO at -10 mV at tt), was not in it. | A DC characteristic of the current into XO on a grid of XI and XO voltages, and the describing function on the orbit XO = rho XI (rho from the small-signal solve, about -1.08), with the DC of both nodes shifted to keep the mean current. 0.46 to 0.67 V, within 0.8 to 11.2 % of the transistors (row 50). | same runs |
 | 49 | The two-dimensional characteristic on network (a) in 20 mV steps took over 5 minutes a corner. | Every grid point solved the whole network (slicer, detector, comparator) whose DC does not reach XO. | The characteristic is taken on the bias and amplifier alone, in 50 mV steps, through a cubic surface: the settled amplitude from the same data subsampled to 40, 60 and 100 mV moved by under 0.1 %. | standalone benches/model.py at tt from the model branch, subsampled offline |
-| 50 | A transistor reference for the settled amplitude: the supported crystal settles in about 0.6 ms (2 Lm / Rm), and with its Q divided by 100 the XI amplitude after 20 us was still moving 0.33 % a microsecond. | The envelope relaxes with a time constant of about 14 us with Q / 100. | Q divided by 200 at the same Rm, C0 and load frequency, and the limit of the last approach taken from three 1 us windows 2 us apart (Aitken's extrapolation of an exponential): the extrapolation adds 0.3 to 7 % to the last window. | signoff sim model at tt, slow, fast: amplitude_tran_v against amplitude_tran_last_v |
+| 50 | A transistor reference for the settled amplitude: the supported crystal settles in about 0.6 ms (2 Lm / Rm), and with its Q divided by 100 the XI amplitude after 20 us was still moving 0.33 % a microsecond. | The envelope relaxes with a time constant of about 14 us with Q / 100. | Q divided by 200 at the same Rm, C0 and load frequency, and the limit of the last approach taken from three 1 us windows 2 us apart (Aitken's extrapolation of an exponential): the extrapolation adds 0.2 to 7.5 % to the last window (slow settles slowest). | signoff sim model at tt, slow, fast: amplitude_tran_v against amplitude_tran_last_v |
 | 51 | The phase-noise estimate had no noise from the kit's res_xhigh_po: a lone one read 1.8 nV/rtHz at 1 kHz against 128 to 136 nV/rtHz of its 4kTR. | Its body is a voltage-dependent expression, which ngspice's .noise treats as noiseless (tool notes); res_high_po makes its noise. | Each kind of poly resistor is checked alone at the corner; every instance of a noiseless kind gets a stand-in: a linear resistor of its value shorted by a 0 V source, whose noise current a current-controlled source copies across the instance's nodes (14 of the 26 in network (a)). | benches/model.py noise run at tt |
-| 52 | The model's DET came 6.6 % (tt) and 18.7 % (slow) after the wake-up run's, while its envelope reached the transistors' own level at DET within -0.3 and +2.6 %. | The model bench read the detector's threshold on a 16 mV/us ramp, 11 to 19 mV high by the detector's lag (as row 38 found for the detector bench). | Two ramps, at 8 and 16 mV/us, extrapolated to zero rate. | make model-wakeup (docs/model_wakeup.md) |
+| 52 | The model's DET came 6.6 % (tt) and 18.7 % (slow) after the wake-up run's, while its envelope reached the transistors' own level at DET within -0.3 and +2.6 %. | The model bench read the detector's threshold on a 16 mV/us ramp, 11 to 19 mV high by the detector's lag (as row 38 found for the detector bench). | Two ramps, at 8 and 16 mV/us, extrapolated to zero rate: threshold 145.6 and 141.6 mV (the detector bench's 145.5 and 141.4); DET now -0.3 % (tt) and +7.8 % (slow) from the wake-up run's. The rest at slow: the wake-up run's DET rose with XI at 135.5 mV, 6 mV under both benches' threshold (that run used the blocks' schematics). | make model-wakeup (docs/model_wakeup.md) |
