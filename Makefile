@@ -110,5 +110,9 @@ mc200: $(PACKAGES) logic layout
 crossings: $(PACKAGES) logic layout
 	$(PYTHON) benches/crossings.py --out docs/crossings.md
 
+# the datasheet's loop-gain plot from the last `make signoff` (or .ci/run) here
+plots: $(PACKAGES)
+	$(PYTHON) benches/loopgain_plot.py build/signoff/kobrel/spec/values.csv docs/loopgain_corners.png
+
 clean:
 	rm -rf build
