@@ -1,0 +1,271 @@
+# ----------------------------------------------------------------------------
+# tests/test_model.py  the oscillator model against hand-solved cases
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from kobrel import loopgain, model  # noqa: E402
+
+F = 16e6
+W = 2 * np.pi * F
+C1 = C2 = 18e-12
+C0 = 3e-12
+GM = 1.4e-3
+
+
+def ideal(gm=GM):
+    """A pure transconductance: y21 = gm, no input or output conductance."""
+    return np.array([[0, 0], [gm, 0]], dtype=complex)
+
+
+# ---- closed form ------------------------------------------------------------------
+
+def test_ideal_pierce_by_hand():
+    # 1.4e-3 / ((2 pi 16e6)^2 * 18e-12 * 18e-12) = 427.546 ohm, worked on paper
+    rneg = model.negative_resistance(ideal(), F, C1, C2, 0.0)
+    assert rneg == pytest.approx(427.546, rel=1e-5)
+    assert rneg == pytest.approx(model.ideal_pierce_rneg(GM, F, C1, C2), rel=1e-12)
+    # the reactance is that of C1 and C2 in series
+    z = model.circuit_impedance(ideal(), F, C1, C2, 0.0)
+    assert np.imag(z) == pytest.approx(-1 / (W * C1 * C2 / (C1 + C2)), rel=1e-12)
+
+
+def test_swapped_sign_gives_loss():
+    assert model.negative_resistance(ideal(-GM), F, C1, C2) == pytest.approx(-427.546, rel=1e-5)
+
+
+def test_unequal_capacitors_not_doubled():
+    # C2 twice C1 halves the negative resistance
+    assert model.negative_resistance(ideal(), F, C1, 2 * C2) == pytest.approx(427.546 / 2,
+                                                                              rel=1e-5)
+
+
+def test_with_c0_exact_expression():
+    # pure gm with C0: -Re Zc = gm C1 C2 / ((gm C0)^2 + w^2 (C1 C2 + C0 (C1 + C2))^2)
+    want = GM * C1 * C2 / ((GM * C0) ** 2 + W ** 2 * (C1 * C2 + C0 * (C1 + C2)) ** 2)
+    assert model.negative_resistance(ideal(), F, C1, C2, C0) == pytest.approx(want, rel=1e-9)
+
+
+def test_closed_form_matches_probe_algebra():
+    # a full y matrix with every term; the probe's floating impedance is other algebra
+    y = np.array([[2e-6 + 1j * W * 0.4e-12, -1e-6 - 1j * W * 0.1e-12],
+                  [2.5e-3 - 1j * 1e-4, 8e-5 + 1j * W * 0.3e-12]])
+    total = y + np.array([[1j * W * (C1 + C0), -1j * W * C0], [-1j * W * C0, 1j * W * (C2 + C0)]])
+    assert model.circuit_impedance(y, F, C1, C2, C0) == pytest.approx(
+        loopgain.floating_impedance(total), rel=1e-12)
+
+
+def test_loop_gain_of_ideal_pierce_on_crystal():
+    # architecture.md: an ideal 1.40 mS stage on 18 + 18 pF has a true loop gain of 3.00,
+    # 0.466 mS is critical
+    crystal = loopgain.read_crystal()
+    f0 = model.oscillation_frequency(ideal(), crystal, C1, C2, crystal.c0)
+    assert 1 / model.critical_scale(ideal(), f0, crystal.rm, C1, C2, crystal.c0) == \
+        pytest.approx(3.00, rel=0.01)
+    f0 = model.oscillation_frequency(ideal(0.466e-3), crystal, C1, C2, crystal.c0)
+    assert model.negative_resistance(ideal(0.466e-3), f0, C1, C2, crystal.c0) == \
+        pytest.approx(crystal.rm, rel=0.01)
+    # the crystal sees 9 pF: f0 is its load frequency
+    assert f0 == pytest.approx(crystal.fl, rel=2e-6)
+
+
+def test_closed_form_at_loop_gain_near_8():
+    # design review R5: the closed form at a loop gain near 8 (the fast corner). A
+    # stage of gm = 8 x 0.466 mS with gds 45 uS, Rf 1 Mohm and Cgd 40 fF: the closed
+    # form against a nodal solve written out here
+    crystal = loopgain.read_crystal()
+    gm, gds, g_rf, cgd = 8 * 0.466e-3, 45e-6, 1e-6, 40e-15
+    y = np.array([[g_rf + 1j * W * cgd, -g_rf - 1j * W * cgd],
+                  [gm - g_rf - 1j * W * cgd, gds + g_rf + 1j * W * cgd]])
+    # nodal: inject 1 A into XI and take it out of XO; Zc = V(XI) - V(XO)
+    nodes = y + np.array([[1j * W * (C1 + crystal.c0), -1j * W * crystal.c0],
+                          [-1j * W * crystal.c0, 1j * W * (C2 + crystal.c0)]])
+    volts = np.linalg.solve(nodes, np.array([1.0, -1.0]))
+    assert model.circuit_impedance(y, F, C1, C2, crystal.c0) == \
+        pytest.approx(volts[0] - volts[1], rel=1e-12)
+    loop_gain = 1 / model.critical_scale(y, F, crystal.rm, C1, C2, crystal.c0)
+    assert 7 < loop_gain < 9
+
+
+# ---- describing function ----------------------------------------------------------
+
+def held(function):
+    """A characteristic of the gate alone (drain held): i(dg, dd) = function(dg)."""
+    return lambda gate, drain: function(np.asarray(gate))
+
+
+def test_hard_limiter_four_over_pi():
+    current = held(lambda v: 1e-4 * np.sign(v))
+    for amplitude in (0.01, 0.3):
+        assert model.describing_function(current, amplitude, shift=False) * amplitude / 1e-4 \
+            == pytest.approx(4 / np.pi, rel=1e-4)
+
+
+def test_linear_and_half_wave():
+    assert model.describing_function(held(lambda v: 2e-3 * v), 0.5, shift=False) == \
+        pytest.approx(2e-3, rel=1e-9)
+    # a half-wave rectifier passes half the fundamental...
+    half = held(lambda v: 2e-3 * np.maximum(v, 0))
+    assert model.describing_function(half, 0.5, shift=False) == pytest.approx(1e-3, rel=1e-4)
+    # ...and with the DC held by a shift it is a class-C stage: less again
+    assert model.describing_function(half, 0.5) < 0.9e-3
+
+
+def linear_table(gm, go, vdd=1.8, step=0.05):
+    """characteristic() of i = gm g + go d sampled on a grid, operating point mid-rail."""
+    vg = vd = np.arange(-0.5, vdd + 0.5 + step / 2, step)
+    amps = gm * vg[:, None] + go * vd[None, :]
+    return model.characteristic(vg, vd, amps, vdd / 2, vdd / 2)
+
+
+def test_orbit_linear_by_hand():
+    # i = gm g + go d with XO = rho XI: N = gm + go Re(rho), whatever the amplitude,
+    # and the compression of the active part stays 1
+    current = linear_table(3e-3, 40e-6)
+    assert current.slopes == pytest.approx((3e-3, 40e-6), rel=1e-9)
+    rho = -1.1 * np.exp(0.05j)
+    for amplitude in (0.01, 0.4):
+        assert model.describing_function(current, amplitude, rho) == \
+            pytest.approx(3e-3 + 40e-6 * np.real(rho), rel=1e-6)
+    assert model.compression(current, rho)(0.4) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_orbit_drain_bottoming_limits():
+    # i = gm g while the drain is above 0 V, none below (a stage that dies at the
+    # rail): with XO at 0.9 V and rho = -1, the drain reaches 0 V at A = 0.9 V, so the
+    # compression is 1 up to there (with the shift 0) and falls beyond it
+    step = 0.02
+    vg = vd = np.arange(-1.2, 3.0 + step / 2, step)
+    amps = 3e-3 * vg[:, None] * (vd[None, :] > 0)
+    current = model.characteristic(vg, vd, amps, 0.9, 0.9)
+    k = model.compression(current, -1.0)
+    assert k(0.5) == pytest.approx(1.0, abs=0.02)
+    assert k(1.5) < 0.8
+
+
+def test_current_limited_amplitude():
+    # saturating stage i = gm clip(v, -a, a): N / gm = (2/pi)(asin r + r sqrt(1 - r^2)),
+    # r = a / A; at k = 1/3, r = 0.264932 (bisection on the formula), A = 3.77455 a
+    a = 0.05
+    current = held(lambda v: GM * np.clip(v, -a, a))
+    n0 = model.describing_function(current, 1e-4)
+    amplitude = model.steady_amplitude(
+        lambda x: model.describing_function(current, x) / n0, 1 / 3, 1e-4, 2.0)
+    r = a / amplitude
+    assert 2 / np.pi * (np.arcsin(r) + r * np.sqrt(1 - r * r)) == pytest.approx(1 / 3, rel=1e-4)
+    assert amplitude == pytest.approx(3.77455 * a, rel=1e-4)
+
+
+def test_lumped_by_hand():
+    # 1 mS and 2 pF at 1 MHz: Im(y) = 2 pi 1e6 2e-12 = 12.566 uS; at 16 MHz 201.06 uS
+    y_low = np.array([[1e-6 + 2j * np.pi * 1e6 * 2e-12, 0], [1e-3, 5e-5]], dtype=complex)
+    y = model.lumped(y_low, 1e6)(16e6)[0]
+    assert y[0, 0] == pytest.approx(1e-6 + 201.062e-6j, rel=1e-5)
+    assert y[1, 0] == pytest.approx(1e-3, rel=1e-12)
+
+
+def test_orbit_ratio_of_ideal_pierce():
+    # with gm = 0, the arm's current divides between C1 and C2 in series: XO / XI = -C1 / C2
+    assert model.orbit_ratio(ideal(0.0), F, 20e-12, 10e-12) == pytest.approx(-2.0, rel=1e-9)
+
+
+def test_scaled_crystal_keeps_load_frequency():
+    crystal = loopgain.read_crystal()
+    lm, cm, fs = model.scaled_crystal(crystal, 200)
+    assert cm == pytest.approx(200 * crystal.cm, rel=1e-12)
+    assert 1 / (2 * np.pi * np.sqrt(lm * cm)) == pytest.approx(fs, rel=1e-12)
+    assert fs * np.sqrt(1 + cm / (crystal.c0 + crystal.cl)) == pytest.approx(crystal.fl, rel=1e-12)
+    with pytest.raises(model.ModelError):
+        model.scaled_crystal(crystal, 0)
+
+
+# ---- start-up -----------------------------------------------------------------------
+
+def test_growth_time():
+    # ln(1000) / 1000 per s = 6.9078 ms
+    assert model.growth_time(1000.0, 1e-6, 1e-3) == pytest.approx(6.907755e-3, rel=1e-6)
+    assert model.envelope_time(lambda a: 1000.0, 1e-6, 1e-3) == pytest.approx(6.907755e-3,
+                                                                               rel=1e-6)
+
+
+def test_envelope_curve_at_a_constant_rate():
+    # sigma = 8 per ms from 1 mV: A = 1 mV exp(8 t / ms), 100 mV at ln(100) / 8 ms
+    t, a = model.envelope_curve(lambda amplitude: 8e3, 1e-3, 0.1)
+    assert t[-1] == pytest.approx(np.log(100) / 8e3, rel=1e-9)
+    assert np.interp(0.25e-3, t, a) == pytest.approx(1e-3 * np.exp(2.0), rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.envelope_curve(lambda amplitude: 8e3 if amplitude < 0.05 else -1.0, 1e-3, 0.1)
+
+
+def test_growth_rate_sign_and_factor():
+    # (400 - 80) / (2 * 0.02) = 8000 per s
+    assert model.growth_rate(400.0, 80.0, 0.02) == pytest.approx(8000.0, rel=1e-12)
+    assert model.growth_rate(40.0, 80.0, 0.02) < 0
+
+
+def test_startup_sum():
+    want = 10e-6 + 1e-3 + (1024 + model.SYNC_CYCLES) / 16e6
+    assert model.startup_time(10e-6, 1e-3, 16e6) == pytest.approx(want, rel=1e-12)
+
+
+def test_noise_start_equipartition():
+    # motional current rms sqrt(kT / Lm) at 300 K, peak sqrt(2) of it, times 1 V/A
+    lm = 0.0238773645893
+    want = np.sqrt(2 * model.K_BOLTZMANN * 300.0 / lm)
+    assert model.noise_start(80.0, lm, 300.0 - 273.15, 1.0) == pytest.approx(want, rel=1e-9)
+    assert model.noise_bandwidth(80.0, lm) == pytest.approx(837.58, rel=1e-4)
+
+
+# ---- bad inputs -----------------------------------------------------------------------
+
+@pytest.mark.parametrize("y", [None, [[0, 0], [1e-3]], [[0, 0], [np.nan, 0]], "y21",
+                               np.zeros((3, 3))])
+def test_garbled_y_raises(y):
+    with pytest.raises(model.ModelError):
+        model.negative_resistance(y, F, C1, C2)
+
+
+@pytest.mark.parametrize("c1, c2, c0", [(-1e-12, C2, 0), (C1, None, 0), (C1, C2, np.nan),
+                                        (C1, "18p", 0)])
+def test_bad_capacitors_raise(c1, c2, c0):
+    with pytest.raises(model.ModelError):
+        model.circuit_impedance(ideal(), F, c1, c2, c0)
+
+
+def test_bad_start_up_inputs_raise():
+    with pytest.raises(model.ModelError):
+        model.growth_time(-5.0, 1e-6, 1e-3)
+    with pytest.raises(model.ModelError):
+        model.growth_time(1000.0, 1e-3, 1e-6)
+    with pytest.raises(model.ModelError):
+        model.envelope_time(lambda a: 1000.0 if a < 1e-4 else -1.0, 1e-6, 1e-3)
+    with pytest.raises(model.ModelError):
+        model.startup_time(None, 1e-3, 16e6)
+    with pytest.raises(model.ModelError):
+        model.characteristic([0, 1, 0.5, 2], [0, 1, 2, 3], np.zeros((4, 4)), 0.5, 0.5)
+    with pytest.raises(model.ModelError):
+        model.characteristic([0, 1, 2, 3], [0, 1, 2, 3], np.zeros((4, 3)), 0.5, 0.5)
+    with pytest.raises(model.ModelError):
+        model.characteristic([0, 1, 2, 3], [0, 1, 2, 3], np.full((4, 4), np.nan), 0.5, 0.5)
+    with pytest.raises(model.ModelError):
+        linear_table(3e-3, 40e-6)(2.0, 0.0)  # off the sweep
+
+
+def test_no_oscillation_raises():
+    crystal = loopgain.read_crystal()
+    with pytest.raises(model.ModelError):
+        model.critical_scale(ideal(0.2e-3), crystal.fl, crystal.rm, C1, C2, crystal.c0)
+
+
+def test_leeson_estimate():
+    # F = 2, 100 uW, 300 K, Q = 30,000, 1 kHz: 2 k 300 / 2e-4 = 4.1419e-17, times
+    # 1 + (16e6 / 6e7)^2 = 1.071111: 4.4365e-17, -163.530 dBc/Hz
+    assert model.leeson(1e3, 16e6, 3e4, 2.0, 1e-4, 300 - 273.15) == pytest.approx(-163.530,
+                                                                                abs=0.01)
+    assert model.noise_factor(4 * model.K_BOLTZMANN * 300 * 80, 80, 300 - 273.15) == \
+        pytest.approx(2.0, rel=1e-12)
