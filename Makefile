@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC   := build/logic
 
-.PHONY: all setup logic layout layout-png tables demo check test signoff plots mc200 crossings wakeup clean
+.PHONY: all setup logic layout layout-png tables demo check test signoff plots mc200 crossings wakeup en-fall-gates clean
 
 all: logic
 
@@ -44,6 +44,17 @@ $(LOGIC)/kobrel_ctrl_gates.json: rtl/kobrel_ctrl.sv rtl/synth.tcl
 
 $(LOGIC)/kobrel_ctrl_gates.spice: $(LOGIC)/kobrel_ctrl_gates.json rtl/gates2spice.py
 	$(PYTHON) rtl/gates2spice.py $< $@
+
+# the gate netlist as Verilog: written by the same yosys run (rtl/synth.tcl)
+$(LOGIC)/kobrel_ctrl_gates.v: $(LOGIC)/kobrel_ctrl_gates.json
+	test -f $@
+
+# the gate netlist on the kit's functional cell models, for d_cosim (ivlng):
+# 1 ns clock-to-Q on every flip-flop (UNIT_DELAY), no delay in the gates
+SC_VERILOG = $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+$(LOGIC)/kobrel_ctrl_gates.vvp: $(LOGIC)/kobrel_ctrl_gates.v
+	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#1' -s kobrel_ctrl -o $@ \
+	  $(SC_VERILOG)/primitives.v $(SC_VERILOG)/sky130_fd_sc_hd.v $<
 
 # ---- Layout of the core -------------------------------------------------------
 
@@ -94,6 +105,16 @@ mc200: $(PACKAGES) logic layout
 
 crossings: $(PACKAGES) logic layout
 	$(PYTHON) benches/crossings.py --out docs/crossings.md
+
+# EN falling before, at and after the qualifying CLKR edge, the whole macro on
+# transistors with the logic as its gate netlist in d_cosim and the whole first
+# count (review S3, pending en_fall_at_qualify); up to 3 ngspice processes,
+# 20 to 40 min each; output in build/en_fall_gates/CORNER/PHASE
+EN_FALL_CORNERS ?= tt slow
+EN_FALL_VDD     ?= 1.5
+EN_FALL_ARGS    ?=
+en-fall-gates: $(PACKAGES) logic layout $(LOGIC)/kobrel_ctrl_gates.vvp
+	$(PYTHON) benches/en_fall_gates.py --vdd $(EN_FALL_VDD) $(EN_FALL_ARGS) --out docs/en_fall_gates.md $(EN_FALL_CORNERS)
 
 clean:
 	rm -rf build
