@@ -78,18 +78,25 @@ CELLS_KEPT = ("kobrel_bias", "kobrel_amp", "kobrel_caps", "kobrel_slicer",
               "kobrel_peakdet", "kobrel_cmp", "kobrel_clkgate")
 
 # name: (kind, value, what). kind "rdy": EN falls value ns after RDY rises
-# (the reference; needs no other run). kind "edge": EN falls value ns after the
-# reference's qualifying edge; kind "next": value ns after the next CLKR rising
-# edge (t_q plus the measured period), so negative values lie late in the low phase.
+# (the reference; needs no other run). The other kinds: EN falls value ns after
+# a CLKR rising edge of the reference run: "edge" the qualifying edge t_q,
+# "next" the one after it (t_q plus the measured period; negative values lie in
+# the low phase), "prev" and "prev2" one and two before it.
 PHASES = {
-    "rdy_10":      ("rdy", 10.0, "10 ns after RDY rises, the enable bench's fall (reference)"),
-    "before_2":    ("edge", -2.0, "2 ns before the qualifying edge"),
-    "late_low_5":  ("next", -5.0, "late in CLKR's low phase, 5 ns before the next rising edge"),
-    "after_1":     ("edge", 1.0, "1 ns after the qualifying edge, before RDY rises"),
-    "before_0p3":  ("edge", -0.3, "0.3 ns before the qualifying edge"),
-    "mid_low":     ("next", -20.0, "mid low phase, 20 ns before the next rising edge"),
+    "rdy_10":       ("rdy", 10.0, "10 ns after RDY rises, the enable bench's fall (reference)"),
+    "before_2":     ("edge", -2.0, "2 ns before the qualifying edge"),
+    "late_low_5":   ("next", -5.0, "late in CLKR's low phase, 5 ns before the next rising edge"),
+    "after_1":      ("edge", 1.0, "1 ns after the qualifying edge, before RDY rises"),
+    "before_0p3":   ("edge", -0.3, "0.3 ns before the qualifying edge"),
+    "mid_low":      ("next", -20.0, "mid low phase, 20 ns before the next rising edge"),
+    "prev_before_2": ("prev", -2.0, "2 ns before the CLKR edge before the qualifying one"),
+    "prev2_before_2": ("prev2", -2.0, "2 ns before the CLKR edge two before the qualifying one"),
+    "after_2":      ("edge", 2.0, "2 ns after the qualifying edge, as RDY rises"),
+    "after_3":      ("edge", 3.0, "3 ns after the qualifying edge, just after RDY rises"),
 }
-DEFAULT_PHASES = ("rdy_10", "before_2", "late_low_5", "after_1", "before_0p3", "mid_low")
+CYCLES = {"edge": 0, "next": 1, "prev": -1, "prev2": -2}
+DEFAULT_PHASES = ("rdy_10", "prev2_before_2", "prev_before_2", "before_2", "before_0p3", "after_1",
+                  "after_2", "after_3", "mid_low", "late_low_5")
 REFERENCE = "rdy_10"
 
 
@@ -153,7 +160,11 @@ def capture_here():
         if not source.is_file():
             print(f"en_fall_gates: error: missing {source}", file=sys.stderr)
             return 1
-        shutil.copyfile(source, folder / f"{key.lower()}.spice")
+        # an unchanged file keeps its time, by which --reuse judges earlier runs
+        target = folder / f"{key.lower()}.spice"
+        if not target.is_file() or target.read_bytes() != source.read_bytes():
+            shutil.copyfile(source, target)
+    (folder / "captured").write_text(datetime.datetime.now().isoformat() + "\n")
     print("captured = 1")
     return 0
 
@@ -161,7 +172,7 @@ def capture_here():
 def capture(corner, vdd):
     """Header and netlist of one corner at vdd, from signoff; returns their paths."""
     folder = OUT / "netlist" / corner
-    shutil.rmtree(folder, ignore_errors=True)
+    (folder / "captured").unlink(missing_ok=True)
     path = capture_config(corner)
     log = OUT / f"capture_{corner}.log"
     command = ["signoff", "sim", str(path.relative_to(ROOT)), "capture", "--corner", corner,
@@ -172,7 +183,8 @@ def capture(corner, vdd):
         except FileNotFoundError:
             raise BenchError("signoff is not installed") from None
     header, netlist = folder / "header.spice", folder / "netlist.spice"
-    if done.returncode != 0 or not header.is_file() or not netlist.is_file():
+    if done.returncode != 0 or not (folder / "captured").is_file() or not header.is_file() \
+            or not netlist.is_file():
         raise BenchError(f"netlist capture at {corner} failed (signoff exit {done.returncode}); "
                          f"see {log.relative_to(ROOT)}")
     text = header.read_text()
@@ -289,6 +301,7 @@ def figures(folder, vdd, reference=None):
         found["edge_shift_ps"] = (qualify - reference["t_q"]) * 1e12
     found["en_fall_vs_edge_ns"] = (fall - qualify) * 1e9
     found["rdy_rose"] = int(len(rdy_up) > 0)
+    found["rdy_max_v"] = float(rdy[t > 1e-6].max())
     if len(rdy_up):
         found["rdy_rise_vs_edge_ns"] = (rdy_up[0] - qualify) * 1e9
     found["runts"] = clock.runts(t, clk, vdd, PERIOD)
@@ -310,6 +323,16 @@ def figures(folder, vdd, reference=None):
     return found
 
 
+def notes(found, vdd):
+    """What the checks do not judge but a reader should see."""
+    seen = []
+    if not found["rdy_rose"] and found["rdy_max_v"] > 0.1 * vdd:
+        seen.append(f"RDY glitch to {found['rdy_max_v']:.2f} V without crossing VDD/2")
+    if not found["rdy_rose"] and found["clk_edges_after_en"]:
+        seen.append(f"CLK released for {found['clk_edges_after_en']} cycle(s) with RDY never high")
+    return seen
+
+
 def problems(found):
     wrong = []
     if found["runts"]:
@@ -329,7 +352,28 @@ def problems(found):
 
 # ---- One run ---------------------------------------------------------------------------
 
-def one(corner, phase, vdd, files, reference, timeout):
+def reusable(folder, text, files):
+    """The earlier run in folder, if it ran this very deck after every file that the
+    deck includes last changed and finished without error; else None."""
+    try:
+        old = json.loads((folder / "result.json").read_text())
+        ran = (folder / "run.sp").stat().st_mtime
+        same = (folder / "run.sp").read_text() == text
+    except (OSError, ValueError):
+        return None
+    inputs = [files[0], files[1], VVP, kit_cells(), ROOT / "cells" / "kobrel_top.spice",
+              ROOT / "benches" / "ctrl_cosim.spice", ROOT / "benches" / "xtal16m.spice"]
+    newer = [p for p in inputs if not p.is_file() or p.stat().st_mtime > ran]
+    if not same or newer or "error" in old or "cpu_s" not in old \
+            or not (folder / "en_fall.txt").is_file():
+        return None
+    if "finished" not in old:
+        old["finished"] = datetime.datetime.fromtimestamp(
+            (folder / "result.json").stat().st_mtime).isoformat(timespec="seconds")
+    return old
+
+
+def one(corner, phase, vdd, files, reference, timeout, reuse=False):
     """Run one phase; returns a result dict (never raises)."""
     kind, value, _ = PHASES[phase]
     folder = OUT / corner / phase
@@ -340,17 +384,24 @@ def one(corner, phase, vdd, files, reference, timeout):
         else:
             if reference is None:
                 raise BenchError(f"no reference run ({REFERENCE}) at {corner} to place the fall")
-            base = reference["t_q"] + (reference["period"] if kind == "next" else 0.0)
+            base = reference["t_q"] + CYCLES[kind] * reference["period"]
             # the kit's and2 that drives EN adds about 0.1 ns: measured per run
             en_fall_ns, t_fall_abs = NEVER_NS, base + value * 1e-9
             result["t_fall_abs_us"] = t_fall_abs * 1e6
         text = deck(corner, phase, files[0], files[1], en_fall_ns, t_fall_abs)
         result["deck_sha"] = hashlib.sha256(text.encode()).hexdigest()[:12]
-        cpu, wall = simulate(folder, text, timeout)
+        earlier = reusable(folder, text, files) if reuse else None
+        if earlier:
+            result["reused"] = earlier["finished"]
+            cpu, wall = earlier["cpu_s"], earlier["wall_s"]
+        else:
+            cpu, wall = simulate(folder, text, timeout)
         result["cpu_s"], result["wall_s"] = cpu, wall
+        result["finished"] = result.get("reused") or datetime.datetime.now().isoformat(timespec="seconds")
         found = figures(folder, vdd, reference)
         result["figures"] = found
         result["problems"] = problems(found)
+        result["notes"] = notes(found, vdd)
     except BenchError as err:
         result["error"] = str(err.args[0])
         if len(err.args) == 3:
@@ -379,7 +430,9 @@ def verdict(result):
     if "error" in result:
         return "error: " + result["error"]
     if result.get("problems"):
-        return "FAIL: " + "; ".join(result["problems"])
+        return "FAIL: " + "; ".join(result["problems"] + result.get("notes", []))
+    if result.get("notes"):
+        return "pass; seen: " + "; ".join(result["notes"])
     return "pass"
 
 
@@ -391,9 +444,12 @@ def record(path, args, corners, results, not_run, elapsed, command):
     lines = [
         "# EN falling around the qualifying edge, logic as its gate netlist",
         "",
-        f"Written by {ME} (`{command}`), run of {datetime.date.today().isoformat()} at commit "
-        f"{commit}{dirty}, {elapsed / 60:.0f} min wall with at most {args.jobs} ngspice processes "
-        "at once, one thread each. Outside CI and signoff: this record closes no row by itself.",
+        f"Written by {ME} (`{command}`) on {datetime.date.today().isoformat()} at commit "
+        f"{commit}{dirty}; this invocation took {elapsed / 60:.0f} min wall with at most {args.jobs} "
+        "ngspice processes at once, one thread each"
+        + (" (runs kept by --reuse ran earlier: see the list of runs at the end)"
+           if any("reused" in r for r in results) else "")
+        + ". Outside CI and signoff: this record closes no row by itself.",
         "",
         "## What was run",
         "",
@@ -426,7 +482,9 @@ def record(path, args, corners, results, not_run, elapsed, command):
         "narrower than 40% of it, short of the rails, or a glitch; as benches/enable_post.py), "
         f"RDY rising after EN falls (none allowed), CLK rising after EN falls (at most "
         f"{MAX_CLK_AFTER}: the logic drops CLKEN on the third CLKR edge that samples EN low), CLK "
-        "and RDY low at the end, ANAEN falling after EN.",
+        "and RDY low at the end, ANAEN falling after EN. Shown, not judged: the highest RDY "
+        "voltage after the first microsecond (RDY peak), and, in the verdict after 'seen:', a "
+        "glitch on RDY that stays under VDD/2 and CLK pulses in a run where RDY never rose.",
         "",
         "Phases:",
         "",
@@ -435,7 +493,7 @@ def record(path, args, corners, results, not_run, elapsed, command):
         lines.append(f"- {name}: {PHASES[name][2]}")
     lines += ["", "## Results", ""]
     head = ("| corner | phase | EN fall vs t_q (ns) | edge shift (ps) | CLKEN rose | RDY rose | runts "
-            "| CLK edges after EN | last CLK edge after EN (ns) | RDY edges after EN | STOP after EN (ns) "
+            "| CLK edges after EN | last CLK edge after EN (ns) | RDY edges after EN | RDY peak (V) | STOP after EN (ns) "
             "| ANAEN off after EN (ns) | CLK, RDY low at end | CPU (s) | verdict |")
     lines += [head, "|" + "---|" * (head.count("|") - 1)]
     for result in results:
@@ -448,10 +506,11 @@ def record(path, args, corners, results, not_run, elapsed, command):
             cell(found, "edge_shift_ps", ".1f"), cell(found, "clken_rose", "d"), cell(found, "rdy_rose", "d"),
             cell(found, "runts", "d"), cell(found, "clk_edges_after_en", "d"),
             cell(found, "last_clk_edge_after_en_ns", ".1f"), cell(found, "rdy_edges_after_en", "d"),
+            cell(found, "rdy_max_v", ".3f"),
             cell(found, "stop_after_en_ns", ".1f"), cell(found, "ana_off_after_en_ns", ".1f"), ends,
             f"{result['cpu_s']:.0f}" if "cpu_s" in result else "-", verdict(result)]) + " |")
     for corner, phase, why in not_run:
-        lines.append(f"| {corner} | {phase} | - | - | - | - | - | - | - | - | - | - | - | - | not run: {why} |")
+        lines.append(f"| {corner} | {phase} | " + "- | " * 13 + f"not run: {why} |")
     lines += ["", "Per corner, from the reference run:", ""]
     for result in results:
         found = result.get("figures", {})
@@ -459,9 +518,15 @@ def record(path, args, corners, results, not_run, elapsed, command):
             lines.append(f"- {result['corner']}: qualifying edge at {found['t_q_us']:.4f} us, CLKR period "
                          f"{found['clkr_period_ns']:.3f} ns, high for {cell(found, 'clkr_high_ns', '.2f')} ns "
                          f"after it, RDY {cell(found, 'rdy_rise_vs_edge_ns', '.2f')} ns after it.")
-    lines += ["", "Runs (folders under build/en_fall_gates/, not kept in git): "
-              + ", ".join(f"{r['corner']}/{r['phase']} {r.get('wall_s', 0) / 60:.0f} min wall"
-                          for r in results) + ".", ""]
+    lines += ["", "Runs (folders build/en_fall_gates/CORNER/PHASE, not kept in git; CPU and wall "
+              "time of the ngspice process, Icarus inside it):", ""]
+    for r in results:
+        when = r.get("finished", "-")
+        kept = (" (kept by --reuse: the same deck, every included file older than the run)"
+                if "reused" in r else "")
+        lines.append(f"- {r['corner']}/{r['phase']}: finished {when}, "
+                     f"{r.get('cpu_s', 0):.0f} CPU s, {r.get('wall_s', 0) / 60:.1f} min wall{kept}")
+    lines.append("")
     Path(path).write_text("\n".join(lines))
 
 
@@ -486,6 +551,8 @@ def main(argv):
     parser.add_argument("--budget-min", type=float, default=0,
                         help="start no run after this many minutes (0: no limit)")
     parser.add_argument("--timeout-min", type=float, default=120, help="stop a run after this long")
+    parser.add_argument("--reuse", action="store_true",
+                        help="keep an earlier run of the very same deck whose included files are older")
     parser.add_argument("--out", help="markdown record of the runs")
     args = parser.parse_args(argv[1:])
     command = "python3 " + " ".join([ME] + argv[1:])
@@ -540,7 +607,8 @@ def main(argv):
                     not_run.append((corner, phase, f"the reference run {REFERENCE} failed"))
                     continue
                 print(f"en_fall_gates: start {corner} {phase}", flush=True)
-                future = pool.submit(one, corner, phase, args.vdd, files[corner], references.get(corner), timeout)
+                future = pool.submit(one, corner, phase, args.vdd, files[corner], references.get(corner),
+                                     timeout, args.reuse)
                 running[future] = item
             if not running:
                 break
@@ -549,8 +617,9 @@ def main(argv):
                 corner, phase = running.pop(future)
                 result = future.result()
                 results.append(result)
+                again = f", reused from {result['reused']}" if "reused" in result else ""
                 print(f"en_fall_gates: {corner} {phase}: {verdict(result)}"
-                      f" ({result.get('cpu_s', 0):.0f} CPU s)", flush=True)
+                      f" ({result.get('cpu_s', 0):.0f} CPU s{again})", flush=True)
                 if phase == REFERENCE:
                     found = result.get("figures")
                     if found and "error" not in result:
