@@ -307,6 +307,17 @@ def figures(folder, vdd, reference=None):
     found["runts"] = clock.runts(t, clk, vdd, PERIOD)
     found["clk_edges_after_en"] = int(np.sum(clk_up > fall))
     found["rdy_edges_after_en"] = int(np.sum(rdy_up > fall))
+    _, rdy_down = clock.edges(t, rdy, half)
+    if len(rdy_up):
+        ends = rdy_down[rdy_down > rdy_up[0]]
+        if len(ends):
+            found["rdy_first_high_ns"] = (ends[0] - rdy_up[0]) * 1e9
+    late_up = rdy_up[rdy_up > fall]
+    if len(late_up):
+        ends = rdy_down[rdy_down > late_up[0]]
+        found["rdy_late_rise_after_en_ns"] = (late_up[0] - fall) * 1e9
+        if len(ends):
+            found["rdy_late_high_ns"] = (ends[0] - late_up[0]) * 1e9
     later = clk_up[clk_up > fall]
     if len(later):
         found["last_clk_edge_after_en_ns"] = (later[-1] - fall) * 1e9
@@ -338,7 +349,9 @@ def problems(found):
     if found["runts"]:
         wrong.append(f"{found['runts']} runt(s) at CLK")
     if found["rdy_edges_after_en"]:
-        wrong.append(f"RDY rose {found['rdy_edges_after_en']} time(s) after EN fell")
+        pulse = (f" ({found['rdy_late_rise_after_en_ns']:.2f} ns after EN, high for "
+                 f"{found['rdy_late_high_ns']:.2f} ns)" if "rdy_late_high_ns" in found else "")
+        wrong.append(f"RDY rose {found['rdy_edges_after_en']} time(s) after EN fell{pulse}")
     if found["clk_edges_after_en"] > MAX_CLK_AFTER:
         wrong.append(f"{found['clk_edges_after_en']} CLK rising edges after EN fell (at most {MAX_CLK_AFTER})")
     if not found["clk_end_low"]:
@@ -483,17 +496,25 @@ def record(path, args, corners, results, not_run, elapsed, command):
         f"RDY rising after EN falls (none allowed), CLK rising after EN falls (at most "
         f"{MAX_CLK_AFTER}: the logic drops CLKEN on the third CLKR edge that samples EN low), CLK "
         "and RDY low at the end, ANAEN falling after EN. Shown, not judged: the highest RDY "
-        "voltage after the first microsecond (RDY peak), and, in the verdict after 'seen:', a "
+        "voltage after the first microsecond (RDY peak), how long RDY first stayed high (RDY high), and, in the verdict after 'seen:', a "
         "glitch on RDY that stays under VDD/2 and CLK pulses in a run where RDY never rose.",
         "",
-        "Phases:",
+        "Phases (where EN's fall was aimed; the table gives where it landed, at EN's VDD/2 "
+        "crossing against CLKR's):",
         "",
     ]
     for name in args.phase_list:
         lines.append(f"- {name}: {PHASES[name][2]}")
-    lines += ["", "## Results", ""]
+    errors = [r for r in results if "error" in r]
+    failed = [r for r in results if r.get("problems") and "error" not in r]
+    seen = [r for r in results if r.get("notes") and not r.get("problems") and "error" not in r]
+    passed = len(results) - len(errors) - len(failed)
+    lines += ["", "## Results", "",
+              f"{len(results)} runs: {passed} pass, {len(failed)} fail, {len(errors)} could not be "
+              f"judged (error), {len(not_run)} not run. Runs with something shown but not judged: "
+              + (", ".join(f"{r['corner']}/{r['phase']}" for r in seen) or "none") + ".", ""]
     head = ("| corner | phase | EN fall vs t_q (ns) | edge shift (ps) | CLKEN rose | RDY rose | runts "
-            "| CLK edges after EN | last CLK edge after EN (ns) | RDY edges after EN | RDY peak (V) | STOP after EN (ns) "
+            "| CLK edges after EN | last CLK edge after EN (ns) | RDY edges after EN | RDY high (ns) | RDY peak (V) | STOP after EN (ns) "
             "| ANAEN off after EN (ns) | CLK, RDY low at end | CPU (s) | verdict |")
     lines += [head, "|" + "---|" * (head.count("|") - 1)]
     for result in results:
@@ -506,11 +527,11 @@ def record(path, args, corners, results, not_run, elapsed, command):
             cell(found, "edge_shift_ps", ".1f"), cell(found, "clken_rose", "d"), cell(found, "rdy_rose", "d"),
             cell(found, "runts", "d"), cell(found, "clk_edges_after_en", "d"),
             cell(found, "last_clk_edge_after_en_ns", ".1f"), cell(found, "rdy_edges_after_en", "d"),
-            cell(found, "rdy_max_v", ".3f"),
+            cell(found, "rdy_first_high_ns", ".2f"), cell(found, "rdy_max_v", ".3f"),
             cell(found, "stop_after_en_ns", ".1f"), cell(found, "ana_off_after_en_ns", ".1f"), ends,
             f"{result['cpu_s']:.0f}" if "cpu_s" in result else "-", verdict(result)]) + " |")
     for corner, phase, why in not_run:
-        lines.append(f"| {corner} | {phase} | " + "- | " * 13 + f"not run: {why} |")
+        lines.append(f"| {corner} | {phase} | " + "- | " * 14 + f"not run: {why} |")
     lines += ["", "Per corner, from the reference run:", ""]
     for result in results:
         found = result.get("figures", {})
