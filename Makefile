@@ -108,8 +108,10 @@ crossings: $(PACKAGES) logic layout
 
 # EN falling before, at and after the qualifying CLKR edge, the whole macro on
 # transistors with the logic as its gate netlist in d_cosim and the whole first
-# count (review S3, pending en_fall_at_qualify); up to 3 ngspice processes,
-# 20 to 40 min each; output in build/en_fall_gates/CORNER/PHASE
+# count (review S3, pending en_fall_at_qualify); up to 3 ngspice processes of
+# 10 to 15 CPU min each (20 runs); output in build/en_fall_gates/CORNER/PHASE;
+# exits non-zero when a run fails, after writing the record. EN_FALL_ARGS=--reuse
+# keeps earlier runs of the very same decks
 EN_FALL_CORNERS ?= tt slow
 EN_FALL_VDD     ?= 1.5
 EN_FALL_ARGS    ?=
