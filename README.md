@@ -34,18 +34,18 @@ supply (1.5 to 1.95 V), core devices, -40 to 85 C, no trim.
 The table below gives each measured row at the typical (tt, 1.8 V, 27 C), slow (ss, 1.5 V,
 -40 C, res and cap high) and fast (ff, 1.95 V, 85 C, res and cap low) corners. A range
 spans the temperatures, parameters or mismatch samples that the row runs at that corner.
-Every figure comes from one run, the `.ci/run` of commit 38e4b63 on a clean clone with an
-empty HOME (2026-12-25, 43 min 34 s, exit 0): SIGNOFF OPEN on signoff/kobrel.toml, whose
-only open items are the model's two rows, startup_time and model_rneg (not built yet,
-signoff/pending), with both planted faults caught, and SIGNOFF PASS on
-signoff/kobrel_amp.toml, kobrel_bias.toml and kobrel_slicer.toml. The analog rows read the
-same, to every digit of the table, as in the run of commit 13e3ff2 before the logic bench
-and the flow were added. The amplifier, the bias and the slicer are simulated as their
+Every figure comes from one run, the `.ci/run` of commit ff20c43 on a clean clone with an
+empty HOME (2026-12-26, 47 min 4 s, exit 0): SIGNOFF PASS on signoff/kobrel.toml,
+every row met (36 of 36), with its three planted faults caught, and SIGNOFF PASS on
+signoff/kobrel_amp.toml, kobrel_bias.toml and kobrel_slicer.toml. The items still open
+stand in signoff/pending: the core area, CI time and an RDY pulse found outside CI (below).
+The amplifier, the bias and the slicer are simulated as their
 extracted layouts (capacitance only, from `make layout`); the detector, comparator,
 capacitors, clock gate and logic as their schematics, so signoff labels a row "schematic"
 whenever one of those is in its bench, and "configured" where every cell is drawn. The
 table was printed by `python3 -m kobrel.results` from that run's
-build/signoff/kobrel/spec/values.csv.
+build/signoff/kobrel/spec/values.csv. startup_time is at 1.5 V; model_rneg and
+model_amplitude at each corner's own supply.
 
 | row | limit | unit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|---|
@@ -58,6 +58,8 @@ build/signoff/kobrel/spec/values.csv.
 | runt_logic | <= 0 |  | 0 | - | - | configured |
 | pd_current | <= 1 | uA | 0.01529 | 0.002722 | 0.1011 | schematic |
 | run_current | <= 400 | uA | 296 | - | - | schematic |
+| startup_time | <= 5 | ms | 1.627 | 2.216 | 1.253 | schematic |
+| model_rneg | <= 5 | % | 0.482 | 1.107 | 0.2118 | schematic |
 | startup_ramp | <= 10 | us | 1.52 | 3.56 | 2.46 | schematic |
 | stability_margin | >= 45 | deg | 87.17 | 68.23 | 91.74 | schematic |
 | bias_loop | <= 0.9 |  | 0.5093 | 0.4999 | 0.5215 | schematic |
@@ -70,6 +72,7 @@ build/signoff/kobrel/spec/values.csv.
 | enable_pulse_runts | <= 0 |  | 0 | 0 | 0 | schematic |
 | enable_pulse_early | <= 0 |  | 0 | 0 | 0 | schematic |
 | enable_pulse_restart | >= 1 |  | 1 | 1 | 1 | schematic |
+| model_amplitude | <= 15 | % | 1.419 | 4.543 | 11.17 | schematic |
 | detector_rest | <= 0 |  | 0 | 0 | 0 | schematic |
 | detector_rest_mismatch | <= 0 |  | - | 0 | - | schematic |
 | detector_threshold | >= 120, <= 180 | mV | 145.5 | 141.4 | 148.4 | schematic |
@@ -85,7 +88,7 @@ build/signoff/kobrel/spec/values.csv.
 | loop_gain_mismatch_fast | >= 3 |  | - | - | 6.996 to 7.726 | schematic |
 
 The rows from enable_pulse_runts down are
-the design's own, from signoff/kobrel.toml. The same run measured loop-gain frequency
+the design's own, from signoff/kobrel.toml (model_amplitude among them). The same run measured loop-gain frequency
 errors of +2.7 to +2.8 ppm at tt, -10.2 to -10.0 ppm at slow and +16.8 to +16.9 ppm at
 fast, and -Re(Zc)/Rm of 6.1 to 6.3 at tt, 4.8 to 4.9 at slow and 7.8 to 8.1 at fast. The
 stability bench's least margins were the slicer's self-bias loop (87.2, 68.2 and 91.7
@@ -102,15 +105,47 @@ the qualifying edge, the runts around it and every later count run on the real l
 and the whole count from reset is run by `make wakeup` below. So RDY rises about 7 us after
 EN in those benches, not 66 us.
 
-### Amplitude and drive level
+### Model
 
-Amplitudes and the crystal's drive level (Rm times the mean square of the motional current)
-from the top bench of the same run, over the 5 us before EN falls at 24 us, with the
-crystal started charge-neutral at 1.2 mA of motional current. The envelope's own time
-constant is about 0.6 ms, so these are the amplitudes about 20 us after that start, not
-settled ones: XI moved by +0.03, -0.47 and -0.19 % over the 5 us before that window. The
-highest drive level over the corners is 60.7 uW, at fast; crystals of this size are
-commonly rated 100 to 200 uW.
+kobrel/model.py is the oscillator in closed form, fed by block simulations at each corner
+(benches/model.py, bench model): the amplifier as a pi network of conductances and
+capacitances from its y-parameters at 1 MHz, C1 and C2 from the MIM arrays, the
+amplifier's DC characteristic on a grid of XI and XO voltages, and the detector's threshold
+from two envelope ramps. From these it gives the negative resistance Re(Zc) that the
+crystal's motional arm sees, the start-up time from the motional arm's thermal noise, the
+settled amplitude from the describing function on the XI-XO orbit, the drive level and a
+phase-noise estimate. Its references on transistors at the same corner are the
+return-ratio probe (row model_rneg) and the same network run to a settled amplitude with
+the crystal's Q divided by 200 (row model_amplitude). Figures of the same CI run:
+
+| figure | tt 1.8 V | tt 1.5 V | slow 1.5 V | fast 1.95 V | fast 1.5 V |
+|---|---|---|---|---|---|
+| start-up from a noise-level start (ms; row startup_time at 1.5 V, <= 5) | 1.509 | 1.627 | 2.216 | 1.160 | 1.253 |
+| -Re(Zc), model / probe (ohm) | 531.6 / 534.2 | 497.5 / 500.9 | 391.0 / 395.4 | 667.2 / 668.6 | 621.0 / 622.8 |
+| model_rneg: error (%, <= 5) | 0.48 | 0.67 | 1.11 | 0.21 | 0.29 |
+| settled XI, model / transistors (V peak) | 0.583 / 0.592 | 0.554 / 0.549 | 0.458 / 0.438 | 0.673 / 0.757 | 0.615 / 0.642 |
+| model_amplitude: difference (%, <= 15) | 1.4 | 0.8 | 4.5 | 11.2 | 4.2 |
+| drive level, model (uW) | 82.5 | 74.4 | 58.9 | 94.6 | 79.1 |
+| detector threshold, model bench (mV peak) | 145.6 | 144.1 | 141.6 | 148.6 | 146.4 |
+| phase noise at 1 kHz, estimate (dBc/Hz) | -135.7 | -136.0 | -137.3 | -133.9 | -134.1 |
+
+The highest drive level is 94.6 uW at fast (model); the transistors' amplitude there is
+12.6 % higher, about 120 uW. Crystals of this size are commonly rated 100 to 200 uW. The
+phase noise is an estimate from .noise in Leeson's form (datasheet, section 8); the kit's
+res_xhigh_po makes no noise in ngspice, so the bench gives each a thermal-noise stand-in.
+
+The planted fault tests/faults/caps_unit_density.patch writes every MIM unit 25 x 50 um,
+as if sized for 1 fF/um2: on a scratch configuration with the model bench alone, its
+start-up time went from 1.26 to 2.24 ms to 3.69 to 11.06 ms at 1.5 V, failing
+startup_time, and the CI run's faults check catches it.
+
+### Amplitude in the top bench
+
+The top bench starts the supported crystal charge-neutral at 1.2 mA of motional current
+and reads the amplitudes and the crystal's drive level (Rm times the mean square of the
+motional current) over the 5 us before EN falls at 24 us. That crystal's envelope settles
+over about 0.6 ms, so these are amplitudes about 20 us after the start, not settled ones
+(the model's settled figures are above).
 
 | corner | XI (V peak) | XO (V peak) | drive level (uW) |
 |---|---|---|---|
@@ -131,7 +166,18 @@ under 50 mV peak on XI to a qualified clock (docs/wakeup.md, blocks as their sch
 commit 13e3ff2's netlists): at tt from 41.2 mV, DET rose 160.7 us and RDY 224.9 us after
 EN; at slow from 38.6 mV, 248.9 us and 313.1 us. Neither run had a runt or a CLK edge
 before RDY. DET fell once within 70 ns of its first rise at both corners (the 16 MHz
-ripple on the held peak at the threshold), and the count started again.
+ripple on the held peak at the threshold), and the count started again. `make
+model-wakeup` starts the model at those runs' own amplitude (docs/model_wakeup.md): its
+envelope reaches the transistors' XI level at DET within -0.3 % (tt) and +2.6 % (slow) of
+their time, and its RDY comes at 224.4 and 332.5 us (-0.2 % and +6.2 %).
+
+![Start-up envelope, model against transistors](docs/model_wakeup.png)
+
+`make en-fall-gates` drops EN at 10 phases around the qualifying edge with the logic as its
+gate netlist on the transistor macro and the whole first count (docs/en_fall_gates.md, tt
+and slow at 1.5 V, 20 runs): no runt at CLK in any run; EN falling 2.3 ns after the
+qualifying edge gave a full-swing RDY pulse of about 1 ns after EN fell, at both corners
+(signoff/pending, rdy_pulse_at_en_fall).
 
 ![Wake-up envelopes](docs/wakeup_envelope.png)
 
@@ -173,32 +219,38 @@ KLayout check it) and `make layout-png` (docs/layout.png). Three records run out
 writing its table with its run into docs/: `make wakeup` (the whole macro from 41 mV peak on
 XI to a qualified clock at slow and tt, about 55 minutes, docs/wakeup.md), `make mc200` (the
 loop gain over 200 mismatch samples at slow, 1.5 V, docs/mc200.md) and `make crossings`
-(each block's shortest bench at ten crossings of the ranges, docs/crossings.md).
+(each block's shortest bench at ten crossings of the ranges, docs/crossings.md). Two more
+compare and probe: `make model-wakeup` (the model from the wake-up runs' start against
+them, after `make wakeup`, docs/model_wakeup.md and its plot) and `make en-fall-gates` (EN
+falling around the qualifying edge with the logic as its gate netlist, 20 transistor runs of
+10 to 15 CPU minutes, docs/en_fall_gates.md). `make plots` draws the datasheet's loop gain
+over corners from the last `make signoff`.
 
 ## 4. Benches
 
 Each bench prints its figures as `name = number`. The times are wall-clock seconds of one
-run at tt in the CI run named above, where the runs shared the eight cores with up to two
-other processes of a model under development. signoff's spec stage took 2,523 s of that
-run's 43.6 min; the decks' runs summed to 18,800 s (enable 9,362 s in six runs, detector
-4,731 s in 33, top 2,503 s in three), against 36,600 s in the CI run of commit f6c396e
-(design log, section 8), and CI's 30-minute aim is not met (signoff/pending, ci_time).
+run at tt in the CI run named above (from its run folders), where the runs shared the eight
+cores. signoff's spec stage took 2,297 s and its faults stage 445 s of that run's 47.1 min;
+the benches' runs summed to about 17,300 s (enable 7,518 s in six runs, detector 3,466 s in
+33, top 2,037 s in three, model 2,007 s in six), and CI's 30-minute aim is not met
+(signoff/pending, ci_time; design log, section 8).
 
 | bench | what it runs | one run at tt |
 |---|---|---|
 | loopgain | return-ratio probe on the amplifier and feedback networks (kobrel/loopgain.py) | 3 s |
-| stability | phase margins of the amplifier's and slicer's self-bias loops, return ratio of the beta multiplier (kobrel/stability.py) | 12 s |
-| pulling | zero-phase frequency from the probe at 1.5 and 1.95 V | 6 s |
-| dcsettle | EN edge from power-down, crystal at rest, 40 us | 79 s |
-| ramp | supply ramps of 1 us and 1 ms, EN high and low, crystal at rest as C0, logic as its gate netlist, gear integration | 160 s |
-| top | whole macro with the crystal: qualify (first count shortened), run, EN low, EN high again, 32 us, logic in d_cosim | 827 s |
-| gate | clock gate with CLKEN edges every 0.5 ns through the CLKR cycle | 94 s |
-| pdcurrent | power-down current over 20 us, logic as its gate netlist, 85 C | 47 s |
-| detector | real bias, amplifier, peak detector and comparator on a 16 MHz drive swept at 8 and 16 mV/us, extrapolated to zero rate | 137 s |
-| slicer | slicer duty and swing at 75 and 800 mV peak | 318 s |
-| enable | whole macro with the crystal, EN low for 130 or 205 ns just after the qualifying edge (first count shortened), then the whole new count, 84 us | 1,660 s |
-| logic | Icarus: self-checking bench of kobrel_ctrl around a behavioural analog, clock gate and sequencer, and a reset test (benches/logic.py); no corners | 7 s |
-| flow | the kit's stock OpenROAD flow for kobrel_ctrl on sky130hd, slow and fast corners with a 5 % derate (flow/run.py); no corners | 123 s |
+| stability | phase margins of the amplifier's and slicer's self-bias loops, return ratio of the beta multiplier (kobrel/stability.py) | 9 s |
+| pulling | zero-phase frequency from the probe at 1.5 and 1.95 V | 3 s |
+| dcsettle | EN edge from power-down, crystal at rest, 40 us | 69 s |
+| ramp | supply ramps of 1 us and 1 ms, EN high and low, crystal at rest as C0, logic as its gate netlist, gear integration | 129 s |
+| top | whole macro with the crystal: qualify (first count shortened), run, EN low, EN high again, 32 us, logic in d_cosim | 683 s |
+| gate | clock gate with CLKEN edges every 0.5 ns through the CLKR cycle | 93 s |
+| pdcurrent | power-down current over 20 us, logic as its gate netlist, 85 C | 41 s |
+| detector | real bias, amplifier, peak detector and comparator on a 16 MHz drive swept at 8 and 16 mV/us, extrapolated to zero rate | 94 s |
+| slicer | slicer duty and swing at 75 and 800 mV peak | 278 s |
+| enable | whole macro with the crystal, EN low for 130 or 205 ns just after the qualifying edge (first count shortened), then the whole new count, 84 us | 1,290 s |
+| model | the model fed by block simulations: y-parameters at 1 MHz, DC characteristic, detector threshold; the probe and a settled Q / 200 transient as references; .noise with poly-resistor noise stand-ins (benches/model.py) | 357 s |
+| logic | Icarus: self-checking bench of kobrel_ctrl around a behavioural analog, clock gate and sequencer, and a reset test (benches/logic.py); no corners | 8 s |
+| flow | the kit's stock OpenROAD flow for kobrel_ctrl on sky130hd, slow and fast corners with a 5 % derate (flow/run.py); no corners | 109 s |
 
 The drawn blocks have their own configurations, each with DRC in Magic and KLayout, LVS in
 netgen and rows on the extracted block at tt, slow and fast: signoff/kobrel_amp.toml
@@ -214,7 +266,7 @@ kobrel_slicer.toml (slicer_trip, and the Schmitt window as stretch rows).
 | rtl/ | kobrel_ctrl.sv and its synthesis script |
 | benches/ | ngspice decks, the crystal model, command and post scripts; logic/ the Icarus bench and reset test of kobrel_ctrl; ctrl_fastforward.sv the bench view of the logic |
 | flow/ | the kit's stock OpenROAD flow for kobrel_ctrl on sky130hd: config.mk, constraint.sdc, run.py |
-| kobrel/ | Python: simulation helper, return-ratio probe, clock and settling measurements, tables |
+| kobrel/ | Python: simulation helper, return-ratio probe, the oscillator model, clock and settling measurements, tables |
 | tests/ | pytest; cases/ the project's own inputs, faults/ planted bugs |
 | signoff/ | configuration, locked limits copy, pending list |
-| docs/ | datasheet (first edition, without the model), design log, review table, wake-up, mismatch and crossing records, plots |
+| docs/ | datasheet, design log, review table, wake-up, model, EN-fall, mismatch and crossing records, plots |

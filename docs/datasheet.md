@@ -1,11 +1,10 @@
 # Kobrel datasheet: 16 MHz Pierce crystal oscillator macro for SKY130
 
-First edition, without the model: the figures that the Python model is to give (start-up
-time from a noise-level start, the settled amplitude from the describing function, the
-phase-noise estimate) are not built yet and are marked as such below (signoff/pending,
-model). Every figure names the run that made it and its netlist: "extracted" where the
-amplifier, bias and slicer are simulated from their drawn layouts, "schematic" for the
-blocks that are not drawn (detector, comparator, capacitors, clock gate).
+Second edition, with the model. Every figure names the run that made it and where it comes
+from: "model" for the Python model (kobrel/model.py) fed by block simulations at the same
+corner, "extracted" where the amplifier, bias and slicer are simulated from their drawn
+layouts, "schematic" for the blocks that are not drawn (detector, comparator, capacitors,
+clock gate).
 
 ## 1. Description
 
@@ -38,18 +37,18 @@ The bench model is benches/xtal16m.spice (Butterworth-Van Dyke).
 | EN | digital in, asynchronous | 1 runs, 0 powers down through the sequencer |
 | XI, XO | analog | crystal; XI is the amplifier's gate and C1, XO its drain and C2 |
 | CLK | digital out | qualified 16 MHz clock, low while not qualified and in power-down; drives 50 fF |
-| RDY | digital out | high while CLK is released, low otherwise |
+| RDY | digital out | valid while EN is high: rises with the first released CLK cycle, falls at once when EN falls (CLK then stops cleanly 2 to 3 CLKR cycles later); an EN fall within about a cycle before the qualifying edge can release 1 to 3 whole CLK cycles with RDY low, and one 2.3 ns after it gave a 1 ns RDY pulse (section 6) |
 
 ## 4. Operating conditions and corners
 
 VDD 1.5 to 1.95 V, -40 to 85 C, core devices only, no trim. Corners of the sign-off:
 tt (tt, 1.8 V, 27 C), slow (ss, 1.5 V, -40 C, resistors and capacitors high), fast (ff,
 1.95 V, 85 C, resistors and capacitors low); the loop gain is taken at 1.5 V and both ends
-of the temperature range at every corner.
+of the temperature range at every corner, and the start-up time at 1.5 V.
 
 ## 5. Electrical characteristics
 
-From the `.ci/run` of commit 38e4b63 (clean clone, 2026-12-25, signoff/kobrel.toml; the README's table comes from the same run),
+From the `.ci/run` of commit ff20c43 (clean clone, empty HOME, 2026-12-26, signoff/kobrel.toml; the README's table comes from the same run),
 amplifier, bias and slicer extracted, the other blocks schematic, logic as RTL in d_cosim
 or as its gate netlist (ramp, pdcurrent). A range spans temperatures, parameters or
 mismatch samples.
@@ -59,6 +58,8 @@ mismatch samples.
 | loop gain (y-parameter return ratio), 1.5 V, -40 and 85 C | >= 3 | 5.757 to 6.058 | 4.553 to 4.734 | 7.368 to 7.822 |
 | loop gain, 30 mismatch samples, 1.5 V | >= 3 | - | 4.27 to 5.21 | 6.996 to 7.726 |
 | -Re(Zc) / Rm at f0 | - | 6.1 to 6.3 | 4.8 to 4.9 | 7.8 to 8.1 |
+| -Re(Zc) at f0, model against the probe (model_rneg) | <= 5 % | 0.48 % | 1.11 % | 0.21 % |
+| settled XI amplitude, model against transistors (model_amplitude) | <= 15 % | 1.42 % | 4.54 % | 11.17 % |
 | frequency error of the zero-phase point | - | +2.7 to +2.8 ppm | -10.2 to -10.0 ppm | +16.8 to +16.9 ppm |
 | supply pulling, 1.5 to 1.95 V | <= 2 ppm | 0.084 ppm | 0.062 ppm | 0.052 ppm |
 | duty cycle at CLK | 45 to 55 % | 50.77 % | 52.01 % | 50.65 % |
@@ -77,49 +78,98 @@ mismatch samples.
 The slicer's Schmitt window, referred to its first stage's output, is 112.7 / 48.8 /
 182.7 mV at tt / slow / fast (signoff/kobrel_slicer.toml in the same run, extracted).
 
+![Loop gain over corners and mismatch](loopgain_corners.png)
+
+The plot is drawn by `make plots` (benches/loopgain_plot.py) from the same run's values.
+
 ## 6. Timing
 
-| characteristic | limit | tt | slow | fast | run |
+| characteristic | limit | tt | slow | fast | source, run |
 |---|---|---|---|---|---|
-| DC settle from the EN edge, crystal at rest | <= 10 us | 3.55 us | 3.68 us | 2.84 us | CI run of 38e4b63 |
+| start-up, EN to qualified clock from a noise-level start, 1.5 V | <= 5 ms | 1.627 ms | 2.216 ms | 1.253 ms | model, CI run of ff20c43 |
+| the same at the corner's own supply (1.8, 1.5, 1.95 V) | - | 1.509 ms | 2.216 ms | 1.160 ms | model, same run |
+| DC settle from the EN edge, crystal at rest | <= 10 us | 3.55 us | 3.68 us | 2.84 us | extracted, same run |
 | DC settle, slow corner at 85 C | <= 10 us | - | 3.56 us | - | same |
 | self-biased blocks settled after a 1 us or 1 ms supply ramp, EN high | <= 10 us | 1.52 us | 3.56 us | 2.46 us | same |
-| EN to RDY from a 41 / 39 mV start, whole count | (5 ms, model pending) | 224.9 us | 313.1 us | not run | make wakeup, docs/wakeup.md |
-| EN to DET from the same start | - | 160.7 us | 248.9 us | not run | same |
+| EN to RDY from a 41 / 39 mV start, whole count | - | 224.9 us | 313.1 us | not run | transistors, make wakeup (docs/wakeup.md) |
+| the same, model from the same start | - | 224.4 us | 332.5 us | - | model, make model-wakeup (docs/model_wakeup.md) |
+| EN to DET from the same start | - | 160.7 us | 248.9 us | not run | transistors, make wakeup |
 | CLKR cycles from DET to RDY | 1,024 plus synchronisers | 1,028 | 1,028 | not run | same |
-| cycles to requalify after an EN-low pulse | 1,024 plus synchronisers | 1,030 | 1,030 | 1,030 | enable bench, CI run of 38e4b63 |
-| analog off time after such a pulse (minimum-off timer) | - | 1.31 us | 1.68 us | 1.10 us | same |
+| cycles to requalify after an EN-low pulse | 1,024 plus synchronisers | 1,030 | 1,030 | 1,030 | enable bench, CI run of ff20c43 |
 
-The start-up time from a noise-level start (row startup_time, 5 ms) needs the model and is
-not given yet. An EN-low pulse that a CLKR edge samples shuts the macro down and clears the
+The model's start-up is the DC settle (taken as the 10 us bound of row dc_settle), the
+envelope's growth from the thermal noise of the motional arm (0.19 to 0.27 uV peak on XI)
+to the detector threshold at the rate that the negative resistance sets (6.5 to 12.3 per
+ms at small amplitude), integrated on the describing function's compression, then 1,024 +
+4 cycles. From the wake-up run's own start of 41 / 39 mV, the model's envelope reaches the
+transistors' XI level at DET within -0.3 % (tt) and +2.6 % (slow) of the transistor run's
+time; its DET comes -0.3 % and +7.8 % from the transistors' (docs/model_wakeup.md; the
+wake-up run used the blocks' schematics, the model the extracted amplifier, bias and slicer).
+
+![Start-up envelope, model against transistors](model_wakeup.png)
+
+An EN-low pulse that a CLKR edge samples shuts the macro down and clears the
 qualification; no CLK or RDY edge comes before a new count of 1,024 cycles (rows
 enable_pulse_*, 130 and 205 ns pulses at every corner, no runt). At RTL level the logic
 bench drives 31 EN-low widths from 0.2 ns to 8 us at six phases and 152 EN falls around
-the qualifying edge, with no failure (section 10).
+the qualifying edge, with no failure (section 10). With the logic as its gate netlist on
+the transistor macro and the whole first count (`make en-fall-gates`, docs/en_fall_gates.md,
+tt and slow at 1.5 V), EN falling at 10 phases from two CLKR edges before the qualifying
+edge to late in its low phase gave no runt at CLK in 20 runs; EN falling 2.3 ns after the
+qualifying edge gave a full-swing RDY pulse of about 1 ns after EN fell, at both corners
+(signoff/pending, rdy_pulse_at_en_fall).
 
 ![Wake-up envelopes](wakeup_envelope.png)
 
 ## 7. Amplitude and drive level
 
-From the top bench of the CI run of 38e4b63, over the 5 us before EN falls, with the
-crystal started charge-neutral at 1.2 mA of motional current (about 20 us earlier): not a
-settled amplitude, since the envelope's own time constant is about 0.6 ms; XI's amplitude
-moved by +0.03, -0.47 and -0.19 % over the 5 us before. The settled amplitude from the
-describing function waits for the model.
+Settled amplitude on XI from the model (describing function of the amplifier's DC
+characteristic on its XI-XO orbit) against the transistors (the same network with the
+crystal's Q divided by 200 at the same Rm, C0 and load frequency, run to a settled
+envelope), and the drive level from the model (Rm Im^2 / 2), CI run of ff20c43:
 
-| corner | XI (V peak) | XO (V peak) | drive level (uW) |
-|---|---|---|---|
-| tt | 0.499 | 0.573 | 58.4 |
-| slow | 0.454 | 0.484 | 55.1 |
-| fast | 0.552 | 0.663 | 60.7 |
+| corner, supply | XI, model (V peak) | XI, transistors (V peak) | difference | drive level, model (uW) |
+|---|---|---|---|---|
+| tt, 1.8 V | 0.583 | 0.592 | 1.4 % | 82.5 |
+| tt, 1.5 V | 0.554 | 0.549 | 0.8 % | 74.4 |
+| slow, 1.5 V | 0.458 | 0.438 | 4.5 % | 58.9 |
+| fast, 1.95 V | 0.673 | 0.757 | 11.2 % | 94.6 |
+| fast, 1.5 V | 0.615 | 0.642 | 4.2 % | 79.1 |
 
-The highest drive level is 60.7 uW at fast; crystals of this size are commonly rated 100 to
-200 uW.
+Row model_amplitude bounds the difference at 15 % (signoff/kobrel.toml states why). The
+model reads the fast corner at 1.95 V 11 % low: there the drain swings furthest below
+ground, where the quasi-static characteristic is least exact. The highest drive level is
+94.6 uW at fast from the model; the transistors' amplitude there is 12.6 % higher, which
+would make it about 120 uW. Crystals of this size are commonly rated 100 to 200 uW. The
+steady amplitude stays above the detector threshold plus 10 % hysteresis at every corner
+(model.amplitude_below_threshold 0; design review R6).
 
-## 8. Phase noise
+The top bench (same run) starts the supported crystal charge-neutral at 1.2 mA of motional
+current and reads XI 0.499, 0.454 and 0.552 V, XO 0.573, 0.484 and 0.663 V and 58.4, 55.1 and 60.7 uW about 20 us later at tt,
+slow and fast: not settled, since that crystal's envelope settles over about 0.6 ms.
 
-Not given: the estimate from .noise is part of the model, which is not built yet
-(signoff/pending, model).
+## 8. Phase noise (estimate)
+
+An estimate, not a periodic noise analysis, which ngspice does not have: the circuit side's
+noise emf across XI-XO at f0 from .noise (default solver, motional arm removed), as a noise
+factor F against Rm's own 4kTRm, in Leeson's form with the crystal's Q and the model's
+drive level, flicker noise left out. The kit's res_xhigh_po makes no noise in ngspice's
+.noise (a lone one read 1.8 nV/rtHz against its 130 nV/rtHz of 4kTR); the model bench
+checks each kind of poly resistor at the corner and gives the 14 noiseless instances a
+thermal-noise stand-in of their value (design log row 51). CI run of ff20c43:
+
+| corner, supply | noise factor F | L(1 kHz), estimate (dBc/Hz) |
+|---|---|---|
+| tt, 1.8 V | 1,007 | -135.7 |
+| tt, 1.5 V | 833 | -136.0 |
+| slow, 1.5 V | 639 | -137.3 |
+| fast, 1.95 V | 1,463 | -133.9 |
+| fast, 1.5 V | 1,160 | -134.1 |
+
+A standalone rerun of the noise deck at tt with each device's contribution listed put the
+bias's NMOS devices at the top, each a few per cent of the total; their noise can reach XO
+only through the bias current that the amplifier's 1 : 23 load mirror copies. A filter on the load's gate would
+lower F; it is not built.
 
 ## 9. Mismatch yield
 
@@ -131,16 +181,16 @@ at ten crossings of process, supply, temperature and passives, 70 runs, every ro
 ## 10. Logic
 
 kobrel_ctrl (rtl/kobrel_ctrl.sv): Icarus bench benches/logic.py (failures 0, runts 0,
-unknown outputs after reset 0; CI run of 38e4b63).
+unknown outputs after reset 0; CI run of ff20c43).
 The kit's stock OpenROAD flow on sky130hd (flow/run.py, slow ss_100C_1v60 and fast
 ff_n40C_1v95, 5 % derate): 0 violations, setup slack 3.819 ns (slow), hold slack
-0.083 ns (fast) (same run).
+0.083 ns (fast) (same run). Its gate netlist on the transistor macro: section 6.
 
 ## 11. Layout
 
 The amplifier, bias and slicer are drawn by layout/kobrel_core.py: 1,813, 1,534 and
 2,516 um^2, 5,863 um^2 in all, each clean in Magic's and KLayout's DRC and matched by
-netgen (CI run of 38e4b63). The detector, comparator, capacitor arrays, clock gate and logic
+netgen (CI run of ff20c43). The detector, comparator, capacitor arrays, clock gate and logic
 are not drawn.
 
 ![Layout](layout.png)
@@ -148,11 +198,10 @@ are not drawn.
 ## 12. Not met or not built
 
 - Core area: 5,863 um^2 against the 3,000 um^2 budget (signoff/pending, core_area).
-- The model (model_rneg, startup_time, settled amplitude, phase-noise estimate) and the
-  circuit fault that moves a model figure are not built (signoff/pending).
-- EN falling at the qualifying edge with the logic as its gate netlist on the transistor
-  macro is not run (en_fall_at_qualify); EN-low widths other than 130 and 205 ns are run at
-  RTL level only (en_low_sweep).
-- A plot of the loop gain over corners and of the model's start-up envelope against the
-  transistor run are not made yet.
-- CI takes about 43 minutes against the 30 that issue 6 sets (signoff/pending, ci_time).
+- RDY pulses for about 1 ns at full swing when EN falls 2.3 ns after the qualifying CLKR
+  edge (`make en-fall-gates`, tt and slow at 1.5 V; signoff/pending, rdy_pulse_at_en_fall);
+  CLK has no runt there.
+- The phase noise is an estimate in Leeson's form on a .noise figure, without flicker noise;
+  ngspice has no periodic noise analysis.
+- The detector, comparator, capacitor arrays, clock gate and logic are not drawn.
+- CI takes 47 minutes (the `.ci/run` of ff20c43) against its 30-minute aim (signoff/pending, ci_time).

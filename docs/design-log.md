@@ -64,7 +64,7 @@ by `signoff run signoff/kobrel_amp.toml`, `kobrel_bias.toml` and `kobrel_slicer.
 | 24 | The 1:4 sinks XMOD and XMOC gave 0.19 of the amplifier reference at slow on the schematic (1.26 uA against 6.64 uA). | The schematic's W 1.25 sinks and W 5 unit fall in different model bins. | The layout draws XM1, XMOA, XM2A to XM2D and the sinks from one 1.25/1 finger: 0.25 extracted (1.69 against 6.77 uA). The detector at slow then read 144.2 mV threshold and 10.0% hysteresis (137.7 mV and 11.25% on the schematic). | signoff sim signoff/kobrel_bias.toml bias --corner slow, with and without --schematic; signoff sim signoff/kobrel.toml detector --corner slow --samples 0 |
 | 25 | The drawn core was 6,100 um^2 against the 3,000 um^2 budget (amp 2,020, bias 1,534 with its MIM drawn over the rows, slicer 2,548 with its MIM over the feedback resistor). | Every net took its own metal 2 track in each channel, with all spines at the left. | Tracks whose spans keep 0.6 um apart share a lane, and each spine sits near its net's legs: 5,488 um^2 (1,813, 1,534 and 2,141). Still open: the slicer's 680 um res_xhigh_po takes 640 um^2 with its heads, and the channels a third of each block. | signoff run signoff/kobrel_amp.toml, kobrel_bias.toml and kobrel_slicer.toml (kobrel_*.area_um2) |
 
-## 7. Corners, mismatch and stability (issue 6)
+## 7. Corners, mismatch and stability
 
 Runs are `signoff sim signoff/kobrel.toml BENCH --corner C` on the netlists that the
 configuration names: amp, bias and slicer extracted from `make layout` (capacitance only),
@@ -84,7 +84,7 @@ the other blocks as their schematics.
 | 35 | CI run of commit f6c396e: the planted circuit fault bias_resistor_length was not caught ("no item of spec:loop_gain went from pass to fail"). | Its patch edited cells/kobrel_bias.spice, which signoff/kobrel.toml no longer simulates since the bias is extracted from its layout. | The patch draws XRB at twice its length in layout/kobrel_core.py, and the fault rebuilds the layout (`build = "make layout"`). | signoff run signoff/kobrel.toml --only faults |
 | 36 | `make mc200` on the final netlists: sample 115 at slow, 85 C gave no figure ("singular matrix" at the slicer's input in the probe); the other 399 samples gave 3.868 or more. | Not found yet: the slicer's schematic input has no resistor chain, so the probe's nodeset of it at mid-supply is its only help. | Open then; after the slicer's feedback resistor was shortened (row 42) the same sample gave a figure: make mc200 of commit 13e3ff2 had all 400 samples (least 3.864). | make mc200 (docs/mc200.md) |
 
-## 8. CI time (issue 6)
+## 8. CI time
 
 | # | what failed | cause | fix | run |
 |---|---|---|---|---|
@@ -99,7 +99,7 @@ the other blocks as their schematics.
 | 45 | CI still took 42 min 10 s against the 30-minute aim after rows 37 to 42 (from 92 min). | The decks' runs summed to 18,200 s: the enable bench 9,387 s in six runs (its 64 us second count must run whole at transistor level, about 1,650 s a run), the detector 3,941 s in 33, the top 2,663 s in three; the whole-macro deck still spends about half its device time in the kit's 26 poly-resistor segments (row 39). Up to three other ngspice runs shared the machine during this CI run. | Not mended: the remaining steps each cost accuracy or coverage that a row reads (row 40), or a redesign of the slicer's current-limit resistors and the amplifier's gate resistor into fewer segments. | .ci/run of commit 13e3ff2 on a clean clone, empty HOME: exit 0, SIGNOFF OPEN (kobrel), PASS (kobrel_amp, kobrel_bias, kobrel_slicer) |
 | 46 | On the way to row 41, two Schmitt squaring stages failed: a keeper of weak long transistors (W 0.42, L 4 and 8) gave windows of 476, 168 and 122 mV at slow, tt and fast, off-centre by up to 122 mV; a switched unit sharing the stage's head and sink resistors held second 0.38 to 0.6 V from a rail at rest, with a gain of 13 to 20. | The keeper was not current-limited while the stage's current varies about 40-fold over corners; the shared resistors starved the holding side. | The switched unit is built from the stage's own kind of current-limited unit, with its own 18 and 12 kohm; a single 0.42/0.5 NMOS instead of a two-device stack, so no node floats in power-down. | standalone threshold sweeps of the slicer schematic at slow, tt and fast; benches/slicer_hysteresis.spice |
 
-## 9. The model (issue 7)
+## 9. The model
 
 | # | what failed | cause | fix | run |
 |---|---|---|---|---|
@@ -109,3 +109,4 @@ the other blocks as their schematics.
 | 50 | A transistor reference for the settled amplitude: the supported crystal settles in about 0.6 ms (2 Lm / Rm), and with its Q divided by 100 the XI amplitude after 20 us was still moving 0.33 % a microsecond. | The envelope relaxes with a time constant of about 14 us with Q / 100. | Q divided by 200 at the same Rm, C0 and load frequency, and the limit of the last approach taken from three 1 us windows 2 us apart (Aitken's extrapolation of an exponential): the extrapolation adds 0.2 to 7.5 % to the last window (slow settles slowest). | signoff sim model at tt, slow, fast: amplitude_tran_v against amplitude_tran_last_v |
 | 51 | The phase-noise estimate had no noise from the kit's res_xhigh_po: a lone one read 1.8 nV/rtHz at 1 kHz against 128 to 136 nV/rtHz of its 4kTR. | Its body is a voltage-dependent expression, which ngspice's .noise treats as noiseless (tool notes); res_high_po makes its noise. | Each kind of poly resistor is checked alone at the corner; every instance of a noiseless kind gets a stand-in: a linear resistor of its value shorted by a 0 V source, whose noise current a current-controlled source copies across the instance's nodes (14 of the 26 in network (a)). | benches/model.py noise run at tt |
 | 52 | The model's DET came 6.6 % (tt) and 18.7 % (slow) after the wake-up run's, while its envelope reached the transistors' own level at DET within -0.3 and +2.6 %. | The model bench read the detector's threshold on a 16 mV/us ramp, 11 to 19 mV high by the detector's lag (as row 38 found for the detector bench). | Two ramps, at 8 and 16 mV/us, extrapolated to zero rate: threshold 145.6 and 141.6 mV (the detector bench's 145.5 and 141.4); DET now -0.3 % (tt) and +7.8 % (slow) from the wake-up run's. The rest at slow: the wake-up run's DET rose with XI at 135.5 mV, 6 mV under both benches' threshold (that run used the blocks' schematics). | make model-wakeup (docs/model_wakeup.md) |
+| 53 | `make en-fall-gates`: with EN falling 2.3 ns after the qualifying CLKR edge, RDY rose 0.33 ns after EN had fallen and stayed high for about 1 ns, at tt and slow (1.5 V); 18 of the 20 runs passed, none with a runt at CLK. | RDY = clk_en & en & ~lost1 (rtl/kobrel_ctrl.sv) falls at once with the asynchronous EN (architecture, power-down step 5) and rises with clk_en one clock-to-Q after the edge: an EN fall inside that window reaches the AND gate after clk_en does. | Not mended: any output that rises on a clock edge and falls at once on an asynchronous input keeps such a window. The datasheet gives RDY as valid only while EN is high; the case stays listed (signoff/pending, rdy_pulse_at_en_fall). | make en-fall-gates (docs/en_fall_gates.md) |

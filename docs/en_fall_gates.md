@@ -78,11 +78,14 @@ Runs (folders build/en_fall_gates/CORNER/PHASE, not kept in git; CPU and wall ti
 - slow/after_3: finished 2026-12-26T00:20:01, 592 CPU s, 9.9 min wall (kept by --reuse: the same deck, every included file older than the run)
 - slow/mid_low: finished 2026-12-25T23:50:35, 710 CPU s, 11.9 min wall (kept by --reuse: the same deck, every included file older than the run)
 - slow/late_low_5: finished 2026-12-25T23:14:07, 673 CPU s, 11.3 min wall (kept by --reuse: the same deck, every included file older than the run)
-## Reading (added by hand after the run above; `make en-fall-gates` rewrites the part above only)
+
+## Reading
+
+Not written by benches/en_fall_gates.py: a rerun of `make en-fall-gates` rewrites the whole file and drops this section.
 
 - No runt at CLK in any of the 20 runs. Both corners behave the same, phase by phase. ANAEN
   fell in every run, 130 to 222 ns after EN, and CLK and RDY ended low.
-- The supply is 1.5 V at both corners, as the brief for this run asked. The locked tt corner
+- The supply is 1.5 V at both corners, the supply of the loop-gain and start-up rows. The locked tt corner
   of signoff/kobrel.toml is at 1.8 V, so the tt rows here are not the enable rows' tt.
 - after_2 fails at both corners. EN falls 2.3 ns after the qualifying edge. That is after
   CLKEN has risen in the logic (1 ns clock-to-Q) but before RDY reaches its pin (2.6 to

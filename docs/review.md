@@ -13,8 +13,8 @@ names its entry in signoff/pending.
 | R2 | From power-down at slow the gate charges through Rf into C1 + C0 for 11 to 25 us. | high | Equaliser XI-XO (nfet_01v8_lvt with a PMOS) closed in power-down and until BIASOK, which rises about 1 us after the bias current; the stage settles diode-connected. VREF's low-pass is 0.5 us. | row dc_settle at every corner (2.99 us at slow, worst node VREF) |
 | R3 | clk_en falling at once on EN reaches the transparent latch asynchronously and cuts a pulse. | high | clk_en comes only from a flop on CLKR rising; RDY falls at once; the sequencer in kobrel_clkgate ends ana_en after STOP and GATEQ low, or on a 3 to 5 us timeout. | row runt_gate (CLKEN edges every 0.5 ns over 0 to 34.5 ns after CLKR rises, rising and falling, every corner); row runt_logic waits for the logic bench (pending) |
 | R4 | The sticky qualified flag survives a power-down, and flops start at random with EN tied high. | high | Every flop is cleared while ana_en or BIASOK is low and released through a 2-flop reset synchroniser on CLKR; CLKR is held low while the slicer is disabled or BIASOK is low. | rows top_unqualified_clock and top_ready_again (second EN rise in the top bench, every corner); startup_ramp (ramp bench, every corner); logic_bench and logic_reset wait for their benches (pending) |
-| R5 | -(loop gain) x Rm is 7 to 15% off the negative resistance, and two definitions differ by 2. | medium | One definition, Re(Zc) seen by the motional arm with C0 and strays on the circuit side, at f0. | loopgain.rneg_over_rm on transistors; the model's closed form and row model_rneg wait for the model (pending) |
-| R6 | At slow and cold the amplitude is current-limited near the threshold. | high | The amplifier carries 150 uA at slow and -40 C (gm/ID 18, 2.78 mS); threshold 150 mV +-20% with about 11% hysteresis. | rows detector_threshold (141.4 to 148.4 mV over corners, 133.2 to 156.8 mV over 30 mismatch samples at slow, CI run of 13e3ff2, the sweep extrapolated to zero rate: design log row 38), detector_hysteresis (7.2 to 9.2 %); the top bench qualifies at every corner; startup_time and the amplitude flag wait for the model (pending) |
+| R5 | -(loop gain) x Rm is 7 to 15% off the negative resistance, and two definitions differ by 2. | medium | One definition, Re(Zc) seen by the motional arm with C0 and strays on the circuit side, at f0. | row model_rneg (bench model, every corner): the model's closed form on a pi network of conductances and capacitances from the amplifier's 1 MHz y-parameters, C1, C2, C0 and strays, against the return-ratio probe at f0: 0.21 to 1.11 % (CI run of ff20c43); tests/test_model.py checks the closed form against hand-solved cases and a nodal solve at a loop gain near 8 |
+| R6 | At slow and cold the amplitude is current-limited near the threshold. | high | The amplifier carries 150 uA at slow and -40 C (gm/ID 18, 2.78 mS); threshold 150 mV +-20% with about 11% hysteresis. | rows detector_threshold (141.4 to 148.4 mV over corners, 133.2 to 156.8 mV over 30 mismatch samples at slow, CI run of 13e3ff2, the sweep extrapolated to zero rate: design log row 38), detector_hysteresis (7.2 to 9.2 %); the top bench qualifies at every corner; row startup_time (model, integrated on the describing function's envelope up to the corner's simulated threshold, plus 1,024 + 4 cycles): 1.25 to 2.22 ms at 1.5 V; model.amplitude_below_threshold 0 at every corner, the settled amplitude 0.458 to 0.673 V against a threshold of 141.6 to 148.6 mV (CI run of ff20c43) |
 | R7 | The wide PMOS load holds full VDD in power-down and leaks 0.4 to 0.8 uA. | medium | A series power-down PMOS (W 23, L 0.15) stacks the lvt load off; XI and XO are held at VSS; clock-gate timers use pfet_01v8_hvt. | row pd_current from a 20 us transient with the gate-level logic, at 85 C at every corner (0.09 uA at fast) |
 | R8 | Gear integration damps the crystal 3.7 times faster than its own loss. | medium | Trapezoidal integration in the top bench, 0.5 ns step. | design log section 5: amplitude ratio 0.9244 (trapezoidal) against 0.9243 expected and 0.7964 (gear) over 47 us; only the ramp bench, whose crystal is at rest as C0, integrates with gear (design log row 44) |
 
@@ -23,8 +23,8 @@ names its entry in signoff/pending.
 | id | failing case | severity | fix | covered by |
 |---|---|---|---|---|
 | S1 | With EN high during a supply ramp, an unsettled slicer can leave the gate latch closed on a random 1, and CLK high. | high | The slicer holds CLKR low while its EN or BIASOK is low, which opens the latch onto the cleared CLKEN; the clock-gate latch is also cleared while the sequencer is off, and its timers start the sequencer off at power-up. | row pd_outputs (CLK and RDY low in power-down, every corner); rows startup_ramp and ramp_outputs_low (benches/ramp.spice: 1 us and 1 ms supply ramps with EN high and low, logic as its gate netlist, every corner: settled 1.7, 2.51 and 1.2 us after VDD at tt, slow and fast, CLK and RDY never above 10% of VDD; single-corner runs `signoff sim signoff/kobrel.toml ramp --corner C`, and the CI run) |
-| S2 | EN low for about 130 ns drops clk_en but never ana_en, so the qualification survives. | high | The en synchroniser is sticky: once it samples en low, STOP rises and the shutdown completes whatever EN does; ana_en then stays low for a minimum off time of 1.1 to 1.7 us. | rows enable_pulse_runts, enable_pulse_early and enable_pulse_restart (benches/enable.spice, whole macro with the crystal, logic in d_cosim): EN low for 130 ns (high again before the gate shuts) and 205 ns (high again -0.2 to +2.3 ns from ANAEN falling), at every corner; 1,030 to 1,047 CLKR cycles from the shutdown to the new clock (CI run of commit f52a860); widths below one cycle and of several microseconds are pending (en_low_sweep) |
-| S3 | EN falling just after clk_en rises cuts ana_en at once and can emit a runt. | high | ana_en is held in a latch in kobrel_clkgate, released only when STOP is high and GATEQ low, or on the timeout. | the same enable rows: EN falls 15.6 to 16.3 ns after the qualifying CLKR edge, inside its high phase, at every corner, with no runt; the run with the gate netlist is pending (en_fall_at_qualify) |
+| S2 | EN low for about 130 ns drops clk_en but never ana_en, so the qualification survives. | high | The en synchroniser is sticky: once it samples en low, STOP rises and the shutdown completes whatever EN does; ana_en then stays low for a minimum off time of 1.1 to 1.7 us. | rows enable_pulse_runts, enable_pulse_early and enable_pulse_restart (benches/enable.spice, whole macro with the crystal, logic in d_cosim): EN low for 130 ns (high again before the gate shuts) and 205 ns (high again -0.2 to +2.3 ns from ANAEN falling), at every corner; 1,030 to 1,047 CLKR cycles from the shutdown to the new clock (CI run of commit f52a860); widths from below one CLKR cycle to several microseconds run in the logic bench (row logic_bench, benches/logic.py: 31 EN-low widths from 0.2 ns to 8 us at six CLKR phases, RTL with a behavioural clock gate and sequencer); on transistors only the 130 and 205 ns pulses run |
+| S3 | EN falling just after clk_en rises cuts ana_en at once and can emit a runt. | high | ana_en is held in a latch in kobrel_clkgate, released only when STOP is high and GATEQ low, or on the timeout. | the same enable rows: EN falls 15.6 to 16.3 ns after the qualifying CLKR edge, inside its high phase, at every corner, with no runt; the logic bench's 152 EN falls around the qualifying edge (RTL); `make en-fall-gates` (docs/en_fall_gates.md): the whole macro with the logic as its gate netlist and the whole first count, EN falling at 10 phases from two CLKR edges before the qualifying edge to late in its low phase, tt and slow at 1.5 V: no runt at CLK in 20 runs, but a full-swing RDY pulse of about 1 ns when EN falls 2.3 ns after the qualifying edge (pending rdy_pulse_at_en_fall) |
 | S4 | No row fails if DET is high with no oscillation. | high | New rows detector_rest (DET low at 0 and 100 mV peak) and detector_threshold (120 to 180 mV), at every corner and over a 30-sample mismatch run at slow, on the real bias and amplifier. | benches/detector.spice; a standalone run showed DET high for 0.17 to 0.28 us right after enable at tt and slow, which no row judges yet; it can at most start a count that restarts when DET falls |
 
 ## 3. Review of the first circuit
@@ -36,5 +36,5 @@ the others name their own command.
 |---|---|---|---|---|
 | C1 | Nodes that float in power-down void runs: dcsettle at slow, 85 C stopped in the detector divider's res_xhigh_po ("out of range for ^"), and the same error voided loop-gain mismatch sample 27 at fast, 1.5 V. | high | Every power-down node gets a conducting path: the divider's top (XMtd), the follower's and replica's drains (XMpkc, XMrc) in kobrel_peakdet, the comparator's tail and hysteresis source (XMtc, XMhc) in kobrel_cmp, each a minimum NMOS on the disable line. The whole-macro benches start their operating point from ANAEN low (`.nodeset`). The loop-gain probe starts XI, XO, the slicer's input and first-stage output, and the inner nodes of the drawn resistors, at mid-supply, with 500 Newton steps (design log rows 26 and 27; a global rshunt was tried and gave a false operating point). | own rows dc_settle_hot (dcsettle at slow, 85 C: 2.24 us with every node defined, no "singular matrix" in its log; pdcurrent at slow, 85 C: 0.0027 uA, no warning) and loop_gain_mismatch_fast (30 samples at fast, 1.5 V: 30 of 30, 7.151 to 7.919, `signoff sim signoff/kobrel.toml loopgain --corner fast --samples 30 --at vdd=1.5`); mismatch at slow, 85 C: 30 of 30, 4.290 to 4.920; the CI run |
 | C2 | No run takes the macro through the detector threshold: the crystal started with 1,300 V on Cm under uic. | high | The crystal model starts charge-neutral: a bench fixture drives its start current through Lm in the operating point and steps to zero at 10 ps, so Cm sits at its operating-point voltage (benches/xtal16m.spice, istart); top and enable start this way. `make wakeup` (benches/wakeup.py) runs the whole macro with the logic from 41 mV peak on XI at slow and tt. | docs/wakeup.md (tt: DET at 160.1 us, RDY at 224.3 us, no runt, no CLK edge before RDY); top and enable rows in the CI run |
-| C3 | Amplitude and drive level are measured nowhere. | medium | The top bench prints the XI and XO amplitudes, the drive level Rm <i_m^2> (kobrel/drive.py, tests/test_drive.py) and the drift of XI's amplitude. | top bench figures top.xi_amp_v, top.xo_amp_v, top.drive_uw, top.xi_amp_drift_pct at every corner in the CI run of 13e3ff2 (README results): about 20 us after a start at 1.2 mA, within 0.5 % of the window before; the envelope settles over about 0.6 ms, so the settled amplitude waits for the model (pending, model) |
-| C4 | `make demo` on a fresh machine stopped after 12 minutes with "No module named 'numpy'". | medium | `make demo`, `make check` and every target that runs Python take the pinned packages first (build/python-packages.stamp from requirements.txt); .ci/run calls `make check`. | a clean clone with a new virtual environment that had no numpy: `make setup test PYTHON=<that python>` installed requirements.txt and ran the tests (see the issue's closing note); `make demo` itself was not rerun on a bare Python |
+| C3 | Amplitude and drive level are measured nowhere. | medium | The top bench prints the XI and XO amplitudes, the drive level Rm <i_m^2> (kobrel/drive.py, tests/test_drive.py) and the drift of XI's amplitude. | top bench figures top.xi_amp_v, top.xo_amp_v, top.drive_uw, top.xi_amp_drift_pct at every corner in the CI run of 13e3ff2 (README results): about 20 us after a start at 1.2 mA, within 0.5 % of the window before; the envelope settles over about 0.6 ms, so the settled amplitude and drive level come from the model, checked against the transistors with the crystal's Q divided by 200 (row model_amplitude, 0.8 to 11.2 %); highest drive level 94.6 uW at fast from the model, about 120 uW at the transistors' amplitude there (CI run of ff20c43, README and datasheet section 7) |
+| C4 | `make demo` on a fresh machine stopped after 12 minutes with "No module named 'numpy'". | medium | `make demo`, `make check` and every target that runs Python take the pinned packages first (build/python-packages.stamp from requirements.txt); .ci/run calls `make check`. | a clean clone with a new virtual environment that had no numpy: `make setup test PYTHON=<that python>` installed requirements.txt and ran the tests (a standalone run outside CI, not recorded in docs); `make demo` itself was not rerun on a bare Python |
