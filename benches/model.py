@@ -18,7 +18,8 @@ The model's references, on transistors at the same corner:
   4. probe: Re(Zc) and the loop gain from the return-ratio probe at f0, as the
      loopgain bench runs it (row model_rneg);
   5. amplitude: network (a) with the caps, strays and a crystal of lower Q, to a
-     settled amplitude (row model_amplitude).
+     settled amplitude (row model_amplitude); run by the bench "amplitude"
+     (`model.py amplitude`), which repeats 1 and 2 and prints only the amplitudes.
 And the estimate:
   6. noise: the circuit side's noise emf across XI-XO at f0 from .noise (default
      solver), each kind of kit poly resistor checked to make its 4kTR and given a
@@ -448,7 +449,31 @@ def large_signal(strategy, folder, includes, vdd):
     return vg, vd, sink, found
 
 
+def inputs(network_a, strategy, folder, includes, vdd, crystal):
+    """Simulations 1 and 2: the lumped amplifier, C1, C2, C0 and the DC characteristic."""
+    done = loopgain.measure(network_a, CAPS, folder / "ylow", (F_LOW, F_LOW * 1.2),
+                            includes, rails=(0.0, vdd), points=3)
+    yb = done.yb[0]
+    w_low = 2 * np.pi * done.freq[0]
+    # kobrel_caps: shunt parts of its two-port, and any coupling XI-XO
+    c1 = np.imag(yb[0, 0] + yb[0, 1]) / w_low + crystal.cstray
+    c2 = np.imag(yb[1, 1] + yb[1, 0]) / w_low + crystal.cstray
+    c0 = crystal.c0 - np.imag(yb[0, 1]) / w_low
+    vg, vd, sink, op = large_signal(
+        "\n".join(line for line in strategy.splitlines() if "xslicer." not in line),
+        folder / "large", includes, vdd)
+    current = model.characteristic(vg, vd, sink, op["large_v_xi"], op["large_v_xo"])
+    return done, c1, c2, c0, (vg, vd, sink, op), current
+
+
 def main():
+    # two benches run this script: "model" (the model and its small-signal reference,
+    # rows startup_time and model_rneg, and the phase-noise estimate) and "amplitude"
+    # (the model's settled amplitude against the transistors', row model_amplitude),
+    # so that the planted circuit fault reruns the shorter one
+    part = sys.argv[1] if len(sys.argv) > 1 else "model"
+    if part not in ("model", "amplitude") or len(sys.argv) > 2:
+        fail(f"usage: model.py [model | amplitude], not {' '.join(sys.argv[1:])!r}")
     header = Path(setting("HEADER")).resolve()
     netlist = Path(setting("NETLIST")).resolve()
     folder = Path(setting("DIR"))
@@ -464,29 +489,41 @@ def main():
     try:
         crystal = loopgain.read_crystal()
         feedback = bench.FEEDBACK.format(cstray=crystal.cstray)
-
-        # 1. the amplifier's conductances and capacitances, and the MIM capacitors
-        done = loopgain.measure(network_a, CAPS, folder / "ylow", (F_LOW, F_LOW * 1.2),
-                                includes, rails=(0.0, vdd), points=3)
+        # 1 and 2: the amplifier's conductances and capacitances, the MIM capacitors,
+        # the large-signal characteristic
+        done, c1, c2, c0, (vg, vd, sink, op), current = inputs(network_a, strategy, folder,
+                                                               includes, vdd, crystal)
         ya = model.lumped(done.ya[0], done.freq[0])
-        yb = done.yb[0]
-        w_low = 2 * np.pi * done.freq[0]
-        # kobrel_caps: shunt parts of its two-port, and any coupling XI-XO
-        c1 = np.imag(yb[0, 0] + yb[0, 1]) / w_low + crystal.cstray
-        c2 = np.imag(yb[1, 1] + yb[1, 0]) / w_low + crystal.cstray
-        c0 = crystal.c0 - np.imag(yb[0, 1]) / w_low
+        if part == "amplitude":
+            at = model.loop(ya, crystal, c1, c2, c0, current)
+            amplitude = model.steady_amplitude(at.k_of, at.k_crit, 1e-3, 1.5)
+            # 5. the transistors with a crystal of lower Q, to a settled amplitude
+            a_tran, a_last, f_tran = steady_on_transistors(network_a, feedback, crystal,
+                                                           folder / "amplitude", includes)
+    except (loopgain.LoopGainError, model.ModelError, spice.SpiceError) as error:
+        fail(str(error))
+    if part == "amplitude":
+        for warning in done.warnings:
+            print(f"model: warning: {warning}", file=sys.stderr)
+        lines = [
+            ("error_pct", abs(amplitude / a_tran - 1) * 100),
+            ("model_v", amplitude),
+            ("tran_v", a_tran),
+            ("tran_last_v", a_last),
+            ("orbit_ratio", abs(at.ratio)),
+            ("f0_ppm", (at.f0 / crystal.fl - 1) * 1e6),
+            ("f_tran_ppm", (f_tran / crystal.fl - 1) * 1e6),
+        ]
+        for name, value in lines:
+            print(f"{name} = {value:.6g}")
+        return
 
-        # 2. the large-signal characteristic
-        vg, vd, sink, op = large_signal(
-            "\n".join(line for line in strategy.splitlines() if "xslicer." not in line),
-            folder / "large", includes, vdd)
-        current = model.characteristic(vg, vd, sink, op["large_v_xi"], op["large_v_xo"])
+    try:
         # with XI at ground the NMOS is off: XO sources the load's whole current
         i_load = -sink[np.argmin(abs(vg)), np.argmin(abs(vd - op["large_v_xo"]))]
 
         # 3. the detector's threshold at XI
-        f_guess = crystal.fl
-        v_threshold = detector_threshold(folder / "detector", includes, vdd, f_guess,
+        v_threshold = detector_threshold(folder / "detector", includes, vdd, crystal.fl,
                                          c1 - crystal.cstray, c2)
 
         # the model
@@ -498,14 +535,11 @@ def main():
                  vd_op=op["large_v_xo"], v_threshold=v_threshold, t_settle=t_settle,
                  temp=temp, vdd=vdd)
 
-        # 4. the transistor figures: Re(Zc) from the return-ratio probe, and the steady
-        # amplitude with a crystal of lower Q
+        # 4. the transistor figure: Re(Zc) from the return-ratio probe
         probe = loopgain.probe_crystal(network_a, feedback, folder / "probe", crystal,
                                        includes=includes, rails=(0.0, vdd))
-        a_tran, a_last, f_tran = steady_on_transistors(network_a, feedback, crystal,
-                                                       folder / "amplitude", includes)
 
-        # 5. phase-noise estimate
+        # 6. phase-noise estimate
         emf, standins, resistors = circuit_noise(netlist.read_text(), network_a, feedback,
                                                  crystal.c0, result.f0_hz, folder / "noise",
                                                  includes, temp)
@@ -537,15 +571,11 @@ def main():
         # design review R6: a steady amplitude under the threshold plus the comparator's
         # nominal 10 % hysteresis (architecture) would leave DET chattering or low
         ("amplitude_below_threshold", int(result.amplitude_v < v_threshold * 1.10)),
-        ("amplitude_tran_v", a_tran),
-        ("amplitude_tran_last_v", a_last),
-        ("amplitude_error_pct", abs(result.amplitude_v / a_tran - 1) * 100),
         ("orbit_ratio", abs(result.ratio)),
         ("drive_uw", result.drive_w * 1e6),
         ("loop_gain", result.loop_gain),
         ("loop_gain_probe", probe.loop_gain),
         ("f0_ppm", (result.f0_hz / crystal.fl - 1) * 1e6),
-        ("f_tran_ppm", (f_tran / crystal.fl - 1) * 1e6),
         # the model's small-signal parameters (1 MHz y-parameters as a pi network):
         # gm, the output and input conductances, the gate resistor, Cgd, and the
         # capacitances of XI and XO to ground that the amplifier and its loads add
