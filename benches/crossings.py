@@ -24,6 +24,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kobrel.command import toml_value  # noqa: E402
+
 CONFIG = ROOT / "signoff" / "kobrel.toml"
 LIMITS = ROOT / "signoff" / "kobrel.limits.toml"
 BUILD = ROOT / "build" / "crossings"
@@ -62,20 +66,6 @@ def load(path):
         return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as err:
         raise CrossingError(f"{path}: {err}") from None
-
-
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, float)):
-        return repr(value)
-    if isinstance(value, str):
-        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
-    if isinstance(value, list):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    if isinstance(value, dict):
-        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
-    raise CrossingError(f"cannot write {value!r} to TOML")
 
 
 def table_lines(header, entry):
@@ -160,7 +150,7 @@ def main(argv):
             raise CrossingError(f"no bench {', '.join(unknown)} in {CONFIG.relative_to(ROOT)}")
         paths = {name: write_config(name, corner, benches, config, limits)
                  for name, corner in CROSSINGS.items()}
-    except (CrossingError, KeyError) as err:
+    except (CrossingError, KeyError, ValueError) as err:
         print(f"crossings: error: {err}", file=sys.stderr)
         return 2
 

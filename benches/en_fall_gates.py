@@ -58,6 +58,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kobrel import clock, spice  # noqa: E402
+from kobrel.command import toml_value  # noqa: E402
 
 ROOT = spice.ROOT
 OUT = ROOT / "build" / "en_fall_gates"
@@ -105,18 +106,6 @@ class BenchError(RuntimeError):
 
 
 # ---- Netlist capture through signoff ----------------------------------------------
-
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, float)):
-        return repr(value)
-    if isinstance(value, str):
-        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
-    if isinstance(value, list):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    raise BenchError(f"cannot write {value!r} to TOML")
-
 
 def table_lines(header, entry):
     return [header] + [f"{key} = {toml_value(value)}" for key, value in entry.items()] + [""]
@@ -599,7 +588,7 @@ def main(argv):
         files = {}
         for corner in args.corners:
             files[corner] = capture(corner, args.vdd)
-    except (BenchError, spice.SpiceError) as err:
+    except (BenchError, spice.SpiceError, ValueError) as err:
         print(f"en_fall_gates: error: {err.args[0]}", file=sys.stderr)
         return 1
 

@@ -9,13 +9,15 @@ Network (b) is kobrel_caps with the pin strays; the crystal is added in closed
 form from benches/xtal16m.spice.
 """
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kobrel import loopgain, spice  # noqa: E402
+from kobrel import command, loopgain, spice  # noqa: E402
+
+_BENCH = command.Bench("loopgain")
+fail, setting, number = _BENCH.fail, _BENCH.setting, _BENCH.number
 
 AMPLIFIER = """\
 * supply, every enable high
@@ -60,16 +62,8 @@ Cpin_xo xo 0 {cstray:.6g}
 """
 
 
-def fail(message):
-    print(f"loopgain: error: {message}", file=sys.stderr)
-    sys.exit(1)
 
 
-def setting(name):
-    value = os.environ.get(f"SIGNOFF_{name}", "")
-    if not value:
-        fail(f"SIGNOFF_{name} is not set")
-    return value
 
 
 def main():
@@ -79,10 +73,7 @@ def main():
     for path in (header, netlist):
         if not path.is_file():
             fail(f"missing {path}")
-    try:
-        vdd = float(setting("VDD"))
-    except ValueError:
-        fail(f"SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a number")
+    vdd = number("VDD")
 
     try:
         crystal = loopgain.read_crystal()

@@ -32,7 +32,6 @@ it is under 1 % of the start-up time.
 """
 
 import importlib.util
-import os
 import re
 import sys
 import tomllib
@@ -43,7 +42,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kobrel import loopgain, model, spice  # noqa: E402
+from kobrel import command, loopgain, model, spice  # noqa: E402
+
+_BENCH = command.Bench("model")
+fail, setting, number = _BENCH.fail, _BENCH.setting, _BENCH.number
 
 # the loopgain bench's network (a), its operating-point strategy and network (b)
 _spec = importlib.util.spec_from_file_location("loopgain_bench", ROOT / "benches" / "loopgain.py")
@@ -389,23 +391,10 @@ def first_harmonic(time, volts, start, end):
     return float(np.hypot(a, b)), float(freq)
 
 
-def fail(message):
-    print(f"model: error: {message}", file=sys.stderr)
-    sys.exit(1)
 
 
-def setting(name):
-    value = os.environ.get(f"SIGNOFF_{name}", "")
-    if not value:
-        fail(f"SIGNOFF_{name} is not set")
-    return value
 
 
-def number(name):
-    try:
-        return float(setting(name))
-    except ValueError:
-        fail(f"SIGNOFF_{name} = {os.environ[f'SIGNOFF_{name}']!r} is not a number")
 
 
 def row_bound(path, name, key):

@@ -10,29 +10,23 @@ with only its vdd parameter changed.
 """
 
 import importlib.util
-import os
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kobrel import loopgain, spice  # noqa: E402
+from kobrel import command, loopgain, spice  # noqa: E402
+
+_BENCH = command.Bench("pulling")
+fail, setting, number = _BENCH.fail, _BENCH.setting, _BENCH.number
 
 SUPPLIES = {"low": 1.5, "high": 1.95}
 SUPPLY_PARAMETER = re.compile(r"^\s*\.param\s+vdd\s*=.*$", re.M | re.I)
 
 
-def fail(message):
-    print(f"pulling: error: {message}", file=sys.stderr)
-    sys.exit(1)
 
 
-def setting(name):
-    value = os.environ.get(f"SIGNOFF_{name}", "")
-    if not value:
-        fail(f"SIGNOFF_{name} is not set")
-    return value
 
 
 def networks():

@@ -27,7 +27,6 @@ either edge of the band, since a crossing inside it would then not be the
 crystal's alone.
 """
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -36,7 +35,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kobrel import loopgain, spice, stability  # noqa: E402
+from kobrel import command, loopgain, spice, stability  # noqa: E402
+
+_BENCH = command.Bench("stability")
+fail, setting, number = _BENCH.fail, _BENCH.setting, _BENCH.number
 
 BAND_SHARE = 10  # the left-out band spans this many times Cm/C0 each side
 POINTS_DECADE = 50
@@ -83,16 +85,8 @@ LOOPS = {
 VALUE = re.compile(rf"^\s*(\S+)\s*=\s*({spice.NUMBER})\s*$")
 
 
-def fail(message):
-    print(f"stability: error: {message}", file=sys.stderr)
-    sys.exit(1)
 
 
-def setting(name):
-    value = os.environ.get(f"SIGNOFF_{name}", "")
-    if not value:
-        fail(f"SIGNOFF_{name} is not set")
-    return value
 
 
 def crystal_band(crystal):
@@ -159,10 +153,7 @@ def main():
     for path in (header, netlist):
         if not path.is_file():
             fail(f"missing {path}")
-    try:
-        vdd = float(setting("VDD"))
-    except ValueError:
-        fail(f"SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a number")
+    vdd = number("VDD")
 
     try:
         crystal = loopgain.read_crystal()

@@ -209,15 +209,8 @@ def growth_time(sigma, v_start, v_end):
 
 def envelope_time(sigma_of, v_start, v_end, points=2000):
     """Time of dA/dt = sigma(A) A from v_start to v_end: integral of dA / (sigma(A) A)."""
-    v_start, v_end = _positive("start amplitude", v_start), _positive("end amplitude", v_end)
-    if v_end <= v_start:
-        raise ModelError(f"the end amplitude {v_end:.3g} V is not above the start {v_start:.3g} V")
-    log_a = np.linspace(np.log(v_start), np.log(v_end), points)
-    sigma = np.array([sigma_of(a) for a in np.exp(log_a)], dtype=float)
-    if not np.all(np.isfinite(sigma)) or np.any(sigma <= 0):
-        raise ModelError(f"the envelope stops growing below {v_end:.3g} V: it never gets there")
-    # dt = d(ln A) / sigma
-    return float(np.trapezoid(1 / sigma, log_a))
+    times, _ = envelope_curve(sigma_of, v_start, v_end, points)
+    return float(times[-1])
 
 
 def noise_bandwidth(rm, lm):
