@@ -108,7 +108,7 @@ EN in those benches, not 66 us.
 ### Model
 
 kobrel/model.py is the oscillator in closed form, fed by block simulations at each corner
-(benches/model.py, bench model): the amplifier as a pi network of conductances and
+(benches/model.py, benches model and amplitude): the amplifier as a pi network of conductances and
 capacitances from its y-parameters at 1 MHz, C1 and C2 from the MIM arrays, the
 amplifier's DC characteristic on a grid of XI and XO voltages, and the detector's threshold
 from two envelope ramps. From these it gives the negative resistance Re(Zc) that the
@@ -233,7 +233,12 @@ run at tt in the CI run named above (from its run folders), where the runs share
 cores. signoff's spec stage took 2,297 s and its faults stage 445 s of that run's 47.1 min;
 the benches' runs summed to about 17,300 s (enable 7,518 s in six runs, detector 3,466 s in
 33, top 2,037 s in three, model 2,007 s in six), and CI's 30-minute aim is not met
-(signoff/pending, ci_time; design log, section 8).
+(signoff/pending, ci_time; design log, section 8). In that run the model bench still held
+the amplitude reference; the two rows marked * are single runs at tt outside CI after the
+split (design log row 54). The `.ci/run` of the final commit d3e751d passed (exit 0, SIGNOFF
+PASS on all four configurations, every figure as above, faults stage 220 s against 445 s),
+but took 82 min 51 s because an earlier `.ci/run` that had not been fully stopped shared the
+machine with it for its whole length, so its time measures nothing.
 
 | bench | what it runs | one run at tt |
 |---|---|---|
@@ -248,7 +253,8 @@ the benches' runs summed to about 17,300 s (enable 7,518 s in six runs, detector
 | detector | real bias, amplifier, peak detector and comparator on a 16 MHz drive swept at 8 and 16 mV/us, extrapolated to zero rate | 94 s |
 | slicer | slicer duty and swing at 75 and 800 mV peak | 278 s |
 | enable | whole macro with the crystal, EN low for 130 or 205 ns just after the qualifying edge (first count shortened), then the whole new count, 84 us | 1,290 s |
-| model | the model fed by block simulations: y-parameters at 1 MHz, DC characteristic, detector threshold; the probe and a settled Q / 200 transient as references; .noise with poly-resistor noise stand-ins (benches/model.py) | 357 s |
+| model | the model fed by block simulations: y-parameters at 1 MHz, DC characteristic, detector threshold; the return-ratio probe as reference; .noise with poly-resistor noise stand-ins (benches/model.py model) | 133 s * |
+| amplitude | the model's settled amplitude against the same network on transistors with a Q / 200 crystal, 20 us (benches/model.py amplitude) | 196 s * |
 | logic | Icarus: self-checking bench of kobrel_ctrl around a behavioural analog, clock gate and sequencer, and a reset test (benches/logic.py); no corners | 8 s |
 | flow | the kit's stock OpenROAD flow for kobrel_ctrl on sky130hd, slow and fast corners with a 5 % derate (flow/run.py); no corners | 109 s |
 

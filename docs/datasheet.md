@@ -204,4 +204,4 @@ are not drawn.
 - The phase noise is an estimate in Leeson's form on a .noise figure, without flicker noise;
   ngspice has no periodic noise analysis.
 - The detector, comparator, capacitor arrays, clock gate and logic are not drawn.
-- CI takes 47 minutes (the `.ci/run` of ff20c43) against its 30-minute aim (signoff/pending, ci_time).
+- CI took 47 minutes (the `.ci/run` of ff20c43) against its 30-minute aim (signoff/pending, ci_time).

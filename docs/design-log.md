@@ -110,4 +110,4 @@ the other blocks as their schematics.
 | 51 | The phase-noise estimate had no noise from the kit's res_xhigh_po: a lone one read 1.8 nV/rtHz at 1 kHz against 128 to 136 nV/rtHz of its 4kTR. | Its body is a voltage-dependent expression, which ngspice's .noise treats as noiseless (tool notes); res_high_po makes its noise. | Each kind of poly resistor is checked alone at the corner; every instance of a noiseless kind gets a stand-in: a linear resistor of its value shorted by a 0 V source, whose noise current a current-controlled source copies across the instance's nodes (14 of the 26 in network (a)). | benches/model.py noise run at tt |
 | 52 | The model's DET came 6.6 % (tt) and 18.7 % (slow) after the wake-up run's, while its envelope reached the transistors' own level at DET within -0.3 and +2.6 %. | The model bench read the detector's threshold on a 16 mV/us ramp, 11 to 19 mV high by the detector's lag (as row 38 found for the detector bench). | Two ramps, at 8 and 16 mV/us, extrapolated to zero rate: threshold 145.6 and 141.6 mV (the detector bench's 145.5 and 141.4); DET now -0.3 % (tt) and +7.8 % (slow) from the wake-up run's. The rest at slow: the wake-up run's DET rose with XI at 135.5 mV, 6 mV under both benches' threshold (that run used the blocks' schematics). | make model-wakeup (docs/model_wakeup.md) |
 | 53 | `make en-fall-gates`: with EN falling 2.3 ns after the qualifying CLKR edge, RDY rose 0.33 ns after EN had fallen and stayed high for about 1 ns, at tt and slow (1.5 V); 18 of the 20 runs passed, none with a runt at CLK. | RDY = clk_en & en & ~lost1 (rtl/kobrel_ctrl.sv) falls at once with the asynchronous EN (architecture, power-down step 5) and rises with clk_en one clock-to-Q after the edge: an EN fall inside that window reaches the AND gate after clk_en does. | Not mended: any output that rises on a clock edge and falls at once on an asynchronous input keeps such a window. The datasheet gives RDY as valid only while EN is high; the case stays listed (signoff/pending, rdy_pulse_at_en_fall). | make en-fall-gates (docs/en_fall_gates.md) |
-| 54 | The CI run of ff20c43 took 47 min 4 s; its faults stage alone took 445 s. | The planted circuit fault (fails startup_time) reruns the model bench at three corners, and the model bench carried the 20 us transistor transient of the amplitude reference (about 60 % of its 357 s at tt). | The amplitude reference is its own bench, amplitude (`benches/model.py amplitude`, row model_amplitude), which repeats the model's two DC and 1 MHz simulations; the model bench keeps the rest. Same figures to every printed digit at tt: startup 1.627 ms at 1.5 V, model_rneg 0.482 %, model_amplitude 1.419 %; one run at tt took 2 min 13 s (model, two runs at once) and 3 min 16 s (amplitude). | signoff sim model and amplitude --corner tt --samples 0 |
+| 54 | The CI run of ff20c43 took 47 min 4 s; its faults stage alone took 445 s. | The planted circuit fault (fails startup_time) reruns the model bench at three corners, and the model bench carried the 20 us transistor transient of the amplitude reference (about 60 % of its 357 s at tt). | The amplitude reference is its own bench, amplitude (`benches/model.py amplitude`, row model_amplitude), which repeats the model's two DC and 1 MHz simulations; the model bench keeps the rest. Same figures to every printed digit at tt: startup 1.627 ms at 1.5 V, model_rneg 0.482 %, model_amplitude 1.419 %; one run at tt took 2 min 13 s (model, two runs at once) and 3 min 16 s (amplitude). The .ci/run of d3e751d: faults stage 220 s (was 445 s), every row as before. | signoff sim model and amplitude --corner tt --samples 0; .ci/run of d3e751d |
