@@ -126,24 +126,23 @@ def circuit_impedance(y, freq, c1, c2, c0=0.0):
     return z_prime / (1 + 1j * w * c0 * z_prime)
 
 
-def xi_per_motional_amp(y, freq, c1, c2, c0=0.0):
-    """|V(XI)| per ampere of motional current flowing from XI through the arm to XO."""
+def _arm_volts(y, freq, c1, c2, c0):
+    """V(XI), V(XO) when one ampere of motional current leaves XI through the arm into XO."""
     y = _matrix(y)
     w = 2 * np.pi * _positive("frequency", freq)
     total = y + np.array([[1j * w * (c1 + c0), -1j * w * c0],
                           [-1j * w * c0, 1j * w * (c2 + c0)]])
-    # the arm takes current out of XI and returns it into XO
-    volts = np.linalg.solve(total, np.array([-1.0, 1.0]))
-    return float(abs(volts[0]))
+    return np.linalg.solve(total, np.array([-1.0, 1.0]))
+
+
+def xi_per_motional_amp(y, freq, c1, c2, c0=0.0):
+    """|V(XI)| per ampere of motional current flowing from XI through the arm to XO."""
+    return float(abs(_arm_volts(y, freq, c1, c2, c0)[0]))
 
 
 def orbit_ratio(y, freq, c1, c2, c0=0.0):
     """V(XO) / V(XI) (complex) when the motional current drives the circuit side."""
-    y = _matrix(y)
-    w = 2 * np.pi * _positive("frequency", freq)
-    total = y + np.array([[1j * w * (c1 + c0), -1j * w * c0],
-                          [-1j * w * c0, 1j * w * (c2 + c0)]])
-    volts = np.linalg.solve(total, np.array([-1.0, 1.0]))
+    volts = _arm_volts(y, freq, c1, c2, c0)
     return complex(volts[1] / volts[0])
 
 
