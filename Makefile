@@ -2,7 +2,6 @@
 # Makefile  Kobrel build, benches and checks
 # ----------------------------------------------------------------------------
 
-PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -12,16 +11,27 @@ LOGIC   := build/logic
 
 all: logic
 
-# ---- Python packages ----------------------------------------------------------
+# ---- Python -------------------------------------------------------------------
 
-# The pinned packages are installed once per requirements.txt, so that a fresh
-# machine needs only the two commands of the README.
-PACKAGES := build/python-packages.stamp
+# Every Python of the project runs in its own virtual environment, build/venv, made
+# from whichever python3 comes first on PATH (BASE_PYTHON=... picks another) and
+# given the pinned packages of requirements.txt once. A system Python that is
+# externally managed (PEP 668) is never installed into. The venv's bin/ comes
+# first on PATH for every recipe, so the benches that signoff starts as
+# "python3 ..." run in it too.
+BASE_PYTHON ?= $(shell command -v python3)
+VENV        := $(CURDIR)/build/venv
+PYTHON      := $(VENV)/bin/python
+PACKAGES    := build/venv/packages.stamp
+export PATH := $(VENV)/bin:$(PATH)
 
 setup: $(PACKAGES)
 
 $(PACKAGES): requirements.txt
-	mkdir -p build
+	@test -n "$(BASE_PYTHON)" || { echo "setup: no python3 on PATH" >&2; exit 1; }
+	@test -x $(PYTHON) || { echo "setup: making build/venv from $(BASE_PYTHON)"; \
+	  $(BASE_PYTHON) -m venv $(VENV) || { rm -rf $(VENV); \
+	    echo "setup: $(BASE_PYTHON) -m venv failed (on Debian: apt-get install python3-venv)" >&2; exit 1; }; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
@@ -42,7 +52,7 @@ $(LOGIC)/kobrel_ctrl_gates.json: rtl/kobrel_ctrl.sv rtl/synth.tcl
 	mkdir -p $(LOGIC)
 	TMPDIR=/tmp yosys -q -l $(LOGIC)/synth.log -c rtl/synth.tcl
 
-$(LOGIC)/kobrel_ctrl_gates.spice: $(LOGIC)/kobrel_ctrl_gates.json rtl/gates2spice.py
+$(LOGIC)/kobrel_ctrl_gates.spice: $(LOGIC)/kobrel_ctrl_gates.json rtl/gates2spice.py | $(PACKAGES)
 	$(PYTHON) rtl/gates2spice.py $< $@
 
 # the gate netlist as Verilog: written by the same yosys run (rtl/synth.tcl)
