@@ -82,9 +82,14 @@ tables: $(PACKAGES)
 
 # ---- Main job: the whole macro at typical -----------------------------------
 
+# The top bench at tt: 32 us of the whole macro on transistors with the crystal
+# and the logic in d_cosim, one ngspice process that prints nothing until it ends
 demo: $(PACKAGES) logic layout
+	@echo "demo: signoff sim signoff/kobrel.toml top --corner tt: the whole macro at tt (1.8 V, 27 C),"
+	@echo "demo: crystal started at 1.2 mA, first count shortened; one ngspice run of about 5 minutes"
+	@echo "demo: (4 min 51 s for the whole demo on an idle machine), silent until it ends"
 	$(SIGNOFF) sim signoff/kobrel.toml top --corner tt
-	$(PYTHON) benches/top_plot.py build/signoff/kobrel.sim.top/spec/top/tt docs/wakeup_tt.png
+	$(PYTHON) benches/top_plot.py build/signoff/kobrel.sim.top/spec/top/tt docs/top_tt.png
 
 # ---- Wake-up from a small amplitude (standalone, outside CI) -----------------
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# benches/top_plot.py  wake-up plot of a top-bench run
+# benches/top_plot.py  plot of a top-bench run (make demo)
 # ----------------------------------------------------------------------------
 """Usage: python3 benches/top_plot.py RUN_FOLDER OUT.png"""
 
@@ -37,7 +37,9 @@ def main(argv):
     axes[2].plot(us, clk, lw=0.3, color="tab:red")
     axes[2].set_ylabel("CLK (V)")
     axes[2].set_xlabel("time (us)")
-    figure.suptitle("Kobrel wake-up at typical: qualify, run, power-down, enable again", fontsize=10)
+    figure.suptitle("Kobrel top bench at tt (1.8 V, 27 C): crystal started at 1.2 mA motional,\n"
+                    "first count shortened to its last 64 cycles; qualify, run, EN low at 24 us, "
+                    "EN high again at 26 us", fontsize=9)
     figure.tight_layout()
     figure.savefig(argv[2])
     print(f"wrote {argv[2]}")

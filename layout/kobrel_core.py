@@ -518,7 +518,9 @@ class Block:
         library.add(self.cell)
         path = folder / f"{self.name}.gds"
         library.write_gds(path, timestamp=datetime.datetime(2026, 1, 1))
-        x0, y0, x1, y1 = self.outline
+        # the area of every shape's extent (implants past the ring included), as
+        # signoff's CELL.area_um2 reads it, not the ring's outline
+        (x0, y0), (x1, y1) = self.cell.bounding_box()
         print(f"{self.name}_area_um2 = {(x1 - x0) * (y1 - y0):.1f}")
         return path
 

@@ -29,6 +29,19 @@ supply (1.5 to 1.95 V), core devices, -40 to 85 C, no trim.
                                    EN ──────────► ─► CLKEN, RDY, STOP ◄┘
 ```
 
+The pins are VDD, VSS, EN (enable in), XI and XO (the crystal), CLK (the released clock)
+and RDY (high while CLK is released). Inside the macro:
+
+- DET: the comparator's output, high while the held peak of XI stands above the detector
+  threshold (150 mV peak +-20 %, with hysteresis);
+- CLKR: the raw clock, the slicer's square of XI, before the gate;
+- CLKEN: the logic's gate enable, which lets CLKR through to CLK; it moves only on a CLKR
+  rising edge, after 1,024 consecutive cycles with DET high;
+- ANAEN: the analog enable, raised from EN and dropped by the clock gate's sequencer once
+  the logic has stopped the clock (STOP) or a timeout ends; it powers every block;
+- BIASOK: the bias block's flag that its current has settled; low, it holds every flop of
+  the logic clear and CLKR low.
+
 ## 2. Results
 
 The table below gives each measured row at the typical (tt, 1.8 V, 27 C), slow (ss, 1.5 V,
@@ -157,7 +170,7 @@ The top bench at tt of the same run is plotted below (XI, EN and RDY, CLK): the 
 released after the shortened first count, EN falls at 24 us, and CLK stays low after the
 second EN rise at 26 us, since the second count runs whole.
 
-![Top bench at typical](docs/wakeup_tt.png)
+![Top bench at typical](docs/top_tt.png)
 
 ### Wake-up from a small amplitude
 
@@ -187,7 +200,8 @@ docs/mc200.md records the loop gain over 200 mismatch samples at slow, 1.5 V, at
 85 C: all 400 samples gave a figure, the least 3.864. docs/crossings.md records each
 block's shortest bench at ten crossings of the ranges: 70 runs, every row met, none voided
 by the simulator. The drawn amplifier, bias and slicer are pictured below, from the
-script's GDS; they take 1,813, 1,534 and 2,516 um^2 (5,863 in all, against a 3,000 um^2
+script's GDS; they take 1,813, 1,534 and 2,516 um^2 (each GDS cell's extent, implants
+included, as `make layout` prints it and signoff's kobrel_*.area_um2 reads it; 5,863 in all, against a 3,000 um^2
 budget, pending as core_area), each clean in Magic's and KLayout's DRC and matched by
 netgen in the CI run above.
 
@@ -197,14 +211,25 @@ Rows that are not met or not built yet stand in signoff/pending with their reaso
 
 ## 3. Use
 
-The project needs ngspice 45 (with its Icarus co-simulation), Icarus Verilog, Yosys, the
-SKY130 kit under PDK_ROOT, Python 3.11 with numpy, scipy, pytest and matplotlib, and
-`signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that everything that failed is on the pending list. The
-Python packages are pinned in requirements.txt (`python3 -m pip install -r requirements.txt`,
-which .ci/run also does).
+`make check` needs these tools on PATH, as .ci/run checks before it starts:
 
-Main job, the whole macro at typical with a plot of the wake-up (docs/wakeup_tt.png):
+- `signoff`, the project's sign-off tool, provided on this machine in /opt/signoff (on PATH
+  as /usr/local/bin/signoff; CI gets a fresh copy); the project never edits or wraps it.
+  Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+  everything that failed is on the pending list (signoff/pending);
+- ngspice 45 with its Icarus co-simulation (ivlng.so), Icarus Verilog (iverilog, vvp),
+  Yosys, OpenROAD with OpenROAD-flow-scripts (under FLOW_HOME, default /opt/orfs/flow),
+  Magic, netgen and KLayout (signoff's DRC, extraction and LVS of the drawn blocks), GNU
+  make, patch, and the SKY130 kit (sky130A) under PDK_ROOT (default /opt/pdk);
+- python3 (3.11 or newer) able to make a virtual environment (on Debian, the python3-venv
+  package, which .ci/run installs where it is missing). The Makefile makes build/venv from
+  the first python3 on PATH (or BASE_PYTHON=...), installs the pinned packages of
+  requirements.txt into it once (numpy, scipy, pytest, matplotlib, gdstk), and runs every
+  Python of the project through it, the benches that signoff starts included. A system
+  Python that is externally managed is never installed into.
+
+Main job, the top bench at typical (the whole macro with the crystal started at 1.2 mA and
+the first count shortened, about 5 minutes) and its plot, docs/top_tt.png:
 
     make demo
 
