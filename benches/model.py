@@ -20,10 +20,14 @@ The model's references, on transistors at the same corner:
   5. amplitude: network (a) with the caps, strays and a crystal of lower Q, to a
      settled amplitude (row model_amplitude); run by the bench "amplitude"
      (`model.py amplitude`), which repeats 1 and 2 and prints only the amplitudes.
-And the estimate:
+And the noise:
   6. noise: the circuit side's noise emf across XI-XO at f0 from .noise (default
      solver), each kind of kit poly resistor checked to make its 4kTR and given a
-     thermal-noise stand-in where it makes none; Leeson's form on it.
+     thermal-noise stand-in where it makes none, as a noise factor F against 4kTRm.
+     It runs before the start-up time: F sets the start of the growth,
+     (1 + F Rm / (Rneg - Rm)) kT / Lm (kobrel.model.start_variance), and the bench
+     prints the F it used and the start (start_noise_factor, v_start_uv). Then
+     Leeson's form on the same F, an estimate.
 
 Stated, not simulated here: the DC settle, taken as the 10 us bound of row
 dc_settle (measured 2.8 to 3.7 us), read from the configuration so that it follows
@@ -511,12 +515,22 @@ def main():
         # with XI at ground the NMOS is off: XO sources the load's whole current
         i_load = -sink[np.argmin(abs(vg)), np.argmin(abs(vd - op["large_v_xo"]))]
 
+        # the model's loop at f0, then 6. the noise of the same network at that f0: its
+        # noise factor F sets the start of the growth (model.start_variance) as well
+        # as the phase-noise estimate, so it comes before the start-up time
+        at = model.loop(ya, crystal, c1, c2, c0, current)
+        emf, standins, resistors = circuit_noise(netlist.read_text(), network_a, feedback,
+                                                 crystal.c0, at.f0, folder / "noise",
+                                                 includes, temp)
+        factor = model.noise_factor(emf, crystal.rm, temp)
+
         # 3. the detector's threshold at XI
         v_threshold = detector_threshold(folder / "detector", includes, vdd, crystal.fl,
                                          c1 - crystal.cstray, c2)
 
-        # the model
-        result = model.run(ya, crystal, c1, c2, c0, current, temp, v_threshold, t_settle)
+        # the model, from the start that F sets
+        result = model.run(ya, crystal, c1, c2, c0, current, temp, v_threshold, t_settle,
+                           factor, at=at)
         # the model's inputs, kept in this run's folder for benches/model_wakeup.py
         # (the comparison with the wake-up record and its plot); no bench reads them
         np.savez(folder / "model_inputs.npz", y_low=done.ya[0], f_low=done.freq[0], c1=c1,
@@ -528,17 +542,21 @@ def main():
         probe = loopgain.probe_crystal(network_a, feedback, folder / "probe", crystal,
                                        includes=includes, rails=(0.0, vdd))
 
-        # 6. phase-noise estimate
-        emf, standins, resistors = circuit_noise(netlist.read_text(), network_a, feedback,
-                                                 crystal.c0, result.f0_hz, folder / "noise",
-                                                 includes, temp)
-        factor = model.noise_factor(emf, crystal.rm, temp)
+        # 6. phase-noise estimate, on the same F
         pn = model.leeson(PN_OFFSET, result.f0_hz, crystal.q, factor, result.drive_w, temp)
     except (loopgain.LoopGainError, model.ModelError, spice.SpiceError) as error:
         fail(str(error))
 
     for warning in done.warnings + probe.warnings:
         print(f"model: warning: {warning}", file=sys.stderr)
+    # which start the start-up time assumes (design review D9), in words on stderr and
+    # as figures below
+    gain = result.v_start_v / result.v_thermal_v
+    print(f"model: start: the crystal's thermal noise plus the loop's noise, "
+          f"(1 + F Rm / (Rneg - Rm)) kT / Lm with F = {result.noise_factor:.6g} from .noise "
+          f"at f0, Rm = {crystal.rm:.6g} ohm, Rneg = {result.rneg_ohm:.6g} ohm: "
+          f"{result.v_start_v * 1e6:.6g} uV peak on XI ({gain:.4g} times the crystal-only "
+          f"{result.v_thermal_v * 1e6:.6g} uV)", file=sys.stderr)
 
     rneg_probe = probe.rneg_over_rm * crystal.rm
     if not rneg_probe > 0:
@@ -553,7 +571,11 @@ def main():
         ("growth_ms", result.growth_s * 1e3),
         ("growth_small_signal_ms", result.growth_small_signal_s * 1e3),
         ("sigma_per_ms", result.sigma_per_s * 1e-3),
-        ("v_noise_uv", result.v_noise_v * 1e6),
+        # the start (model.start_variance): the F it used, the XI amplitude it starts
+        # from, and the crystal's thermal noise alone, for comparison
+        ("start_noise_factor", result.noise_factor),
+        ("v_start_uv", result.v_start_v * 1e6),
+        ("v_thermal_uv", result.v_thermal_v * 1e6),
         ("v_threshold_mv", v_threshold * 1e3),
         ("settle_us", t_settle * 1e6),
         ("amplitude_v", result.amplitude_v),

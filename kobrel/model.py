@@ -25,10 +25,13 @@ so -Re(Zc) = gm / (w^2 C1 C2).
 
 Start-up: the motional current grows as exp(sigma t) with
   sigma = (-Re(Zc) - Rm) / (2 Lm),
-from a noise-level start V_noise to the detector threshold V_th at XI;
-  t_startup = t_settle + ln(V_th / V_noise) / sigma + (1024 + N_sync) / f0
+from a noise-level start V_start to the detector threshold V_th at XI;
+  t_startup = t_settle + ln(V_th / V_start) / sigma + (1024 + N_sync) / f0
 when sigma holds constant. Near the steady amplitude the amplifier compresses and
-sigma falls; the envelope time integrates dA / (sigma(A) A) instead.
+sigma falls; the envelope time integrates dA / (sigma(A) A) instead. The start is
+the crystal's thermal noise plus the noise that the loop (Rm and the circuit side,
+F times 4kTRm, F from .noise) feeds the growing resonator (start_variance derives it):
+  <i^2>_start = (1 + F Rm / (Rneg - Rm)) kT / Lm,   V_start = sqrt(2 <i^2>_start) |V(XI)/Im|.
 
 Large signal: the describing function N(A) = I1(A) / A of the current that the
 amplifier sinks from XO, on the orbit XI = A cos(wt), XO = rho A cos(wt) (rho the
@@ -217,18 +220,68 @@ def noise_bandwidth(rm, lm):
     return _positive("Rm", rm) / (4 * _positive("Lm", lm))
 
 
-def noise_start(rm, lm, temp_c, xi_per_amp):
-    """Peak XI amplitude of the crystal's thermal noise, the start of the growth.
-
-    The motional emf sqrt(4 k T Rm B) over the arm's noise bandwidth B = Rm / (4 Lm)
-    drives Rm: motional current rms sqrt(kT / Lm) (equipartition in Lm); peak
-    sqrt(2) times that, and XI moves xi_per_amp volts per ampere of it.
-    """
-    kelvin = float(temp_c) + 273.15
+def _kelvin(temp_c):
+    try:
+        kelvin = float(temp_c) + 273.15
+    except (TypeError, ValueError):
+        raise ModelError(f"temperature {temp_c!r} C is not a number") from None
     if not np.isfinite(kelvin) or kelvin <= 0:
         raise ModelError(f"temperature {temp_c!r} C is not physical")
-    emf = np.sqrt(4 * K_BOLTZMANN * kelvin * rm * noise_bandwidth(rm, lm))
-    return float(np.sqrt(2) * emf / rm * _positive("XI per motional ampere", xi_per_amp))
+    return kelvin
+
+
+def thermal_variance(lm, temp_c):
+    """<i^2> = kT / Lm: the motional current of the crystal at rest, in equilibrium.
+
+    The motional emf, density 4 k T Rm, over the arm's noise bandwidth B = Rm / (4 Lm)
+    drives Rm: <i^2> = 4 k T Rm B / Rm^2 = kT / Lm (equipartition in Lm).
+    """
+    return K_BOLTZMANN * _kelvin(temp_c) / _positive("Lm", lm)
+
+
+def start_variance(rm, lm, temp_c, rneg, factor):
+    """<i^2>_start = (1 + F Rm / (Rneg - Rm)) kT / Lm: the mean square motional current
+    from which the envelope grows as exp(sigma t), sigma = (Rneg - Rm) / (2 Lm).
+
+    F = noise_factor(): the whole series noise emf in the loop, Rm's own and the
+    circuit side's open-circuit noise across XI-XO (referred to the arm as a series
+    source, Thevenin with Zc), has the one-sided density F 4kTRm near f0.
+
+    Why: near f0 the arm is Lm di/dt + (Rm - Rneg) i + q / Cm = e(t), e white. Its
+    mean square (over a cycle) obeys, from the noise alone adding D a second,
+      d<i^2>/dt = 2 sigma <i^2> + D,   D proportional to the density of e.
+    Damped by Rm alone (sigma = -Rm / (2 Lm)) and driven by 4kTRm, it settles at
+    D / (2 |sigma|) = kT / Lm, equipartition: D = kT Rm / Lm^2 for 4kTRm, so
+    D = F kT Rm / Lm^2 for F 4kTRm. Growing (sigma > 0) from <i^2>(0) = kT / Lm,
+    the crystal's equilibrium at EN:
+      <i^2>(t) = exp(2 sigma t) (<i^2>(0) + D (1 - exp(-2 sigma t)) / (2 sigma)),
+    and long before the threshold (there 2 sigma t is about 27) exp(-2 sigma t) is
+    nil: the envelope is exp(sigma t) times the start
+      kT / Lm + D / (2 sigma) = kT / Lm + F kT Rm / (Lm (Rneg - Rm)):
+    the equipartition-like variance of a resonator driven by white noise with net
+    damping Rneg - Rm, added to the crystal's own. F must be given (F >= 1: it holds
+    Rm's own noise); there is no crystal-only fallback.
+    """
+    rm = _positive("Rm", rm)
+    factor = _positive("noise factor F", factor)
+    if factor < 1:
+        raise ModelError(f"noise factor F = {factor:.4g} is below 1: F = 1 + S / (4 k T Rm) "
+                         "holds Rm's own noise")
+    try:
+        net = float(rneg) - rm
+    except (TypeError, ValueError):
+        raise ModelError(f"Rneg must be a number, not {rneg!r}") from None
+    if not np.isfinite(net) or net <= 0:
+        raise ModelError(f"Rneg = {rneg!r} ohm does not overcome Rm = {rm:.4g} ohm: no growth, "
+                         "no start")
+    return (1 + factor * rm / net) * thermal_variance(lm, temp_c)
+
+
+def noise_start(rm, lm, temp_c, xi_per_amp, rneg, factor):
+    """Peak XI amplitude at the start of the growth: sqrt(2 <i^2>_start) motional amperes
+    peak (start_variance), times xi_per_amp volts on XI per ampere."""
+    rms = np.sqrt(start_variance(rm, lm, temp_c, rneg, factor))
+    return float(np.sqrt(2) * rms * _positive("XI per motional ampere", xi_per_amp))
 
 
 def startup_time(t_settle, t_growth, f0, sync_cycles=SYNC_CYCLES):
@@ -392,7 +445,9 @@ class Result:
     rneg_ohm: float
     loop_gain: float
     sigma_per_s: float
-    v_noise_v: float
+    noise_factor: float
+    v_start_v: float
+    v_thermal_v: float
     growth_s: float
     growth_small_signal_s: float
     startup_s: float
@@ -445,46 +500,57 @@ def envelope_curve(sigma_of, v_start, v_end, points=400):
     return np.concatenate([[0.0], np.cumsum(steps)]), np.exp(log_a)
 
 
-def run(ya, crystal, c1, c2, c0, current, temp_c, v_threshold, t_settle,
-        a_min=1e-3, a_max=1.5):
+def run(ya, crystal, c1, c2, c0, current, temp_c, v_threshold, t_settle, factor,
+        a_min=1e-3, a_max=1.5, at=None):
     """Every figure of the model.
 
     ya: amplifier y-parameters, callable f -> (n, 2, 2) or a fixed 2 x 2 matrix;
     c1, c2: node capacitances including strays; c0: crystal C0 plus any XI-XO
     coupling of the circuit; current: large-signal characteristic i(dg, dd) (see
     characteristic()); v_threshold: detector threshold, peak volts at XI;
-    t_settle: DC settle after EN in s.
+    t_settle: DC settle after EN in s; factor: the noise factor F of the same
+    network at f0 (noise_factor()), which sets the start (start_variance());
+    at: this loop() if the caller has it (to run its noise analysis at f0 first).
     """
-    at = loop(ya, crystal, c1, c2, c0, current)
+    if at is None:
+        at = loop(ya, crystal, c1, c2, c0, current)
     sigma = growth_rate(at.rneg, crystal.rm, crystal.lm)
-    v_noise = noise_start(crystal.rm, crystal.lm, temp_c,
-                          xi_per_motional_amp(at.y0, at.f0, c1, c2, c0))
+    xi_per_amp = xi_per_motional_amp(at.y0, at.f0, c1, c2, c0)
+    v_start = noise_start(crystal.rm, crystal.lm, temp_c, xi_per_amp, at.rneg, factor)
+    v_thermal = float(np.sqrt(2 * thermal_variance(crystal.lm, temp_c)) * xi_per_amp)
     v_threshold = _positive("detector threshold", v_threshold)
     # below a_min the amplifier is linear: the envelope grows at sigma
     if v_threshold <= a_min:
-        growth = growth_time(sigma, v_noise, v_threshold)
+        growth = growth_time(sigma, v_start, v_threshold)
     else:
-        growth = growth_time(sigma, v_noise, a_min) + envelope_time(at.sigma_of, a_min,
+        growth = growth_time(sigma, v_start, a_min) + envelope_time(at.sigma_of, a_min,
                                                                      v_threshold)
     amplitude = steady_amplitude(at.k_of, at.k_crit, a_min, a_max)
     drive = drive_level(crystal.rm, amplitude,
                         xi_per_motional_amp(scale_active(at.y0, at.k_crit), at.f0, c1, c2, c0))
     return Result(f0_hz=at.f0, rneg_ohm=at.rneg, loop_gain=1 / at.k_crit, sigma_per_s=sigma,
-                  v_noise_v=v_noise, growth_s=growth,
-                  growth_small_signal_s=growth_time(sigma, v_noise, v_threshold),
+                  noise_factor=float(factor), v_start_v=v_start, v_thermal_v=v_thermal,
+                  growth_s=growth,
+                  growth_small_signal_s=growth_time(sigma, v_start, v_threshold),
                   startup_s=startup_time(t_settle, growth, at.f0), amplitude_v=amplitude,
                   drive_w=drive, ratio=at.ratio)
 
 
-# ---- Phase noise: an estimate -------------------------------------------------
+# ---- Noise: the start of the growth, and a phase-noise estimate ----------------
 
 def noise_factor(emf_density, rm, temp_c):
     """F = 1 + S_amp / (4 k T Rm): the circuit side's open-circuit noise emf across XI-XO
-    (V^2/Hz, from .noise with the motional arm removed) against Rm's own thermal noise."""
-    kelvin = float(temp_c) + 273.15
-    if not np.isfinite(float(emf_density)) or float(emf_density) < 0:
+    (V^2/Hz, from .noise with the motional arm removed) against Rm's own thermal noise.
+    F 4kTRm is then the whole series noise in the loop: it sets the start of the growth
+    (start_variance) and the phase-noise estimate (leeson)."""
+    kelvin = _kelvin(temp_c)
+    try:
+        density = float(emf_density)
+    except (TypeError, ValueError):
+        raise ModelError(f"noise density must be a number >= 0, not {emf_density!r}") from None
+    if not np.isfinite(density) or density < 0:
         raise ModelError(f"noise density must be a number >= 0, not {emf_density!r}")
-    return 1 + float(emf_density) / (4 * K_BOLTZMANN * kelvin * _positive("Rm", rm))
+    return 1 + density / (4 * K_BOLTZMANN * kelvin * _positive("Rm", rm))
 
 
 def leeson(offset, f0, q, factor, power, temp_c):

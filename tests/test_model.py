@@ -213,12 +213,99 @@ def test_startup_sum():
     assert model.startup_time(10e-6, 1e-3, 16e6) == pytest.approx(want, rel=1e-12)
 
 
-def test_noise_start_equipartition():
-    # motional current rms sqrt(kT / Lm) at 300 K, peak sqrt(2) of it, times 1 V/A
+def test_thermal_variance_equipartition():
+    # the crystal at rest: motional current rms sqrt(kT / Lm) at 300 K, which is
+    # 4kTRm over the arm's noise bandwidth Rm / (4 Lm) = 837.58 Hz, through Rm
     lm = 0.0238773645893
-    want = np.sqrt(2 * model.K_BOLTZMANN * 300.0 / lm)
-    assert model.noise_start(80.0, lm, 300.0 - 273.15, 1.0) == pytest.approx(want, rel=1e-9)
+    want = model.K_BOLTZMANN * 300.0 / lm
+    assert model.thermal_variance(lm, 300.0 - 273.15) == pytest.approx(want, rel=1e-12)
     assert model.noise_bandwidth(80.0, lm) == pytest.approx(837.58, rel=1e-4)
+    emf_squared = 4 * model.K_BOLTZMANN * 300.0 * 80.0 * model.noise_bandwidth(80.0, lm)
+    assert emf_squared / 80.0 ** 2 == pytest.approx(want, rel=1e-12)
+
+
+def test_start_with_the_circuit_noise_by_hand():
+    # design review D9: the start (1 + F Rm / (Rneg - Rm)) kT / Lm. Rm = 80 ohm,
+    # Lm = 0.0238773645893 H, Rneg = 400 ohm, F = 1001, 300 K, 500 V on XI per motional
+    # ampere, solved on paper:
+    #   1 + 1001 * 80 / (400 - 80) = 1 + 250.25 = 251.25
+    #   kT = 1.380649e-23 * 300 = 4.141947e-21 J; kT / Lm = 1.734675e-19 A^2
+    #   <i^2> = 251.25 * 1.734675e-19 = 4.358371e-17 A^2
+    #   peak sqrt(2 * 4.358371e-17) = 9.33635e-9 A, times 500 V/A = 4.66817 uV on XI,
+    #   against the crystal alone: sqrt(2 * 1.734675e-19) * 500 = 0.294506 uV,
+    #   sqrt(251.25) = 15.8509 times larger
+    #   sigma = (400 - 80) / (2 * 0.0238773645893) = 6700.907 per s: the growth is
+    #   ln(15.8509) / 6700.907 = 2.763224 / 6700.907 = 0.41237 ms shorter
+    lm, temp = 0.0238773645893, 300.0 - 273.15
+    assert model.start_variance(80.0, lm, temp, 400.0, 1001.0) == pytest.approx(4.358371e-17,
+                                                                                rel=1e-6)
+    v_start = model.noise_start(80.0, lm, temp, 500.0, 400.0, 1001.0)
+    assert v_start == pytest.approx(4.66817e-6, rel=1e-5)
+    v_thermal = np.sqrt(2 * model.thermal_variance(lm, temp)) * 500.0
+    assert v_thermal == pytest.approx(0.294506e-6, rel=1e-5)
+    assert v_start / v_thermal == pytest.approx(15.8509, rel=1e-5)
+    sigma = model.growth_rate(400.0, 80.0, lm)
+    assert sigma == pytest.approx(6700.907, rel=1e-6)
+    shorter = model.growth_time(sigma, v_thermal, 0.1) - model.growth_time(sigma, v_start, 0.1)
+    assert shorter == pytest.approx(0.41237e-3, rel=1e-4)
+    # a noiseless circuit (F = 1, Rm's own noise only) at Rneg = 2 Rm doubles the
+    # crystal's kT / Lm: 1 + 1 * 80 / 80 = 2
+    assert model.start_variance(80.0, lm, temp, 160.0, 1.0) == \
+        pytest.approx(2 * 1.734675e-19, rel=1e-6)
+
+
+def exact_resonator(lm, cm, rm, rneg, factor, temp_c, t_end, steps=4000):
+    """<i^2>(t_end) exp(-2 sigma t_end) of the whole second-order arm, no envelope
+    approximation: Lm di/dt = (Rneg - Rm) i - q / Cm + e, dq/dt = i, e white of
+    one-sided density F 4kTRm (two-sided 2 F kT Rm), from equilibrium (kT / Lm,
+    kT Cm). The covariance stepped exactly (Van Loan); <i^2> over a cycle as the
+    stored energy over Lm."""
+    from scipy.linalg import expm
+    kt = model.K_BOLTZMANN * (temp_c + 273.15)
+    a = np.array([[(rneg - rm) / lm, -1 / (lm * cm)], [1.0, 0.0]])
+    drive = np.array([[2 * factor * kt * rm / lm ** 2, 0.0], [0.0, 0.0]])
+    step = expm(np.block([[-a, drive], [np.zeros((2, 2)), a.T]]) * (t_end / steps))
+    phi = step[2:, 2:].T
+    added = phi @ step[:2, 2:]
+    cov = np.diag([kt / lm, kt * cm])
+    for _ in range(steps):
+        cov = phi @ cov @ phi.T + added
+    energy = lm * cov[0, 0] / 2 + cov[1, 1] / (2 * cm)
+    return np.exp(-2 * model.growth_rate(rneg, rm, lm) * t_end) * energy / lm
+
+
+@pytest.mark.parametrize("rneg, factor", [(0.03, 5.0), (0.02, 1.0), (0.05, 50.0)])
+def test_start_variance_against_the_exact_resonator(rneg, factor):
+    # a resonator of w0 = 1 rad/s (Lm = Cm = 1), Q = 100 (Rm = 0.01 ohm), grown until
+    # 2 sigma t = 30: the exact covariance against (1 + F Rm / (Rneg - Rm)) kT / Lm,
+    # 3.5, 2 and 13.5 times kT / Lm; the envelope's ripple leaves under 0.1 %
+    sigma = model.growth_rate(rneg, 0.01, 1.0)
+    exact = exact_resonator(1.0, 1.0, 0.01, rneg, factor, 26.85, 15 / sigma)
+    assert exact == pytest.approx(model.start_variance(0.01, 1.0, 26.85, rneg, factor),
+                                  rel=2e-3)
+
+
+@pytest.mark.parametrize("factor", [None, np.nan, np.inf, 0.0, -3.0, "F", 0.5])
+def test_start_needs_a_noise_factor(factor):
+    # no silent crystal-only start: F missing, not a positive finite number, or under
+    # 1 (F holds Rm's own noise) is an error
+    with pytest.raises(model.ModelError):
+        model.start_variance(80.0, 0.0238773645893, 27.0, 400.0, factor)
+    with pytest.raises(model.ModelError):
+        model.noise_start(80.0, 0.0238773645893, 27.0, 500.0, 400.0, factor)
+
+
+def test_start_needs_growth_and_run_needs_f():
+    import inspect
+    for rneg in (80.0, 40.0, np.nan, None):
+        with pytest.raises(model.ModelError):
+            model.start_variance(80.0, 0.0238773645893, 27.0, rneg, 1001.0)
+    # the model has no default F to fall back on
+    assert inspect.signature(model.run).parameters["factor"].default is inspect.Parameter.empty
+    with pytest.raises(model.ModelError):
+        model.noise_factor(None, 80.0, 27.0)
+    with pytest.raises(model.ModelError):
+        model.noise_factor(np.nan, 80.0, 27.0)
 
 
 # ---- bad inputs -----------------------------------------------------------------------

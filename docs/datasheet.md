@@ -86,7 +86,7 @@ The plot is drawn by `make plots` (benches/loopgain_plot.py) from the same run's
 
 | characteristic | limit | tt | slow | fast | source, run |
 |---|---|---|---|---|---|
-| start-up, EN to qualified clock from a noise-level start, 1.5 V | <= 5 ms | 1.627 ms | 2.216 ms | 1.253 ms | model, CI run of ff20c43 |
+| start-up, EN to qualified clock from a noise-level start (the crystal's thermal noise plus the circuit's, (1 + F Rm / (Rneg - Rm)) kT / Lm; text below), 1.5 V | <= 5 ms | 1.627 ms | 2.216 ms | 1.253 ms | model, CI run of ff20c43 |
 | the same at the corner's own supply (1.8, 1.5, 1.95 V) | - | 1.509 ms | 2.216 ms | 1.160 ms | model, same run |
 | DC settle from the EN edge, crystal at rest | <= 10 us | 3.55 us | 3.68 us | 2.84 us | extracted, same run |
 | DC settle, slow corner at 85 C | <= 10 us | - | 3.56 us | - | same |
@@ -98,12 +98,26 @@ The plot is drawn by `make plots` (benches/loopgain_plot.py) from the same run's
 | cycles to requalify after an EN-low pulse | 1,024 plus synchronisers | 1,030 | 1,030 | 1,030 | enable bench, CI run of ff20c43 |
 
 The model's start-up is the DC settle (taken as the 10 us bound of row dc_settle), the
-envelope's growth from the thermal noise of the motional arm (0.19 to 0.27 uV peak on XI)
-to the detector threshold at the rate that the negative resistance sets (6.5 to 12.3 per
-ms at small amplitude), integrated on the describing function's compression, then 1,024 +
-4 cycles. From the wake-up run's own start of 41 / 39 mV, the model's envelope reaches the
-transistors' XI level at DET within -0.3 % (tt) and +2.6 % (slow) of the transistor run's
-time; its DET comes -0.3 % and +7.8 % from the transistors' (docs/model_wakeup.md; the
+envelope's growth from a noise-level start to the detector threshold at the rate that the
+negative resistance sets (6.5 to 12.3 per ms at small amplitude), integrated on the
+describing function's compression, then 1,024 + 4 cycles. The start is the crystal's own
+thermal noise plus the circuit's noise referred to the motional arm (design review D9):
+the circuit side's open-circuit noise emf across XI-XO at f0, with Rm's own, is a series
+noise of F times 4kTRm in the loop (F from the same corner's .noise, section 8), and the
+growing resonator, whose net negative resistance is Rneg - Rm, gathers it on top of the
+crystal's equilibrium kT / Lm (0.19 to 0.27 uV peak on XI alone), so that the motional
+current starts from the mean square
+
+    <i^2> = (1 + F Rm / (Rneg - Rm)) kT / Lm,
+
+peak sqrt(2 <i^2>) times the XI volts per motional ampere (kobrel/model.py,
+start_variance, which derives it; tests/test_model.py checks it by hand and against the
+exact second-order arm). The model bench prints the F it used and this start
+(model.start_noise_factor, model.v_start_uv, and model.v_thermal_uv for the crystal
+alone), and stops with an error where F is missing or not a positive finite number; it
+has no crystal-only start to fall back on. From the wake-up run's own start of
+41 / 39 mV, the model's envelope reaches the transistors' XI level at DET within -0.3 %
+(tt) and +2.6 % (slow) of the transistor run's time; its DET comes -0.3 % and +7.8 % from the transistors' (docs/model_wakeup.md; the
 wake-up run used the blocks' schematics, the model the extracted amplifier, bias and slicer).
 
 ![Start-up envelope, model against transistors](model_wakeup.png)
@@ -156,7 +170,8 @@ factor F against Rm's own 4kTRm, in Leeson's form with the crystal's Q and the m
 drive level, flicker noise left out. The kit's res_xhigh_po makes no noise in ngspice's
 .noise (a lone one read 1.8 nV/rtHz against its 130 nV/rtHz of 4kTR); the model bench
 checks each kind of poly resistor at the corner and gives the 14 noiseless instances a
-thermal-noise stand-in of their value (design log row 51). CI run of ff20c43:
+thermal-noise stand-in of their value (design log row 51). The same F sets the start of
+the start-up's growth (section 6). CI run of ff20c43:
 
 | corner, supply | noise factor F | L(1 kHz), estimate (dBc/Hz) |
 |---|---|---|
