@@ -87,7 +87,8 @@ tables: $(PACKAGES)
 demo: $(PACKAGES) logic layout
 	@echo "demo: signoff sim signoff/kobrel.toml top --corner tt: the whole macro at tt (1.8 V, 27 C),"
 	@echo "demo: crystal started at 1.2 mA, first count shortened; one ngspice run of about 5 minutes"
-	@echo "demo: (4 min 51 s for the whole demo on an idle machine), silent until it ends"
+	@echo "demo: (the whole make demo took 4 min 35 s from a fresh clone, with other runs on the"
+	@echo "demo: machine), silent until it ends"
 	$(SIGNOFF) sim signoff/kobrel.toml top --corner tt
 	$(PYTHON) benches/top_plot.py build/signoff/kobrel.sim.top/spec/top/tt docs/top_tt.png
 
