@@ -11,7 +11,7 @@ module kobrel_ctrl (
     input  logic bias_ok,  // bias current established
     input  logic ana_en,   // analog enable from the clock gate cell
     output logic clk_en,   // to the clock gate latch; moves on clk_r rising only
-    output logic rdy,      // clock released; falls with en at once
+    output logic rdy,      // clock released; moves on clk_r rising or at the clear
     output logic stop      // shutdown committed and clk_en low: ana_en may fall
 );
 
@@ -66,8 +66,17 @@ module kobrel_ctrl (
     if (!rst_n) clk_en <= 1'b0;
     else clk_en <= count[10] & ~lost2;
 
-  // rdy falls with en at once and stays low once the shutdown is seen
-  assign rdy  = clk_en & en & ~lost1;
+  // ready: one flop on clk_r rising, cleared with the others. It rises with clk_en
+  // and falls on the edge after lost1 rises (en seen low), one edge before clk_en,
+  // or at the clear if clk_r has stopped. en reaches it only through its
+  // synchroniser: an output that rose on an edge and fell at once on the
+  // asynchronous en gave a 1 ns pulse when en fell just after that edge
+  // (design log row 53); this one is never high for less than a clk_r period.
+  // lost1 low implies lost2 low, so rdy is high only while clk_en is.
+  always_ff @(posedge clk_r or negedge rst_n)
+    if (!rst_n) rdy <= 1'b0;
+    else rdy <= count[10] & ~lost1;
+
   assign stop = stop_q;
 
 endmodule

@@ -44,8 +44,9 @@ module logic_tb;
   // DET and EN are sampled at every CLKR rising edge from the third after the reset
   // release (two edges of the reset synchroniser). CLKEN rises LATENCY edges after
   // the 1,024th consecutive DET-high sample and falls, with STOP rising, two edges
-  // after the first EN-low sample. RDY is CLKEN while EN is high and no EN-low
-  // sample has been taken.
+  // after the first EN-low sample. RDY is a flop too: it rises with CLKEN unless an
+  // EN-low sample has been taken by then, and falls one edge after the first EN-low
+  // sample (one edge before CLKEN), or at the clear.
 
   logic released;
   assign released = (ana_en === 1'b1) && (bias_ok === 1'b1);
@@ -60,6 +61,7 @@ module logic_tb;
   logic       exp_clk_en, exp_stop, exp_lost, exp_rdy;
   time        last_input_change = -1;
   time        last_clkr_rise = 0;
+  time        prev_clkr_rise = 0;   // the CLKR rising edge before last_clkr_rise
 
   task automatic clear_reference;
     edge_n         = 0;
@@ -70,6 +72,7 @@ module logic_tb;
     exp_clk_en     = 1'b0;
     exp_stop       = 1'b0;
     exp_lost       = 1'b0;
+    exp_rdy        = 1'b0;
   endtask
 
   initial clear_reference;
@@ -87,6 +90,7 @@ module logic_tb;
     logic qualified_now, lost_now;
 
     clkr_edges++;
+    prev_clkr_rise = last_clkr_rise;
     last_clkr_rise = $time;
     if ($time == last_input_change)
       fail("DET or EN moved at a CLKR rising edge, so the sample is undefined");
@@ -109,9 +113,10 @@ module logic_tb;
       exp_clk_en     = qualified_hist[LATENCY] & ~lost_hist[2];
       exp_stop       = lost_hist[2];
       exp_lost       = lost_hist[0];
+      // RDY's flop takes the qualified flag and lost1 as they stood before this edge
+      exp_rdy        = qualified_hist[LATENCY] & ~lost_hist[1];
 
       #1;
-      exp_rdy = exp_clk_en & (en === 1'b1) & ~exp_lost;
       if (clk_en !== exp_clk_en)
         fail($sformatf("CLKEN %b, expected %b (edge %0d after release, DET run %0d)",
                        clk_en, exp_clk_en, edge_n, det_run));
@@ -126,15 +131,56 @@ module logic_tb;
 
   // ==== Invariants ===============================================================
 
-  // RDY falls with EN at once and needs CLKEN
-  always @(negedge en) begin
-    #1;
-    if (rdy !== 1'b0) fail("RDY did not fall with EN");
+  // RDY leaves a flop on CLKR rising: it moves only on a CLKR rising edge or by the
+  // clear, is high only with CLKEN, never rises once an EN-low sample has been taken
+  // in this run (so it rises after EN fell only when EN fell after the last CLKR edge
+  // before the rise, which had seen it high), falls on the CLKR edge after the first
+  // EN-low sample or at the clear, and no high pulse is shorter than a CLKR period.
+  logic rdy_was = 1'bx;
+  time  rdy_rise = 0;
+  time  last_en_fall = -1;
+  time  rdy_shortest = 0, rdy_fall_min = 0, rdy_fall_max = 0;
+  int   rdy_pulses = 0, rdy_late_rises = 0, rdy_sync_falls = 0, rdy_clear_falls = 0;
+
+  always @(negedge en) last_en_fall = $time;
+
+  always @(rdy) begin
+    if (released && $time != last_clkr_rise)
+      fail($sformatf("RDY moved to %b away from a CLKR rising edge", rdy));
+    if (rdy_was === 1'b0 && rdy === 1'b1) begin
+      rdy_rise = $time;
+      // edge_n and lost_edge already hold this edge's sample (the reference runs first)
+      if (lost_edge > 0 && lost_edge < edge_n)
+        fail($sformatf("RDY rose at edge %0d after release, after EN was sampled low at edge %0d",
+                       edge_n, lost_edge));
+      if (en !== 1'b1) begin
+        rdy_late_rises++;
+        if (last_en_fall <= prev_clkr_rise)
+          fail($sformatf("RDY rose with EN low since %0d ps, before the last CLKR edge's sample",
+                         $time - last_en_fall));
+      end
+    end else if (rdy_was === 1'b1 && rdy === 1'b0) begin
+      rdy_pulses++;
+      if (rdy_pulses == 1 || $time - rdy_rise < rdy_shortest) rdy_shortest = $time - rdy_rise;
+      if ($time - rdy_rise < analog.t_high + analog.t_low)
+        fail($sformatf("RDY high for %0d ps, under a CLKR period", $time - rdy_rise));
+      if (released) begin
+        if (lost_edge <= 0 || edge_n != lost_edge + 1)
+          fail($sformatf("RDY fell at edge %0d after release, not on the edge after the first EN-low sample (%0d)",
+                         edge_n, lost_edge));
+        else begin
+          rdy_sync_falls++;
+          if (rdy_sync_falls == 1 || $time - last_en_fall < rdy_fall_min) rdy_fall_min = $time - last_en_fall;
+          if (rdy_sync_falls == 1 || $time - last_en_fall > rdy_fall_max) rdy_fall_max = $time - last_en_fall;
+        end
+      end else rdy_clear_falls++;
+    end
+    rdy_was = rdy;
   end
 
-  always @(posedge rdy) begin
+  always @(rdy, clk_en) begin
     #1;
-    if (en !== 1'b1 || clk_en !== 1'b1) fail("RDY rose without EN and CLKEN");
+    if (rdy === 1'b1 && clk_en !== 1'b1) fail("RDY high while CLKEN is low");
   end
 
   // CLKEN moves only on a CLKR rising edge or by the reset
@@ -213,9 +259,14 @@ module logic_tb;
 
   // ==== Scenario steps ==============================================================
 
+  // returns 1 ps after RDY rises, once the edge bookkeeping of that time step has run
+  // (RDY and CLKEN are flops on the same edge: their order within the step is free)
   task automatic wait_ready(input string what);
     fork
-      wait (rdy === 1'b1);
+      begin
+        wait (rdy === 1'b1);
+        #1;
+      end
       #(RUN_LIMIT) fail({"no RDY: ", what});
     join_any
     disable fork;
@@ -466,9 +517,10 @@ module logic_tb;
   task automatic en_fall_near_qualify;
     localparam int STEPS = (6 * PERIOD - 300) / 2500 + 1;
     longint at, base;
-    int     qualify_edge, ready_runs;
+    int     qualify_edge, ready_runs, late_runs, late_before;
 
     ready_runs = 0;
+    late_runs  = 0;
     scenario = "en-fall-near-qualify";
     shut_down;
 
@@ -485,13 +537,15 @@ module logic_tb;
       base = at >= 0 ? at / PERIOD : -((-at + PERIOD - 1) / PERIOD);
       wait_edge(qualify_edge + base);
       #(at - base * PERIOD);
+      late_before = rdy_late_rises;
       en = 1'b0;
       wait_power_down(scenario);
       if (clk_en_rise_edge == qualify_edge) ready_runs++;
+      if (rdy_late_rises != late_before) late_runs++;
       #(analog.t_wait + 200_000);
     end
-    note($sformatf("en-fall-near-qualify: %0d falls, %0d with CLKEN risen on the qualifying edge",
-                   STEPS + 2, ready_runs));
+    note($sformatf("en-fall-near-qualify: %0d falls, %0d with CLKEN risen on the qualifying edge, %0d with RDY risen after EN fell",
+                   STEPS + 2, ready_runs, late_runs));
     scenario = "en-fall-near-qualify";
     set_en(1'b1, 0);
     wait_ready("after the EN-fall sweep");
@@ -554,6 +608,10 @@ module logic_tb;
     en_fall_near_qualify;
     run_for(100);
     note($sformatf("simulated %0d us, %0d CLKR edges", $time / 1_000_000, clkr_edges));
+    note($sformatf("rdy: %0d high pulses, shortest %0d ps; %0d rose after EN fell, within the CLKR period before the first EN-low sample",
+                   rdy_pulses, rdy_shortest, rdy_late_rises));
+    note($sformatf("rdy: %0d falls on the CLKR edge after the first EN-low sample, %0d to %0d ps after EN fell; %0d at the clear",
+                   rdy_sync_falls, rdy_fall_min, rdy_fall_max, rdy_clear_falls));
     $display("failures = %0d", failures);
     $display("runts = %0d", runts);
     $finish(0);
