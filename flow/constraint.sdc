@@ -14,9 +14,9 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# Synchronous outputs: clk_en and stop leave flops on clk_r; rdy is clk_en
-# gated by en and lost1. The receiver sees them 20% of the period after the
-# edge at the latest, and holds them for no time.
+# Synchronous outputs: clk_en, rdy and stop leave flops on clk_r. The
+# receiver sees them 20% of the period after the edge at the latest, and
+# holds them for no time.
 set out_ports [get_ports {clk_en rdy stop}]
 set_output_delay -max [expr {0.2 * $period}] -clock clk_r $out_ports
 set_output_delay -min 0.0 -clock clk_r $out_ports
@@ -33,9 +33,3 @@ set async_in [get_ports {det en bias_ok ana_en}]
 set_input_delay 0.0 -clock clk_r $async_in
 set_max_delay $async_bound -ignore_clock_latency -from $async_in
 set_false_path -hold -from $async_in
-
-# en also passes straight to rdy ("rdy falls with en at once"). OpenSTA
-# takes rdy's output delay off a max delay to that port, so this bound is
-# the same 5 ns through the block plus rdy's 20% budget outside it.
-set_max_delay [expr {$async_bound + 0.2 * $period}] -ignore_clock_latency \
-    -from [get_ports en] -to [get_ports rdy]
