@@ -30,10 +30,15 @@ run.log, waveforms en_fall.txt, figures result.json). At most --jobs (3)
 ngspice processes run at once, one thread each.
 
 Per run it judges: runts at CLK (kobrel.clock.runts against the CLKR period,
-as benches/enable_post.py counts them), RDY rising after EN falls (none
-allowed), CLK rising after EN falls (at most 3: the logic shuts CLKEN on the
-third CLKR edge that samples EN low), CLK and RDY low at the end, and ANAEN
-falling after EN. Bad input (unknown corner or phase, missing netlist or
+as benches/enable_post.py counts them); RDY, which leaves a flop on CLKR
+rising (rtl/kobrel_ctrl.sv): every RDY edge on a CLKR rising edge (or at the
+clear), no RDY rise on a CLKR edge after the one that first samples EN low, an
+RDY fall on the CLKR edge after that sample, and no RDY high pulse shorter
+than a CLKR period; CLK rising after EN falls (at most 3: the logic shuts
+CLKEN on the third CLKR edge that samples EN low), CLK and RDY low at the end,
+and ANAEN falling after EN. An RDY rise after EN's fall from an edge up to the
+first that samples EN low (the synchroniser has not seen the fall yet) is
+shown, not judged. Bad input (unknown corner or phase, missing netlist or
 logic view) and failed simulations give an error and a non-zero exit; with
 --out the record is still written, failures included.
 """
@@ -72,6 +77,15 @@ PERIOD = 62.5e-9  # the crystal's nominal period, for the runt width (enable_pos
 T_AFTER = 5e-6  # run on after EN falls
 T_MAX = 120e-6  # the latest end of a run; the qualifying edge comes near 70 us
 MAX_CLK_AFTER = 3  # CLK rising edges after EN falls: the third CLKR edge that samples EN low shuts CLKEN
+# RDY leaves a flop on CLKR rising, through the bridge, buf_2 and 50 fF: each of its
+# crossings comes within this time of the CLKR rising edge that launched it (2.6 to
+# 2.7 ns in the runs of 1f5ab5f)
+RDY_LAUNCH_MAX = 5e-9
+# an EN fall this close to a CLKR rising edge may be sampled by that edge or the next
+# (the sample is undefined there; d_cosim sees both crossings at its own time points)
+EDGE_TOL = 0.2e-9
+# an RDY high pulse must last a CLKR period less this (its rise and fall delays differ)
+PULSE_TOL = 1e-9
 FAR = 1.0  # s: a fall mechanism put beyond the run
 NEVER_NS = 1e6  # ns: the RDY-timed fall put beyond the run
 MAX_JOBS = 3
@@ -258,7 +272,77 @@ def simulate(folder, text, timeout):
 
 def figures(folder, vdd, reference=None):
     """Figures of one run; reference holds t_q and the period from the reference run."""
-    t, clk, rdy, en, clkr, ana, clken, stop = spice.read_wrdata(folder / "en_fall.txt", 7)
+    return wave_figures(*spice.read_wrdata(folder / "en_fall.txt", 7), vdd, reference)
+
+
+def launch_edge(clkr_up, when):
+    """Index in clkr_up of the CLKR rising edge that launched a crossing at when (the
+    last one before it, no more than RDY_LAUNCH_MAX earlier), or -1."""
+    k = int(np.searchsorted(clkr_up, when)) - 1
+    return k if k >= 0 and when - clkr_up[k] <= RDY_LAUNCH_MAX else -1
+
+
+def rdy_figures(t, rdy, clkr_up, ana_down, fall, half):
+    """RDY against its CLKR edges and EN's fall: the edge that samples EN low (the
+    first after the fall, or either neighbour within EDGE_TOL), RDY rises after that
+    sample, the fall on the edge after it, crossings away from any CLKR edge, and the
+    width of every high pulse (rise to fall at VDD/2)."""
+    rdy_up, rdy_down = clock.edges(t, rdy, half)
+    found = {}
+    first = int(np.searchsorted(clkr_up, fall))  # the first CLKR edge after EN's fall
+    samples = {first}
+    if first < len(clkr_up) and clkr_up[first] - fall < EDGE_TOL:
+        samples.add(first + 1)
+    if first > 0 and fall - clkr_up[first - 1] < EDGE_TOL:
+        samples.add(first - 1)
+    clear = ana_down[ana_down > fall]
+
+    def at_clear(when):
+        return len(clear) > 0 and 0 <= when - clear[0] <= RDY_LAUNCH_MAX
+
+    off_edge = 0
+    for when in np.concatenate((rdy_up, rdy_down)):
+        if launch_edge(clkr_up, when) < 0 and not at_clear(when):
+            off_edge += 1
+    found["rdy_off_edge"] = off_edge
+
+    # rises after EN's fall: from an edge up to the first that samples EN low is
+    # allowed (the synchroniser has not seen the fall), from a later one is not
+    late = rdy_up[rdy_up > fall]
+    found["rdy_rise_after_sample"] = int(sum(launch_edge(clkr_up, r) > max(samples) for r in late))
+    if len(late):
+        k = launch_edge(clkr_up, late[0])
+        found["rdy_late_rise_after_en_ns"] = (late[0] - fall) * 1e9
+        found["rdy_late_rise_edge"] = k - first + 1 if k >= 0 else -1
+        ends = rdy_down[rdy_down > late[0]]
+        if len(ends):
+            found["rdy_late_high_ns"] = (ends[0] - late[0]) * 1e9
+
+    # every high pulse, rise to fall
+    widths = []
+    for rise in rdy_up:
+        ends = rdy_down[rdy_down > rise]
+        if len(ends):
+            widths.append(ends[0] - rise)
+    found["rdy_pulses"] = len(widths)
+    if widths:
+        found["rdy_shortest_ns"] = min(widths) * 1e9
+
+    # the fall of RDY high at EN's fall or risen after it: on the edge after the
+    # first EN-low sample, or at the clear
+    high_at_fall = bool(np.interp(fall, t, rdy) > half)
+    if high_at_fall or len(late):
+        ends = rdy_down[rdy_down > (fall if high_at_fall else late[0])]
+        if len(ends):
+            k = launch_edge(clkr_up, ends[0])
+            found["rdy_fall_after_en_ns"] = (ends[0] - fall) * 1e9
+            found["rdy_fall_edge"] = k - first + 1 if k >= 0 else -1
+            found["rdy_fall_wrong"] = int(k - 1 not in samples and not at_clear(ends[0]))
+    return found
+
+
+def wave_figures(t, clk, rdy, en, clkr, ana, clken, stop, vdd, reference=None):
+    """Figures of one run's waveforms (see figures)."""
     half = vdd / 2
     en_up, en_down = clock.edges(t, en, half)
     if len(en_up) != 1 or len(en_down) != 1:
@@ -296,17 +380,12 @@ def figures(folder, vdd, reference=None):
     found["runts"] = clock.runts(t, clk, vdd, PERIOD)
     found["clk_edges_after_en"] = int(np.sum(clk_up > fall))
     found["rdy_edges_after_en"] = int(np.sum(rdy_up > fall))
+    found |= rdy_figures(t, rdy, clkr_up, ana_down, fall, half)
     _, rdy_down = clock.edges(t, rdy, half)
     if len(rdy_up):
         ends = rdy_down[rdy_down > rdy_up[0]]
         if len(ends):
             found["rdy_first_high_ns"] = (ends[0] - rdy_up[0]) * 1e9
-    late_up = rdy_up[rdy_up > fall]
-    if len(late_up):
-        ends = rdy_down[rdy_down > late_up[0]]
-        found["rdy_late_rise_after_en_ns"] = (late_up[0] - fall) * 1e9
-        if len(ends):
-            found["rdy_late_high_ns"] = (ends[0] - late_up[0]) * 1e9
     later = clk_up[clk_up > fall]
     if len(later):
         found["last_clk_edge_after_en_ns"] = (later[-1] - fall) * 1e9
@@ -330,6 +409,13 @@ def notes(found, vdd):
         seen.append(f"RDY glitch to {found['rdy_max_v']:.2f} V without crossing VDD/2")
     if not found["rdy_rose"] and found["clk_edges_after_en"]:
         seen.append(f"CLK released for {found['clk_edges_after_en']} cycle(s) with RDY never high")
+    if found["rdy_edges_after_en"] and not found["rdy_rise_after_sample"]:
+        edge = found.get("rdy_late_rise_edge", -1)
+        where = ("on the CLKR edge before the fall" if edge == 0 else
+                 "on the first CLKR edge after the fall, which samples EN low" if edge == 1 else
+                 "on a CLKR edge next to the fall")
+        high = (f", high for {found['rdy_late_high_ns']:.2f} ns" if "rdy_late_high_ns" in found else "")
+        seen.append(f"RDY rose {found['rdy_late_rise_after_en_ns']:.2f} ns after EN fell, {where}{high}")
     return seen
 
 
@@ -337,10 +423,17 @@ def problems(found):
     wrong = []
     if found["runts"]:
         wrong.append(f"{found['runts']} runt(s) at CLK")
-    if found["rdy_edges_after_en"]:
-        pulse = (f" ({found['rdy_late_rise_after_en_ns']:.2f} ns after EN, high for "
-                 f"{found['rdy_late_high_ns']:.2f} ns)" if "rdy_late_high_ns" in found else "")
-        wrong.append(f"RDY rose {found['rdy_edges_after_en']} time(s) after EN fell{pulse}")
+    if found["rdy_rise_after_sample"]:
+        wrong.append(f"RDY rose {found['rdy_rise_after_sample']} time(s) on a CLKR edge after the one "
+                     "that sampled EN low")
+    if found["rdy_off_edge"]:
+        wrong.append(f"RDY moved {found['rdy_off_edge']} time(s) away from a CLKR rising edge and the clear")
+    if "rdy_shortest_ns" in found and found["rdy_shortest_ns"] < found["clkr_period_ns"] - PULSE_TOL * 1e9:
+        wrong.append(f"short RDY pulse: high for {found['rdy_shortest_ns']:.2f} ns, under a CLKR period "
+                     f"({found['clkr_period_ns']:.2f} ns)")
+    if found.get("rdy_fall_wrong"):
+        wrong.append(f"RDY fell {found['rdy_fall_after_en_ns']:.2f} ns after EN, on CLKR edge "
+                     f"{found['rdy_fall_edge']} after it: not on the edge after the first EN-low sample")
     if found["clk_edges_after_en"] > MAX_CLK_AFTER:
         wrong.append(f"{found['clk_edges_after_en']} CLK rising edges after EN fell (at most {MAX_CLK_AFTER})")
     if not found["clk_end_low"]:
@@ -482,10 +575,19 @@ def record(path, args, corners, results, not_run, elapsed, command):
         "its own CLKR edges (edge shift: its t_q less the reference's).",
         "- Judged per run: runts at CLK (kobrel.clock.runts against the 62.5 ns period: a pulse "
         "narrower than 40% of it, short of the rails, or a glitch; as benches/enable_post.py), "
-        f"RDY rising after EN falls (none allowed), CLK rising after EN falls (at most "
+        "RDY as the flop on CLKR rising that it leaves (rtl/kobrel_ctrl.sv): each RDY crossing "
+        f"within {RDY_LAUNCH_MAX * 1e9:g} ns after a CLKR rising edge (or after ANAEN falls, the "
+        "clear); no RDY rise on a CLKR edge after the one that first samples EN low (the first "
+        f"after EN's fall, or either edge when EN falls within {EDGE_TOL * 1e9:g} ns of one); "
+        "RDY, if high at EN's fall or risen after it, falling on the CLKR edge after that "
+        f"sample (RDY fall edge 2: the second CLKR edge after EN's fall) or at the clear; no "
+        f"RDY high pulse shorter than the CLKR period less {PULSE_TOL * 1e9:g} ns (shortest RDY "
+        f"high). CLK rising after EN falls (at most "
         f"{MAX_CLK_AFTER}: the logic drops CLKEN on the third CLKR edge that samples EN low), CLK "
         "and RDY low at the end, ANAEN falling after EN. Shown, not judged: the highest RDY "
-        "voltage after the first microsecond (RDY peak), how long RDY first stayed high (RDY high), and, in the verdict after 'seen:', a "
+        "voltage after the first microsecond (RDY peak), and, in the verdict after 'seen:', an "
+        "RDY rise after EN's fall from an edge up to the first that samples EN low (the "
+        "synchroniser has not seen the fall yet; the pulse is then judged as any other), a "
         "glitch on RDY that stays under VDD/2 and CLK pulses in a run where RDY never rose.",
         "",
         "Phases (where EN's fall was aimed; the table gives where it landed, at EN's VDD/2 "
@@ -503,7 +605,8 @@ def record(path, args, corners, results, not_run, elapsed, command):
               f"judged (error), {len(not_run)} not run. Runs with something shown but not judged: "
               + (", ".join(f"{r['corner']}/{r['phase']}" for r in seen) or "none") + ".", ""]
     head = ("| corner | phase | EN fall vs t_q (ns) | edge shift (ps) | CLKEN rose | RDY rose | runts "
-            "| CLK edges after EN | last CLK edge after EN (ns) | RDY edges after EN | RDY high (ns) | RDY peak (V) | STOP after EN (ns) "
+            "| CLK edges after EN | last CLK edge after EN (ns) | RDY edges after EN | RDY fall after EN (ns) "
+            "| RDY fall edge | shortest RDY high (ns) | RDY peak (V) | STOP after EN (ns) "
             "| ANAEN off after EN (ns) | CLK, RDY low at end | CPU (s) | verdict |")
     lines += [head, "|" + "---|" * (head.count("|") - 1)]
     for result in results:
@@ -516,11 +619,12 @@ def record(path, args, corners, results, not_run, elapsed, command):
             cell(found, "edge_shift_ps", ".1f"), cell(found, "clken_rose", "d"), cell(found, "rdy_rose", "d"),
             cell(found, "runts", "d"), cell(found, "clk_edges_after_en", "d"),
             cell(found, "last_clk_edge_after_en_ns", ".1f"), cell(found, "rdy_edges_after_en", "d"),
-            cell(found, "rdy_first_high_ns", ".2f"), cell(found, "rdy_max_v", ".3f"),
+            cell(found, "rdy_fall_after_en_ns", ".2f"), cell(found, "rdy_fall_edge", "d"),
+            cell(found, "rdy_shortest_ns", ".2f"), cell(found, "rdy_max_v", ".3f"),
             cell(found, "stop_after_en_ns", ".1f"), cell(found, "ana_off_after_en_ns", ".1f"), ends,
             f"{result['cpu_s']:.0f}" if "cpu_s" in result else "-", verdict(result)]) + " |")
     for corner, phase, why in not_run:
-        lines.append(f"| {corner} | {phase} | " + "- | " * 14 + f"not run: {why} |")
+        lines.append(f"| {corner} | {phase} | " + "- | " * 16 + f"not run: {why} |")
     lines += ["", "Per corner, from the reference run:", ""]
     for result in results:
         found = result.get("figures", {})
