@@ -8,6 +8,13 @@ settle_us is the worst, over the EN-high ramps, of the time from VDD reaching
 its final value until every self-biased node stays within 5% of its own final
 value. outputs_high counts each ramp and pin (CLK, RDY) that rises above 10%
 of the final VDD at any time of the run.
+
+A run is an error, not a figure, when it is no physical solution: a saved node
+away from 0 V at the start, where VDD is 0, or beyond RAIL_MARGIN outside the
+rails at any time. The kit's res_xhigh_po can give such solutions (tool notes):
+with one logic netlist the operating point at VDD 0 put XI at 1.1 V and the 1 us
+ramp ended with XI at 2.9 V against a 1.8 V supply, and with another the 1 ms
+ramp's slicer input ran to -1.6 MV; both had printed a settle time.
 """
 
 import os
@@ -25,6 +32,8 @@ RAMPS = {"1us_en_high": True, "1ms_en_high": True, "1ms_en_low": False, "1us_en_
 OUTPUT_LEVEL = 0.1  # of VDD
 SUPPLY_TOLERANCE = 1e-6  # VDD is up once within this share of its final value
 GRID = 10e-9  # nodes are judged on this even grid, by linear interpolation
+START_LEVEL = 0.05  # V: every node at the start, where VDD is 0
+RAIL_MARGIN = 0.5  # V: no node further outside 0 to VDD (a junction clamps at about 0.6 V)
 
 
 def supply_up(t, supply):
@@ -38,6 +47,21 @@ def supply_up(t, supply):
     if np.any(np.abs(supply[near[0]:] - final) > SUPPLY_TOLERANCE * final):
         raise ValueError("the supply leaves its final value after reaching it")
     return float(t[near[0]]), float(final)
+
+
+def check_physical(name, t, waves, vdd):
+    """ValueError unless every node starts at 0 V and stays within the rails, give or take
+    RAIL_MARGIN (a res_xhigh_po false solution fails this)."""
+    for node, wave in waves.items():
+        if abs(wave[0]) > START_LEVEL:
+            raise ValueError(f"ramp {name}: {node} at {wave[0]:.4g} V at the start, where VDD is 0: "
+                             "a false operating point")
+        low, high = float(np.min(wave)), float(np.max(wave))
+        if low < -RAIL_MARGIN or high > vdd + RAIL_MARGIN:
+            worst = low if -low > high - vdd else high
+            when = t[int(np.argmin(wave) if worst == low else np.argmax(wave))]
+            raise ValueError(f"ramp {name}: {node} at {worst:.4g} V at {when * 1e6:.4g} us, "
+                             f"beyond {RAIL_MARGIN:g} V outside the rails: no physical solution")
 
 
 def outputs_high(clk, rdy, vdd):
@@ -62,6 +86,7 @@ def main():
             start, final = supply_up(t, supply)
             if abs(final / vdd - 1) > 1e-3:
                 raise ValueError(f"ramp {name} ends at {final:.4g} V, not the corner's {vdd:g} V")
+            check_physical(name, t, {"clk": clk, "rdy": rdy} | dict(zip(NODES, waves)), final)
             high += outputs_high(clk, rdy, vdd)
             if enabled:
                 # the simulator's steps after a slow ramp are up to 1 us long

@@ -105,3 +105,17 @@ def test_missing_or_garbled_runs_fail(tmp_path):
     assert post(tmp_path).returncode != 0
     four(tmp_path)
     assert post(tmp_path, vdd=1.5).returncode != 0
+
+
+# node: index in ramp_post.NODES (0 XI, 5 the slicer's input)
+@pytest.mark.parametrize("node, start, shift", [(0, 1.1, 0.0), (0, 0.0, 1.7), (5, 0.0, -1.6e6)])
+def test_false_solutions_fail(tmp_path, node, start, shift):
+    """A node away from 0 V where VDD is 0, or beyond half a volt outside the rails
+    (the res_xhigh_po false solutions that the ramp bench met), is an error."""
+    four(tmp_path)
+    t, waves = ramp(1e-3, 2e-6)
+    waves[3 + node] = waves[3 + node] + start * (t < 1e-6) + shift * (t > 0.5e-3)
+    write(tmp_path, "1ms_en_high", t, waves)
+    done = post(tmp_path)
+    assert done.returncode != 0 and "ramp_post: error:" in done.stderr
+    assert not spice.figures(done.stdout)
