@@ -89,15 +89,15 @@ Not written by benches/en_fall_gates.py: a rerun of `make en-fall-gates` rewrite
   222.0 ns after EN, and CLK and RDY ended low.
 - No RDY pulse is shorter than a CLKR period at the flop. At the pin the shortest is
   62.16 ns at tt and 62.23 ns at slow (before_2), 0.3 ns under the 62.5 ns period because
-  RDY's rise reaches VDD/2 about 2.6 ns after its CLKR edge and its fall about 2.3 ns after
-  (flop, bridge, buf_2 and 50 fF). The full-swing 1 ns pulse of the former after_2 runs
+  RDY's rise reaches VDD/2 2.6 (tt) to 2.7 ns (slow) after its CLKR edge and its fall 2.3
+  to 2.5 ns after (flop, bridge, buf_2 and 50 fF). The full-swing 1 ns pulse of the former after_2 runs
   (design log row 53) is gone: EN falling 2.3 ns after the qualifying edge now leaves RDY
   high for 124.8 ns (tt) and 125.0 ns (slow).
 - RDY falls on the second CLKR rising edge after EN falls in every run where it was high
   (the edge after the one on which the en synchroniser first samples EN low): 64.9 to
-  127.7 ns after EN, that is 1 to 2 CLKR periods plus about 2.3 ns. CLK gives one more
-  whole pulse after it: its last rising edge comes 60.6 ns (one period, less RDY's fall
-  delay) after RDY falls, on the edge where CLKEN falls with STOP rising.
+  127.7 ns after EN, that is 1 to 2 CLKR periods plus 2.3 to 2.5 ns. CLK gives one more
+  whole pulse after it: its last rising edge comes 60.4 to 60.7 ns (one period, less RDY's
+  fall delay) after RDY falls, on the edge where CLKEN falls with STOP rising.
 - RDY rises after EN has fallen in two windows, and only on an edge that had not yet seen
   EN low: EN falling after the qualifying edge but before RDY reaches its pin (after_1,
   after_2: RDY 1.3 and 0.3 ns after EN, launched by the edge before the fall), and EN
