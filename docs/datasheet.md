@@ -37,7 +37,7 @@ The bench model is benches/xtal16m.spice (Butterworth-Van Dyke).
 | EN | digital in, asynchronous | 1 runs, 0 powers down through the sequencer |
 | XI, XO | analog | crystal; XI is the amplifier's gate and C1, XO its drain and C2 |
 | CLK | digital out | qualified 16 MHz clock, low while not qualified and in power-down; drives 50 fF |
-| RDY | digital out | valid while EN is high: rises with the first released CLK cycle, falls at once when EN falls (CLK then stops cleanly 2 to 3 CLKR cycles later); an EN fall within about a cycle before the qualifying edge can release 1 to 3 whole CLK cycles with RDY low, and one 2.3 ns after it gave a 1 ns RDY pulse (section 6) |
+| RDY | digital out | high while the clock is released; a flop on CLKR rising, so it moves only on a CLKR rising edge (or at power-down) and no RDY pulse is shorter than a CLKR period. Rises on the edge on which CLKEN rises, one CLKR cycle before the first whole CLK pulse; falls on the CLKR rising edge after the EN synchroniser has sampled EN low, 1 to 2 CLKR periods after EN falls (65 to 128 ns on the transistor macro), after which CLK gives one more whole pulse and stops; if CLKR has stopped, RDY falls at once when the sequencer shuts the analog (the EN-low timeout, 3 to 5 us). An EN fall inside the CLKR period before the qualifying edge is not yet sampled there: RDY then rises after EN has fallen and stays high for one period; an EN fall in the period before that releases one whole CLK pulse with RDY low (section 6) |
 
 ## 4. Operating conditions and corners
 
@@ -90,12 +90,14 @@ The plot is drawn by `make plots` (benches/loopgain_plot.py) from the same run's
 | the same at the corner's own supply (1.8, 1.5, 1.95 V) | - | 1.509 ms | 2.216 ms | 1.160 ms | model, same run |
 | DC settle from the EN edge, crystal at rest | <= 10 us | 3.55 us | 3.68 us | 2.84 us | extracted, same run |
 | DC settle, slow corner at 85 C | <= 10 us | - | 3.56 us | - | same |
-| self-biased blocks settled after a 1 us or 1 ms supply ramp, EN high | <= 10 us | 1.52 us | 3.56 us | 2.46 us | same |
+| self-biased blocks settled after a 1 us or 1 ms supply ramp, EN high | <= 10 us | 3.25 us | 3.57 us | 2.45 us | logic as its gate netlist, `signoff sim signoff/kobrel.toml ramp --corner C` at fc7889b (the CI run's 1.52 us at tt came from a false operating point, XI at 1.1 V with VDD at 0) |
 | EN to RDY from a 41 / 39 mV start, whole count | - | 224.9 us | 313.1 us | not run | transistors, make wakeup (docs/wakeup.md) |
 | the same, model from the same start | - | 224.4 us | 332.5 us | - | model, make model-wakeup (docs/model_wakeup.md) |
 | EN to DET from the same start | - | 160.7 us | 248.9 us | not run | transistors, make wakeup |
 | CLKR cycles from DET to RDY | 1,024 plus synchronisers | 1,028 | 1,028 | not run | same |
 | cycles to requalify after an EN-low pulse | 1,024 plus synchronisers | 1,030 | 1,030 | 1,030 | enable bench, CI run of ff20c43 |
+| EN falling to RDY falling, RDY high (1.5 V): 1 to 2 CLKR periods | - | 64.9 to 126.2 ns | 66.7 to 127.7 ns | not run | transistors, logic as its gate netlist, make en-fall-gates (docs/en_fall_gates.md) |
+| shortest RDY high pulse (1.5 V): one CLKR period at the flop | - | 62.16 ns | 62.23 ns | not run | same |
 
 The model's start-up is the DC settle (taken as the 10 us bound of row dc_settle), the
 envelope's growth from the thermal noise of the motional arm (0.19 to 0.27 uV peak on XI)
@@ -112,12 +114,17 @@ An EN-low pulse that a CLKR edge samples shuts the macro down and clears the
 qualification; no CLK or RDY edge comes before a new count of 1,024 cycles (rows
 enable_pulse_*, 130 and 205 ns pulses at every corner, no runt). At RTL level the logic
 bench drives 31 EN-low widths from 0.2 ns to 8 us at six phases and 152 EN falls around
-the qualifying edge, with no failure (section 10). With the logic as its gate netlist on
-the transistor macro and the whole first count (`make en-fall-gates`, docs/en_fall_gates.md,
-tt and slow at 1.5 V), EN falling at 10 phases from two CLKR edges before the qualifying
-edge to late in its low phase gave no runt at CLK in 20 runs; EN falling 2.3 ns after the
-qualifying edge gave a full-swing RDY pulse of about 1 ns after EN fell, at both corners
-(signoff/pending, rdy_pulse_at_en_fall).
+the qualifying edge, with no failure (section 10); there every RDY pulse lasts at least
+a CLKR period and RDY falls 62.6 to 124.9 ns after EN. With the logic as its gate netlist
+on the transistor macro and the whole first count (`make en-fall-gates`,
+docs/en_fall_gates.md, tt and slow at 1.5 V), EN falling at 10 phases from two CLKR edges
+before the qualifying edge to late in its low phase passed all 20 runs: no runt at CLK,
+RDY falling on the second CLKR edge after EN's fall (64.9 to 127.7 ns after it), no RDY
+pulse shorter than 62.16 ns, CLK's last edge one period after RDY's fall. RDY leaves a
+flop on CLKR, so it rises after EN has fallen only on an edge that had not yet sampled EN
+low, and then stays high for one or two whole periods: EN falling 1.7 ns before the
+qualifying edge gave RDY for 62.2 ns, EN falling 2.3 ns after it RDY for 125 ns (the
+former RDY, gated by EN at once, gave a 1 ns pulse there; design log row 53).
 
 ![Wake-up envelopes](wakeup_envelope.png)
 
@@ -180,11 +187,16 @@ at ten crossings of process, supply, temperature and passives, 70 runs, every ro
 
 ## 10. Logic
 
-kobrel_ctrl (rtl/kobrel_ctrl.sv): Icarus bench benches/logic.py (failures 0, runts 0,
-unknown outputs after reset 0; CI run of ff20c43).
+kobrel_ctrl (rtl/kobrel_ctrl.sv): 20 flip-flops (sky130_fd_sc_hd__dfrtp_1) and 44 gates
+from rtl/synth.tcl; RDY, CLKEN and STOP each leave a flop on CLKR rising. Icarus bench
+benches/logic.py (failures 0, runts 0, unknown outputs after reset 0; `signoff sim
+signoff/kobrel.toml logic` at a98eab3): 272 RDY pulses, the shortest 62.5 ns (one CLKR
+period), each falling on the CLKR edge after the first EN-low sample (266) or at the
+clear (6).
 The kit's stock OpenROAD flow on sky130hd (flow/run.py, slow ss_100C_1v60 and fast
-ff_n40C_1v95, 5 % derate): 0 violations, setup slack 3.819 ns (slow), hold slack
-0.083 ns (fast) (same run). Its gate netlist on the transistor macro: section 6.
+ff_n40C_1v95, 5 % derate): 0 violations, setup slack 4.276 ns, hold slack 0.085 ns
+(`signoff sim signoff/kobrel.toml flow` at fa16dc3). Its gate netlist on the transistor
+macro: section 6.
 
 ## 11. Layout
 
@@ -198,9 +210,6 @@ are not drawn.
 ## 12. Not met or not built
 
 - Core area: 5,863 um^2 against the 3,000 um^2 budget (signoff/pending, core_area).
-- RDY pulses for about 1 ns at full swing when EN falls 2.3 ns after the qualifying CLKR
-  edge (`make en-fall-gates`, tt and slow at 1.5 V; signoff/pending, rdy_pulse_at_en_fall);
-  CLK has no runt there.
 - The phase noise is an estimate in Leeson's form on a .noise figure, without flicker noise;
   ngspice has no periodic noise analysis.
 - The detector, comparator, capacitor arrays, clock gate and logic are not drawn.
