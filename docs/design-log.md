@@ -111,3 +111,12 @@ the other blocks as their schematics.
 | 52 | The model's DET came 6.6 % (tt) and 18.7 % (slow) after the wake-up run's, while its envelope reached the transistors' own level at DET within -0.3 and +2.6 %. | The model bench read the detector's threshold on a 16 mV/us ramp, 11 to 19 mV high by the detector's lag (as row 38 found for the detector bench). | Two ramps, at 8 and 16 mV/us, extrapolated to zero rate: threshold 145.6 and 141.6 mV (the detector bench's 145.5 and 141.4); DET now -0.3 % (tt) and +7.8 % (slow) from the wake-up run's. The rest at slow: the wake-up run's DET rose with XI at 135.5 mV, 6 mV under both benches' threshold (that run used the blocks' schematics). | make model-wakeup (docs/model_wakeup.md) |
 | 53 | `make en-fall-gates`: with EN falling 2.3 ns after the qualifying CLKR edge, RDY rose 0.33 ns after EN had fallen and stayed high for about 1 ns, at tt and slow (1.5 V); 18 of the 20 runs passed, none with a runt at CLK. | RDY = clk_en & en & ~lost1 (rtl/kobrel_ctrl.sv) falls at once with the asynchronous EN (architecture, power-down step 5) and rises with clk_en one clock-to-Q after the edge: an EN fall inside that window reaches the AND gate after clk_en does. | Not mended: any output that rises on a clock edge and falls at once on an asynchronous input keeps such a window. The datasheet gives RDY as valid only while EN is high; the case stays listed (signoff/pending, rdy_pulse_at_en_fall). | make en-fall-gates (docs/en_fall_gates.md) |
 | 54 | The CI run of ff20c43 took 47 min 4 s; its faults stage alone took 445 s. | The planted circuit fault (fails startup_time) reruns the model bench at three corners, and the model bench carried the 20 us transistor transient of the amplitude reference (about 60 % of its 357 s at tt). | The amplitude reference is its own bench, amplitude (`benches/model.py amplitude`, row model_amplitude), which repeats the model's two DC and 1 MHz simulations; the model bench keeps the rest. Same figures to every printed digit at tt: startup 1.627 ms at 1.5 V, model_rneg 0.482 %, model_amplitude 1.419 %; one run at tt took 2 min 13 s (model, two runs at once) and 3 min 16 s (amplitude). The .ci/run of d3e751d: faults stage 220 s (was 445 s), every row as before. | signoff sim model and amplitude --corner tt --samples 0; .ci/run of d3e751d |
+
+## 10. Repairs from the review of the drawn core
+
+| # | what failed | cause | fix | run |
+|---|---|---|---|---|
+| 55 | `make en-fall-gates` (row 53): EN falling 2.3 ns after the qualifying CLKR edge gave a full-swing RDY pulse of about 1 ns, 0.33 ns after EN fell, at tt and slow (1.5 V). | RDY = clk_en & en & ~lost1 rose one clock-to-Q after a CLKR edge and fell at once on the asynchronous EN, so an EN fall inside that window cut a pulse. | RDY is a flop on CLKR rising, cleared with the other flops; its next state is count[10] & ~lost1, with no unsynchronised EN in it. It rises with CLKEN and falls on the edge after the en synchroniser samples EN low (or at the clear), so no pulse is shorter than a CLKR period. EN falling in the period before the qualifying edge, not yet sampled, still raises RDY for one period. The logic bench checks the new timing (272 pulses, shortest 62.5 ns); the en-to-rdy max delay leaves flow/constraint.sdc (setup slack 4.2759 ns, hold slack 0.0853 ns). | make en-fall-gates (docs/en_fall_gates.md, commit 87a5a48): 20 of 20 pass, shortest RDY pulse 62.16 ns at tt and 62.23 ns at slow, RDY falling 64.9 to 127.7 ns after EN; signoff sim logic and flow |
+| 56 | The ramp bench at tt with the new gate netlist: startup_ramp 11.9 us; in the 1 ms EN-high ramp the slicer's input ran to -1.6 MV. Rerun with the old netlist, the 1.52 us of the CI run of ff20c43 at tt came from a false state: XI at 1.1 V with VDD at 0, and at 2.9 V at the end of the 1 us ramp on a 1.8 V supply. | Trapezoidal steps of up to 1 us through the 1 ms ramp: one 1.4 ns step at VDD 0.79 V took the slicer's input from 0.2 to -2.6 V, and the res_xhigh_po feedback resistor's voltage coefficients held it there (as row 44 at slow). | The 1 ms ramps take steps of up to 0.2 us, and end in the 1 us ramp's state (XI and XO 0.704 V); benches/ramp_post.py rejects a run that starts off 0 V or goes more than 0.5 V outside the rails (tests/test_ramp.py). About 40 s more a corner. | signoff sim ramp at tt, slow, fast: 3.25, 3.57, 2.45 us, outputs low |
+| 57 | The model's start-up began from the crystal's own thermal noise only (review D9), so its figures were upper bounds about 18 % long. | The circuit side's noise, F = 639 to 1,007 times 4kTRm at the model's f0 (tt and slow), drives the growing resonator too. | The start is the variance (1 + F Rm / (Rneg - Rm)) kT / Lm (kobrel.model.start_variance, derived in its docstring), with F from the same corner's .noise run at f0, which the bench now runs before the start-up figure; a missing or non-finite F, or F below 1, stops the bench. The planted caps fault still fails startup_time (9.05 ms at slow, 11.06 before). | signoff sim model --corner tt and slow at commit 221a3e4: 1.627 to 1.337 ms at tt 1.5 V (F 833, start 2.96 uV on XI, 12.7 times the crystal's alone), 1.509 to 1.235 ms at tt 1.8 V, 2.216 to 1.824 ms at slow |
+| 58 | `make check` on a clean clone with the Debian system Python 3.13 first on PATH stopped after 2 s with "externally-managed-environment" from pip (review D3). | The Makefile installed requirements.txt into whichever python3 came first on PATH. | The Makefile makes build/venv from the first python3 on PATH (BASE_PYTHON picks another), installs requirements.txt into it once and puts its bin/ first on PATH, so the benches that signoff starts as "python3 ..." run in it too; .ci/run installs python3-venv with apt where ensurepip is missing. | fresh clones of 55cfedd with an empty HOME: Debian Python 3.13.5 first on PATH, make test 41.7 s (143 passed), make demo 275 s; pyenv Python 3.12.1 first on PATH, make test 61 s, make demo 271 s (all exit 0) |
