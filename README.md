@@ -125,7 +125,9 @@ kobrel/model.py is the oscillator in closed form, fed by block simulations at ea
 capacitances from its y-parameters at 1 MHz, C1 and C2 from the MIM arrays, the
 amplifier's DC characteristic on a grid of XI and XO voltages, and the detector's threshold
 from two envelope ramps. From these it gives the negative resistance Re(Zc) that the
-crystal's motional arm sees, the start-up time from the motional arm's thermal noise, the
+crystal's motional arm sees, the start-up time from a noise-level start (the crystal's
+thermal noise plus the circuit's own, referred to the motional arm: the variance
+(1 + F Rm / (Rneg - Rm)) kT / Lm, with the noise factor F from .noise at the corner), the
 settled amplitude from the describing function on the XI-XO orbit, the drive level and a
 phase-noise estimate. Its references on transistors at the same corner are the
 return-ratio probe (row model_rneg) and the same network run to a settled amplitude with
@@ -187,10 +189,12 @@ their time, and its RDY comes at 224.4 and 332.5 us (-0.2 % and +6.2 %).
 ![Start-up envelope, model against transistors](docs/model_wakeup.png)
 
 `make en-fall-gates` drops EN at 10 phases around the qualifying edge with the logic as its
-gate netlist on the transistor macro and the whole first count (docs/en_fall_gates.md, tt
-and slow at 1.5 V, 20 runs): no runt at CLK in any run; EN falling 2.3 ns after the
-qualifying edge gave a full-swing RDY pulse of about 1 ns after EN fell, at both corners
-(signoff/pending, rdy_pulse_at_en_fall).
+gate netlist on the transistor macro and the whole first count (docs/en_fall_gates.md of
+commit 87a5a48, tt and slow at 1.5 V, 20 runs): all 20 pass, no runt at CLK, RDY falling on
+the second CLKR edge after EN (64.9 to 127.7 ns) and no RDY pulse shorter than 62.16 ns.
+RDY is a flop on CLKR, so it moves only on a CLKR rising edge or at the clear; the 1 ns RDY
+pulse that the earlier run of this record found (EN falling 2.3 ns after the qualifying
+edge, when RDY fell at once with EN) is gone (design log rows 53 and 55).
 
 ![Wake-up envelopes](docs/wakeup_envelope.png)
 

@@ -24,7 +24,7 @@ names its entry in signoff/pending.
 |---|---|---|---|---|
 | S1 | With EN high during a supply ramp, an unsettled slicer can leave the gate latch closed on a random 1, and CLK high. | high | The slicer holds CLKR low while its EN or BIASOK is low, which opens the latch onto the cleared CLKEN; the clock-gate latch is also cleared while the sequencer is off, and its timers start the sequencer off at power-up. | row pd_outputs (CLK and RDY low in power-down, every corner); rows startup_ramp and ramp_outputs_low (benches/ramp.spice: 1 us and 1 ms supply ramps with EN high and low, logic as its gate netlist, every corner: settled 1.7, 2.51 and 1.2 us after VDD at tt, slow and fast, CLK and RDY never above 10% of VDD; single-corner runs `signoff sim signoff/kobrel.toml ramp --corner C`, and the CI run) |
 | S2 | EN low for about 130 ns drops clk_en but never ana_en, so the qualification survives. | high | The en synchroniser is sticky: once it samples en low, STOP rises and the shutdown completes whatever EN does; ana_en then stays low for a minimum off time of 1.1 to 1.7 us. | rows enable_pulse_runts, enable_pulse_early and enable_pulse_restart (benches/enable.spice, whole macro with the crystal, logic in d_cosim): EN low for 130 ns (high again before the gate shuts) and 205 ns (high again -0.2 to +2.3 ns from ANAEN falling), at every corner; 1,030 to 1,047 CLKR cycles from the shutdown to the new clock (CI run of commit f52a860); widths from below one CLKR cycle to several microseconds run in the logic bench (row logic_bench, benches/logic.py: 31 EN-low widths from 0.2 ns to 8 us at six CLKR phases, RTL with a behavioural clock gate and sequencer); on transistors only the 130 and 205 ns pulses run |
-| S3 | EN falling just after clk_en rises cuts ana_en at once and can emit a runt. | high | ana_en is held in a latch in kobrel_clkgate, released only when STOP is high and GATEQ low, or on the timeout. | the same enable rows: EN falls 15.6 to 16.3 ns after the qualifying CLKR edge, inside its high phase, at every corner, with no runt; the logic bench's 152 EN falls around the qualifying edge (RTL); `make en-fall-gates` (docs/en_fall_gates.md): the whole macro with the logic as its gate netlist and the whole first count, EN falling at 10 phases from two CLKR edges before the qualifying edge to late in its low phase, tt and slow at 1.5 V: no runt at CLK in 20 runs, but a full-swing RDY pulse of about 1 ns when EN falls 2.3 ns after the qualifying edge (pending rdy_pulse_at_en_fall) |
+| S3 | EN falling just after clk_en rises cuts ana_en at once and can emit a runt. | high | ana_en is held in a latch in kobrel_clkgate, released only when STOP is high and GATEQ low, or on the timeout. | the same enable rows: EN falls 15.6 to 16.3 ns after the qualifying CLKR edge, inside its high phase, at every corner, with no runt; the logic bench's 152 EN falls around the qualifying edge (RTL), which also check that RDY moves only on CLKR rising edges or at the clear, never rises once EN has been sampled low, falls on the edge after that sample and stays high for at least a CLKR period (272 pulses, shortest 62.5 ns); `make en-fall-gates` (docs/en_fall_gates.md, commit 87a5a48): the whole macro with the logic as its gate netlist and the whole first count, EN falling at 10 phases from two CLKR edges before the qualifying edge to late in its low phase, tt and slow at 1.5 V: 20 of 20 runs pass, no runt at CLK, RDY falling on the second CLKR edge after EN (64.9 to 127.7 ns), no RDY pulse shorter than 62.16 ns. The 1 ns RDY pulse that this run found when EN fell 2.3 ns after the qualifying edge (design log row 53) is gone since RDY is a flop on CLKR (row 55). An EN fall in the CLKR period before the qualifying edge, not yet sampled, still gives one whole RDY pulse and one CLK pulse; RDY falls one to two CLKR periods after EN, where the plan (architecture, power-down step 5) says it falls at once |
 | S4 | No row fails if DET is high with no oscillation. | high | New rows detector_rest (DET low at 0 and 100 mV peak) and detector_threshold (120 to 180 mV), at every corner and over a 30-sample mismatch run at slow, on the real bias and amplifier. | benches/detector.spice; a standalone run showed DET high for 0.17 to 0.28 us right after enable at tt and slow, which no row judges yet; it can at most start a count that restarts when DET falls |
 
 ## 3. Review of the first circuit
