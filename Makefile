@@ -125,8 +125,10 @@ check: $(PACKAGES) logic test signoff
 
 # ---- Records outside CI ------------------------------------------------------
 
+# MC200_JOBS=N gives each of its two signoff sim runs N cores (default: signoff's own)
+MC200_JOBS ?=
 mc200: $(PACKAGES) logic layout
-	$(PYTHON) benches/mc200.py --out docs/mc200.md
+	$(PYTHON) benches/mc200.py $(if $(MC200_JOBS),--jobs $(MC200_JOBS)) --out docs/mc200.md
 
 crossings: $(PACKAGES) logic layout
 	$(PYTHON) benches/crossings.py --out docs/crossings.md

@@ -31,26 +31,55 @@ Xpeakdet vdd 0 xi vpk vref ibdet vdd        kobrel_peakdet
 Xcmp     vdd 0 vpk vref ibcmp det vdd       kobrel_cmp
 """
 
-# operating point: the self-biased nodes, each held only by a resistor from its
-# own stage's output (the amplifier's gate resistor, the slicer's feedback
-# resistor), start the Newton iteration at mid-supply, where they settle; so do
-# the inner nodes of those resistors where they are drawn as segments. The
-# operating point of each ac analysis starts afresh; with ngspice's 100 Newton
-# steps it fell back on gmin stepping, which sent the drawn feedback resistor's
-# segments out of range (mismatch samples 116, 126 and 175 at slow, 85 C):
-# 500 steps let it converge directly
+# operating point. ngspice starts the Newton iteration from the .nodeset values
+# below and releases them once it has converged with them held; the operating
+# point of each analysis (open, held, each ac) starts afresh.
+# - Mid-supply: the self-biased nodes, each held only by a resistor from its own
+#   stage's output (XI and XO by the amplifier's gate resistor, the slicer's input
+#   and first-stage output by its feedback resistor), and the inner nodes of those
+#   resistors where they are drawn as segments (kobrel.spice.resistor_chain); and
+#   the gates of the bias's beta multiplier (vn, vp), a self-biased loop with a
+#   second, currentless state.
+# - The slicer's squaring stage is a Schmitt trigger whose input rests inside its
+#   hysteresis window, so it has two operating points: it starts in the one that
+#   power-down leaves (second low, third high). The start does not pin it: the
+#   iteration may still settle in the other, which moves the loop gain by up to
+#   0.3 % (mismatch runs of 100 and 200 samples).
+# - Node damping (ngspice: a Newton step that moves a node by over 10 V is scaled
+#   down, at most tenfold). The drawn res_xhigh_po segments have no step limiting,
+#   and the kit's voltage coefficient, 1.1228 - 0.1228 sqrt(1 + (1.304 Efac V)^2),
+#   turns a 29.5 um segment's resistance negative beyond about 320 V. Undamped, an
+#   iteration that did not converge (loop gain at tt, 1.5 V, mismatch sample 16)
+#   fell back on gmin stepping, which ended on a false solution with the slicer's
+#   feedback resistor near 6e8 V and overflowed ("6.03e178 out of range for ^")
+#   once gmin was removed.
+# - 500 Newton steps: with ngspice's 100 the iteration fell back on gmin stepping
+#   (mismatch samples 116, 126 and 175 at slow, 85 C).
+# With all of these, 700 mismatch draws (100 each at tt and fast, 1.5 V, and at
+# fast, 1.95 V; 200 each at slow, 1.5 V, -40 and 85 C) converged directly in every
+# analysis; with mid-supply starts on XI, XO, the slicer and the chains alone, 50
+# of them fell back on gmin stepping, and tt sample 16 overflowed (design log).
 SELF_BIASED = (("xamp", "kobrel_amp", "XI"), ("xslicer", "kobrel_slicer", "input"))
+MID_SUPPLY = (("xslicer", "kobrel_slicer", ("input", "first")),
+              ("xbias", "kobrel_bias", ("vn", "vp")))
+SQUARING = ("xslicer", "kobrel_slicer", (("second", "0"), ("third", "{vdd}")))
 
 
 def strategy(netlist):
-    """.nodeset lines at mid-supply for the self-biased nodes and their chains."""
-    nodes = ["xi", "xo"]
-    # an ideal slicer (tests/cases) has no first stage to set
-    inside = spice.cell_words(netlist, "kobrel_slicer")
-    nodes += [f"xslicer.{node}" for node in ("input", "first") if node in inside]
+    """Options and .nodeset lines of the operating point, one node a line."""
+    starts = [("xi", "{vdd/2}"), ("xo", "{vdd/2}")]
+    # cells without such nodes (the ideal stand-ins of tests/cases) get none
+    for instance, cell, nodes in MID_SUPPLY:
+        inside = spice.cell_words(netlist, cell)
+        starts += [(f"{instance}.{node}", "{vdd/2}") for node in nodes if node in inside]
     for instance, cell, end in SELF_BIASED:
-        nodes += [f"{instance}.{node}" for node in spice.resistor_chain(netlist, cell, end)]
-    return ".option itl1=500\n" + "".join(f".nodeset v({node})={{vdd/2}}\n" for node in nodes)
+        starts += [(f"{instance}.{node}", "{vdd/2}")
+                   for node in spice.resistor_chain(netlist, cell, end)]
+    instance, cell, nodes = SQUARING
+    inside = spice.cell_words(netlist, cell)
+    starts += [(f"{instance}.{node}", value) for node, value in nodes if node in inside]
+    return (".option itl1=500 nodedamping\n"
+            + "".join(f".nodeset v({node})={value}\n" for node, value in starts))
 
 
 FEEDBACK = """\

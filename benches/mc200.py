@@ -2,10 +2,11 @@
 # ----------------------------------------------------------------------------
 # benches/mc200.py  loop gain over 200 mismatch samples at slow
 # ----------------------------------------------------------------------------
-"""Usage: python3 benches/mc200.py [--samples 200] [--out docs/mc200.md]
+"""Usage: python3 benches/mc200.py [--samples 200] [--jobs N] [--out docs/mc200.md]
 
 Runs the loopgain bench through `signoff sim` at the slow corner and 1.5 V over
-fixed-seed mismatch samples, once at each end of the temperature range, and
+fixed-seed mismatch samples, once at each end of the temperature range (the
+two runs one after the other, each on signoff's cores or on --jobs of them), and
 writes the yield against the specification's loop gain of 3, the least figure
 and every failed sample with its cause.
 """
@@ -28,10 +29,10 @@ TEMPERATURES = (-40, 85)
 GAIN = re.compile(r"^loop_gain = (\S+)$", re.M)
 
 
-def run(temp, samples):
+def run(temp, samples, jobs=None):
     """Loop gain of every sample at one temperature, and the cause of each failed one."""
     command = ["signoff", "sim", CONFIG, "loopgain", "--corner", "slow", "--samples", str(samples),
-               "--at", f"temp={temp}"]
+               "--at", f"temp={temp}"] + (["-j", str(jobs)] if jobs else [])
     log = KEEP / f"loopgain_{temp}.log"
     with open(log, "w") as handle:
         done = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
@@ -41,27 +42,36 @@ def run(temp, samples):
                for folder in (RUNS / "loopgain").glob("*_sample_*")}
     if len(folders) != samples:
         raise RuntimeError(f"{len(folders)} sample folders for {samples} samples; see {log}")
-    gains, causes = {}, {}
+    gains, causes, warned = {}, {}, {}
     for number, folder in sorted(folders.items()):
         output = folder / "command.log"
         text = output.read_text() if output.is_file() else ""
         match = GAIN.search(text)
         if match:
             gains[number] = float(match.group(1))
+            # e.g. an operating point that converged only by gmin stepping
+            notes = [line for line in text.splitlines() if ": warning:" in line]
+            if notes:
+                warned[number] = "; ".join(notes)[:300]
             continue
         errors = [line for line in text.splitlines() if "error" in line.lower()]
         causes[number] = (errors[0] if errors else f"no figure and no error line in {output}")[:300]
     shutil.copytree(RUNS, KEEP / f"spec_{temp}", dirs_exist_ok=True)
-    return gains, causes, " ".join(command)
+    return gains, causes, warned, " ".join(command)
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--samples", type=int, default=200)
+    parser.add_argument("--jobs", type=int, default=None,
+                        help="cores for each signoff sim run (default: signoff's own)")
     parser.add_argument("--out", default="docs/mc200.md")
     args = parser.parse_args(argv)
     if args.samples < 1:
         print("mc200: error: --samples must be at least 1", file=sys.stderr)
+        return 2
+    if args.jobs is not None and args.jobs < 1:
+        print("mc200: error: --jobs must be at least 1", file=sys.stderr)
         return 2
     KEEP.mkdir(parents=True, exist_ok=True)
 
@@ -78,11 +88,11 @@ def main(argv):
         "| temp (C) | samples | with a figure | at least 3 | yield | least | mean | sigma | command |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
-    failures = []
+    failures, warnings = [], []
     worst = 0
     for temp in TEMPERATURES:
         try:
-            gains, causes, command = run(temp, args.samples)
+            gains, causes, warned, command = run(temp, args.samples, args.jobs)
         except (OSError, RuntimeError) as err:
             print(f"mc200: error: {err}", file=sys.stderr)
             return 1
@@ -98,6 +108,7 @@ def main(argv):
             if value < LIMIT:
                 failures.append((temp, number, f"loop gain {value:.3f}, below 3"))
         failures += [(temp, number, cause) for number, cause in sorted(causes.items())]
+        warnings += [(temp, number, note) for number, note in sorted(warned.items())]
         worst = max(worst, args.samples - passed)
     lines += [""]
     if failures:
@@ -106,6 +117,13 @@ def main(argv):
         lines += [f"| {temp} | {number} | {cause.replace('|', '/')} |" for temp, number, cause in failures]
     else:
         lines += ["No sample failed."]
+    lines += [""]
+    if warnings:
+        lines += ["Samples with a figure whose bench warned:", "",
+                  "| temp (C) | sample | warning |", "|---|---|---|"]
+        lines += [f"| {temp} | {number} | {note.replace('|', '/')} |" for temp, number, note in warnings]
+    else:
+        lines += ["No bench warned (every operating point converged from its start)."]
     (ROOT / args.out).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 1 if worst else 0

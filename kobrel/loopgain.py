@@ -396,6 +396,10 @@ def measure(network_a, network_b, folder, band, includes=(), rails=(0.0, 1.8), p
         warnings.append(f"node {worst} sits at {nodes[worst]:.4g} V at the operating point")
     if "Transient op" in log:
         warnings.append("the operating point converged only by ngspice's transient fallback")
+    # the Newton iteration did not converge from its start in some analysis: on drawn
+    # res_xhigh_po segments this fallback has ended on false solutions (design log)
+    if re.search(r"Starting (dynamic gmin|true gmin|source) stepping", log):
+        warnings.append("an operating point converged only by ngspice's gmin or source stepping")
 
     # the sources must hold the ports without moving the bias
     held = _section(log, "held")

@@ -175,3 +175,55 @@ def test_bench_without_cells(tmp_path, keep):
     assert done.returncode != 0
     assert "loopgain: error:" in done.stderr
     assert not spice.figures(done.stdout)
+
+
+# ---- The bench's operating-point start ------------------------------------------
+
+def loopgain_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("loopgain_bench", ROOT / "benches" / "loopgain.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def starts(text):
+    """The bench's .nodeset values by node, and its .option words."""
+    lines = loopgain_bench().strategy(text).splitlines()
+    options = {word for line in lines if line.startswith(".option") for word in line.split()[1:]}
+    values = {}
+    for line in lines:
+        if line.startswith(".nodeset"):
+            # one node a line, so that benches/model.py can leave out the slicer's
+            assert line.count("v(") == 1, line
+            node, value = line.split("v(", 1)[1].split(")=")
+            values[node] = value
+    return values, options
+
+
+def test_start_defines_every_node_on_the_drawn_xhigh_resistors():
+    # every node of the amplifier's and slicer's res_xhigh_po segments but the ports,
+    # which the bench reaches as xi and xo, and the bias's self-biased gates
+    text = case("drawn_cells_extracted.spice")
+    values, options = starts(text)
+    assert {"itl1=500", "nodedamping"} <= options
+    lines = spice.logical_lines(text)
+    for instance, cell in (("xamp", "kobrel_amp"), ("xslicer", "kobrel_slicer")):
+        first, end, ports = spice.subckt_span(lines, cell)
+        on_xhigh = {node.lower() for line in lines[first + 1:end] if "res_xhigh_po" in line
+                    for node in line.split()[1:3]}
+        assert on_xhigh - set(ports), cell
+        for node in on_xhigh - set(ports):
+            assert values.get(f"{instance}.{node}") == "{vdd/2}", node
+    for node in ("xi", "xo", "xbias.vn", "xbias.vp"):
+        assert values[node] == "{vdd/2}"
+    # the squaring stage starts where power-down leaves it
+    assert values["xslicer.second"] == "0"
+    assert values["xslicer.third"] == "{vdd}"
+    assert len(values) == 2 + 2 + 2 + 5 + 4 + 2
+
+
+def test_start_on_ideal_cells_sets_the_ports_only():
+    values, options = starts(case("loopgain_cells.spice"))
+    assert set(values) == {"xi", "xo"}
+    assert "nodedamping" in options

@@ -51,3 +51,31 @@ def test_cell_words():
     assert {"in", "out", "a", "b", "src"} <= words
     with pytest.raises(spice.SpiceError):
         spice.cell_words(NETLIST, "other")
+
+
+# ---- The drawn blocks as extracted (tests/cases/drawn_cells_extracted.spice) ----
+
+EXTRACTED = (Path(__file__).resolve().parent / "cases" / "drawn_cells_extracted.spice").read_text()
+# the slicer's feedback resistor XRfb: six folded 29.5 um segments from input to first
+FOLDED = {"net_2_47_53_89", "net_3_22_22_31", "net_3_97_53_89", "net_4_72_22_31",
+          "net_5_47_53_89"}
+
+
+def test_folded_feedback_resistor_has_every_inner_node():
+    # the extraction names each segment's ends in either order and puts parasitic
+    # capacitors on the inner nodes; the chain runs through all five from either end
+    assert set(spice.resistor_chain(EXTRACTED, "kobrel_slicer", "input")) == FOLDED
+    assert set(spice.resistor_chain(EXTRACTED, "kobrel_slicer", "first")) == FOLDED
+
+
+def test_amplifier_gate_resistor_has_every_inner_node():
+    # XRF, five 30 um segments from XI to XO
+    found = spice.resistor_chain(EXTRACTED, "kobrel_amp", "XI")
+    assert len(found) == len(set(found)) == 4
+    assert set(found) == set(spice.resistor_chain(EXTRACTED, "kobrel_amp", "XO"))
+
+
+def test_segmented_degeneration_resistors_stop_at_their_ends():
+    # XRhp (head2 to hyr) and XRhn (hys to VSS) are two segments each: one inner node
+    assert spice.resistor_chain(EXTRACTED, "kobrel_slicer", "head2") == ["net_37_62_13_88"]
+    assert spice.resistor_chain(EXTRACTED, "kobrel_slicer", "hys") == ["net_35_75_5_66"]
