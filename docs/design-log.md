@@ -120,3 +120,6 @@ the other blocks as their schematics.
 | 56 | The ramp bench at tt with the new gate netlist: startup_ramp 11.9 us; in the 1 ms EN-high ramp the slicer's input ran to -1.6 MV. Rerun with the old netlist, the 1.52 us of the CI run of ff20c43 at tt came from a false state: XI at 1.1 V with VDD at 0, and at 2.9 V at the end of the 1 us ramp on a 1.8 V supply. | Trapezoidal steps of up to 1 us through the 1 ms ramp: one 1.4 ns step at VDD 0.79 V took the slicer's input from 0.2 to -2.6 V, and the res_xhigh_po feedback resistor's voltage coefficients held it there (as row 44 at slow). | The 1 ms ramps take steps of up to 0.2 us, and end in the 1 us ramp's state (XI and XO 0.704 V); benches/ramp_post.py rejects a run that starts off 0 V or goes more than 0.5 V outside the rails (tests/test_ramp.py). About 40 s more a corner. | signoff sim ramp at tt, slow, fast: 3.25, 3.57, 2.45 us, outputs low |
 | 57 | The model's start-up began from the crystal's own thermal noise only (review D9), so its figures were upper bounds about 18 % long. | The circuit side's noise, F = 639 to 1,007 times 4kTRm at the model's f0 (tt and slow), drives the growing resonator too. | The start is the variance (1 + F Rm / (Rneg - Rm)) kT / Lm (kobrel.model.start_variance, derived in its docstring), with F from the same corner's .noise run at f0, which the bench now runs before the start-up figure; a missing or non-finite F, or F below 1, stops the bench. The planted caps fault still fails startup_time (9.05 ms at slow, 11.06 before). | signoff sim model --corner tt and slow at commit 221a3e4: 1.627 to 1.337 ms at tt 1.5 V (F 833, start 2.96 uV on XI, 12.7 times the crystal's alone), 1.509 to 1.235 ms at tt 1.8 V, 2.216 to 1.824 ms at slow |
 | 58 | `make check` on a clean clone with the Debian system Python 3.13 first on PATH stopped after 2 s with "externally-managed-environment" from pip (review D3). | The Makefile installed requirements.txt into whichever python3 came first on PATH. | The Makefile makes build/venv from the first python3 on PATH (BASE_PYTHON picks another), installs requirements.txt into it once and puts its bin/ first on PATH, so the benches that signoff starts as "python3 ..." run in it too; .ci/run installs python3-venv with apt where ensurepip is missing. | fresh clones of 55cfedd with an empty HOME: Debian Python 3.13.5 first on PATH, make test 41.7 s (143 passed), make demo 275 s; pyenv Python 3.12.1 first on PATH, make test 61 s, make demo 271 s (all exit 0) |
+| 59 | loopgain at tt, 1.5 V, 30 mismatch samples: sample 16 gave no figure ("Error: 6.03467e+178, 2 out of range for ^" in the segment of the slicer's feedback resistor at its first-stage end) (review D2). | Not a missing start: all five inner nodes of the folded feedback resistor were started at mid-supply and settle at 0.773 V. In every analysis of that sample the Newton iteration did not converge from the start (500 or 2,000 steps) and fell back on gmin stepping, which ended on a false solution with the slicer's input at -6.4e8 V, held by the res_xhigh_po voltage coefficient (1.1228 - 0.1228 sqrt(1 + (1.304 Efac V)^2): negative resistance beyond about 320 V on a 29.5 um segment); the step without gmin then overflowed. 50 of 700 draws fell back the same way, most onto the right answer. | The probe's start (benches/loopgain.py): `.option nodedamping`, the beta multiplier's gates vn and vp at mid-supply, and the squaring stage in its power-down state (second low, third high), beside the earlier mid-supply starts and 500 Newton steps. Damping alone left 8 fallbacks in 400 runs, with the squaring-stage start 1, with the bias gates too 0 in 800. kobrel/loopgain.py warns when an operating point needed gmin or source stepping, and make mc200 lists warned samples. Own row loop_gain_mismatch_tt; tests/test_spice.py and tests/test_loopgain.py on the extracted blocks (tests/cases/drawn_cells_extracted.spice). | signoff sim loopgain --corner tt --samples 30 --at vdd=1.5 at 1f989fe: 30 of 30, 5.517 to 6.339, sample 16 5.799, no warning; fast at 1.5 V: 30 of 30, 6.996 to 7.726; 700 draws (100 each at tt 1.5 V, fast 1.5 V and fast 1.95 V, 200 each at slow -40 and 85 C) converged directly; make mc200 at c56fe56: 400 of 400, least 3.864 |
+| 60 | Seen with the old start only: a 100-sample tt run at 1.5 V voided samples 37 and 38 ("holding port xo ... moved the operating point", 0.57 uA in the port). | The open operating point was 0.17 mV off the exact XI (reltol 1e-7 run), inside Newton's 0.7 mV tolerance; at 3.4 mS that is 0.57 uA, over the probe's 0.1 uA hold check, so the outcome hangs on the iteration's path. | Not mended: the new start voids none of 700 draws, by its path alone. Tightening the operating point's voltage tolerance, or scaling the hold check with the amplifier's gm, is still open; the hold check stays as it is. | standalone reruns of the bench's deck on signoff's sample folders (build/exp of the run, not committed) |
+| 61 | Seen: at the probe's operating point the slicer's Schmitt squaring stage (its first stage's output inside the window) has two rest states, and the iteration lands in either: CLKR high in 279 of 800 runs with the old start, 210 with the new. | The two states load XI differently: loop gain -0.28 to +0.25 % at tt, +-0.30 % at slow, 85 C (100 samples, each state forced); a standalone enable transient of the extracted slicer comes up with CLKR low at tt, slow and fast. | Not mended: a nodeset only starts the state; the probe reports the state it lands in, 0.3 % at most from the other, against a margin of 29 % at the least mismatch sample (3.864). | the same standalone reruns; the nominal loop gain at 85 C moved 0.01 % with the new start |
