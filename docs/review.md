@@ -1,7 +1,8 @@
 # Kobrel design review table
 
 The plan was reviewed before any circuit existed (findings R1 to R8), and a second
-reading of the plan added the cases S1 to S4. The review of the first circuit added C1 to C4. Each row gives the failing case, its
+reading of the plan added the cases S1 to S4. The review of the first circuit added C1 to C4, and the review of the drawn core and the
+model D1 to D10. Each row gives the failing case, its
 severity, the fix and the test or run that covers it. A row whose bench is not built yet
 names its entry in signoff/pending.
 
@@ -38,3 +39,23 @@ the others name their own command.
 | C2 | No run takes the macro through the detector threshold: the crystal started with 1,300 V on Cm under uic. | high | The crystal model starts charge-neutral: a bench fixture drives its start current through Lm in the operating point and steps to zero at 10 ps, so Cm sits at its operating-point voltage (benches/xtal16m.spice, istart); top and enable start this way. `make wakeup` (benches/wakeup.py) runs the whole macro with the logic from 41 mV peak on XI at slow and tt. | docs/wakeup.md (tt: DET at 160.1 us, RDY at 224.3 us, no runt, no CLK edge before RDY); top and enable rows in the CI run |
 | C3 | Amplitude and drive level are measured nowhere. | medium | The top bench prints the XI and XO amplitudes, the drive level Rm <i_m^2> (kobrel/drive.py, tests/test_drive.py) and the drift of XI's amplitude. | top bench figures top.xi_amp_v, top.xo_amp_v, top.drive_uw, top.xi_amp_drift_pct at every corner in the CI run of 13e3ff2 (README results): about 20 us after a start at 1.2 mA, within 0.5 % of the window before; the envelope settles over about 0.6 ms, so the settled amplitude and drive level come from the model, checked against the transistors with the crystal's Q divided by 200 (row model_amplitude, 0.8 to 11.2 %); highest drive level 94.6 uW at fast from the model, about 120 uW at the transistors' amplitude there (CI run of ff20c43, README and datasheet section 7) |
 | C4 | `make demo` on a fresh machine stopped after 12 minutes with "No module named 'numpy'". | medium | `make demo`, `make check` and every target that runs Python take the pinned packages first (build/python-packages.stamp from requirements.txt); .ci/run calls `make check`. | a clean clone with a new virtual environment that had no numpy: `make setup test PYTHON=<that python>` installed requirements.txt and ran the tests (a standalone run outside CI, not recorded in docs); `make demo` itself was not rerun on a bare Python |
+
+## 4. Review of the drawn core and the model
+
+D2, D3, D9 and D10 are the repairs that come before any new circuit; D1 (the amplitude
+regulator) and D4 to D8 (the drawing of every block, the macro's pins and LEF) are not
+built yet and name where they stand. "CI run" is the `.ci/run` named in the README's
+results section.
+
+| id | failing case | severity | fix | covered by |
+|---|---|---|---|---|
+| D1 | The amplitude is set by the rails: XO bottoms out for 14 to 22 % of each cycle, and the drive level reaches about 120 uW at fast. | high | Open: an amplitude regulator, full current at small amplitude and less as XI's amplitude grows, steering the amplifier's bias through IBAMP. Not built yet. | nothing yet: the settled amplitude and drive level stand as measured by the model and the amplitude bench (row model_amplitude; README, Model) |
+| D2 | loopgain at tt, 1.5 V, 30 mismatch samples: sample 16 voided ("6.03e178 out of range for ^" in the slicer's folded feedback resistor). | high | The probe's operating point: node damping, the beta multiplier's gates started at mid-supply and the squaring stage in its power-down state, beside the earlier starts; a warning when an operating point falls back on gmin or source stepping (design log row 59). | own row loop_gain_mismatch_tt (30 samples at tt, 1.5 V): `signoff sim signoff/kobrel.toml loopgain --corner tt --samples 30 --at vdd=1.5` at 1f989fe, 30 of 30, 5.517 to 6.339, no warning, and the CI run; tests/test_spice.py and tests/test_loopgain.py on the extracted blocks; 700 further draws converged directly; `make mc200` (docs/mc200.md, c56fe56): 400 of 400, least 3.864, none voided |
+| D3 | `make check` on a clean clone with the Debian Python 3.13 first on PATH stopped with "externally-managed-environment". | high | The Makefile makes build/venv from the first python3 on PATH and runs every Python through it, signoff's benches included; .ci/run installs python3-venv where missing (design log row 58). | fresh clones of 55cfedd with an empty HOME: Debian Python 3.13.5 first on PATH, `make test` (143 passed) and `make demo` (275 s), both exit 0; pyenv Python 3.12.1 first on PATH, `make test` and `make demo` (271 s), both exit 0; the CI run (pyenv Python 3.11 first on PATH) |
+| D4 | The drawn core takes 5,863 um^2 against 3,000. | medium | Open: route over the devices, MIMs over the resistors and bias rows, the amplifier in two rows. Not drawn yet. | signoff/pending, core_area |
+| D5 | The bias's common-centroid mirrors lie under uneven metal (MIM edge over half the K = 4 array). | medium | Open, with the redrawing of the bias. | the bias configuration and the detector and loop-gain mismatch rows as they stand |
+| D6 | The slicer's tracking resistors are drawn unlike the devices they track (+3.9 to +7.5 %); the squaring unit sits alone. | medium | Open, with the redrawing of the slicer. | the slicer configuration's rows as they stand |
+| D7 | No LEF, boundary or edge pins; labels off grid. | medium | Open, with the whole macro's drawing. | nothing yet |
+| D8 | The amplifier's source and VSS wiring is thin: amp_gm 2.450 to 2.341 mS at tt with resistance extracted. | medium | Open, with the redrawing of the amplifier. | nothing yet (capacitance stays the sign-off's extraction) |
+| D9 | The model's start-up began from the crystal's thermal noise only, about 18 % long. | low | The start is (1 + F Rm / (Rneg - Rm)) kT / Lm with the corner's own noise factor F, run before the start-up figure; F missing or below 1 stops the bench (design log row 57). | tests/test_model.py: test_start_with_the_circuit_noise_by_hand (hand-solved), test_start_variance_against_the_exact_resonator, test_start_needs_a_noise_factor; `signoff sim signoff/kobrel.toml model` at 221a3e4: 1.627 to 1.337 ms at tt, 1.5 V, 2.216 to 1.824 ms at slow; row startup_time in the CI run; the datasheet says which start it assumes |
+| D10 | `make demo` silent for 274 s; the README's tool list short; areas given twice, differently; the demo plot mistitled; DET, CLKR, CLKEN, ANAEN and BIASOK undefined. | low | make demo prints what it runs and about how long first; README section 3 lists every tool that `make check` needs and how signoff is provided; layout/kobrel_core.py prints each cell's GDS extent, the figure signoff's area_um2 reads (1,813.2, 1,534.3, 2,516.3 um^2); the plot, now docs/top_tt.png, says it starts at 1.2 mA with the first count shortened; the README defines the five signals under its block diagram. | `make demo` from the fresh clones of D3 (its first lines name the bench and its time); `make layout` |
