@@ -38,7 +38,7 @@ the others name their own command.
 | C1 | Nodes that float in power-down void runs: dcsettle at slow, 85 C stopped in the detector divider's res_xhigh_po ("out of range for ^"), and the same error voided loop-gain mismatch sample 27 at fast, 1.5 V. | high | Every power-down node gets a conducting path: the divider's top (XMtd), the follower's and replica's drains (XMpkc, XMrc) in kobrel_peakdet, the comparator's tail and hysteresis source (XMtc, XMhc) in kobrel_cmp, each a minimum NMOS on the disable line. The whole-macro benches start their operating point from ANAEN low (`.nodeset`). The loop-gain probe starts XI, XO, the slicer's input and first-stage output, and the inner nodes of the drawn resistors, at mid-supply, with 500 Newton steps (design log rows 26 and 27; a global rshunt was tried and gave a false operating point). | own rows dc_settle_hot (dcsettle at slow, 85 C: 2.24 us with every node defined, no "singular matrix" in its log; pdcurrent at slow, 85 C: 0.0027 uA, no warning) and loop_gain_mismatch_fast (30 samples at fast, 1.5 V: 30 of 30, 7.151 to 7.919, `signoff sim signoff/kobrel.toml loopgain --corner fast --samples 30 --at vdd=1.5`); mismatch at slow, 85 C: 30 of 30, 4.290 to 4.920; the CI run |
 | C2 | No run takes the macro through the detector threshold: the crystal started with 1,300 V on Cm under uic. | high | The crystal model starts charge-neutral: a bench fixture drives its start current through Lm in the operating point and steps to zero at 10 ps, so Cm sits at its operating-point voltage (benches/xtal16m.spice, istart); top and enable start this way. `make wakeup` (benches/wakeup.py) runs the whole macro with the logic from 41 mV peak on XI at slow and tt. | docs/wakeup.md (tt: DET at 160.1 us, RDY at 224.3 us, no runt, no CLK edge before RDY); top and enable rows in the CI run |
 | C3 | Amplitude and drive level are measured nowhere. | medium | The top bench prints the XI and XO amplitudes, the drive level Rm <i_m^2> (kobrel/drive.py, tests/test_drive.py) and the drift of XI's amplitude. | top bench figures top.xi_amp_v, top.xo_amp_v, top.drive_uw, top.xi_amp_drift_pct at every corner in the CI run of 13e3ff2 (README results): about 20 us after a start at 1.2 mA, within 0.5 % of the window before; the envelope settles over about 0.6 ms, so the settled amplitude and drive level come from the model, checked against the transistors with the crystal's Q divided by 200 (row model_amplitude, 0.8 to 11.2 %); highest drive level 94.6 uW at fast from the model, about 120 uW at the transistors' amplitude there (CI run of ff20c43, README and datasheet section 7) |
-| C4 | `make demo` on a fresh machine stopped after 12 minutes with "No module named 'numpy'". | medium | `make demo`, `make check` and every target that runs Python take the pinned packages first (build/python-packages.stamp from requirements.txt); .ci/run calls `make check`. | a clean clone with a new virtual environment that had no numpy: `make setup test PYTHON=<that python>` installed requirements.txt and ran the tests (a standalone run outside CI, not recorded in docs); `make demo` itself was not rerun on a bare Python |
+| C4 | `make demo` on a fresh machine stopped after 12 minutes with "No module named 'numpy'". | medium | `make demo`, `make check` and every target that runs Python take the pinned packages first (build/python-packages.stamp from requirements.txt); .ci/run calls `make check`. | a clean clone with a new virtual environment that had no numpy: `make setup test PYTHON=<that python>` installed requirements.txt and ran the tests (a standalone run outside CI, not recorded in docs); `make demo` itself was not rerun on a bare Python then; since D3 every Python runs in build/venv, and `make demo` and `make test` ran from fresh clones with two Pythons (row D3) |
 
 ## 4. Review of the drawn core and the model
 
