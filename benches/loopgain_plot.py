@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 """Plot the loop-gain rows of one `signoff run signoff/kobrel.toml` from its
 values.csv (build/signoff/kobrel/spec/values.csv): loop_gain at each corner and
-temperature, loop_gain_mismatch and loop_gain_mismatch_fast per sample, against
+temperature, loop_gain_mismatch and its _fast and _tt rows per sample, against
 the specification's 3.
 
   python3 benches/loopgain_plot.py VALUES_CSV OUT_PNG
@@ -17,7 +17,7 @@ from pathlib import Path
 
 LIMIT = 3.0
 ROWS = {"loop_gain": "corners", "loop_gain_mismatch": "mismatch",
-        "loop_gain_mismatch_fast": "mismatch"}
+        "loop_gain_mismatch_fast": "mismatch", "loop_gain_mismatch_tt": "mismatch"}
 
 
 def fail(message):
@@ -62,8 +62,8 @@ def main():
             cold = temp is not None and int(temp.group(1)) < 0
             ax.plot(x - 0.15, value, "v" if cold else "^", color="tab:blue" if cold else "tab:red",
                     ms=7)
-        samples = found.get(("loop_gain_mismatch", corner), []) + \
-            found.get(("loop_gain_mismatch_fast", corner), [])
+        samples = [sample for row, kind in ROWS.items() if kind == "mismatch"
+                   for sample in found.get((row, corner), [])]
         if samples:
             values = [v for _, v in samples]
             offsets = [x + 0.15 + 0.12 * ((n * 0.618) % 1 - 0.5) for n in range(len(values))]

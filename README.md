@@ -47,11 +47,11 @@ and RDY (high while CLK is released). Inside the macro:
 The table below gives each measured row at the typical (tt, 1.8 V, 27 C), slow (ss, 1.5 V,
 -40 C, res and cap high) and fast (ff, 1.95 V, 85 C, res and cap low) corners. A range
 spans the temperatures, parameters or mismatch samples that the row runs at that corner.
-Every figure comes from one run, the `.ci/run` of commit ff20c43 on a clean clone with an
-empty HOME (2026-12-26, 47 min 4 s, exit 0): SIGNOFF PASS on signoff/kobrel.toml,
-every row met (36 of 36), with its three planted faults caught, and SIGNOFF PASS on
-signoff/kobrel_amp.toml, kobrel_bias.toml and kobrel_slicer.toml. The items still open
-stand in signoff/pending: the core area, CI time and an RDY pulse found outside CI (below).
+Every figure comes from one run, the `.ci/run` of commit 07465d0 on a clean clone with an
+empty HOME on an otherwise idle 8-core machine (2026-12-26, 22 min 4 s, exit 0): SIGNOFF
+PASS on signoff/kobrel.toml, every row met (37 of 37), with its three planted faults
+caught, and SIGNOFF PASS on signoff/kobrel_amp.toml, kobrel_bias.toml and
+kobrel_slicer.toml. The one item still open stands in signoff/pending: the core area.
 The amplifier, the bias and the slicer are simulated as their
 extracted layouts (capacitance only, from `make layout`); the detector, comparator,
 capacitors, clock gate and logic as their schematics, so signoff labels a row "schematic"
@@ -62,30 +62,30 @@ model_amplitude at each corner's own supply.
 
 | row | limit | unit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|---|
-| loop_gain | >= 3 |  | 5.757 to 6.058 | 4.553 to 4.734 | 7.368 to 7.822 | schematic |
+| loop_gain | >= 3 |  | 5.756 to 6.058 | 4.554 to 4.734 | 7.368 to 7.822 | schematic |
 | loop_gain_mismatch | >= 3 |  | - | 4.27 to 5.21 | - | schematic |
 | dc_settle | <= 10 | us | 3.549 | 3.678 | 2.842 | schematic |
 | duty_cycle | >= 45, <= 55 | % | 50.77 | 52.01 | 50.65 | schematic |
 | runt_transistor | <= 0 |  | 0 | 0 | 0 | schematic |
 | runt_gate | <= 0 |  | 0 | 0 | 0 | schematic |
 | runt_logic | <= 0 |  | 0 | - | - | configured |
-| pd_current | <= 1 | uA | 0.01529 | 0.002722 | 0.1011 | schematic |
+| pd_current | <= 1 | uA | 0.01534 | 0.002745 | 0.1014 | schematic |
 | run_current | <= 400 | uA | 296 | - | - | schematic |
-| startup_time | <= 5 | ms | 1.627 | 2.216 | 1.253 | schematic |
-| model_rneg | <= 5 | % | 0.482 | 1.107 | 0.2118 | schematic |
-| startup_ramp | <= 10 | us | 1.52 | 3.56 | 2.46 | schematic |
+| startup_time | <= 5 | ms | 1.337 | 1.824 | 1.026 | schematic |
+| model_rneg | <= 5 | % | 0.482 | 1.107 | 0.2138 | schematic |
+| startup_ramp | <= 10 | us | 3.25 | 3.57 | 2.45 | schematic |
 | stability_margin | >= 45 | deg | 87.17 | 68.23 | 91.74 | schematic |
 | bias_loop | <= 0.9 |  | 0.5093 | 0.4999 | 0.5215 | schematic |
 | logic_bench | <= 0 |  | 0 | - | - | configured |
 | logic_reset | <= 0 |  | 0 | - | - | configured |
 | flow_violations | <= 0 |  | 0 | - | - | configured |
-| flow_setup_slack | >= 0 | ns | 3.819 | - | - | configured |
-| flow_hold_slack | >= 0 | ns | 0.0834 | - | - | configured |
+| flow_setup_slack | >= 0 | ns | 4.276 | - | - | configured |
+| flow_hold_slack | >= 0 | ns | 0.0853 | - | - | configured |
 | supply_pulling | <= 2 | ppm | 0.08408 | 0.06188 | 0.05245 | schematic |
 | enable_pulse_runts | <= 0 |  | 0 | 0 | 0 | schematic |
 | enable_pulse_early | <= 0 |  | 0 | 0 | 0 | schematic |
 | enable_pulse_restart | >= 1 |  | 1 | 1 | 1 | schematic |
-| model_amplitude | <= 15 | % | 1.419 | 4.543 | 11.17 | schematic |
+| model_amplitude | <= 15 | % | 1.523 | 4.523 | 11.28 | schematic |
 | detector_rest | <= 0 |  | 0 | 0 | 0 | schematic |
 | detector_rest_mismatch | <= 0 |  | - | 0 | - | schematic |
 | detector_threshold | >= 120, <= 180 | mV | 145.5 | 141.4 | 148.4 | schematic |
@@ -99,6 +99,7 @@ model_amplitude at each corner's own supply.
 | ramp_outputs_low | <= 0 |  | 0 | 0 | 0 | schematic |
 | dc_settle_hot | <= 10 | us | - | 3.561 | - | schematic |
 | loop_gain_mismatch_fast | >= 3 |  | - | - | 6.996 to 7.726 | schematic |
+| loop_gain_mismatch_tt | >= 3 |  | 5.517 to 6.339 | - | - | schematic |
 
 The rows from enable_pulse_runts down are
 the design's own, from signoff/kobrel.toml (model_amplitude among them). The same run measured loop-gain frequency
@@ -131,28 +132,36 @@ thermal noise plus the circuit's own, referred to the motional arm: the variance
 settled amplitude from the describing function on the XI-XO orbit, the drive level and a
 phase-noise estimate. Its references on transistors at the same corner are the
 return-ratio probe (row model_rneg) and the same network run to a settled amplitude with
-the crystal's Q divided by 200 (row model_amplitude). Figures of the same CI run:
+the crystal's Q divided by 200 (row model_amplitude), run at each corner's own supply
+only. Figures of the same CI run:
 
 | figure | tt 1.8 V | tt 1.5 V | slow 1.5 V | fast 1.95 V | fast 1.5 V |
 |---|---|---|---|---|---|
-| start-up from a noise-level start (ms; row startup_time at 1.5 V, <= 5) | 1.509 | 1.627 | 2.216 | 1.160 | 1.253 |
-| -Re(Zc), model / probe (ohm) | 531.6 / 534.2 | 497.5 / 500.9 | 391.0 / 395.4 | 667.2 / 668.6 | 621.0 / 622.8 |
-| model_rneg: error (%, <= 5) | 0.48 | 0.67 | 1.11 | 0.21 | 0.29 |
-| settled XI, model / transistors (V peak) | 0.583 / 0.592 | 0.554 / 0.549 | 0.458 / 0.438 | 0.673 / 0.757 | 0.615 / 0.642 |
-| model_amplitude: difference (%, <= 15) | 1.4 | 0.8 | 4.5 | 11.2 | 4.2 |
-| drive level, model (uW) | 82.5 | 74.4 | 58.9 | 94.6 | 79.1 |
-| detector threshold, model bench (mV peak) | 145.6 | 144.1 | 141.6 | 148.6 | 146.4 |
+| start-up from a noise-level start (ms; row startup_time at 1.5 V, <= 5) | 1.235 | 1.337 | 1.824 | 0.945 | 1.026 |
+| noise factor F at f0 (times 4kTRm), which sets the start | 1,007 | 833 | 639 | 1,463 | 1,160 |
+| start on XI (uV peak; the crystal's thermal noise alone) | 3.12 (0.23) | 2.96 (0.23) | 2.49 (0.19) | 3.78 (0.27) | 3.54 (0.27) |
+| -Re(Zc), model / probe (ohm) | 531.6 / 534.2 | 497.5 / 500.9 | 391.0 / 395.4 | 667.2 / 668.6 | 621.0 / 622.7 |
+| model_rneg: error (%, <= 5) | 0.48 | 0.67 | 1.11 | 0.21 | 0.28 |
+| settled XI, model / transistors (V peak) | 0.583 / 0.592 | 0.553 / - | 0.457 / 0.438 | 0.672 / 0.757 | 0.615 / - |
+| model_amplitude: difference (%, <= 15) | 1.5 | - | 4.5 | 11.3 | - |
+| drive level, model (uW) | 82.4 | 74.2 | 58.9 | 94.3 | 79.0 |
+| detector threshold, model bench (mV peak) | 145.6 | - | 141.6 | 148.6 | 146.4 |
 | phase noise at 1 kHz, estimate (dBc/Hz) | -135.7 | -136.0 | -137.3 | -133.9 | -134.1 |
 
-The highest drive level is 94.6 uW at fast (model); the transistors' amplitude there is
-12.6 % higher, about 120 uW. Crystals of this size are commonly rated 100 to 200 uW. The
+The start-up figures are about 18 % shorter than those of the CI run of ff20c43 (1.627,
+2.216 and 1.253 ms at 1.5 V), which started from the crystal's thermal noise alone (design
+log row 57).
+
+The highest drive level is 94.3 uW at fast (model); the transistors' amplitude there is
+12.7 % higher, about 120 uW. Crystals of this size are commonly rated 100 to 200 uW. The
 phase noise is an estimate from .noise in Leeson's form (datasheet, section 8); the kit's
 res_xhigh_po makes no noise in ngspice, so the bench gives each a thermal-noise stand-in.
 
 The planted fault tests/faults/caps_unit_density.patch writes every MIM unit 25 x 50 um,
 as if sized for 1 fF/um2: on a scratch configuration with the model bench alone, its
-start-up time went from 1.26 to 2.24 ms to 3.69 to 11.06 ms at 1.5 V, failing
-startup_time, and the CI run's faults check catches it.
+start-up time went from 1.26 to 2.24 ms to 3.69 to 11.06 ms at 1.5 V with the crystal-only
+start, and to 9.05 ms at slow with the circuit noise in the start (a single run outside
+CI), failing startup_time; the CI run's faults check catches it.
 
 ### Amplitude in the top bench
 
@@ -201,7 +210,9 @@ edge, when RDY fell at once with EN) is gone (design log rows 53 and 55).
 ### Mismatch, crossings, layout
 
 docs/mc200.md records the loop gain over 200 mismatch samples at slow, 1.5 V, at -40 and
-85 C: all 400 samples gave a figure, the least 3.864. docs/crossings.md records each
+85 C (`make mc200` of commit 1f989fe, the probe's new start): all 400 samples gave a
+figure with no operating point falling back on gmin stepping, the least 3.864 (-40 C) and
+3.990 (85 C). docs/crossings.md records each
 block's shortest bench at ten crossings of the ranges: 70 runs, every row met, none voided
 by the simulator. The drawn amplifier, bias and slicer are pictured below, from the
 script's GDS; they take 1,813, 1,534 and 2,516 um^2 (each GDS cell's extent, implants
@@ -258,34 +269,30 @@ over corners from the last `make signoff`.
 ## 4. Benches
 
 Each bench prints its figures as `name = number`. The times are wall-clock seconds of one
-run at tt in the CI run named above (from its run folders), where the runs shared the eight
-cores. signoff's spec stage took 2,297 s and its faults stage 445 s of that run's 47.1 min;
-the benches' runs summed to about 17,300 s (enable 7,518 s in six runs, detector 3,466 s in
-33, top 2,037 s in three, model 2,007 s in six), and CI's 30-minute aim is not met
-(signoff/pending, ci_time; design log, section 8). In that run the model bench still held
-the amplitude reference; the two rows marked * are single runs at tt outside CI after the
-split (design log row 54). The `.ci/run` of the final commit d3e751d passed (exit 0, SIGNOFF
-PASS on all four configurations, every figure as above, faults stage 220 s against 445 s),
-but took 82 min 51 s because an earlier `.ci/run` that had not been fully stopped shared the
-machine with it for its whole length, so its time measures nothing.
+run at tt in the CI run named above, from the file times of its run folder, where the runs
+shared the eight cores. signoff's spec stage took 1,107 s and its faults stage 141 s of
+that run's 22 min 4 s. Earlier clean-clone runs took 42 to 47 minutes (commits 13e3ff2 to
+ff20c43; in 13e3ff2's run up to three other ngspice runs shared the machine, design log
+row 45); the enable bench's run at tt took 1,290 s in ff20c43's run against 509 s in this
+one, on the same deck (design log row 62).
 
 | bench | what it runs | one run at tt |
 |---|---|---|
-| loopgain | return-ratio probe on the amplifier and feedback networks (kobrel/loopgain.py) | 3 s |
-| stability | phase margins of the amplifier's and slicer's self-bias loops, return ratio of the beta multiplier (kobrel/stability.py) | 9 s |
+| loopgain | return-ratio probe on the amplifier and feedback networks (kobrel/loopgain.py) | 2 s |
+| stability | phase margins of the amplifier's and slicer's self-bias loops, return ratio of the beta multiplier (kobrel/stability.py) | 7 s |
 | pulling | zero-phase frequency from the probe at 1.5 and 1.95 V | 3 s |
-| dcsettle | EN edge from power-down, crystal at rest, 40 us | 69 s |
-| ramp | supply ramps of 1 us and 1 ms, EN high and low, crystal at rest as C0, logic as its gate netlist, gear integration | 129 s |
-| top | whole macro with the crystal: qualify (first count shortened), run, EN low, EN high again, 32 us, logic in d_cosim | 683 s |
-| gate | clock gate with CLKEN edges every 0.5 ns through the CLKR cycle | 93 s |
-| pdcurrent | power-down current over 20 us, logic as its gate netlist, 85 C | 41 s |
-| detector | real bias, amplifier, peak detector and comparator on a 16 MHz drive swept at 8 and 16 mV/us, extrapolated to zero rate | 94 s |
-| slicer | slicer duty and swing at 75 and 800 mV peak | 278 s |
-| enable | whole macro with the crystal, EN low for 130 or 205 ns just after the qualifying edge (first count shortened), then the whole new count, 84 us | 1,290 s |
-| model | the model fed by block simulations: y-parameters at 1 MHz, DC characteristic, detector threshold; the return-ratio probe as reference; .noise with poly-resistor noise stand-ins (benches/model.py model) | 133 s * |
-| amplitude | the model's settled amplitude against the same network on transistors with a Q / 200 crystal, 20 us (benches/model.py amplitude) | 196 s * |
-| logic | Icarus: self-checking bench of kobrel_ctrl around a behavioural analog, clock gate and sequencer, and a reset test (benches/logic.py); no corners | 8 s |
-| flow | the kit's stock OpenROAD flow for kobrel_ctrl on sky130hd, slow and fast corners with a 5 % derate (flow/run.py); no corners | 109 s |
+| dcsettle | EN edge from power-down, crystal at rest, 40 us | 31 s |
+| ramp | supply ramps of 1 us and 1 ms (steps of up to 0.2 us), EN high and low, crystal at rest as C0, logic as its gate netlist, gear integration | 167 s |
+| top | whole macro with the crystal: qualify (first count shortened), run, EN low, EN high again, 32 us, logic in d_cosim | 296 s |
+| gate | clock gate with CLKEN edges every 0.5 ns through the CLKR cycle | 60 s |
+| pdcurrent | power-down current over 20 us, logic as its gate netlist, 85 C | 27 s |
+| detector | real bias, amplifier, peak detector and comparator on a 16 MHz drive swept at 8 and 16 mV/us, extrapolated to zero rate | 52 s |
+| slicer | slicer duty and swing at 75 and 800 mV peak | 178 s |
+| enable | whole macro with the crystal, EN low for 130 or 205 ns just after the qualifying edge (first count shortened), then the whole new count, 84 us | 509 s |
+| model | the model fed by block simulations: y-parameters at 1 MHz, DC characteristic, detector threshold; the return-ratio probe as reference; .noise with poly-resistor noise stand-ins (benches/model.py model) | 99 s |
+| amplitude | the model's settled amplitude against the same network on transistors with a Q / 200 crystal, 20 us (benches/model.py amplitude) | 133 s |
+| logic | Icarus: self-checking bench of kobrel_ctrl around a behavioural analog, clock gate and sequencer, and a reset test (benches/logic.py); no corners | 4 s |
+| flow | the kit's stock OpenROAD flow for kobrel_ctrl on sky130hd, slow and fast corners with a 5 % derate (flow/run.py); no corners | 72 s |
 
 The drawn blocks have their own configurations, each with DRC in Magic and KLayout, LVS in
 netgen and rows on the extracted block at tt, slow and fast: signoff/kobrel_amp.toml

@@ -1,6 +1,7 @@
 # Kobrel datasheet: 16 MHz Pierce crystal oscillator macro for SKY130
 
-Second edition, with the model. Every figure names the run that made it and where it comes
+Third edition: RDY from a flop on CLKR, the model started from the circuit noise too, the
+loop-gain probe's new start and its mismatch row at tt. Every figure names the run that made it and where it comes
 from: "model" for the Python model (kobrel/model.py) fed by block simulations at the same
 corner, "extracted" where the amplifier, bias and slicer are simulated from their drawn
 layouts, "schematic" for the blocks that are not drawn (detector, comparator, capacitors,
@@ -48,18 +49,18 @@ of the temperature range at every corner, and the start-up time at 1.5 V.
 
 ## 5. Electrical characteristics
 
-From the `.ci/run` of commit ff20c43 (clean clone, empty HOME, 2026-12-26, signoff/kobrel.toml; the README's table comes from the same run),
+From the `.ci/run` of commit 07465d0 (clean clone, empty HOME, 2026-12-26, 22 min 4 s, signoff/kobrel.toml; the README's table comes from the same run),
 amplifier, bias and slicer extracted, the other blocks schematic, logic as RTL in d_cosim
 or as its gate netlist (ramp, pdcurrent). A range spans temperatures, parameters or
 mismatch samples.
 
 | characteristic | limit | tt | slow | fast |
 |---|---|---|---|---|
-| loop gain (y-parameter return ratio), 1.5 V, -40 and 85 C | >= 3 | 5.757 to 6.058 | 4.553 to 4.734 | 7.368 to 7.822 |
-| loop gain, 30 mismatch samples, 1.5 V | >= 3 | - | 4.27 to 5.21 | 6.996 to 7.726 |
+| loop gain (y-parameter return ratio), 1.5 V, -40 and 85 C | >= 3 | 5.756 to 6.058 | 4.554 to 4.734 | 7.368 to 7.822 |
+| loop gain, 30 mismatch samples, 1.5 V | >= 3 | 5.517 to 6.339 | 4.27 to 5.21 | 6.996 to 7.726 |
 | -Re(Zc) / Rm at f0 | - | 6.1 to 6.3 | 4.8 to 4.9 | 7.8 to 8.1 |
 | -Re(Zc) at f0, model against the probe (model_rneg) | <= 5 % | 0.48 % | 1.11 % | 0.21 % |
-| settled XI amplitude, model against transistors (model_amplitude) | <= 15 % | 1.42 % | 4.54 % | 11.17 % |
+| settled XI amplitude, model against transistors (model_amplitude) | <= 15 % | 1.52 % | 4.52 % | 11.28 % |
 | frequency error of the zero-phase point | - | +2.7 to +2.8 ppm | -10.2 to -10.0 ppm | +16.8 to +16.9 ppm |
 | supply pulling, 1.5 to 1.95 V | <= 2 ppm | 0.084 ppm | 0.062 ppm | 0.052 ppm |
 | duty cycle at CLK | 45 to 55 % | 50.77 % | 52.01 % | 50.65 % |
@@ -86,16 +87,16 @@ The plot is drawn by `make plots` (benches/loopgain_plot.py) from the same run's
 
 | characteristic | limit | tt | slow | fast | source, run |
 |---|---|---|---|---|---|
-| start-up, EN to qualified clock from a noise-level start (the crystal's thermal noise plus the circuit's, (1 + F Rm / (Rneg - Rm)) kT / Lm; text below), 1.5 V | <= 5 ms | 1.627 ms | 2.216 ms | 1.253 ms | model, CI run of ff20c43 |
-| the same at the corner's own supply (1.8, 1.5, 1.95 V) | - | 1.509 ms | 2.216 ms | 1.160 ms | model, same run |
+| start-up, EN to qualified clock from a noise-level start (the crystal's thermal noise plus the circuit's, (1 + F Rm / (Rneg - Rm)) kT / Lm; text below), 1.5 V | <= 5 ms | 1.337 ms | 1.824 ms | 1.026 ms | model, CI run of 07465d0 |
+| the same at the corner's own supply (1.8, 1.5, 1.95 V) | - | 1.235 ms | 1.824 ms | 0.945 ms | model, same run |
 | DC settle from the EN edge, crystal at rest | <= 10 us | 3.55 us | 3.68 us | 2.84 us | extracted, same run |
 | DC settle, slow corner at 85 C | <= 10 us | - | 3.56 us | - | same |
-| self-biased blocks settled after a 1 us or 1 ms supply ramp, EN high | <= 10 us | 3.25 us | 3.57 us | 2.45 us | logic as its gate netlist, `signoff sim signoff/kobrel.toml ramp --corner C` at fc7889b (the CI run's 1.52 us at tt came from a false operating point, XI at 1.1 V with VDD at 0) |
+| self-biased blocks settled after a 1 us or 1 ms supply ramp, EN high | <= 10 us | 3.25 us | 3.57 us | 2.45 us | logic as its gate netlist, same run (the 1.52 us at tt of the CI run of ff20c43 came from a false operating point, XI at 1.1 V with VDD at 0; design log row 56) |
 | EN to RDY from a 41 / 39 mV start, whole count | - | 224.9 us | 313.1 us | not run | transistors, make wakeup (docs/wakeup.md) |
 | the same, model from the same start | - | 224.4 us | 332.5 us | - | model, make model-wakeup (docs/model_wakeup.md) |
 | EN to DET from the same start | - | 160.7 us | 248.9 us | not run | transistors, make wakeup |
 | CLKR cycles from DET to RDY | 1,024 plus synchronisers | 1,028 | 1,028 | not run | same |
-| cycles to requalify after an EN-low pulse | 1,024 plus synchronisers | 1,030 | 1,030 | 1,030 | enable bench, CI run of ff20c43 |
+| cycles to requalify after an EN-low pulse | 1,024 plus synchronisers | 1,030 | 1,030 | 1,030 | enable bench, CI run of 07465d0 |
 | EN falling to RDY falling, RDY high (1.5 V): 1 to 2 CLKR periods | - | 64.9 to 126.2 ns | 66.7 to 127.7 ns | not run | transistors, logic as its gate netlist, make en-fall-gates (docs/en_fall_gates.md) |
 | shortest RDY high pulse (1.5 V): one CLKR period at the flop | - | 62.16 ns | 62.23 ns | not run | same |
 
@@ -147,20 +148,20 @@ former RDY, gated by EN at once, gave a 1 ns pulse there; design log row 53).
 Settled amplitude on XI from the model (describing function of the amplifier's DC
 characteristic on its XI-XO orbit) against the transistors (the same network with the
 crystal's Q divided by 200 at the same Rm, C0 and load frequency, run to a settled
-envelope), and the drive level from the model (Rm Im^2 / 2), CI run of ff20c43:
+envelope, at each corner's own supply only), and the drive level from the model (Rm Im^2 / 2), CI run of 07465d0:
 
 | corner, supply | XI, model (V peak) | XI, transistors (V peak) | difference | drive level, model (uW) |
 |---|---|---|---|---|
-| tt, 1.8 V | 0.583 | 0.592 | 1.4 % | 82.5 |
-| tt, 1.5 V | 0.554 | 0.549 | 0.8 % | 74.4 |
-| slow, 1.5 V | 0.458 | 0.438 | 4.5 % | 58.9 |
-| fast, 1.95 V | 0.673 | 0.757 | 11.2 % | 94.6 |
-| fast, 1.5 V | 0.615 | 0.642 | 4.2 % | 79.1 |
+| tt, 1.8 V | 0.583 | 0.592 | 1.5 % | 82.4 |
+| tt, 1.5 V | 0.553 | not run | - | 74.2 |
+| slow, 1.5 V | 0.457 | 0.438 | 4.5 % | 58.9 |
+| fast, 1.95 V | 0.672 | 0.757 | 11.3 % | 94.3 |
+| fast, 1.5 V | 0.615 | not run | - | 79.0 |
 
 Row model_amplitude bounds the difference at 15 % (signoff/kobrel.toml states why). The
 model reads the fast corner at 1.95 V 11 % low: there the drain swings furthest below
 ground, where the quasi-static characteristic is least exact. The highest drive level is
-94.6 uW at fast from the model; the transistors' amplitude there is 12.6 % higher, which
+94.3 uW at fast from the model; the transistors' amplitude there is 12.7 % higher, which
 would make it about 120 uW. Crystals of this size are commonly rated 100 to 200 uW. The
 steady amplitude stays above the detector threshold plus 10 % hysteresis at every corner
 (model.amplitude_below_threshold 0; design review R6).
@@ -178,7 +179,7 @@ drive level, flicker noise left out. The kit's res_xhigh_po makes no noise in ng
 .noise (a lone one read 1.8 nV/rtHz against its 130 nV/rtHz of 4kTR); the model bench
 checks each kind of poly resistor at the corner and gives the 14 noiseless instances a
 thermal-noise stand-in of their value (design log row 51). The same F sets the start of
-the start-up's growth (section 6). CI run of ff20c43:
+the start-up's growth (section 6). CI run of 07465d0:
 
 | corner, supply | noise factor F | L(1 kHz), estimate (dBc/Hz) |
 |---|---|---|
@@ -195,8 +196,9 @@ lower F; it is not built.
 
 ## 9. Mismatch yield
 
-`make mc200` (docs/mc200.md): loop gain at slow, 1.5 V, 200 samples at each of -40 and
-85 C: 400 of 400 at least 3, least 3.864, mean 4.741 and 4.555. The 30-sample rows of
+`make mc200` (docs/mc200.md, commit 1f989fe): loop gain at slow, 1.5 V, 200 samples at
+each of -40 and 85 C: 400 of 400 at least 3, none voided, least 3.864 and 3.990, mean 4.741
+and 4.557. The 30-sample rows of
 section 5 hold at every sample. Crossings (docs/crossings.md): each block's shortest bench
 at ten crossings of process, supply, temperature and passives, 70 runs, every row met.
 
@@ -210,14 +212,14 @@ period), each falling on the CLKR edge after the first EN-low sample (266) or at
 clear (6).
 The kit's stock OpenROAD flow on sky130hd (flow/run.py, slow ss_100C_1v60 and fast
 ff_n40C_1v95, 5 % derate): 0 violations, setup slack 4.276 ns, hold slack 0.085 ns
-(`signoff sim signoff/kobrel.toml flow` at fa16dc3). Its gate netlist on the transistor
+(`signoff sim signoff/kobrel.toml flow` at fa16dc3, and the CI run of 07465d0). Its gate netlist on the transistor
 macro: section 6.
 
 ## 11. Layout
 
 The amplifier, bias and slicer are drawn by layout/kobrel_core.py: 1,813, 1,534 and
 2,516 um^2, 5,863 um^2 in all, each clean in Magic's and KLayout's DRC and matched by
-netgen (CI run of ff20c43). The detector, comparator, capacitor arrays, clock gate and logic
+netgen (CI run of 07465d0). The detector, comparator, capacitor arrays, clock gate and logic
 are not drawn.
 
 ![Layout](layout.png)
@@ -228,4 +230,3 @@ are not drawn.
 - The phase noise is an estimate in Leeson's form on a .noise figure, without flicker noise;
   ngspice has no periodic noise analysis.
 - The detector, comparator, capacitor arrays, clock gate and logic are not drawn.
-- CI took 47 minutes (the `.ci/run` of ff20c43) against its 30-minute aim (signoff/pending, ci_time).

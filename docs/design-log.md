@@ -123,3 +123,4 @@ the other blocks as their schematics.
 | 59 | loopgain at tt, 1.5 V, 30 mismatch samples: sample 16 gave no figure ("Error: 6.03467e+178, 2 out of range for ^" in the segment of the slicer's feedback resistor at its first-stage end) (review D2). | Not a missing start: all five inner nodes of the folded feedback resistor were started at mid-supply and settle at 0.773 V. In every analysis of that sample the Newton iteration did not converge from the start (500 or 2,000 steps) and fell back on gmin stepping, which ended on a false solution with the slicer's input at -6.4e8 V, held by the res_xhigh_po voltage coefficient (1.1228 - 0.1228 sqrt(1 + (1.304 Efac V)^2): negative resistance beyond about 320 V on a 29.5 um segment); the step without gmin then overflowed. 50 of 700 draws fell back the same way, most onto the right answer. | The probe's start (benches/loopgain.py): `.option nodedamping`, the beta multiplier's gates vn and vp at mid-supply, and the squaring stage in its power-down state (second low, third high), beside the earlier mid-supply starts and 500 Newton steps. Damping alone left 8 fallbacks in 400 runs, with the squaring-stage start 1, with the bias gates too 0 in 800. kobrel/loopgain.py warns when an operating point needed gmin or source stepping, and make mc200 lists warned samples. Own row loop_gain_mismatch_tt; tests/test_spice.py and tests/test_loopgain.py on the extracted blocks (tests/cases/drawn_cells_extracted.spice). | signoff sim loopgain --corner tt --samples 30 --at vdd=1.5 at 1f989fe: 30 of 30, 5.517 to 6.339, sample 16 5.799, no warning; fast at 1.5 V: 30 of 30, 6.996 to 7.726; 700 draws (100 each at tt 1.5 V, fast 1.5 V and fast 1.95 V, 200 each at slow -40 and 85 C) converged directly; make mc200 at c56fe56: 400 of 400, least 3.864 |
 | 60 | Seen with the old start only: a 100-sample tt run at 1.5 V voided samples 37 and 38 ("holding port xo ... moved the operating point", 0.57 uA in the port). | The open operating point was 0.17 mV off the exact XI (reltol 1e-7 run), inside Newton's 0.7 mV tolerance; at 3.4 mS that is 0.57 uA, over the probe's 0.1 uA hold check, so the outcome hangs on the iteration's path. | Not mended: the new start voids none of 700 draws, by its path alone. Tightening the operating point's voltage tolerance, or scaling the hold check with the amplifier's gm, is still open; the hold check stays as it is. | standalone reruns of the bench's deck on signoff's sample folders (build/exp of the run, not committed) |
 | 61 | Seen: at the probe's operating point the slicer's Schmitt squaring stage (its first stage's output inside the window) has two rest states, and the iteration lands in either: CLKR high in 279 of 800 runs with the old start, 210 with the new. | The two states load XI differently: loop gain -0.28 to +0.25 % at tt, +-0.30 % at slow, 85 C (100 samples, each state forced); a standalone enable transient of the extracted slicer comes up with CLKR low at tt, slow and fast. | Not mended: a nodeset only starts the state; the probe reports the state it lands in, 0.3 % at most from the other, against a margin of 29 % at the least mismatch sample (3.864). | the same standalone reruns; the nominal loop gain at 85 C moved 0.01 % with the new start |
+| 62 | CI's time (rows 37 to 45 and 54): the clean-clone runs of 13e3ff2 to ff20c43 took 42 to 47 minutes against the 30-minute aim. | Those runs shared the machine: up to three other ngspice runs in 13e3ff2's run (row 45), and an earlier run that had not stopped in d3e751d's. The same enable deck's run at tt took 1,290 s in ff20c43's run against 509 s on an idle machine. | None needed in the design: the .ci/run was timed on a clean clone with an empty HOME and no other process on the 8 cores (checked before it started); ci_time leaves signoff/pending. The spec stage now holds the ramp bench's finer steps (row 56) and the tt mismatch row (row 59). | .ci/run of 07465d0: exit 0, 22 min 4 s (1,324 s), spec stage 1,107 s, faults 141 s, SIGNOFF PASS on all four configurations |
