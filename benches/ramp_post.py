@@ -89,7 +89,7 @@ def main():
             check_physical(name, t, {"clk": clk, "rdy": rdy} | dict(zip(NODES, waves)), final)
             high += outputs_high(clk, rdy, vdd)
             if enabled:
-                # the simulator's steps after a slow ramp are up to 1 us long
+                # the simulator's steps after a slow ramp are up to 0.2 us long
                 grid = np.append(np.arange(start, t[-1], GRID), t[-1])
                 nodes = {node: np.interp(grid, t, wave) for node, wave in zip(NODES, waves)}
                 settles[name] = settle.worst(grid, nodes, start)
