@@ -90,7 +90,7 @@ FAR = 1.0  # s: a fall mechanism put beyond the run
 NEVER_NS = 1e6  # ns: the RDY-timed fall put beyond the run
 MAX_JOBS = 3
 CELLS_KEPT = ("kobrel_bias", "kobrel_amp", "kobrel_caps", "kobrel_slicer",
-              "kobrel_peakdet", "kobrel_cmp", "kobrel_clkgate")
+              "kobrel_peakdet", "kobrel_cmp", "kobrel_aac", "kobrel_clkgate")
 
 # name: (kind, value, what). kind "rdy": EN falls value ns after RDY rises
 # (the reference; needs no other run). The other kinds: EN falls value ns after

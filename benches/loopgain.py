@@ -23,12 +23,13 @@ AMPLIFIER = """\
 * supply, every enable high
 Vsupply vdd 0 {vdd}
 
-* bias, amplifier, loads on XI
+* bias, amplifier, loads on XI, the amplitude regulator (at rest at the operating point)
 Xbias    vdd 0 vdd ibamp ibdet ibcmp biasok kobrel_bias
 Xamp     vdd 0 xi xo ibamp vdd biasok       kobrel_amp
 Xslicer  vdd 0 xi clkr vdd biasok           kobrel_slicer
 Xpeakdet vdd 0 xi vpk vref ibdet vdd        kobrel_peakdet
 Xcmp     vdd 0 vpk vref ibcmp det vdd       kobrel_cmp
+Xaac     vdd 0 xi ibdet ibamp vdd           kobrel_aac
 """
 
 # operating point. ngspice starts the Newton iteration from the .nodeset values

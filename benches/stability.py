@@ -61,6 +61,7 @@ Xcaps    xi xo 0 kobrel_caps
 Xslicer  vdd 0 xi clkr vdd biasok {slicer_ports} kobrel_slicer
 Xpeakdet vdd 0 xi vpk vref ibdet vdd kobrel_peakdet
 Xcmp     vdd 0 vpk vref ibcmp det vdd kobrel_cmp
+Xaac     vdd 0 xi ibdet ibamp vdd kobrel_aac
 Xcrystal xi xo 0 xtal16m_board
 
 * probes

@@ -32,7 +32,7 @@ from kobrel import clock, drive, spice  # noqa: E402
 ROOT = spice.ROOT
 OUT = ROOT / "build" / "wakeup"
 LOGIC = ROOT / "build" / "logic" / "kobrel_ctrl.vvp"
-CELLS = ("bias", "amp", "caps", "slicer", "peakdet", "cmp", "clkgate")
+CELLS = ("bias", "amp", "caps", "slicer", "peakdet", "cmp", "aac", "clkgate")
 PERIOD = 62.5e-9
 T_ON = 0.2e-6
 T_MAX = 600e-6

@@ -12,6 +12,7 @@ XCAPS    XI XO VSS                              kobrel_caps
 XSLICER  VDD VSS XI CLKR ANAEN BIASOK           kobrel_slicer
 XPEAKDET VDD VSS XI VPK VREF IBDET ANAEN        kobrel_peakdet
 XCMP     VDD VSS VPK VREF IBCMP DET ANAEN       kobrel_cmp
+XAAC     VDD VSS XI IBDET IBAMP ANAEN           kobrel_aac
 
 * logic and clock gate
 XCTRL    VDD VSS CLKR DET EN BIASOK ANAEN CLKEN RDY STOP kobrel_ctrl

@@ -28,6 +28,11 @@ Rref  VREF VSS 1meg
 Rout DET VSS 1meg
 .ends kobrel_cmp
 
+.subckt kobrel_aac VDD VSS XI IBDET IBAMP EN
+* at rest: no current into IBAMP
+Rrest IBAMP VSS 1g
+.ends kobrel_aac
+
 .subckt kobrel_caps XI XO VSS
 C1 XI VSS 16p
 C2 XO VSS 16p

@@ -1,0 +1,62 @@
+* ----------------------------------------------------------------------------
+* cells/kobrel_aac.spice  amplitude regulator: the amplifier's current falls as XI's
+* amplitude reaches its set value
+* ----------------------------------------------------------------------------
+* Sense: XI's AC part is coupled onto XA, whose DC is VB (no DC current: the
+* follower's gate is all that XA drives), so XA's mean is VB exactly. A PMOS follower
+* holds XA's trough: TH = VB - A + VSG + d(A), d the extra VSG of its short pulses
+* at the trough. Its replica on VB, at the same current density, gives SR = VB + VSG,
+* and an NMOS VGS divided from SR gives VSET = SR - (3/8) VGS_D. The pair balances
+* at A = (3/8) VGS_D + d: peak (here trough) against mean, as the detector senses,
+* but riding on VB rather than on XI's mean, which falls by about 0.8 A as the
+* amplifier conducts for less of each cycle and leaves the detector's own replica
+* no headroom at the settled amplitude (design log section 11).
+* Act: past the set amplitude the pair steers its tail (0.15 I) into a PMOS mirror
+* (1 : 8) that sources up to 1.2 I into IBAMP: the amplifier's load diode then
+* carries less of the bias's sink current I, and the load's 23 copies with it. At
+* small amplitude the tail goes wholly to VDD, so the amplifier runs at full current.
+* Units: the detector's PMOS diode unit (w 2, l 2) mirrored from IBDET, I/40 each.
+.subckt kobrel_aac VDD VSS XI IBDET IBAMP EN
+* enable inverter
+XMe1 disable EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ L 0.5: leakage, static logic
+XMe2 disable EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ L 0.5: leakage, static logic
+* PMOS units from IBDET (the detector's pull-up holds IBDET at VDD while disabled)
+XMpv VB IBDET VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit into the VB diode
+XMpl TH IBDET VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit: the trough holder's bleed
+XMpr SR IBDET VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4  $ four units: two for the replica, two for the offset diode and divider
+XMpn NREF IBDET VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2  $ two units into the NMOS reference
+* NMOS reference and sinks
+XMnr NREF NREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2  $ diode, two units
+XMnb BOT NREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2  $ sinks the offset diode's two units
+XMnt TAIL NREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=6 m=6  $ tail, six units: 0.15 I
+* XA: XI's AC part on VB
+XCc XI XA sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 0.29 pF: 0.3% more load on XI; passes 85% of XI's swing onto the follower's gate
+XRb XA VB VSS sky130_fd_pr__res_xhigh_po_0p35 l=150  $ 1 Mohm: high-pass at 0.45 MHz, 35 times below f0
+XMv VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ VB one VGS up: room below it for the trough
+XCv VB VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF: XRb's 16 MHz current leaves under 5 mV on VB
+* trough holder and replica, each PMOS in its own well at its source (no body effect)
+XMf VSS XA TH TH sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ follower at one unit: weak inversion; lvt for headroom at 1.5 V, cold
+XCh TH VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF hold: the bleed lifts it 19 mV a cycle, 0.3 V/us when the amplitude falls
+XMr VSS VB SR SR sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2  $ replica: two units at two units of current
+* offset: SR - (3/8) VGS_D
+XMd SR SR BOT VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ VGS_D falls with temperature as d(A) rises
+XRo1 SR VSET VSS sky130_fd_pr__res_xhigh_po_0p35 l=72  $ two units of 36
+XRo2 VSET BOT VSS sky130_fd_pr__res_xhigh_po_0p35 l=288  $ eight units of 36: tap at 1/5 of VGS_D below SR
+* pair: NMOS, weak inversion
+XMa PG VSET TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4  $ conducts as the trough falls below VSET
+XMb VDD TH TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4  $ takes the whole tail while the amplitude is small
+* output mirror 1 : 8 into IBAMP
+XMp1 PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode
+XMp2 IBAMP PG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8  $ sources up to 1.2 I into IBAMP, 0.5 V or more across it
+* power-down: every node on a conducting path
+XMcp PG EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output mirror off
+XMcn NREF disable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ sinks off
+XMcv VB disable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ VB, and XA through XRb, low
+XMch TH disable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ hold cap emptied
+XMcs SR disable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ replica and divider low
+XMcb BOT disable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ divider's foot low
+XMct TAIL disable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pair's tail low
+* filter on the load's gate: with the load diode's 1/gm it sets the regulator's
+* fastest pole and shunts the bias's noise current at f0
+XCf IBAMP VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF
+.ends kobrel_aac
