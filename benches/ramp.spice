@@ -38,7 +38,13 @@ CRDY RDY 0 50f
 * stepping and sent a res_xhigh_po out of its model's range. A 1 Tohm shunt on
 * every node (1.5 pA at 1.5 V, which no figure of this bench reads) and 500
 * Newton steps give it a path and converge directly.
-.option itl1=500 rshunt=1e12
+* Node damping and a start at 0 V on XI and XO: with the regulator in the macro the
+* same start ended on a false solution at tt, the amplifier's drawn gate resistor's
+* segments near +-9e8 V and XI at 1.108 V with VDD at 0 (design log section 11);
+* the damped iteration (as the loop-gain probe's, design log row 59) and the start
+* each gave 0 V on every node.
+.option itl1=500 rshunt=1e12 nodedamping
+.nodeset v(XI)=0 v(XO)=0
 * Gear integration: the crystal is at rest (C0) in this bench, so nothing is
 * damped that a figure reads, and with trapezoidal steps of 1 us the 1 ms ramp at
 * slow left the slicer's input at -1.9 MV (design log, section 8)

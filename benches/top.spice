@@ -31,10 +31,12 @@ XENBUF en_source 0 0 HOST HOST EN sky130_fd_sc_hd__buf_1
 XDUT VDD 0 EN XI XO CLK RDY kobrel_top
 * operating point: first guess of a power-down start
 .nodeset v(XDUT.ANAEN)=0
-* The crystal starts charge-neutral with 1.2 mA of motional current, about the
-* steady level at tt: above the highest threshold plus hysteresis (198 mV), and
-* close to the steady amplitude, whose envelope moves by under 1% in 10 us
-XXTAL XI XO 0 xtal16m_board istart=1.2m
+* The crystal starts charge-neutral with 0.72 mA of motional current, about 0.3 V
+* on XI: above the highest threshold plus hysteresis (198 mV), and near the
+* amplitude that the regulator (kobrel_aac) settles at, 0.25 to 0.36 V over the
+* corners (0.74 mA peak at tt with a crystal of Q / 20), so the running current
+* is the regulated one; the envelope moves by under 1% in 10 us
+XXTAL XI XO 0 xtal16m_board istart=0.72m
 CCLK CLK 0 50f
 CRDY RDY 0 50f
 

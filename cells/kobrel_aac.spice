@@ -32,30 +32,35 @@ XMnt TAIL NREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 * XA: XI's AC part on VB
 XCc XI XA sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 0.29 pF: 0.3% more load on XI; passes 85% of XI's swing onto the follower's gate
 XRb XA VB VSS sky130_fd_pr__res_xhigh_po_0p35 l=150  $ 1 Mohm: high-pass at 0.45 MHz, 35 times below f0
-XMv VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ VB one VGS up: room below it for the trough
+XMv VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ VB one weak-inversion VGS up (0.5 to 0.6 V): room below for the trough, above for SR at 1.5 V, cold
 XCv VB VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF: XRb's 16 MHz current leaves under 5 mV on VB
 * trough holder and replica, each PMOS in its own well at its source (no body effect)
-XMf VSS XA TH TH sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ follower at one unit: weak inversion; lvt for headroom at 1.5 V, cold
+XMf DF XA TH TH sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ follower at one unit: weak inversion; lvt for headroom at 1.5 V, cold
+XMfs DF DLY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the follower's drain opens while disabled and for about 1.5 us after EN, so TH waits at VDD until XA has settled on VB
+XMpd DLY IBDET VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit charges the delay; no current once DLY reaches VDD
+XCd DLY VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF: DLY passes the switch's VGS 1.5 to 2.5 us after EN; XA settles on VB within 1 us
+XMcd DLY disable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ delay reset while disabled
 XCh TH VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF hold: the bleed lifts it 19 mV a cycle, 0.3 V/us when the amplitude falls
 XMr VSS VB SR SR sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2  $ replica: two units at two units of current
 * offset: SR - (3/8) VGS_D
 XMd SR SR BOT VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ VGS_D falls with temperature as d(A) rises
 XRo1 SR VSET VSS sky130_fd_pr__res_xhigh_po_0p35 l=72  $ two units of 36
-XRo2 VSET BOT VSS sky130_fd_pr__res_xhigh_po_0p35 l=288  $ eight units of 36: tap at 1/5 of VGS_D below SR
+XRo2 VSET BOT VSS sky130_fd_pr__res_xhigh_po_0p35 l=360  $ ten units of 36: tap at 1/6 of VGS_D below SR
 * pair: NMOS, weak inversion
 XMa PG VSET TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4  $ conducts as the trough falls below VSET
 XMb VDD TH TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4  $ takes the whole tail while the amplitude is small
 * output mirror 1 : 8 into IBAMP
-XMp1 PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode
-XMp2 IBAMP PG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8  $ sources up to 1.2 I into IBAMP, 0.5 V or more across it
+XMp1 PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode; lvt keeps PG above the pair's tail at 1.5 V, cold
+XMp2 IBAMP PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8  $ sources up to 8 (0.15 I - I/40) into IBAMP, 0.5 V or more across it
+XMpt PG IBDET VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dead zone: one unit (a sixth of the tail) fills PG first, so the pair's leak at zero amplitude (up to 8% of its tail at fast) reaches no IBAMP
 * power-down: every node on a conducting path
 XMcp PG EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output mirror off
 XMcn NREF disable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ sinks off
 XMcv VB disable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ VB, and XA through XRb, low
-XMch TH disable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ hold cap emptied
+XMch TH DLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ TH waits at VDD until the delay ends, after EN and after a supply ramp with EN high, so the pair starts steered away from IBAMP (with TH from VSS the bleed took 3 us to lift it and the regulator cut the amplifier meanwhile: dc_settle 14.4 us at tt)
 XMcs SR disable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ replica and divider low
 XMcb BOT disable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ divider's foot low
-XMct TAIL disable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pair's tail low
+* the pair's tail needs no clamp: with TH at VDD while disabled, XMb holds it a VGS below
 * filter on the load's gate: with the load diode's 1/gm it sets the regulator's
 * fastest pole and shunts the bias's noise current at f0
 XCf IBAMP VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF
