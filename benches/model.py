@@ -39,7 +39,9 @@ import importlib.util
 import re
 import sys
 import tomllib
+import types
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -66,6 +68,10 @@ F_LOW = 1e6
 # grid's at tt (0.5702 V both), at a sixth of its 5 minutes
 SWEEP_STEP = 0.05  # V
 SWEEP_MARGIN = 0.5  # V
+# the load's change with I_inj: shares of I_b up to 0.95 (at I_b the load's diode
+# would carry nothing and ibamp would be held by the bias's sink alone); the model
+# interpolates linearly between them and holds the last beyond
+LOAD_SHARES = (0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95)
 # the transistor reference of the steady amplitude. The supported crystal's envelope
 # settles over milliseconds (2 Lm / Rm = 0.6 ms), which no transistor run in CI
 # covers, the top bench's included. Here its Q is divided by 200 (Rm, C0 and the
@@ -83,7 +89,11 @@ LARGE = """\
 * amplifier alone, since the other blocks on XI draw no DC from XO
 {includes}
 Vsupply vdd 0 {vdd}
-Xbias    vdd 0 vdd ibamp ibdet ibcmp biasok kobrel_bias
+Xbias    vdd 0 vdd ib_bias ibdet ibcmp biasok kobrel_bias
+* I_b, the bias's sink, flows from ibamp through Vi_bias; Iinj stands in for the
+* regulator, at rest (0 A) for the characteristic
+Vi_bias  ibamp ib_bias 0
+Iinj     vdd ibamp dc 0
 Xamp     vdd 0 xi xo ibamp vdd biasok       kobrel_amp
 {strategy}
 Rhold_xi xi hold_xi 1e12
@@ -96,15 +106,28 @@ op
 let v_xi_op = v(xi)
 let v_xo_op = v(xo)
 let i_supply_op = -i(Vsupply)
+let i_bias_op = i(Vi_bias)
 echo "large_v_xi = $&v_xi_op"
 echo "large_v_xo = $&v_xo_op"
 echo "large_i_supply = $&i_supply_op"
+echo "large_i_bias = $&i_bias_op"
+set i_bias = $&i_bias_op
 alter Vhold_xi dc = v_xi_op
 alter Vhold_xo dc = v_xo_op
 alter Rhold_xi = 1e-3
 alter Rhold_xo = 1e-3
 dc Vhold_xo {low} {high} {step} Vhold_xi {low} {high} {step}
 wrdata large.txt i(Vhold_xo)
+* the load's change with I_inj into ibamp: XI at the sweep's low end, NMOS off;
+* one XO sweep for each share of I_b, appended to load.txt
+alter Vhold_xi dc = {low}
+set appendwrite
+foreach share {shares}
+  let inj = $share * $i_bias
+  alter Iinj dc = inj
+  dc Vhold_xo {low} {high} {step}
+  wrdata load.txt i(Vhold_xo)
+end
 .endc
 .end
 """
@@ -401,6 +424,205 @@ def first_harmonic(time, volts, start, end):
 
 
 
+# ---- The regulator's static law: XI forced, no crystal --------------------------
+
+FORCED = """\
+* the amplitude regulator's static law: XI forced through {c_drive_pf:g} pF from a 16 MHz sine
+* whose amplitude steps up as a staircase; XO loaded by a {c2_pf:g} pF stand-in for C2
+{includes}
+Vsupply vdd 0 {vdd}
+Xbias    vdd 0 vdd ib_bias ibdet ibcmp biasok kobrel_bias
+Xamp     vdd 0 xi xo ibamp vdd biasok       kobrel_amp
+Xslicer  vdd 0 xi clkr vdd biasok           kobrel_slicer
+Xpeakdet vdd 0 xi vpk vref ibdet vdd        kobrel_peakdet
+Xcmp     vdd 0 vpk vref ibcmp det vdd       kobrel_cmp
+Xaac     vdd 0 xi ibdet ib_aac vdd          kobrel_aac
+* I_b: the bias's sink, from ibamp; I_inj: the regulator's current into ibamp
+Vi_bias  ibamp ib_bias 0
+Vi_inj   ib_aac ibamp 0
+{strategy}
+Cxo xo 0 {c2:.6g}
+Vlevel level 0 pwl({pwl})
+Bdrive drive 0 v = v(level)*sin(2*3.141592653589793*{f0:.10g}*time)
+Cdrive drive xi {c_drive:.6g}
+.control
+set num_threads=1
+save v(xi) v(ibamp) i(Vi_bias) i(Vi_inj)
+* at rest: the regulator's current with no drive, the law at zero amplitude
+op
+let i_rest = i(Vi_inj)
+echo "forced_i_rest = $&i_rest"
+tran {step:.6g} {t_end:.6g} 0 {step:.6g}
+linearize v(xi) v(ibamp) i(Vi_bias) i(Vi_inj)
+wrdata forced.txt v(xi) v(ibamp) i(Vi_bias) i(Vi_inj)
+.endc
+.end
+"""
+FORCED_C = 18e-12  # F: C2's stand-in on XO and the drive's coupling capacitor on XI, as C1
+FORCED_F0 = 16e6  # Hz
+# the staircase: XI from about 0.10 to 0.50 V in about 20 mV steps; the source's
+# amplitude is XI's over FORCED_GAIN, XI's amplitude against the source's (1.03 at
+# tt in the first forced run); XI's amplitude itself is measured
+FORCED_XI = np.arange(0.10, 0.5001, 0.02)  # V
+FORCED_GAIN = 1.03
+FORCED_FIRST = 2e-6  # s: the first step, held longer, lets the operating point settle
+FORCED_HOLD = 1.5e-6  # s each step
+FORCED_EDGE = 10e-9  # s: each step's ramp
+FORCED_WINDOW = 0.5e-6  # s: 8 whole cycles at each step's end, where it is measured
+FORCED_TSTEP = 2e-9  # s: 31 points a cycle, as the detector run
+
+
+class ForcedLaw(NamedTuple):
+    amplitude: np.ndarray  # V: XI's first harmonic at each step's end
+    injected: np.ndarray  # A: the regulator's current into ibamp (I_inj)
+    bias: np.ndarray  # A: the bias's sink (I_b)
+    xi_mean: np.ndarray  # V
+    tau_reg: float  # s: 63 % time of v(ibamp) at the step nearest the set amplitude
+    settle_pct: float  # largest change of I_inj over a step's last window, % of I_b
+    rest: float  # A: I_inj at the operating point, no drive: the law at A = 0
+
+
+def forced_law(includes, vdd, folder, strategy=None):
+    """The regulator's static law from a forced-XI run: bias, amplifier (XO on 18 pF),
+    slicer, detector, comparator and kobrel_aac, XI driven through 18 pF by a staircase
+    of 16 MHz amplitudes. strategy: the operating-point lines (default: the loopgain
+    bench's, from the netlist, the last of includes)."""
+    folder = Path(folder)
+    if strategy is None:
+        strategy = bench.strategy(Path(includes[-1]).read_text())
+    starts = FORCED_FIRST + FORCED_HOLD * np.arange(FORCED_XI.size)
+    ends = starts + FORCED_HOLD
+    levels = FORCED_XI / FORCED_GAIN
+    points = [(0.0, levels[0])]
+    for k in range(1, levels.size):
+        points += [(starts[k], levels[k - 1]), (starts[k] + FORCED_EDGE, levels[k])]
+    deck = FORCED.format(includes="\n".join(f".include {p}" for p in includes),
+                         vdd=f"{vdd:.6g}", strategy=strategy.strip(), c2=FORCED_C,
+                         c2_pf=FORCED_C * 1e12, c_drive=FORCED_C, c_drive_pf=FORCED_C * 1e12,
+                         f0=FORCED_F0, step=FORCED_TSTEP, t_end=ends[-1],
+                         pwl=" ".join(f"{t:.6g} {v:.6g}" for t, v in points))
+    (folder / "forced.txt").unlink(missing_ok=True)
+    found = spice.figures(spice.run(deck, folder, name="forced"))
+    if "forced_i_rest" not in found:
+        raise model.ModelError("the forced run printed no forced_i_rest")
+    time, xi, ibamp, bias, injected = spice.read_wrdata(folder / "forced.txt", 4)
+    amplitude, inj, sink, mean, drift = [], [], [], [], []
+    for end in ends:
+        window = (time >= end - FORCED_WINDOW) & (time <= end)
+        before = (time >= end - 2 * FORCED_WINDOW) & (time < end - FORCED_WINDOW)
+        amplitude.append(first_harmonic(time, xi, end - FORCED_WINDOW, end)[0])
+        inj.append(injected[window].mean())
+        sink.append(bias[window].mean())
+        mean.append(xi[window].mean())
+        drift.append(abs(injected[window].mean() - injected[before].mean()))
+    amplitude, inj, sink = np.array(amplitude), np.array(inj), np.array(sink)
+    if np.any(np.diff(amplitude) <= 0):
+        raise model.ModelError("XI's amplitude does not rise at every step of the forced run")
+    if not np.all(sink > 0):
+        raise model.ModelError("the bias sinks no current from ibamp in the forced run")
+    # tau_reg at the step whose final I_inj lies nearest I_b / 2, the set amplitude
+    k = int(np.argmin(abs(inj - sink / 2)))
+    if k == 0:
+        raise model.ModelError("the regulator already sources I_b / 2 at the first step")
+    tau = step_time_constant(time, cycle_mean(time, ibamp, 1 / FORCED_F0), starts[k], ends[k],
+                             FORCED_WINDOW / 2) - 1 / (2 * FORCED_F0)
+    return ForcedLaw(amplitude, inj, sink, np.array(mean), float(tau),
+                     float(100 * max(drift) / sink.mean()), found["forced_i_rest"])
+
+
+def set_amplitude(law):
+    """The XI amplitude at which I_inj = I_b / 2 (the amplifier at half its full current),
+    straight between the law's steps."""
+    return model.law_amplitude(law.amplitude, law.injected, law.bias.mean() / 2)
+
+
+def injection_law(law):
+    """The model's law: I_inj(A) - I_rest, the forced steps from (0, 0). Network (a)'s
+    y-parameters already hold the regulator's current at rest (0.42 uA at tt, 0.37 uA at tt, 1.5 V;
+    the characteristic, without the regulator, does not), so the model injects what
+    the regulator adds to it; k_reg(A) = 1 at a small amplitude, as the probe's."""
+    return model.injection_law(np.concatenate([[0.0], law.amplitude]),
+                               np.concatenate([[0.0], np.maximum(law.injected - law.rest, 0)]))
+
+
+def cycle_mean(time, values, period):
+    """The mean of values over the last period before each time (the first period's
+    points over what they have)."""
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)])
+    back = np.interp(time - period, time, integral)
+    span = np.minimum(period, time - time[0])
+    span[span == 0] = np.inf
+    return np.where(np.isfinite(span), (integral - back) / span, values)
+
+
+def step_time_constant(time, values, start, end, window):
+    """The 63 % time of values after a step at start: the first time after start at which
+    the change from values(start) reaches 1 - 1/e of the change to the mean over the
+    last window before end."""
+    initial = float(np.interp(start, time, values))
+    final = float(values[(time >= end - window) & (time <= end)].mean())
+    change = final - initial
+    if not abs(change) > 0:
+        raise model.ModelError(f"no change after the step at {start * 1e6:.4g} us")
+    after = (time >= start) & (time <= end)
+    reached = np.nonzero((values[after] - initial) / change >= 1 - np.exp(-1))[0]
+    if not reached.size:
+        raise model.ModelError(f"the step at {start * 1e6:.4g} us never reaches 63 %")
+    t, v = time[after], (values[after] - initial) / change
+    n = int(reached[0])
+    if n == 0:
+        return 0.0
+    level = 1 - np.exp(-1)
+    return float(t[n - 1] + (level - v[n - 1]) * (t[n] - t[n - 1]) / (v[n] - v[n - 1]) - start)
+
+
+# ---- XI's mean: the self-bias time constant ------------------------------------
+
+MEAN = """\
+* XI's mean self-bias time constant: bias, amplifier, caps and strays, no crystal;
+* a small step of an ideal DC current into ibamp
+{includes}
+Vsupply vdd 0 {vdd}
+Xbias    vdd 0 vdd ibamp ibdet ibcmp biasok kobrel_bias
+Xamp     vdd 0 xi xo ibamp vdd biasok       kobrel_amp
+{feedback}
+{strategy}
+Iinj vdd ibamp pwl(0 {i0:.6g} {t_step:.6g} {i0:.6g} {t_edge:.6g} {i1:.6g})
+.control
+set num_threads=1
+save v(xi)
+tran {tstep:.6g} {t_end:.6g} 0 {tstep:.6g}
+linearize v(xi)
+wrdata mean.txt v(xi)
+.endc
+.end
+"""
+MEAN_STEP = 0.05  # share of I_b: a small step
+MEAN_START = 2e-6  # s
+MEAN_LENGTH = 60e-6  # s after the step: a Q/20 crystal run settled XI's mean over about 10 us
+MEAN_TSTEP = 10e-9  # s: no 16 MHz here
+
+
+def mean_time_constant(includes, vdd, folder, feedback, strategy, i_inj, i_bias):
+    """tau_m: the 63 % time of XI's DC after I_inj steps from i_inj by MEAN_STEP of I_b."""
+    folder = Path(folder)
+    t_end = MEAN_START + MEAN_LENGTH
+    deck = MEAN.format(includes="\n".join(f".include {p}" for p in includes), vdd=f"{vdd:.6g}",
+                       feedback=feedback.strip(), strategy=without_slicer(strategy).strip(),
+                       i0=i_inj, i1=i_inj + MEAN_STEP * i_bias, t_step=MEAN_START,
+                       t_edge=MEAN_START + 1e-9, tstep=MEAN_TSTEP, t_end=t_end)
+    (folder / "mean.txt").unlink(missing_ok=True)
+    spice.run(deck, folder, name="mean")
+    time, xi = spice.read_wrdata(folder / "mean.txt", 1)
+    # settled: the last 5 us move under 2 % of the whole change
+    last = xi[time >= t_end - 5e-6]
+    change = last.mean() - np.interp(MEAN_START, time, xi)
+    if not abs(change) > 1e-6 or abs(last[-1] - last[0]) > 0.02 * abs(change):
+        raise model.ModelError(f"XI's mean moved {change * 1e3:.4g} mV and had not settled "
+                               f"{MEAN_LENGTH * 1e6:.3g} us after the step")
+    return step_time_constant(time, xi, MEAN_START, t_end, 5e-6), change
+
+
 def row_bound(path, name, key):
     """A bound of a row of a configuration: the value the model states it uses."""
     for row in tomllib.loads((ROOT / path).read_text()).get("spec", []):
@@ -410,22 +632,26 @@ def row_bound(path, name, key):
 
 
 def large_signal(strategy, folder, includes, vdd):
-    """The current that the amplifier sinks from XO on a grid of XI and XO voltages."""
+    """The current that the amplifier sinks from XO on a grid of XI and XO voltages, and
+    with XI low the same for each share of I_b sourced into ibamp (LOAD_SHARES)."""
     low, high = -SWEEP_MARGIN, vdd + SWEEP_MARGIN
     deck = LARGE.format(includes="\n".join(f".include {p}" for p in includes),
                         strategy=strategy.strip(), vdd=f"{vdd:.6g}", low=f"{low:.6g}",
-                        high=f"{high:.6g}",
-                        step=f"{SWEEP_STEP:g}")
-    (folder / "large.txt").unlink(missing_ok=True)
+                        high=f"{high:.6g}", step=f"{SWEEP_STEP:g}",
+                        shares=" ".join(f"{share:g}" for share in LOAD_SHARES))
+    for name in ("large.txt", "load.txt"):
+        (folder / name).unlink(missing_ok=True)
     log = spice.run(deck, folder, name="large")
     found = spice.figures(log)
-    for name in ("large_v_xi", "large_v_xo", "large_i_supply"):
+    for name in ("large_v_xi", "large_v_xo", "large_i_supply", "large_i_bias"):
         if name not in found:
             raise model.ModelError(f"the large-signal run printed no {name}")
     for name in ("large_v_xi", "large_v_xo"):
         if not 0 <= found[name] <= vdd:
             raise model.ModelError(f"{name} = {found[name]:.4g} V lies outside the rails: a false "
                                    "operating point")
+    if not found["large_i_bias"] > 0:
+        raise model.ModelError(f"the bias sinks {found['large_i_bias']:.4g} A from ibamp")
     inner, branch = spice.read_wrdata(folder / "large.txt", 1)
     # XO is the inner sweep: its values restart for each XI
     restart = np.nonzero(np.diff(inner) < 0)[0]
@@ -439,11 +665,19 @@ def large_signal(strategy, folder, includes, vdd):
         raise model.ModelError(f"the XI sweep ends at {vg[-1]:.4g} V, not {high:.4g} V")
     # the source's branch current flows into its + terminal: the amplifier sinks the opposite
     sink = -branch.reshape(vg.size, size)
-    return vg, vd, sink, found
+    drain, loads = spice.read_wrdata(folder / "load.txt", 1)
+    if drain.size != size * len(LOAD_SHARES) or \
+            not np.allclose(drain.reshape(len(LOAD_SHARES), size), vd[None], atol=1e-9):
+        raise model.ModelError(f"the load sweeps wrote {drain.size} points, not "
+                               f"{len(LOAD_SHARES)} sweeps of the {size} XO voltages")
+    injected = np.array(LOAD_SHARES) * found["large_i_bias"]
+    change = model.load_change(vd, injected, -loads.reshape(len(LOAD_SHARES), size))
+    return vg, vd, sink, found, change
 
 
 def inputs(network_a, strategy, folder, includes, vdd, crystal):
-    """Simulations 1 and 2: the lumped amplifier, C1, C2, C0 and the DC characteristic."""
+    """Simulations 1 and 2: the lumped amplifier, C1, C2, C0, the DC characteristic and
+    the load's change with a current into ibamp."""
     done = loopgain.measure(network_a, CAPS, folder / "ylow", (F_LOW, F_LOW * 1.2),
                             includes, rails=(0.0, vdd), points=3)
     yb = done.yb[0]
@@ -452,21 +686,136 @@ def inputs(network_a, strategy, folder, includes, vdd, crystal):
     c1 = np.imag(yb[0, 0] + yb[0, 1]) / w_low + crystal.cstray
     c2 = np.imag(yb[1, 1] + yb[1, 0]) / w_low + crystal.cstray
     c0 = crystal.c0 - np.imag(yb[0, 1]) / w_low
-    vg, vd, sink, op = large_signal(
-        "\n".join(line for line in strategy.splitlines() if "xslicer." not in line),
-        folder / "large", includes, vdd)
+    vg, vd, sink, op, change = large_signal(without_slicer(strategy), folder / "large",
+                                            includes, vdd)
     current = model.characteristic(vg, vd, sink, op["large_v_xi"], op["large_v_xo"])
-    return done, c1, c2, c0, (vg, vd, sink, op), current
+    return done, c1, c2, c0, (vg, vd, sink, op), current, change
+
+
+def without_slicer(strategy):
+    """The operating-point lines without the slicer's nodes, for decks without it."""
+    return "\n".join(line for line in strategy.splitlines() if "xslicer." not in line)
+
+
+# ---- The amplitude loop ------------------------------------------------------
+
+# dsigma/dI_inj from the model's describing function at I_inj +- 5 % of I_b; the
+# probe's small-signal cross-check at +- 10 % of I_b, where Re(Zc) moves by some
+# percent, well above the probe's resolution
+DI_MODEL = 0.05
+DI_PROBE = 0.10
+
+
+def injected_line(amps):
+    """An ideal DC current into ibamp: a current source is noiseless in .noise."""
+    if amps < 0:
+        raise model.ModelError(f"an injected current of {amps:.4g} A: below the regulator's "
+                               "current at rest")
+    return f"\nIinjected vdd ibamp dc {amps:.6g}\n"
+
+
+def transistor_amplitude(network_a, feedback, crystal, folder, includes, vdd):
+    """The transistors' settled XI amplitude: an object with amplitude_v and freq_hz.
+
+    For now the Q/200 run extrapolated over its last windows (steady_on_transistors),
+    which the regulator defeats (the envelope is flat or rings). Its replacement, a
+    settled Q/20 crystal run, is benches/regulation.py's settled_run(network_a,
+    feedback, crystal, folder, includes, vdd): swap the one line below for it."""
+    a_tran, a_last, f_tran = steady_on_transistors(network_a, feedback, crystal, folder, includes)
+    return types.SimpleNamespace(amplitude_v=a_tran, last_v=a_last, freq_hz=f_tran)
+
+
+def amplitude_part(reg, crystal, c1, c2, c0, current, change, law, setting_):
+    """Row model_amplitude: the model's settled amplitude and its orbit, drive and noise
+    at the settled bias, against the transistors'."""
+    netlist, network_a, feedback, folder, includes, vdd, temp = setting_
+    a_ss = model.steady_amplitude(reg.k_of, reg.k_crit, 1e-3, 1.5)
+    i_ss = reg.law(a_ss)  # beyond the regulator's current at rest
+    xi_per_amp = model.xi_per_motional_amp(model.scale_active(reg.y0, reg.k_crit), reg.f0,
+                                           c1, c2, c0)
+    drive = model.drive_level(crystal.rm, a_ss, xi_per_amp)
+    # the orbit on the characteristic (no regulator) at the whole I_inj(A_ss)
+    xi_mean, xo_min = model.settled_bias(model.regulated(current, change, i_ss + law.rest), a_ss,
+                                         reg.ratio)
+    # F at the settled bias: network (a) with an ideal, noiseless current into ibamp
+    # that brings the regulator's own (its current at rest) up to I_inj(A_ss); the
+    # regulator's noise at that current is left out
+    emf, _, _ = circuit_noise(netlist, network_a + injected_line(i_ss), feedback,
+                              crystal.c0, reg.f0, folder / "noise", includes, temp)
+    factor = model.noise_factor(emf, crystal.rm, temp)
+    pn = model.leeson(PN_OFFSET, reg.f0, crystal.q, factor, drive, temp)
+    print("model: phase noise at the settled bias with the regulator's current ideal: its "
+          "own noise is left out", file=sys.stderr)
+    lines = [
+        ("model_v", a_ss),
+        ("i_inj_ua", (i_ss + law.rest) * 1e6),
+        ("drive_uw", drive * 1e6),
+        ("xo_min_v", xo_min),
+        ("xi_mean_v", xi_mean),
+        ("noise_factor_settled", factor),
+        ("pn_1khz_dbc_estimate_without_regulator_noise", pn),
+        ("orbit_ratio", abs(reg.ratio)),
+        ("f0_ppm", (reg.f0 / crystal.fl - 1) * 1e6),
+    ]
+    for name, value in lines:
+        print(f"model: {name} = {value:.6g}", file=sys.stderr)
+    try:
+        ref = transistor_amplitude(network_a, feedback, crystal, folder / "amplitude", includes,
+                                   vdd)
+    except (model.ModelError, spice.SpiceError) as error:
+        raise model.ModelError(f"the transistor reference: {error}") from None
+    return [("error_pct", abs(a_ss / ref.amplitude_v - 1) * 100), ("tran_v", ref.amplitude_v),
+            ("f_tran_ppm", (ref.freq_hz / crystal.fl - 1) * 1e6)] + lines
+
+
+def margin_part(reg, crystal, current, law, i_bias, a_ss, setting_, strategy):
+    """Row regulation_margin: the amplitude loop L(s) = (w_c / s) H_reg(s) H_m(s) with the
+    real crystal, and the probe's small-signal dsigma/dI as a cross-check."""
+    netlist, network_a, feedback, folder, includes, vdd, temp = setting_
+    i_ss = reg.law(a_ss)  # beyond the regulator's current at rest
+    dsigma_di = model.rate_slope(reg.sigma_at, a_ss, i_ss, DI_MODEL * i_bias)
+    di_da = reg.law.slope(a_ss)
+    w_c = model.crossover(a_ss, dsigma_di, di_da)
+    # no regulator in that deck: the whole I_inj(A_ss)
+    tau_m, dxi = mean_time_constant(includes, vdd, folder / "mean", feedback, strategy,
+                                    i_ss + law.rest, i_bias)
+    pm, w_x = model.phase_margin(w_c, (law.tau_reg, tau_m))
+    # cross-check: -Re(Zc) from the return-ratio probe at I_ss +- DI_PROBE I_b (small
+    # signal), against the model's own dsigma/dI at a small amplitude
+    step = DI_PROBE * i_bias
+    rneg = []
+    for n, amps in enumerate((i_ss - step, i_ss + step)):
+        probe = loopgain.probe_crystal(network_a + injected_line(amps), feedback,
+                                       folder / f"probe_inj{n}", crystal, includes=includes,
+                                       rails=(0.0, vdd))
+        rneg.append(probe.rneg_over_rm * crystal.rm)
+    dsigma_probe = (rneg[1] - rneg[0]) / (2 * step) / (2 * crystal.lm)
+    dsigma_small = model.rate_slope(reg.sigma_at, 1e-3, i_ss, step)
+    return [
+        ("regulation_margin_deg", pm),
+        ("w_c_krad_s", w_c * 1e-3),
+        ("w_x_krad_s", w_x * 1e-3),
+        ("tau_reg_us", law.tau_reg * 1e6),
+        ("tau_m_us", tau_m * 1e6),
+        ("xi_mean_step_mv", dxi * 1e3),
+        ("i_inj_ua", (i_ss + law.rest) * 1e6),
+        ("dsigma_di_per_ms_ua", dsigma_di * 1e-9),
+        ("di_da_ua_v", di_da * 1e6),
+        ("dsigma_di_small_model_per_ms_ua", dsigma_small * 1e-9),
+        ("dsigma_di_small_probe_per_ms_ua", dsigma_probe * 1e-9),
+    ]
 
 
 def main():
-    # two benches run this script: "model" (the model and its small-signal reference,
-    # rows startup_time and model_rneg, and the phase-noise estimate) and "amplitude"
-    # (the model's settled amplitude against the transistors', row model_amplitude),
-    # so that the planted circuit fault reruns the shorter one
+    # three benches run this script: "model" (the model and its small-signal reference,
+    # rows startup_time and model_rneg, the regulation margin and the phase-noise
+    # estimate), "amplitude" (the model's settled amplitude against the transistors',
+    # row model_amplitude), so that the planted circuit fault reruns the shorter one,
+    # and "aacset" (the regulator's set amplitude from the forced law alone, short
+    # enough for a mismatch row)
     part = sys.argv[1] if len(sys.argv) > 1 else "model"
-    if part not in ("model", "amplitude") or len(sys.argv) > 2:
-        fail(f"usage: model.py [model | amplitude], not {' '.join(sys.argv[1:])!r}")
+    if part not in ("model", "amplitude", "aacset") or len(sys.argv) > 2:
+        fail(f"usage: model.py [model | amplitude | aacset], not {' '.join(sys.argv[1:])!r}")
     header = Path(setting("HEADER")).resolve()
     netlist = Path(setting("NETLIST")).resolve()
     folder = Path(setting("DIR"))
@@ -477,37 +826,45 @@ def main():
     includes = (header, netlist)
     strategy = bench.strategy(netlist.read_text())
     network_a = bench.AMPLIFIER + strategy
-    t_settle = row_bound("signoff/kobrel.limits.toml", "dc_settle", "max") * 1e-6
 
+    if part == "aacset":
+        try:
+            law = forced_law(includes, vdd, folder / "forced", strategy)
+            a_set = set_amplitude(law)
+        except (model.ModelError, spice.SpiceError) as error:
+            fail(str(error))
+        lines = [("set_amplitude_v", a_set), ("tau_reg_us", law.tau_reg * 1e6),
+                 ("i_bias_ua", law.bias.mean() * 1e6), ("i_rest_ua", law.rest * 1e6),
+                 ("law_first_v", law.amplitude[0]), ("law_first_ua", law.injected[0] * 1e6),
+                 ("law_last_v", law.amplitude[-1]), ("law_last_ua", law.injected[-1] * 1e6),
+                 ("law_settle_pct", law.settle_pct)]
+        for name, value in lines:
+            print(f"{name} = {value:.6g}")
+        return
+
+    t_settle = row_bound("signoff/kobrel.limits.toml", "dc_settle", "max") * 1e-6
     try:
         crystal = loopgain.read_crystal()
         feedback = bench.FEEDBACK.format(cstray=crystal.cstray)
+        setting_ = (netlist.read_text(), network_a, feedback, folder, includes, vdd, temp)
         # 1 and 2: the amplifier's conductances and capacitances, the MIM capacitors,
-        # the large-signal characteristic
-        done, c1, c2, c0, (vg, vd, sink, op), current = inputs(network_a, strategy, folder,
-                                                               includes, vdd, crystal)
+        # the large-signal characteristic and the load's change with I_inj
+        done, c1, c2, c0, (vg, vd, sink, op), current, change = inputs(
+            network_a, strategy, folder, includes, vdd, crystal)
         ya = model.lumped(done.ya[0], done.freq[0])
+        at = model.loop(ya, crystal, c1, c2, c0, current)
+        # the regulator's law from the forced run, and the loop with it
+        law = forced_law(includes, vdd, folder / "forced", strategy)
+        a_set = set_amplitude(law)
+        reg = model.regulated_loop(at, current, change, injection_law(law), crystal, c1, c2, c0)
         if part == "amplitude":
-            at = model.loop(ya, crystal, c1, c2, c0, current)
-            amplitude = model.steady_amplitude(at.k_of, at.k_crit, 1e-3, 1.5)
-            # 5. the transistors with a crystal of lower Q, to a settled amplitude
-            a_tran, a_last, f_tran = steady_on_transistors(network_a, feedback, crystal,
-                                                           folder / "amplitude", includes)
+            lines = amplitude_part(reg, crystal, c1, c2, c0, current, change, law, setting_)
     except (loopgain.LoopGainError, model.ModelError, spice.SpiceError) as error:
         fail(str(error))
     if part == "amplitude":
         for warning in done.warnings:
             print(f"model: warning: {warning}", file=sys.stderr)
-        lines = [
-            ("error_pct", abs(amplitude / a_tran - 1) * 100),
-            ("model_v", amplitude),
-            ("tran_v", a_tran),
-            ("tran_last_v", a_last),
-            ("orbit_ratio", abs(at.ratio)),
-            ("f0_ppm", (at.f0 / crystal.fl - 1) * 1e6),
-            ("f_tran_ppm", (f_tran / crystal.fl - 1) * 1e6),
-        ]
-        for name, value in lines:
+        for name, value in lines + [("set_amplitude_v", a_set)]:
             print(f"{name} = {value:.6g}")
         return
 
@@ -515,11 +872,9 @@ def main():
         # with XI at ground the NMOS is off: XO sources the load's whole current
         i_load = -sink[np.argmin(abs(vg)), np.argmin(abs(vd - op["large_v_xo"]))]
 
-        # the model's loop at f0, then 6. the noise of the same network at that f0: its
-        # noise factor F sets the start of the growth (model.start_variance) as well
-        # as the phase-noise estimate, so it comes before the start-up time
-        at = model.loop(ya, crystal, c1, c2, c0, current)
-        emf, standins, resistors = circuit_noise(netlist.read_text(), network_a, feedback,
+        # 6. the noise of network (a) at f0, at rest: its noise factor F sets the start
+        # of the growth (model.start_variance), so it comes before the start-up time
+        emf, standins, resistors = circuit_noise(setting_[0], network_a, feedback,
                                                  crystal.c0, at.f0, folder / "noise",
                                                  includes, temp)
         factor = model.noise_factor(emf, crystal.rm, temp)
@@ -528,21 +883,27 @@ def main():
         v_threshold = detector_threshold(folder / "detector", includes, vdd, crystal.fl,
                                          c1 - crystal.cstray, c2)
 
-        # the model, from the start that F sets
+        # the model with the regulator acting, from the start that F sets
         result = model.run(ya, crystal, c1, c2, c0, current, temp, v_threshold, t_settle,
-                           factor, at=at)
+                           factor, at=reg)
         # the model's inputs, kept in this run's folder for benches/model_wakeup.py
         # (the comparison with the wake-up record and its plot); no bench reads them
         np.savez(folder / "model_inputs.npz", y_low=done.ya[0], f_low=done.freq[0], c1=c1,
                  c2=c2, c0=c0, vg=vg, vd=vd, sink=sink, vg_op=op["large_v_xi"],
                  vd_op=op["large_v_xo"], v_threshold=v_threshold, t_settle=t_settle,
-                 temp=temp, vdd=vdd)
+                 temp=temp, vdd=vdd, law_a=law.amplitude, law_i=law.injected,
+                 law_rest=law.rest)
 
-        # 4. the transistor figure: Re(Zc) from the return-ratio probe
+        # the amplitude loop with the real crystal
+        margin = margin_part(reg, crystal, current, law, op["large_i_bias"], result.amplitude_v,
+                             setting_, strategy)
+
+        # 4. the transistor figure: Re(Zc) from the return-ratio probe, at rest
         probe = loopgain.probe_crystal(network_a, feedback, folder / "probe", crystal,
                                        includes=includes, rails=(0.0, vdd))
 
-        # 6. phase-noise estimate, on the same F
+        # 6. phase-noise estimate: F at rest, the power at the regulated amplitude (the
+        # bench "amplitude" gives it at the settled bias)
         pn = model.leeson(PN_OFFSET, result.f0_hz, crystal.q, factor, result.drive_w, temp)
     except (loopgain.LoopGainError, model.ModelError, spice.SpiceError) as error:
         fail(str(error))
@@ -578,7 +939,10 @@ def main():
         ("v_thermal_uv", result.v_thermal_v * 1e6),
         ("v_threshold_mv", v_threshold * 1e3),
         ("settle_us", t_settle * 1e6),
+        # the settled amplitude with the regulator acting, and the forced law's set
+        # amplitude (I_inj = I_b / 2)
         ("amplitude_v", result.amplitude_v),
+        ("set_amplitude_v", a_set),
         # design review R6: a steady amplitude under the threshold plus the comparator's
         # nominal 10 % hysteresis (architecture) would leave DET chattering or low
         ("amplitude_below_threshold", int(result.amplitude_v < v_threshold * 1.10)),
@@ -587,6 +951,7 @@ def main():
         ("loop_gain", result.loop_gain),
         ("loop_gain_probe", probe.loop_gain),
         ("f0_ppm", (result.f0_hz / crystal.fl - 1) * 1e6),
+    ] + margin + [
         # the model's small-signal parameters (1 MHz y-parameters as a pi network):
         # gm, the output and input conductances, the gate resistor, Cgd, and the
         # capacitances of XI and XO to ground that the amplifier and its loads add
@@ -602,11 +967,13 @@ def main():
         ("c1_pf", c1 * 1e12),
         ("c2_pf", c2 * 1e12),
         ("i_load_ua", i_load * 1e6),
+        ("i_bias_ua", op["large_i_bias"] * 1e6),
         ("i_supply_ua", op["large_i_supply"] * 1e6),
         ("noise_standins", standins),
         ("noise_resistors", resistors),
         ("noise_factor", factor),
-        # an estimate: Leeson's form on the .noise figure; ngspice has no periodic noise
+        # an estimate: Leeson's form on the .noise figure at rest; ngspice has no
+        # periodic noise
         ("pn_1khz_dbc_estimate", pn),
     ]
     for name, value in lines:

@@ -329,6 +329,7 @@ def characteristic(vg, vd, amps, vg_op, vd_op):
                              f"{d.max():.3g} V")
         return table.ev(g, d) - i_op
     current.slopes = (float(table.ev(vg_op, vd_op, dx=1)), float(table.ev(vg_op, vd_op, dy=1)))
+    current.operating_point = (float(vg_op), float(vd_op))
     return current
 
 
@@ -561,3 +562,187 @@ def leeson(offset, f0, q, factor, power, temp_c):
     value = _positive("noise factor", factor) * K_BOLTZMANN * kelvin / \
         (2 * _positive("power", power)) * (1 + ratio ** 2)
     return float(10 * np.log10(value))
+
+
+# ---- The amplitude regulator (kobrel_aac) ----------------------------------------
+#
+# The regulator sources I_inj into IBAMP: the load's diode carries I_b - I_inj and the
+# load's 23 copies fall with it. Its static law I_inj(A) comes from a forced-XI
+# transistor run, the load's change from a DC sweep with an ideal current into IBAMP.
+
+def load_change(vd, injected, sink):
+    """dI(vd, I_inj) = i_XO(vd; I_inj) - i_XO(vd; 0): the change of the current that the
+    amplifier sinks from XO when I_inj is sourced into IBAMP.
+
+    Measured with the NMOS off (XI at the sweep's low end), where i_XO is minus the
+    load's current plus what flows from XO to XI (the gate resistor, the pass switch),
+    the same in every row, which cancels.
+    sink[i, j] at injected[i], vd[j]; injected[0] must be 0. Linear in I_inj, cubic in
+    vd; an I_inj beyond the table's last row is held at that row.
+    """
+    vd = np.asarray(vd, dtype=float)
+    injected = np.asarray(injected, dtype=float)
+    sink = np.asarray(sink, dtype=float)
+    if vd.ndim != 1 or vd.size < 4 or np.any(np.diff(vd) <= 0):
+        raise ModelError("the load's change needs 4 or more rising drain voltages")
+    if injected.ndim != 1 or injected.size < 2 or injected[0] != 0 or \
+            np.any(np.diff(injected) <= 0):
+        raise ModelError("the load's change needs rising injected currents from 0")
+    if sink.shape != (injected.size, vd.size) or not np.all(np.isfinite(sink)):
+        raise ModelError(f"the load's change has shape {sink.shape}, not "
+                         f"{(injected.size, vd.size)}, or holds NaN")
+    from scipy.interpolate import RectBivariateSpline
+    table = RectBivariateSpline(injected, vd, sink - sink[0], kx=1, ky=3, s=0)
+
+    def change(drain, i_inj):
+        drain = np.asarray(drain, dtype=float)
+        if drain.min() < vd[0] or drain.max() > vd[-1]:
+            raise ModelError(f"the orbit's drain {drain.min():.3g} to {drain.max():.3g} V "
+                             "leaves the load's sweep")
+        i_inj = float(np.clip(i_inj, 0.0, injected[-1]))
+        return table.ev(np.full(drain.shape, i_inj), drain)
+    change.top = float(injected[-1])
+    return change
+
+
+def regulated(current, change, i_inj):
+    """i_r(dg, dd) = i(dg, dd) + dI(VD_op + dd, I_inj): the full-current characteristic
+    (characteristic(): offsets from its operating point and current) with the load's
+    current lowered by I_inj into IBAMP; the NMOS's part is unchanged."""
+    vd_op = current.operating_point[1]
+
+    def shifted(dg, dd):
+        dg, dd = np.broadcast_arrays(np.asarray(dg, dtype=float), np.asarray(dd, dtype=float))
+        return current(dg, dd) + change(vd_op + dd, i_inj)
+    shifted.slopes = current.slopes
+    shifted.operating_point = current.operating_point
+    return shifted
+
+
+def _law_table(amplitudes, injected):
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    injected = np.asarray(injected, dtype=float)
+    if amplitudes.ndim != 1 or amplitudes.size < 3 or amplitudes.shape != injected.shape:
+        raise ModelError("the regulator's law needs 3 or more (amplitude, current) pairs")
+    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(injected))):
+        raise ModelError("the regulator's law holds NaN or infinity")
+    if np.any(np.diff(amplitudes) <= 0):
+        raise ModelError("the regulator's law: the XI amplitudes must rise step by step")
+    return amplitudes, injected
+
+
+def injection_law(amplitudes, injected):
+    """I_inj(A): the regulator's static law, a monotone cubic (PCHIP) through the running
+    maximum of the measured currents, held at its end values outside the table."""
+    amplitudes, injected = _law_table(amplitudes, injected)
+    from scipy.interpolate import PchipInterpolator
+    monotone = np.maximum.accumulate(injected)
+    spline = PchipInterpolator(amplitudes, monotone, extrapolate=False)
+    slope = spline.derivative()
+
+    def law(amplitude):
+        return float(spline(np.clip(amplitude, amplitudes[0], amplitudes[-1])))
+
+    def gain(amplitude):
+        """dI_inj/dA: 0 outside the table, where the law is held."""
+        if not amplitudes[0] <= amplitude <= amplitudes[-1]:
+            return 0.0
+        return float(slope(amplitude))
+    law.slope = gain
+    return law
+
+
+def law_amplitude(amplitudes, injected, target):
+    """A at which the law first reaches target, straight between the table's points:
+    A = A_k + (target - I_k) (A_k+1 - A_k) / (I_k+1 - I_k)."""
+    amplitudes, injected = _law_table(amplitudes, injected)
+    target = float(target)
+    if injected[0] >= target:
+        raise ModelError(f"the regulator already sources {injected[0] * 1e6:.4g} uA at "
+                         f"{amplitudes[0]:.3g} V, at or above {target * 1e6:.4g} uA")
+    above = np.nonzero(injected >= target)[0]
+    if not above.size:
+        raise ModelError(f"the regulator's current never reaches {target * 1e6:.4g} uA up to "
+                         f"{amplitudes[-1]:.3g} V (at most {injected.max() * 1e6:.4g} uA)")
+    k = int(above[0]) - 1
+    return float(amplitudes[k] + (target - injected[k]) * (amplitudes[k + 1] - amplitudes[k])
+                 / (injected[k + 1] - injected[k]))
+
+
+@dataclass
+class Regulated(Loop):
+    """The loop with the regulator: k_of and sigma_of at I_inj(A); k_at and sigma_at at
+    any (A, I_inj)."""
+    k_at: object = None
+    sigma_at: object = None
+    law: object = None
+
+
+def regulated_loop(at, current, change, law, crystal, c1, c2, c0):
+    """k_r(A, I) = (N(A; I) - go Re(rho)) / gm: the describing function of the
+    characteristic at I_inj = I (regulated(), its DC shifted so that its mean current is
+    the operating point's, the new load's) against the full current's small-signal gm;
+    k_reg(A) = k_r(A, I_inj(A)) and sigma(A) = (Rneg(k_reg(A)) - Rm) / (2 Lm), which is
+    at.sigma_of where I_inj(A) = 0."""
+    gm, go = current.slopes
+
+    def k_at(amplitude, i_inj):
+        shifted = regulated(current, change, i_inj)
+        return (describing_function(shifted, amplitude, at.ratio) - go * np.real(at.ratio)) / gm
+
+    def sigma_at(amplitude, i_inj):
+        k = min(k_at(amplitude, i_inj), 1.0)
+        return growth_rate(negative_resistance(scale_active(at.y0, k), at.f0, c1, c2, c0),
+                           crystal.rm, crystal.lm)
+
+    return Regulated(at.f0, at.y0, at.rneg, at.k_crit, at.ratio,
+                     k_of=lambda a: k_at(a, law(a)), sigma_of=lambda a: sigma_at(a, law(a)),
+                     k_at=k_at, sigma_at=sigma_at, law=law)
+
+
+def rate_slope(sigma_at, amplitude, i_inj, step):
+    """dsigma/dI_inj at (A, I): (sigma(A, I + h) - sigma(A, I - h)) / (2 h)."""
+    step = _positive("current step", step)
+    if i_inj - step < 0:
+        raise ModelError(f"the current step {step:.3g} A reaches below zero from {i_inj:.3g} A")
+    return (sigma_at(amplitude, i_inj + step) - sigma_at(amplitude, i_inj - step)) / (2 * step)
+
+
+def crossover(amplitude, dsigma_di, di_da):
+    """w_c = A_ss |dsigma/dI_inj| dI_inj/dA: the envelope dA/dt = sigma(I) A, linearised
+    at A_ss where sigma = 0, is d(dA)/dt = A_ss dsigma/dI dI, and the regulator closes
+    dI = (dI/dA) dA; negative feedback needs dsigma/dI < 0 < dI/dA."""
+    amplitude = _positive("settled amplitude", amplitude)
+    if not (dsigma_di < 0 and di_da > 0):
+        raise ModelError(f"dsigma/dI = {dsigma_di:.4g} /(s A) and dI/dA = {di_da:.4g} A/V: the "
+                         "amplitude loop is not a negative feedback")
+    return amplitude * -dsigma_di * di_da
+
+
+def phase_margin(w_c, taus):
+    """Phase margin of L(s) = (w_c / s) prod_k 1 / (1 + s tau_k): PM = 180 + angle
+    L(j w_x) = 90 - sum_k atan(w_x tau_k) degrees, w_x where |L(j w_x)| = 1, found
+    numerically. Returns (PM in degrees, w_x in rad/s)."""
+    w_c = _positive("crossover w_c", w_c)
+    taus = [float(tau) for tau in taus]
+    if any(not np.isfinite(tau) or tau < 0 for tau in taus):
+        raise ModelError(f"the loop's time constants must be >= 0: {taus}")
+
+    def log_gain(w):
+        return np.log(w_c / w) - sum(0.5 * np.log1p((w * tau) ** 2) for tau in taus)
+
+    # |L| falls monotonically and |L(w_c)| <= 1: the crossover lies at or below w_c
+    if log_gain(w_c) >= 0:
+        w_x = w_c
+    else:
+        w_x = brentq(log_gain, w_c * 1e-9, w_c, xtol=w_c * 1e-15, rtol=1e-14)
+    angle = -np.pi / 2 - sum(np.arctan(w_x * tau) for tau in taus)
+    return float(180 + np.degrees(angle)), float(w_x)
+
+
+def settled_bias(current, amplitude, ratio):
+    """(XI mean, lowest XO) on the orbit XI = A cos(wt), XO = rho A cos(wt) at A:
+    XI mean = VG_op + s, XO_min = VD_op + s - A |rho|, s = bias_shift() of current."""
+    vg_op, vd_op = current.operating_point
+    shift = bias_shift(current, _positive("amplitude", amplitude), ratio)
+    return vg_op + shift, vd_op + shift - amplitude * abs(ratio)

@@ -356,3 +356,112 @@ def test_leeson_estimate():
                                                                                 abs=0.01)
     assert model.noise_factor(4 * model.K_BOLTZMANN * 300 * 80, 80, 300 - 273.15) == \
         pytest.approx(2.0, rel=1e-12)
+
+
+# ---- the amplitude regulator ---------------------------------------------------
+
+GO = 40e-6
+
+
+def plane(gm=GM, go=GO, vg_op=0.7, vd_op=0.8):
+    """A linear characteristic i = gm (vg - vg_op) + go (vd - vd_op) over the rails."""
+    vg = np.linspace(-0.5, 2.3, 57)
+    vd = np.linspace(-0.5, 2.3, 57)
+    amps = gm * (vg[:, None] - vg_op) + go * (vd[None, :] - vd_op)
+    return model.characteristic(vg, vd, amps, vg_op, vd_op)
+
+
+def constant_load(shares=(0.0, 0.5e-6, 1.0e-6)):
+    """A load that sinks a constant more at each injected current: 0, 0.5 and 1 uA at
+    0, 1 and 2 uA injected, over any drain voltage (row 0 arbitrary: it cancels)."""
+    vd = np.linspace(-0.5, 2.3, 57)
+    base = -20e-6 + 3e-6 * np.sin(vd)
+    return model.load_change(vd, [0.0, 1e-6, 2e-6], base[None] + np.array(shares)[:, None])
+
+
+def test_load_change_linear_in_the_injected_current():
+    change = constant_load()
+    assert change(np.array([0.1, 1.2]), 0.0) == pytest.approx([0, 0], abs=1e-15)
+    assert change(np.array([0.1, 1.2]), 1.5e-6) == pytest.approx([0.75e-6] * 2, rel=1e-9)
+    # held at the last row beyond the table
+    assert change(np.array([0.3]), 5e-6) == pytest.approx([1.0e-6], rel=1e-9)
+
+
+def test_characteristic_shifted_by_a_constant_by_hand():
+    # i_r = gm dg + go dd + c: the bias shift s solves gm s + go s + c = 0, so
+    # s = -c / (gm + go); the first harmonic is unchanged: N = gm + go Re(rho)
+    current, change = plane(), constant_load()
+    ratio = -1.1 + 0.05j
+    shifted = model.regulated(current, change, 2e-6)
+    c = 1.0e-6
+    assert model.bias_shift(shifted, 0.3, ratio) == pytest.approx(-c / (GM + GO), rel=1e-6)
+    assert model.describing_function(shifted, 0.3, ratio) == pytest.approx(
+        GM + GO * np.real(ratio), rel=1e-6)
+    xi_mean, xo_min = model.settled_bias(shifted, 0.3, ratio)
+    assert xi_mean == pytest.approx(0.7 - c / (GM + GO), rel=1e-6)
+    assert xo_min == pytest.approx(0.8 - c / (GM + GO) - 0.3 * abs(ratio), rel=1e-6)
+
+
+def test_law_table_inverted_by_hand():
+    amps, currents = [0.1, 0.2, 0.3, 0.4], [0.0, 2e-6, 6e-6, 8e-6]
+    # 4 uA lies halfway between 2 and 6 uA: A = 0.25 V
+    assert model.law_amplitude(amps, currents, 4e-6) == pytest.approx(0.25, rel=1e-12)
+    with pytest.raises(model.ModelError):
+        model.law_amplitude(amps, currents, 9e-6)  # never reached
+    with pytest.raises(model.ModelError):
+        model.law_amplitude(amps, currents, 0.0)  # already there at the first step
+    with pytest.raises(model.ModelError):
+        model.law_amplitude([0.1, 0.3, 0.2], [0, 1e-6, 2e-6], 0.5e-6)  # amplitudes must rise
+
+
+def test_law_monotone_through_its_points():
+    law = model.injection_law([0.1, 0.2, 0.3, 0.4], [0.0, 2e-6, 1.9e-6, 8e-6])
+    assert law(0.2) == pytest.approx(2e-6) and law(0.3) == pytest.approx(2e-6)
+    grid = np.linspace(0.0, 0.5, 101)
+    values = np.array([law(a) for a in grid])
+    assert np.all(np.diff(values) >= -1e-18)
+    assert law(0.0) == law(0.1) == 0 and law(0.5) == pytest.approx(8e-6)
+    assert law.slope(0.05) == 0 and law.slope(0.35) > 0
+
+
+def test_rate_slope_and_crossover_by_hand():
+    # sigma(A, I) = 100 - 2e7 I (per s): dsigma/dI = -2e7 /(s A) exactly
+    slope = model.rate_slope(lambda a, i: 100 - 2e7 * i, 0.3, 5e-6, 0.5e-6)
+    assert slope == pytest.approx(-2e7, rel=1e-9)
+    # w_c = A |dsigma/dI| dI/dA = 0.3 * 2e7 * 1e-4 = 600 rad/s
+    assert model.crossover(0.3, slope, 1e-4) == pytest.approx(600, rel=1e-9)
+    with pytest.raises(model.ModelError):
+        model.crossover(0.3, 2e7, 1e-4)  # positive feedback
+
+
+def test_phase_margin_of_an_integrator_by_hand():
+    # integrator alone: crosses at w_c with 90 degrees
+    assert model.phase_margin(6e3, ()) == pytest.approx((90.0, 6e3))
+    # one pole, w_c = sqrt(2) / tau: w_x^2 (1 + w_x^2 tau^2) = w_c^2 gives w_x = 1 / tau,
+    # PM = 90 - atan(1) = 45 degrees exactly
+    tau = 1e-4
+    pm, w_x = model.phase_margin(np.sqrt(2) / tau, (tau,))
+    assert w_x == pytest.approx(1 / tau, rel=1e-9) and pm == pytest.approx(45.0, abs=1e-9)
+    # w_c tau small: PM = 90 - atan(w_c tau) to first order
+    pm, w_x = model.phase_margin(6e3, (1e-6,))
+    assert pm == pytest.approx(90 - np.degrees(np.arctan(6e3 * 1e-6)), abs=1e-4)
+    # two poles: the same PM as 90 minus both angles at the crossover found
+    pm, w_x = model.phase_margin(6e3, (1e-6, 1e-4))
+    assert 6e3 / w_x / np.sqrt((1 + (w_x * 1e-6) ** 2) * (1 + (w_x * 1e-4) ** 2)) == \
+        pytest.approx(1, rel=1e-9)
+    assert pm == pytest.approx(90 - np.degrees(np.arctan(w_x * 1e-6) + np.arctan(w_x * 1e-4)))
+    with pytest.raises(model.ModelError):
+        model.phase_margin(6e3, (-1e-6,))
+
+
+def test_regulated_loop_is_the_loop_where_nothing_is_injected():
+    # at I_inj = 0 the regulated characteristic is the full one: k_reg = k(A)
+    crystal = loopgain.read_crystal()
+    y = ideal(3 * 0.466e-3)
+    current = plane(gm=3 * 0.466e-3)
+    at = model.loop(y, crystal, C1, C2, crystal.c0, current)
+    reg = model.regulated_loop(at, current, constant_load(), lambda a: 0.0, crystal, C1, C2,
+                               crystal.c0)
+    for a in (0.01, 0.2):
+        assert reg.k_of(a) == pytest.approx(at.k_of(a), rel=1e-9)
+        assert reg.sigma_of(a) == pytest.approx(at.sigma_of(a), rel=1e-9)

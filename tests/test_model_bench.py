@@ -62,3 +62,35 @@ def test_poly_resistors_named_as_the_top_level_sees_them():
 def test_poly_resistors_wrong_port_count_fails():
     with pytest.raises(bench.model.ModelError):
         bench.poly_resistors(NETLIST, "Xamp vdd 0 xi xo kobrel_amp\n")
+
+
+def test_step_time_constant_of_an_exponential():
+    # v = 0.3 + 0.1 (1 - exp(-(t - 2 us) / 0.4 us)) after a step at 2 us: tau = 0.4 us
+    t = np.arange(0, 6e-6, 1e-9)
+    v = 0.3 + 0.1 * (1 - np.exp(-np.clip(t - 2e-6, 0, None) / 0.4e-6))
+    assert bench.step_time_constant(t, v, 2e-6, 6e-6, 0.2e-6) == pytest.approx(0.4e-6, rel=2e-3)
+    with pytest.raises(bench.model.ModelError):
+        bench.step_time_constant(t, 0 * t + 0.3, 2e-6, 6e-6, 0.2e-6)  # no change
+
+
+def test_cycle_mean_removes_the_carrier():
+    t = np.arange(0, 2e-6, 1e-9)
+    v = 0.6 + 0.2 * np.sin(2 * np.pi * 16e6 * t)
+    mean = bench.cycle_mean(t, v, 1 / 16e6)
+    assert mean[t > 0.1e-6] == pytest.approx(0.6, abs=2e-4)
+
+
+def test_set_amplitude_where_half_the_bias_is_injected():
+    # I_b = 10 uA: half of it, 5 uA, lies halfway between 4 and 6 uA, at 0.25 V
+    law = bench.ForcedLaw(np.array([0.1, 0.2, 0.3, 0.4]), np.array([0, 4e-6, 6e-6, 9e-6]),
+                          np.full(4, 10e-6), np.full(4, 0.6), 0.5e-6, 1.0, 0.0)
+    assert bench.set_amplitude(law) == pytest.approx(0.25, rel=1e-12)
+    law = law._replace(injected=np.array([0, 1e-6, 2e-6, 3e-6]))
+    with pytest.raises(bench.model.ModelError):
+        bench.set_amplitude(law)
+
+
+def test_injected_current_not_below_the_rest():
+    assert bench.injected_line(2e-6).split() == ["Iinjected", "vdd", "ibamp", "dc", "2e-06"]
+    with pytest.raises(bench.model.ModelError):
+        bench.injected_line(-1e-9)
