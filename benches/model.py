@@ -11,7 +11,8 @@ comparator, enabled. The model's inputs, each a block simulation at this corner:
      operating point, turned into conductances and capacitances (kobrel.model.lumped),
      and the MIM capacitors of kobrel_caps;
   2. large: the current that the amplifier (with its bias) sinks from XO on a grid
-     of XI and XO voltages (DC): the large-signal characteristic;
+     of XI and XO voltages (DC): the large-signal characteristic; then, XI low, one
+     XO sweep for each share of I_b sourced into ibamp: the load's change;
   3. detector: the detector's threshold on a 16 MHz envelope at XI rising at 8 and
      at 16 mV/us, extrapolated to zero rate, with the real bias and amplifier.
 The model's references, on transistors at the same corner:
@@ -28,6 +29,17 @@ And the noise:
      (1 + F Rm / (Rneg - Rm)) kT / Lm (kobrel.model.start_variance), and the bench
      prints the F it used and the start (start_noise_factor, v_start_uv). Then
      Leeson's form on the same F, an estimate.
+
+The amplitude regulator (kobrel_aac):
+  7. forced: its static law I_inj(A), XI forced by a staircase of 16 MHz amplitudes
+     with no crystal (forced_law), and tau_reg from it; the set amplitude where
+     I_inj = I_b / 2 (set_amplitude, also the bench "aacset" alone);
+  8. mean: tau_m, XI's mean self-bias time constant after a small step of an ideal
+     current into ibamp (bias, amplifier, caps; no crystal);
+  9. probe_inj0, probe_inj1: the return-ratio probe at I_inj(A_ss) -+ 10 % of I_b,
+     the small-signal dsigma/dI_inj, a cross-check of the model's.
+The amplitude loop's margin (row regulation_margin) is the model's, with the real
+crystal: L(s) = (w_c / s) / ((1 + s tau_reg) (1 + s tau_m)).
 
 Stated, not simulated here: the DC settle, taken as the 10 us bound of row
 dc_settle (measured 2.8 to 3.7 us), read from the configuration so that it follows
@@ -460,10 +472,12 @@ wrdata forced.txt v(xi) v(ibamp) i(Vi_bias) i(Vi_inj)
 """
 FORCED_C = 18e-12  # F: C2's stand-in on XO and the drive's coupling capacitor on XI, as C1
 FORCED_F0 = 16e6  # Hz
-# the staircase: XI from about 0.10 to 0.50 V in about 20 mV steps; the source's
-# amplitude is XI's over FORCED_GAIN, XI's amplitude against the source's (1.03 at
-# tt in the first forced run); XI's amplitude itself is measured
-FORCED_XI = np.arange(0.10, 0.5001, 0.02)  # V
+# the staircase: XI from about 0.10 to 0.60 V in about 20 mV steps (to 0.50 V, the
+# slow corner's regulator sourced 2.0 of the 3.3 uA of I_b / 2 at its last step);
+# the source's amplitude is XI's over FORCED_GAIN, XI's amplitude against the
+# source's (1.03 at tt, 0.94 at slow in the first forced runs); XI's amplitude
+# itself is measured
+FORCED_XI = np.arange(0.10, 0.6001, 0.02)  # V
 FORCED_GAIN = 1.03
 FORCED_FIRST = 2e-6  # s: the first step, held longer, lets the operating point settle
 FORCED_HOLD = 1.5e-6  # s each step
@@ -706,6 +720,14 @@ DI_MODEL = 0.05
 DI_PROBE = 0.10
 
 
+def within_law(amplitude, law):
+    """amplitude, if the forced law's table holds it (beyond it the law is held flat)."""
+    if not law.amplitude[0] <= amplitude <= law.amplitude[-1]:
+        raise model.ModelError(f"the settled amplitude {amplitude:.4g} V lies outside the forced "
+                               f"law's {law.amplitude[0]:.3g} to {law.amplitude[-1]:.3g} V")
+    return amplitude
+
+
 def injected_line(amps):
     """An ideal DC current into ibamp: a current source is noiseless in .noise."""
     if amps < 0:
@@ -729,7 +751,7 @@ def amplitude_part(reg, crystal, c1, c2, c0, current, change, law, setting_):
     """Row model_amplitude: the model's settled amplitude and its orbit, drive and noise
     at the settled bias, against the transistors'."""
     netlist, network_a, feedback, folder, includes, vdd, temp = setting_
-    a_ss = model.steady_amplitude(reg.k_of, reg.k_crit, 1e-3, 1.5)
+    a_ss = within_law(model.steady_amplitude(reg.k_of, reg.k_crit, 1e-3, 1.5), law)
     i_ss = reg.law(a_ss)  # beyond the regulator's current at rest
     xi_per_amp = model.xi_per_motional_amp(model.scale_active(reg.y0, reg.k_crit), reg.f0,
                                            c1, c2, c0)
@@ -772,7 +794,7 @@ def margin_part(reg, crystal, current, law, i_bias, a_ss, setting_, strategy):
     """Row regulation_margin: the amplitude loop L(s) = (w_c / s) H_reg(s) H_m(s) with the
     real crystal, and the probe's small-signal dsigma/dI as a cross-check."""
     netlist, network_a, feedback, folder, includes, vdd, temp = setting_
-    i_ss = reg.law(a_ss)  # beyond the regulator's current at rest
+    i_ss = reg.law(within_law(a_ss, law))  # beyond the regulator's current at rest
     dsigma_di = model.rate_slope(reg.sigma_at, a_ss, i_ss, DI_MODEL * i_bias)
     di_da = reg.law.slope(a_ss)
     w_c = model.crossover(a_ss, dsigma_di, di_da)
