@@ -472,12 +472,12 @@ wrdata forced.txt v(xi) v(ibamp) i(Vi_bias) i(Vi_inj)
 """
 FORCED_C = 18e-12  # F: C2's stand-in on XO and the drive's coupling capacitor on XI, as C1
 FORCED_F0 = 16e6  # Hz
-# the staircase: XI from about 0.10 to 0.60 V in about 20 mV steps (to 0.50 V, the
-# slow corner's regulator sourced 2.0 of the 3.3 uA of I_b / 2 at its last step);
-# the source's amplitude is XI's over FORCED_GAIN, XI's amplitude against the
-# source's (1.03 at tt, 0.94 at slow in the first forced runs); XI's amplitude
-# itself is measured
-FORCED_XI = np.arange(0.10, 0.6001, 0.02)  # V
+# the staircase: XI from 0.02 to 0.50 V in 20 mV steps: the regulator's law settles
+# (half its current) at 0.25 to 0.27 V and saturates by 0.45 V at every corner; the
+# low end reaches the planted fault's law, which acts from a small amplitude. The
+# source's amplitude is XI's over FORCED_GAIN, XI's amplitude against the source's
+# (1.03 at tt, 0.94 at slow in the first forced runs); XI's amplitude itself is measured
+FORCED_XI = np.arange(0.02, 0.5001, 0.02)  # V
 FORCED_GAIN = 1.03
 FORCED_FIRST = 2e-6  # s: the first step, held longer, lets the operating point settle
 FORCED_HOLD = 1.5e-6  # s each step
