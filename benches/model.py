@@ -480,7 +480,8 @@ FORCED_F0 = 16e6  # Hz
 FORCED_XI = np.arange(0.02, 0.5001, 0.02)  # V
 FORCED_GAIN = 1.03
 FORCED_FIRST = 2e-6  # s: the first step, held longer, lets the operating point settle
-FORCED_HOLD = 1.5e-6  # s each step
+FORCED_HOLD = 3e-6  # s each step: five of the regulator's time constants at slow (0.56 us); with
+# 1.5 us the law lagged the staircase by up to 9 % of I_b at slow
 FORCED_EDGE = 10e-9  # s: each step's ramp
 FORCED_WINDOW = 0.5e-6  # s: 8 whole cycles at each step's end, where it is measured
 FORCED_TSTEP = 2e-9  # s: 31 points a cycle, as the detector run

@@ -6,13 +6,14 @@
 * follower's gate is all that XA drives), so XA's mean is VB exactly. A PMOS follower
 * holds XA's trough: TH = VB - A + VSG + d(A), d the extra VSG of its short pulses
 * at the trough. Its replica on VB, at the same current density, gives SR = VB + VSG,
-* and an NMOS VGS divided from SR gives VSET = SR - (3/8) VGS_D. The pair balances
-* at A = (3/8) VGS_D + d: peak (here trough) against mean, as the detector senses,
+* and an NMOS VGS divided from SR gives VSET = SR - (2/11) VGS_D. The pair balances
+* at A = (2/11) VGS_D + d: peak (here trough) against mean, as the detector senses,
 * but riding on VB rather than on XI's mean, which falls by about 0.8 A as the
 * amplifier conducts for less of each cycle and leaves the detector's own replica
 * no headroom at the settled amplitude (design log section 11).
-* Act: past the set amplitude the pair steers its tail (0.15 I) into a PMOS mirror
-* (1 : 8) that sources up to 1.2 I into IBAMP: the amplifier's load diode then
+* Act: past the set amplitude the pair steers its tail (0.2 I) into a PMOS mirror
+* (1 : 8) that, past a dead zone of 0.05 I, sources up to 1.2 I into IBAMP: the
+* amplifier's load diode then
 * carries less of the bias's sink current I, and the load's 23 copies with it. At
 * small amplitude the tail goes wholly to VDD, so the amplifier runs at full current.
 * Units: the detector's PMOS diode unit (w 2, l 2) mirrored from IBDET, I/40 each.
@@ -28,7 +29,7 @@ XMpn NREF IBDET VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 * NMOS reference and sinks
 XMnr NREF NREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2  $ diode, two units
 XMnb BOT NREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2  $ sinks the offset diode's two units
-XMnt TAIL NREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=6 m=6  $ tail, six units: 0.15 I
+XMnt TAIL NREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8  $ tail, eight units: 0.2 I
 * XA: XI's AC part on VB
 XCc XI XA sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 0.29 pF: 0.3% more load on XI; passes 85% of XI's swing onto the follower's gate
 XRb XA VB VSS sky130_fd_pr__res_xhigh_po_0p35 l=150  $ 1 Mohm: high-pass at 0.45 MHz, 35 times below f0
@@ -42,17 +43,17 @@ XCd DLY VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF: DLY passes the switch'
 XMcd DLY disable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ delay reset while disabled
 XCh TH VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF hold: the bleed lifts it 19 mV a cycle, 0.3 V/us when the amplitude falls
 XMr VSS VB SR SR sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2  $ replica: two units at two units of current
-* offset: SR - (3/8) VGS_D
+* offset: SR - (2/11) VGS_D
 XMd SR SR BOT VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ VGS_D falls with temperature as d(A) rises
 XRo1 SR VSET VSS sky130_fd_pr__res_xhigh_po_0p35 l=72  $ two units of 36
-XRo2 VSET BOT VSS sky130_fd_pr__res_xhigh_po_0p35 l=360  $ ten units of 36: tap at 1/6 of VGS_D below SR
+XRo2 VSET BOT VSS sky130_fd_pr__res_xhigh_po_0p35 l=324  $ nine units of 36: tap at 2/11 of VGS_D below SR
 * pair: NMOS, weak inversion
 XMa PG VSET TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4  $ conducts as the trough falls below VSET
 XMb VDD TH TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4  $ takes the whole tail while the amplitude is small
 * output mirror 1 : 8 into IBAMP
 XMp1 PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode; lvt keeps PG above the pair's tail at 1.5 V, cold
-XMp2 IBAMP PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8  $ sources up to 8 (0.15 I - I/40) into IBAMP, 0.5 V or more across it
-XMpt PG IBDET VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dead zone: one unit (a sixth of the tail) fills PG first, so the pair's leak at zero amplitude (up to 8% of its tail at fast) reaches no IBAMP
+XMp2 IBAMP PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8  $ 1:8, up to 8 (0.2 I - 0.05 I) into IBAMP, 0.5 V or more across it; at 1:16 the amplitude loop, twice as steep, ran into a limit cycle of the amplifier's bias at tt and slow (Q/20 runs)
+XMpt PG IBDET VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2  $ dead zone: two units (a quarter of the tail) fill PG first, so the pair's leak at zero amplitude (17% of its tail at fast) reaches no IBAMP: at rest the regulator is no small-signal path from XI to IBAMP, which the model's 1 MHz y-parameters would see and f0 does not
 * power-down: every node on a conducting path
 XMcp PG EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output mirror off
 XMcn NREF disable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ sinks off
