@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC   := build/logic
 
-.PHONY: all setup logic layout layout-png tables demo check test signoff plots mc200 crossings wakeup model-wakeup en-fall-gates clean
+.PHONY: all setup logic layout layout-png tables demo check test signoff plots mc200 crossings wakeup regulation model-wakeup en-fall-gates clean
 
 all: logic
 
@@ -99,6 +99,19 @@ demo: $(PACKAGES) logic layout
 wakeup: $(PACKAGES) logic layout
 	$(PYTHON) benches/wakeup.py --out docs/wakeup.md slow tt
 	$(PYTHON) benches/wakeup_plot.py docs/wakeup_envelope.png slow tt
+
+# ---- Regulated amplitude with the supported crystal (standalone, outside CI) ------
+
+# Network (a) with the amplitude regulator, the caps, the clock gate and the crystal
+# at full Q, schematic cells at one corner (REGULATION_CORNER, default tt), from about
+# 0.25 V peak on XI to a settled amplitude: one ngspice process, 1 ms of circuit time
+# (about 90 min at tt on a shared machine, see docs/regulation.md); output in
+# build/regulation/CORNER. REGULATION_ARGS=--reuse measures the last run again.
+REGULATION_CORNER ?= tt
+REGULATION_ARGS   ?=
+regulation: $(PACKAGES)
+	$(PYTHON) benches/regulation.py --corner $(REGULATION_CORNER) $(REGULATION_ARGS) \
+	  --out docs/regulation.md --plot docs/regulation_envelope.png
 
 # ---- The model's start-up against the wake-up record (standalone) ---------------
 
