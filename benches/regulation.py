@@ -377,7 +377,11 @@ CELLS = ("bias", "amp", "caps", "slicer", "peakdet", "cmp", "aac", "clkgate")
 # about 0.25 V peak on XI: the motional current per volt of XI is the same as with
 # Q/20 (same Rm and loads): 0.1 mA gave 41 mV at tt in the wake-up record
 FULL_ISTART = 0.6e-3  # A
-# see docs/regulation.md for how T_END was picked (a short trial's growth rate)
+# picked from a 20 us trial at tt (1.1 to 1.8 min of wall time): the envelope rose
+# from 0.245 to 0.254 V between 4 and 20 us at about 0.5 mV/us, falling, so about
+# 0.1 ms to reach 0.3 V; then a loop crossing over at 5 to 8 krad/s comes within 1%
+# in about 4.6 / (5 to 8 krad/s) = 0.6 to 0.9 ms; 1 ms at about 2 min of wall time
+# per 20 us is about 100 min, the most this first cut could afford
 FULL_T_END = 1.0e-3  # s
 FULL_WINDOW = 100e-6  # s: ripple over the last 100 us
 
@@ -458,6 +462,10 @@ def record(path, corner, command, seconds, commit, t_end, result=None, settle=No
              f"{FULL_ISTART * 1e3:g} mA of motional current; trapezoidal integration, "
              f"{STEP * 1e9:g} ns steps, {t_end * 1e6:g} us. The logic is not simulated (in "
              "the top bench it is d_cosim and draws no supply current).", "",
+             "The run's length (1 ms by default) was picked from a 20 us trial at tt: the "
+             "envelope rose from 0.245 to 0.254 V between 4 and 20 us at about 0.5 mV/us, so "
+             "about 0.1 ms to reach 0.3 V, then about 4.6 / (5 to 8 krad/s) = 0.6 to 0.9 ms "
+             "for a loop crossing over there to come within 1%.", "",
              "The envelope is half XI's peak-to-peak in each cycle. Settled amplitude, lowest "
              "XO, drive level and supply current are over the last 5 us; the ripple is "
              "(max - min) / mean of the envelope over the last "
