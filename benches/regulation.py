@@ -363,11 +363,14 @@ def _run(network_a, feedback, crystal, folder, includes, vdd, q_scale, istart, t
                    f_nominal=crystal.fl)
 
 
-def settled_run(network_a, feedback, crystal, folder, includes, vdd, q_scale=Q_SCALE):
+def settled_run(network_a, feedback, crystal, folder, includes, vdd, q_scale=Q_SCALE,
+                t_end=T_END, istart=ISTART):
     """Network (a) (loopgain.py's AMPLIFIER and strategy, the regulator included),
     its feedback, the clock gate into 50 fF and the crystal with its Q divided by
-    q_scale, from ISTART to T_END; the figures of the last WINDOW (Settled)."""
-    return _run(network_a, feedback, crystal, folder, includes, vdd, q_scale, ISTART, T_END)
+    q_scale, from istart to t_end; the figures of the last WINDOW (Settled).
+    At slow (1.5 V, -40 C) 70 us was not enough: the envelope still rose 1 mV in
+    its last 5 us (ripple 1.14 %, drift included), so t_end can be given."""
+    return _run(network_a, feedback, crystal, folder, includes, vdd, q_scale, istart, t_end)
 
 
 # ---- make regulation: the supported crystal at full Q ---------------------------
