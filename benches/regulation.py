@@ -448,13 +448,16 @@ def plot(path, result, settle, corner, model_envelope=None):
 
 
 def record(path, corner, command, seconds, commit, t_end, result=None, settle=None,
-           error=None, model_given=False):
+           error=None, model_given=False, reused=False):
     """Markdown record of one run, a failure included."""
     lines = ["# Kobrel regulated amplitude with the supported crystal", "",
              f"Written by benches/regulation.py (`{command}`), run of "
              f"{datetime.date.today().isoformat()} at git commit {commit}: "
              f"{seconds / 60:.1f} min of wall time for the one ngspice process "
-             "(its .lib load included), sharing the machine with other runs.", "",
+             "(its .lib load included), sharing the machine with other runs."
+             + (f" This record was written again by `--reuse` on "
+                f"{datetime.date.today().isoformat()} at commit {_git_commit()}: the same "
+                "run's output measured again, not simulated again." if reused else ""), "",
              f"What ran: network (a) of benches/loopgain.py (bias, amplifier, slicer, peak "
              f"detector, comparator and the amplitude regulator kobrel_aac, every enable "
              f"high), kobrel_caps and the 2 pF pin strays, the clock gate enabled driving CLK "
@@ -553,7 +556,7 @@ def main(argv, model_envelope=None):
             plot(args.plot, result, settle, args.corner, model_envelope)
     if args.out:
         record(args.out, args.corner, command, seconds, commit, args.t_end, result, settle,
-               error, model_given=model_envelope is not None)
+               error, model_given=model_envelope is not None, reused=args.reuse)
     if error:
         print(f"regulation: error: {error}", file=sys.stderr)
         return 1
