@@ -18,9 +18,12 @@ comparator, enabled. The model's inputs, each a block simulation at this corner:
 The model's references, on transistors at the same corner:
   4. probe: Re(Zc) and the loop gain from the return-ratio probe at f0, as the
      loopgain bench runs it (row model_rneg);
-  5. amplitude: network (a) with the caps, strays and a crystal of lower Q, to a
-     settled amplitude (row model_amplitude); run by the bench "amplitude"
-     (`model.py amplitude`), which repeats 1 and 2 and prints only the amplitudes.
+  5. amplitude: network (a) with the regulator, the caps, strays, the clock gate into
+     50 fF and a crystal of Q / 20, to a settled envelope (benches/regulation.py); run
+     by the bench "amplitude" (`model.py amplitude`), which repeats 1, 2, 3 and 7 and
+     prints the model's settled figures (model_*) beside the transistors' run-mode
+     figures (rows model_amplitude, amplitude_window, detector_margin, drive_level,
+     xo_min, amplitude_ripple, run_current_regulated).
 And the noise:
   6. noise: the circuit side's noise emf across XI-XO at f0 from .noise (default
      solver), each kind of kit poly resistor checked to make its 4kTR and given a
@@ -69,6 +72,10 @@ fail, setting, number = _BENCH.fail, _BENCH.setting, _BENCH.number
 _spec = importlib.util.spec_from_file_location("loopgain_bench", ROOT / "benches" / "loopgain.py")
 bench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(bench)
+# the regulated transistor run (a crystal of Q / 20 to a settled envelope)
+_spec = importlib.util.spec_from_file_location("regulation_bench", ROOT / "benches" / "regulation.py")
+regulation = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(regulation)
 
 CAPS = "Xcaps xi xo 0 kobrel_caps\n"
 # the model's small-signal amplifier: y-parameters at 1 MHz, 16 times below f0,
@@ -84,17 +91,6 @@ SWEEP_MARGIN = 0.5  # V
 # would carry nothing and ibamp would be held by the bias's sink alone); the model
 # interpolates linearly between them and holds the last beyond
 LOAD_SHARES = (0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95)
-# the transistor reference of the steady amplitude. The supported crystal's envelope
-# settles over milliseconds (2 Lm / Rm = 0.6 ms), which no transistor run in CI
-# covers, the top bench's included. Here its Q is divided by 200 (Rm, C0 and the
-# load frequency kept): from the top bench's start of 1.2 mA the envelope relaxes
-# with a time constant of about 7 us, and the amplitude's last approach is
-# extrapolated from three windows 2 us apart (Aitken: a single exponential)
-Q_SCALE = 200
-AMP_START = 1.2e-3  # A of motional current at t = 0, the top bench's start
-AMP_END = 20e-6  # s
-AMP_WINDOW = 1e-6  # s: each window 16 cycles
-AMP_SPACING = 2e-6  # s
 
 LARGE = """\
 * large-signal characteristic: XI and XO held, each swept; the bias and the
@@ -183,28 +179,6 @@ echo "det_threshold = $&first"
 DET_RATES = (8e3, 16e3)  # V/s
 DET_TOP = 0.3  # V of envelope at the end
 
-AMPLITUDE = """\
-* steady amplitude on transistors: network (a), the caps and strays, and the
-* crystal with its Q divided by {scale} at the same Rm, C0 and load frequency
-{includes}
-{network_a}
-{feedback}
-Cm_scaled xi motional {cm:.8g}
-Lm_scaled motional arm {lm:.8g}
-Rm_scaled arm xo {rm:.6g}
-C0_scaled xi xo {c0:.6g}
-* start: motional current in Lm from the operating point, Cm at its DC
-Istart motional arm pwl(0 {istart:.6g} 10p 0)
-.options method=trap
-.control
-set num_threads=1
-save v(xi) v(xo) i(Vsupply)
-tran 0.5n {t_end:.6g} 0 0.5n
-linearize v(xi) v(xo)
-wrdata amplitude.txt v(xi) v(xo)
-.endc
-.end
-"""
 
 NOISE = """\
 * phase-noise estimate: open-circuit noise emf of the circuit side across XI-XO,
@@ -380,33 +354,6 @@ def detector_threshold(folder, includes, vdd, f0, c1, c2):
         readings.append(found["det_threshold"])
     slow, fast = readings
     return 2 * slow - fast
-
-
-def steady_on_transistors(network_a, feedback, crystal, folder, includes):
-    """The XI amplitude after the Q-scaled crystal's envelope has settled, the change
-    of that amplitude over the last 2 us (%), and the frequency."""
-    lm, cm, fs = model.scaled_crystal(crystal, Q_SCALE)
-    deck = AMPLITUDE.format(includes="\n".join(f".include {p}" for p in includes),
-                            network_a=network_a.strip(), feedback=feedback.strip(),
-                            scale=Q_SCALE, cm=cm, lm=lm, rm=crystal.rm, c0=crystal.c0,
-                            istart=AMP_START, t_end=AMP_END)
-    (folder / "amplitude.txt").unlink(missing_ok=True)
-    spice.run(deck, folder, name="amplitude")
-    time, xi, _ = spice.read_wrdata(folder / "amplitude.txt", 2)
-    windows = [first_harmonic(time, xi, AMP_END - AMP_WINDOW - n * AMP_SPACING,
-                              AMP_END - n * AMP_SPACING) for n in (2, 1, 0)]
-    (a1, _), (a2, _), (a3, freq) = windows
-    return settled(a1, a2, a3), a3, freq
-
-
-def settled(a1, a2, a3):
-    """The limit of an exponential approach sampled at three equal spacings (Aitken);
-    the last sample where the approach is not a single decaying exponential."""
-    d1, d2 = a2 - a1, a3 - a2
-    if d1 == 0 or not 0 < d2 / d1 < 0.95:
-        raise model.ModelError(f"the amplitude's approach ({a1:.4g}, {a2:.4g}, {a3:.4g} V) is "
-                               "not a settling exponential: no steady amplitude")
-    return a3 + d2 * (d2 / d1) / (1 - d2 / d1)
 
 
 def first_harmonic(time, volts, start, end):
@@ -738,14 +685,11 @@ def injected_line(amps):
 
 
 def transistor_amplitude(network_a, feedback, crystal, folder, includes, vdd):
-    """The transistors' settled XI amplitude: an object with amplitude_v and freq_hz.
-
-    For now the Q/200 run extrapolated over its last windows (steady_on_transistors),
-    which the regulator defeats (the envelope is flat or rings). Its replacement, a
-    settled Q/20 crystal run, is benches/regulation.py's settled_run(network_a,
-    feedback, crystal, folder, includes, vdd): swap the one line below for it."""
-    a_tran, a_last, f_tran = steady_on_transistors(network_a, feedback, crystal, folder, includes)
-    return types.SimpleNamespace(amplitude_v=a_tran, last_v=a_last, freq_hz=f_tran)
+    """The transistors' settled run: network (a) with the regulator, the caps and strays,
+    the clock gate into 50 fF and the crystal with its Q divided by 20, run until its
+    envelope has settled (benches/regulation.py settled_run). With Q / 200 the
+    envelope's crossover reached the regulator's poles (architecture, plan review P4)."""
+    return regulation.settled_run(network_a, feedback, crystal, folder, includes, vdd)
 
 
 def amplitude_part(reg, crystal, c1, c2, c0, current, change, law, setting_):
@@ -787,8 +731,26 @@ def amplitude_part(reg, crystal, c1, c2, c0, current, change, law, setting_):
                                    vdd)
     except (model.ModelError, spice.SpiceError) as error:
         raise model.ModelError(f"the transistor reference: {error}") from None
-    return [("error_pct", abs(a_ss / ref.amplitude_v - 1) * 100), ("tran_v", ref.amplitude_v),
-            ("f_tran_ppm", (ref.freq_hz / crystal.fl - 1) * 1e6)] + lines
+    # the detector's rising threshold at this corner, as the model bench reads it: the
+    # settled amplitude's margin over it (row detector_margin)
+    v_threshold = detector_threshold(folder / "detector", includes, vdd, crystal.fl,
+                                     c1 - crystal.cstray, c2)
+    return [
+        ("error_pct", abs(a_ss / ref.amplitude_v - 1) * 100),
+        # the transistors' settled run (rows amplitude_window, drive_level, xo_min,
+        # amplitude_ripple, run_current_regulated, detector_margin)
+        ("tran_v", ref.amplitude_v),
+        ("ripple_pct", ref.ripple_pct),
+        ("xo_min_v", ref.xo_min_v),
+        ("xi_mean_v", ref.xi_mean_v),
+        ("drive_uw", ref.drive_w * 1e6),
+        ("i_run_ua", ref.i_supply_a * 1e6),
+        ("det_low", ref.det_low),
+        ("threshold_mv", v_threshold * 1e3),
+        ("detector_margin", ref.amplitude_v / v_threshold),
+        ("f_tran_ppm", (ref.freq_hz / crystal.fl - 1) * 1e6),
+    ] + [(f"model_{name}" if not name.startswith("model_") else name, value)
+         for name, value in lines]
 
 
 def margin_part(reg, crystal, current, law, i_bias, a_ss, setting_, strategy):

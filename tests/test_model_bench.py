@@ -27,14 +27,6 @@ def test_first_harmonic_needs_an_oscillation():
         bench.first_harmonic(t, 0.7 + 0 * t, 0, 1e-6)
 
 
-def test_settled_exponential_by_hand():
-    # a(t) = 0.6 - 0.1 exp(-t / 7 us), sampled at 14, 16 and 18 us: the limit is 0.6
-    a = [0.6 - 0.1 * np.exp(-t / 7) for t in (14, 16, 18)]
-    assert bench.settled(*a) == pytest.approx(0.6, rel=1e-12)
-    with pytest.raises(bench.model.ModelError):
-        bench.settled(0.5, 0.6, 0.75)  # growing, not settling
-
-
 NETLIST = """\
 .subckt kobrel_amp VDD VSS XI XO IBAMP EN BIASOK
 XRF XI mid VSS sky130_fd_pr__res_xhigh_po_0p35 l=75
