@@ -105,12 +105,18 @@ wakeup: $(PACKAGES) logic layout
 # Network (a) with the amplitude regulator, the caps, the clock gate and the crystal
 # at full Q, schematic cells at one corner (REGULATION_CORNER, default tt), from about
 # 0.25 V peak on XI to a settled amplitude: one ngspice process, 1 ms of circuit time
-# (about 90 min at tt on a shared machine, see docs/regulation.md); output in
-# build/regulation/CORNER. REGULATION_ARGS=--reuse measures the last run again.
+# (about 55 min at tt, see docs/regulation.md); output in build/regulation/CORNER.
+# The model bench runs first at the same corner (signoff sim, extracted amplifier and
+# bias, about 3 min) for the model's regulated envelope drawn beside the transistors'.
+# REGULATION_ARGS=--reuse measures the last run again.
 REGULATION_CORNER ?= tt
 REGULATION_ARGS   ?=
-regulation: $(PACKAGES)
+REGULATION_MODEL  := build/regulation_model
+regulation: $(PACKAGES) logic layout
+	$(SIGNOFF) sim signoff/kobrel.toml model --corner $(REGULATION_CORNER) --samples 0 \
+	  --out $(REGULATION_MODEL)
 	$(PYTHON) benches/regulation.py --corner $(REGULATION_CORNER) $(REGULATION_ARGS) \
+	  --model $(REGULATION_MODEL)/spec/model/$(REGULATION_CORNER)/model_inputs.npz \
 	  --out docs/regulation.md --plot docs/regulation_envelope.png
 
 # ---- The model's start-up against the wake-up record (standalone) ---------------

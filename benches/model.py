@@ -871,13 +871,19 @@ def main():
         # the model with the regulator acting, from the start that F sets
         result = model.run(ya, crystal, c1, c2, c0, current, temp, v_threshold, t_settle,
                            factor, at=reg)
+        # the regulated envelope's rate sigma(A) (quasi-static: the regulator's law, no
+        # lag), from the start of the growth to past the settled amplitude
+        sigma_a = np.geomspace(1e-3, min(1.3 * result.amplitude_v, law.amplitude[-1]), 200)
+        sigma_v = np.array([reg.sigma_of(a) for a in sigma_a])
         # the model's inputs, kept in this run's folder for benches/model_wakeup.py
-        # (the comparison with the wake-up record and its plot); no bench reads them
+        # (the comparison with the wake-up record and its plot) and the regulated
+        # envelope (benches/regulation.py --model); no bench reads them
         np.savez(folder / "model_inputs.npz", y_low=done.ya[0], f_low=done.freq[0], c1=c1,
                  c2=c2, c0=c0, vg=vg, vd=vd, sink=sink, vg_op=op["large_v_xi"],
                  vd_op=op["large_v_xo"], v_threshold=v_threshold, t_settle=t_settle,
                  temp=temp, vdd=vdd, law_a=law.amplitude, law_i=law.injected,
-                 law_rest=law.rest)
+                 law_rest=law.rest, sigma_a=sigma_a, sigma_per_s=sigma_v,
+                 amplitude_v=result.amplitude_v)
 
         # the amplitude loop with the real crystal
         margin = margin_part(reg, crystal, current, law, op["large_i_bias"], result.amplitude_v,

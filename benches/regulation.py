@@ -503,12 +503,40 @@ def record(path, corner, command, seconds, commit, t_end, result=None, settle=No
     Path(path).write_text("\n".join(lines))
 
 
+def model_curve(npz, t0, a0, t1, steps=20000):
+    """The model's regulated envelope, dA/dt = sigma(A) A, from (t0, a0) to t1: sigma(A)
+    tabulated by the model bench (model_inputs.npz: sigma_a, sigma_per_s; the
+    regulator's static law, no lag), interpolated in log A; Heun steps. A callable t -> A."""
+    data = np.load(npz)
+    if "sigma_a" not in data or "sigma_per_s" not in data:
+        raise ValueError(f"{npz} holds no sigma_a and sigma_per_s: run the model bench first")
+    log_a, rate = np.log(data["sigma_a"]), data["sigma_per_s"]
+    if not log_a[0] <= np.log(a0) <= log_a[-1]:
+        raise ValueError(f"the run starts at {a0:.4g} V, outside the model's table "
+                         f"({data['sigma_a'][0]:.3g} to {data['sigma_a'][-1]:.3g} V)")
+
+    def slope(a):
+        return np.interp(np.log(a), log_a, rate) * a
+
+    times = np.linspace(t0, t1, steps + 1)
+    amps = np.empty_like(times)
+    amps[0] = a0
+    h = times[1] - times[0]
+    for n in range(steps):
+        k1 = slope(amps[n])
+        k2 = slope(amps[n] + h * k1)
+        amps[n + 1] = amps[n] + h * (k1 + k2) / 2
+    return lambda t: float(np.interp(t, times, amps))
+
+
 def main(argv, model_envelope=None):
     parser = argparse.ArgumentParser(description="regulated amplitude, supported crystal")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--t-end", type=float, default=FULL_T_END, help="seconds")
     parser.add_argument("--out", help="markdown record of the run")
     parser.add_argument("--plot", help="PNG of the envelope")
+    parser.add_argument("--model", help="the model bench's model_inputs.npz at this corner: "
+                        "its regulated envelope is drawn beside the transistors'")
     parser.add_argument("--reuse", action="store_true",
                         help="measure the last run's build/regulation/CORNER/regulation.raw "
                              "again, no simulation (its wall time and commit kept)")
@@ -540,6 +568,9 @@ def main(argv, model_envelope=None):
                 {"command": command, "commit": commit, "seconds": seconds, "t_end": args.t_end,
                  "date": datetime.date.today().isoformat()}))
         settle = settling_time(result.envelope_t, result.envelope_a, result.amplitude_v)
+        if args.model:
+            model_envelope = model_curve(args.model, result.envelope_t[0],
+                                         result.envelope_a[0], result.envelope_t[-1])
     except (OSError, ValueError, KeyError, loopgain.LoopGainError, spice.SpiceError) as err:
         error = str(err)
         if not args.reuse:

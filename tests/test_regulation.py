@@ -124,3 +124,21 @@ def test_unknown_corner_and_missing_file_exit_non_zero(tmp_path):
     assert bench.main(["regulation.py", "--corner", "nonesuch"]) == 1
     with pytest.raises(bench.RegulationError, match="missing include"):
         bench._run("", "", None, tmp_path, [tmp_path / "none.spice"], VDD, 20, 1e-3, 70e-6)
+
+
+def test_model_curve_is_the_logistic_by_hand(tmp_path):
+    # sigma(A) = s0 (1 - A / A_ss): dA/dt = sigma(A) A is the logistic,
+    # A(t) = A_ss / (1 + (A_ss / A0 - 1) exp(-s0 t))
+    s0, a_ss, a0 = 1e4, 0.3, 0.1
+    a = np.geomspace(1e-3, 0.5, 300)
+    np.savez(tmp_path / "m.npz", sigma_a=a, sigma_per_s=s0 * (1 - a / a_ss))
+    curve = bench.model_curve(tmp_path / "m.npz", 0.0, a0, 1e-3)
+    for t in (1e-4, 5e-4, 1e-3):
+        exact = a_ss / (1 + (a_ss / a0 - 1) * np.exp(-s0 * t))
+        assert curve(t) == pytest.approx(exact, rel=1e-3)
+
+
+def test_model_curve_needs_the_table(tmp_path):
+    np.savez(tmp_path / "m.npz", law_a=np.array([0.1, 0.2]))
+    with pytest.raises(ValueError):
+        bench.model_curve(tmp_path / "m.npz", 0.0, 0.1, 1e-3)
