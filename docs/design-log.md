@@ -124,3 +124,22 @@ the other blocks as their schematics.
 | 60 | Seen with the old start only: a 100-sample tt run at 1.5 V voided samples 37 and 38 ("holding port xo ... moved the operating point", 0.57 uA in the port). | The open operating point was 0.17 mV off the exact XI (reltol 1e-7 run), inside Newton's 0.7 mV tolerance; at 3.4 mS that is 0.57 uA, over the probe's 0.1 uA hold check, so the outcome hangs on the iteration's path. | Not mended: the new start voids none of 700 draws, by its path alone. Tightening the operating point's voltage tolerance, or scaling the hold check with the amplifier's gm, is still open; the hold check stays as it is. | standalone reruns of the bench's deck on signoff's sample folders (build/exp of the run, not committed) |
 | 61 | Seen: at the probe's operating point the slicer's Schmitt squaring stage (its first stage's output inside the window) has two rest states, and the iteration lands in either: CLKR high in 279 of 800 runs with the old start, 210 with the new. | The two states load XI differently: loop gain -0.28 to +0.25 % at tt, +-0.30 % at slow, 85 C (100 samples, each state forced); a standalone enable transient of the extracted slicer comes up with CLKR low at tt, slow and fast. | Not mended: a nodeset only starts the state; the probe reports the state it lands in, 0.3 % at most from the other, against a margin of 29 % at the least mismatch sample (3.864). | the same standalone reruns; the nominal loop gain at 85 C moved 0.01 % with the new start |
 | 62 | CI's time (rows 37 to 45 and 54): the clean-clone runs of 13e3ff2 to ff20c43 took 42 to 47 minutes against the 30-minute aim. | Those runs shared the machine: up to three other ngspice runs in 13e3ff2's run (row 45), and an earlier run that had not stopped in d3e751d's. The same enable deck's run at tt took 1,290 s in ff20c43's run against 509 s on an idle machine. | None needed in the design: the .ci/run was timed on a clean clone with an empty HOME and no other process on the 8 cores (checked before it started); ci_time leaves signoff/pending. The spec stage now holds the ramp bench's finer steps (row 56) and the tt mismatch row (row 59). | .ci/run of 07465d0: exit 0, 22 min 4 s (1,324 s), spec stage 1,107 s, faults 141 s, SIGNOFF PASS on all four configurations |
+
+## 11. The amplitude regulator (review D1, issue 13)
+
+Scratch runs below are standalone decks on signoff's tt, slow and fast headers with the
+extracted amplifier and bias (build/exp-style folders under /tmp, not committed); rows
+63 and 64's first runs had no `set ngbehavior=hsa` (signoff's and kobrel/spice.py's
+mode), the later ones had it.
+
+| # | what failed | cause | fix | run |
+|---|---|---|---|---|
+| 63 | The regulator compared the detector's peak (VPK) with a second tap of the detector's replica divider (VSET = replica + VGS_D/3), as the plan suggested. With XI forced from 0.1 to 0.43 V at tt, XI's mean fell from 0.692 to 0.405 V and mean - VSET from 0.342 to 0.204 V: VSET floored at 0.20 V, and the regulator passed half its range only at 0.43 V. VPK stayed at 0.19 to 0.20 V, XI's peak at 0.79 to 0.84 V. | The detector's follower and replica sit one NMOS VGS (about 0.55 V) below XI, whose mean falls by about 0.8 times the amplitude as the amplifier conducts for less of each cycle: at 0.3 V of amplitude the replica's source would need -0.02 V, under its sink's 0.1 V floor. The detector itself works at its threshold (0.15 V), where the mean is still near 0.67 V. | kobrel_aac senses on its own: XI's AC part coupled (0.29 pF, 1 Mohm) onto XA at a fixed VB, a PMOS trough holder against its PMOS replica on VB, and 2/11 of an NMOS VGS as the offset. Peak against mean still (XA's mean is VB exactly), but the set amplitude shares the detector's form (an NMOS VGS divided by poly resistors), not its resistor ratio. | standalone forced-XI deck at tt (no hsa mode) |
+| 64 | First cut of kobrel_aac (PMOS output mirror, offset VGS_D/5): at zero amplitude the regulator already sourced 4 % of I_b at tt and 9.3 % at fast; at slow the Q/20 crystal run grew on to 0.397 V at 55 us with the pair fully steered. Helper run: the model bench's model_rneg read 36 % at fast. | The NMOS pair leaks e^(-offset/nUT) of its tail at rest (128 mV offset, nUT about 38 mV); at slow the output PMOS diode's VSG (0.9 to 1.05 V cold) put PG below the pair's tail, so the pair's drain was cut off. A regulator that conducts at rest is a path from XI to IBAMP at 1 MHz (the model's y-parameters), which at f0 the hold capacitors cut. | lvt output mirror, VB diode w 4 l 1 (0.1 V lower), and a dead zone: two units fill PG before any current reaches IBAMP (a quarter of the tail, against the pair's 17 % leak at fast). Regulator current at rest: 7 pA slow, 0.07 nA tt, 22 nA fast (aacset). | standalone op and Q/20 crystal runs; signoff sim aacset; helper's signoff sim model at fast |
+| 65 | dc_settle at tt 14.39 us with the regulator in (row 10 us), then 12.47 us. | TH, its hold cap emptied in power-down, rose at the bleed's 0.3 V/us: for 3 us the pair saw a large amplitude and cut the amplifier, and XO then settled through Rf for 10 us. Held at VDD instead, TH was pulled by the follower to XA + VSG while XA still rose with VB. | TH is held at VDD, and the follower's drain left open, until a 1 pF delay charged by one unit passes an NMOS VGS (1.5 to 2.5 us): after EN, and after a supply ramp with EN high. dc_settle 3.147 / 4.327 / 2.827 us (tt, slow, fast); at 85 C 3.518 (tt), 3.451 (slow). | signoff sim dcsettle |
+| 66 | pd_current at fast 98.4 uA with TH held at VDD. | The pair's XMb, its gate at VDD, drove 100 uA into the tail's power-down clamp. | The clamp is gone: with TH at VDD, XMb holds the tail a VGS down. pd_current at fast 0.1016 uA. | signoff sim pdcurrent --corner fast |
+| 67 | The ramp bench at tt stopped: "xi at 1.108 V at the start, where VDD is 0", in signoff's runs and not in a standalone rerun without hsa mode. | The operating point at VDD 0 (hsa mode) landed on a false solution: the amplifier's drawn gate-resistor segments near +-9e8 V (every regulator node at 0 V). Then the 1 us ramp with EN high read 13.95 us: with no power-down before it, TH started at 0 (row 65's fix first held TH on EN, not on the delay). | .option nodedamping and .nodeset XI = XO = 0 V in the ramp deck (each alone gave 0 V on every node); TH held on the delay. startup_ramp 2.81 / 3.79 / 1.72 us. | signoff sim ramp |
+| 68 | At 1 : 16 (the output mirror doubled, so that each corner's settled current sits nearer the pair's balance) the Q/20 runs at tt and slow never settled: the supply current swung between 56 and 217 uA and XI's mean wandered. | The amplitude loop's gain doubled against the amplifier's own bias dynamics (its XI-mean time constant and the regulator's, 0.6 to 0.8 us): a limit cycle. | Back to 1 : 8 with a tail of 0.2 I. Settled (Q/20, hsa): 0.302 V at tt, 0.257 V at slow, 0.347 V at fast, 0.336 V at fast and 1.5 V; lowest XO 0.104 / 0.236 / 0.033 V. | standalone Q/20 runs, 60 us |
+| 69 | Not a failure, checked: with the regulator in network (a) the loop gain at tt, 1.5 V rose from 6.058 / 5.756 to 6.167 / 5.860 (-40 / 85 C), f0 by 0.36 ppm; the noise factor F at tt, 1.5 V fell from 833 to 85. | The 1.8 pF on IBAMP grounds the load's gate at f0, so the load's Cgd no longer modulates its current with XO (without that capacitor 6.044 / 5.741; without XI's coupling 6.181 / 5.874), and it shunts the bias's noise current that led F. | Kept: the filter is the regulator's; the start-up grows from a smaller start (1.468 ms at tt, 1.5 V, against 1.337). | signoff sim loopgain and model on scratch variants of the cell |
+| 70 | The first regulated Q/20 run drew 16 mA from the supply. | The clock gate's operating point put its WAIT node and res_xhigh_po resistor at -1,465 V: a false operating point. | The regulated run starts WAIT and WAIT_DRAIN at VDD, and benches/regulation.py's check_op rejects any starting node beyond the rails by 0.5 V; then 178 uA at 0.25 V peak. | benches/regulation.py settled_run, 20 us trial at tt |
+| 71 | The model counted the regulator's current at rest twice: k_reg(0) under 1. | Network (a)'s y-parameters already hold kobrel_aac at rest; the DC characteristic has no regulator. | The model injects I_inj(A) - I_rest; the settled orbit and the regulator-free decks take the whole I_inj. | signoff sim model at tt, before and after |
