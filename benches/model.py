@@ -748,6 +748,8 @@ def amplitude_part(reg, crystal, c1, c2, c0, current, change, law, setting_):
         ("det_low", ref.det_low),
         ("threshold_mv", v_threshold * 1e3),
         ("detector_margin", ref.amplitude_v / v_threshold),
+        # as simulated, on the slowed crystal (its load pulling 20 times the real one's),
+        # with trapezoidal integration's lag in it (benches/regulation.py): not a frequency row
         ("f_tran_ppm", (ref.freq_hz / crystal.fl - 1) * 1e6),
     ] + [(f"model_{name}" if not name.startswith("model_") else name, value)
          for name, value in lines]

@@ -25,6 +25,7 @@ import argparse
 import datetime
 import importlib.util
 import json
+import math
 import subprocess
 import sys
 import time
@@ -491,7 +492,13 @@ def record(path, corner, command, seconds, commit, t_end, result=None, settle=No
             ("lowest XO (V)", f"{result.xo_min_v:.4g}"),
             ("drive level (uW)", f"{result.drive_w * 1e6:.4g}"),
             ("supply current (uA)", f"{result.i_supply_a * 1e6:.4g}"),
-            ("frequency offset from 16 MHz (ppm)", f"{(result.freq_hz / 16e6 - 1) * 1e6:.4g}"),
+            # trapezoidal integration at step h turns w into (2 / h) atan(w h / 2): at 0.5 ns
+            # a 16 MHz resonance runs 211 ppm slow, less where the simulator took shorter steps
+            ("frequency offset from 16 MHz as simulated (ppm; trapezoidal integration at "
+             f"steps of up to {STEP * 1e9:g} ns lowers it by up to "
+             f"{(1 - math.atan(math.pi * 16e6 * STEP) / (math.pi * 16e6 * STEP)) * 1e6:.0f} ppm"
+             ", so it is not the crystal's frequency)",
+             f"{(result.freq_hz / 16e6 - 1) * 1e6:.4g}"),
             ("DET low in the window", f"{result.det_low}"),
         ]
         lines += ["| figure | value |", "|---|---|"] + [f"| {a} | {b} |" for a, b in rows]

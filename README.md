@@ -6,8 +6,11 @@ resistor drives the crystal between XI and XO, loaded by two on-chip MIM capacit
 beta-multiplier constant-gm bias sets the amplifier's transconductance, a peak detector and
 comparator report the amplitude, an AC-coupled self-biased slicer with a Schmitt squaring
 stage squares XI, and a SystemVerilog qualification counter keeps the clock pin low, with
-no runt pulse, until the crystal has run 1,024 cycles above the detector threshold. One
-supply (1.5 to 1.95 V), core devices, -40 to 85 C, no trim.
+no runt pulse, until the crystal has run 1,024 cycles above the detector threshold. In its
+run mode an amplitude regulator keeps the amplifier at full current while the amplitude is
+small and lowers it as XI's amplitude grows, so that XI settles at about 0.3 V peak
+(0.26 to 0.35 V over corners) rather than at the rails. One supply (1.5 to 1.95 V), core
+devices, -40 to 85 C, no trim.
 
 ## 1. Block diagram
 
@@ -20,12 +23,16 @@ supply (1.5 to 1.95 V), core devices, -40 to 85 C, no trim.
       │              │ PMOS load  │    │
       │         Rf ~1 Mohm XI-XO, equaliser, power-down clamps
       │              └─────▲──────┘
+      │                    │ IBAMP (the load's gate; 1.8 pF filter)
+      ├──► regulator (aac) ┘ sources into IBAMP as XI's trough, against
+      │    its mean, passes 2/11 of an NMOS VGS: XI held near 0.3 V peak
       ├──► slicer (AC-coupled, Schmitt) ─────► CLKR ──┬──► clock gate ──► CLK
       │                                               │    (latch + AND,
       └──► peak detector ──► VPK, VREF ──► cmp ──► DET │     sequencer)
                                                        ▼         ▲ │
             bias (beta multiplier, start-up,      ctrl (SV): sync, │ │ ANAEN to
-            BIASOK) ──► IBAMP, IBDET, IBCMP       1,024 count ─────┘ │ every block
+            BIASOK) ──► IBAMP, IBDET (detector,   1,024 count ─────┘ │ every block
+            regulator), IBCMP                                        │
                                    EN ──────────► ─► CLKEN, RDY, STOP ◄┘
 ```
 

@@ -143,3 +143,4 @@ mode), the later ones had it.
 | 69 | Not a failure, checked: with the regulator in network (a) the loop gain at tt, 1.5 V rose from 6.058 / 5.756 to 6.167 / 5.860 (-40 / 85 C), f0 by 0.36 ppm; the noise factor F at tt, 1.5 V fell from 833 to 85. | The 1.8 pF on IBAMP grounds the load's gate at f0, so the load's Cgd no longer modulates its current with XO (without that capacitor 6.044 / 5.741; without XI's coupling 6.181 / 5.874), and it shunts the bias's noise current that led F. | Kept: the filter is the regulator's; the start-up grows from a smaller start (1.468 ms at tt, 1.5 V, against 1.337). | signoff sim loopgain and model on scratch variants of the cell |
 | 70 | The first regulated Q/20 run drew 16 mA from the supply. | The clock gate's operating point put its WAIT node and res_xhigh_po resistor at -1,465 V: a false operating point. | The regulated run starts WAIT and WAIT_DRAIN at VDD, and benches/regulation.py's check_op rejects any starting node beyond the rails by 0.5 V; then 178 uA at 0.25 V peak. | benches/regulation.py settled_run, 20 us trial at tt |
 | 71 | The model counted the regulator's current at rest twice: k_reg(0) under 1. | Network (a)'s y-parameters already hold kobrel_aac at rest; the DC characteristic has no regulator. | The model injects I_inj(A) - I_rest; the settled orbit and the regulator-free decks take the whole I_inj. | signoff sim model at tt, before and after |
+| 72 | The first `make regulation` record (commit cb736de's run) gave the settled frequency as -201.6 ppm from 16 MHz at tt, below the crystal's own series resonance (-172.5 ppm). | Not the circuit: trapezoidal integration at step h runs a resonance at (2 / h) atan(w h / 2), 210 ppm slow at 0.5 ns and 16 MHz; the Q / 20 runs of the amplitude bench carry the same lag. | The record names the figure "as simulated" with the lag's bound beside it, and the amplitude bench's f_tran_ppm is no row; no frequency figure of the run mode is given in README or datasheet. | docs/regulation.md; the arithmetic in benches/regulation.py |
