@@ -13,9 +13,14 @@ Kobrel is a crystal oscillator hard macro for a SKY130 microcontroller: an NMOS
 common-source amplifier with a PMOS current-source load and a 1 Mohm res_xhigh_po gate
 resistor, on-chip MIM load capacitors C1 and C2, a beta-multiplier constant-gm bias, a peak
 detector and comparator, an AC-coupled self-biased slicer with a Schmitt squaring stage, a
-transistor clock gate and power-down sequencer, and a SystemVerilog qualification counter
+transistor clock gate and power-down sequencer, a SystemVerilog qualification counter
 that holds CLK low, with no runt pulse, until the crystal has run 1,024 consecutive cycles
-above the detector threshold. The block diagram is in the README, section 1.
+above the detector threshold, and an amplitude regulator (kobrel_aac) as the run mode. The
+regulator senses XI's trough against XI's mean on an AC-coupled copy of XI and, once the
+amplitude passes 2/11 of an NMOS VGS, sources current into the amplifier's load gate
+(IBAMP) through a 1 : 8 mirror, so that the amplifier runs at full current while the
+amplitude is small and XI settles near 0.3 V peak instead of at the rails. The block
+diagram is in the README, section 1.
 
 ## 2. Supported crystal
 
@@ -191,8 +196,9 @@ the start-up's growth (section 6). CI run of 07465d0:
 
 A standalone rerun of the noise deck at tt with each device's contribution listed put the
 bias's NMOS devices at the top, each a few per cent of the total; their noise can reach XO
-only through the bias current that the amplifier's 1 : 23 load mirror copies. A filter on the load's gate would
-lower F; it is not built.
+only through the bias current that the amplifier's 1 : 23 load mirror copies. The
+regulator's 1.8 pF filter on the load's gate now shunts that noise: F at tt, 1.5 V fell
+from 833 to 85 with the regulator in (design log row 69).
 
 ## 9. Mismatch yield
 
