@@ -449,7 +449,7 @@ def plot(path, result, settle, corner, model_envelope=None):
 
 
 def record(path, corner, command, seconds, commit, t_end, result=None, settle=None,
-           error=None, model_given=False, reused=False):
+           error=None, model_given=False, reused=None):
     """Markdown record of one run, a failure included."""
     lines = ["# Kobrel regulated amplitude with the supported crystal", "",
              f"Written by benches/regulation.py (`{command}`), run of "
@@ -457,7 +457,7 @@ def record(path, corner, command, seconds, commit, t_end, result=None, settle=No
              f"{seconds / 60:.1f} min of wall time for the one ngspice process "
              "(its .lib load included), sharing the machine with other runs."
              + (f" This record was written again by `--reuse` on "
-                f"{datetime.date.today().isoformat()} at commit {_git_commit()}: the same "
+                f"{datetime.date.today().isoformat()} at commit {reused}: the same "
                 "run's output measured again, not simulated again." if reused else ""), "",
              f"What ran: network (a) of benches/loopgain.py (bias, amplifier, slicer, peak "
              f"detector, comparator and the amplitude regulator kobrel_aac, every enable "
@@ -559,7 +559,9 @@ def main(argv, model_envelope=None):
     command = "python3 benches/regulation.py " + " ".join(argv[1:])
     folder = OUT / args.corner
     result = settle = error = None
+    # the checkout's commit before this script writes its plot or record
     commit, start, seconds = _git_commit(), time.monotonic(), 0.0
+    here = commit
     try:
         if args.reuse:
             # the simulated run's own facts, written when its simulation ended
@@ -594,7 +596,8 @@ def main(argv, model_envelope=None):
             plot(args.plot, result, settle, args.corner, model_envelope)
     if args.out:
         record(args.out, args.corner, command, seconds, commit, args.t_end, result, settle,
-               error, model_given=model_envelope is not None, reused=args.reuse)
+               error, model_given=model_envelope is not None,
+               reused=here if args.reuse else None)
     if error:
         print(f"regulation: error: {error}", file=sys.stderr)
         return 1
