@@ -1,6 +1,6 @@
 # Kobrel regulated amplitude with the supported crystal
 
-Written by benches/regulation.py (`python3 benches/regulation.py --corner tt --out docs/regulation.md --plot docs/regulation_envelope.png`), run of 2026-12-26 at git commit cb736de: 54.8 min of wall time for the one ngspice process (its .lib load included), sharing the machine with other runs. This record was written again by `--reuse` on 2026-12-26 at commit 91e4a69: the same run's output measured again, not simulated again.
+Written by benches/regulation.py (`python3 benches/regulation.py --corner tt --model build/regulation_model/spec/model/tt/model_inputs.npz --out docs/regulation.md --plot docs/regulation_envelope.png`), run of 2026-12-26 at git commit 3ae0318: 90.5 min of wall time for the one ngspice process (its .lib load included), sharing the machine with other runs. This record was written again by `--reuse` on 2026-12-26 at commit e8b9c8d: the same run's output measured again, not simulated again.
 
 What ran: network (a) of benches/loopgain.py (bias, amplifier, slicer, peak detector, comparator and the amplitude regulator kobrel_aac, every enable high), kobrel_caps and the 2 pF pin strays, the clock gate enabled driving CLK into 50 fF; the blocks as their schematics (cells/), not extracted; corner tt (kit models as kobrel/spice.py's header writes them). The crystal is the supported one of benches/xtal16m.spice at full Q, its arm written out with a 0 V source in series with Rm, started charge-neutral with 0.6 mA of motional current; trapezoidal integration, 0.5 ns steps, 1000 us. The logic is not simulated (in the top bench it is d_cosim and draws no supply current).
 
@@ -10,17 +10,17 @@ The envelope is half XI's peak-to-peak in each cycle. Settled amplitude, lowest 
 
 | figure | value |
 |---|---|
-| XI amplitude in the first 1 us (V peak) | 0.2432 |
-| settled XI amplitude (V peak) | 0.2973 |
-| settling time to within 1% (us) | 348.7 |
-| ripple over the last window (%) | 0.00672 |
-| XI mean (V) | 0.4513 |
-| lowest XO (V) | 0.1107 |
-| drive level (uW) | 20.43 |
-| supply current (uA) | 131.6 |
-| frequency offset from 16 MHz (ppm) | -201.6 |
+| XI amplitude in the first 1 us (V peak) | 0.2418 |
+| settled XI amplitude (V peak) | 0.2997 |
+| settling time to within 1% (us) | 326.8 |
+| ripple over the last window (%) | 0.0045 |
+| XI mean (V) | 0.4504 |
+| lowest XO (V) | 0.1069 |
+| drive level (uW) | 20.77 |
+| supply current (uA) | 132.6 |
+| frequency offset from 16 MHz as simulated (ppm; trapezoidal integration at steps of up to 0.5 ns lowers it by up to 210 ppm, so it is not the crystal's frequency) | -201.6 |
 | DET low in the window | 0 |
 
 ![XI envelope](regulation_envelope.png)
 
-The plot draws the model's envelope beside the transistors' when the script is given one (its model_envelope argument); this run was not.
+The plot draws the model's envelope beside the transistors' when the script is given one (its model_envelope argument); this run was given one.
