@@ -760,6 +760,15 @@ def margin_part(reg, crystal, current, law, i_bias, a_ss, setting_, strategy):
     real crystal, and the probe's small-signal dsigma/dI as a cross-check."""
     netlist, network_a, feedback, folder, includes, vdd, temp = setting_
     i_ss = reg.law(within_law(a_ss, law))  # beyond the regulator's current at rest
+    if i_ss < DI_MODEL * i_bias:
+        # the envelope settles by the amplifier's own compression below the regulator's
+        # onset (a loop gain near 1, as with the planted caps fault): there is no amplitude
+        # loop to judge, so no margin is printed and row regulation_margin finds none
+        print(f"model: the regulator carries {i_ss * 1e6:.3g} uA beyond its rest current at "
+              f"the settled {a_ss:.4g} V, under the {DI_MODEL * i_bias * 1e6:.3g} uA step of "
+              "dsigma/dI: the amplitude is not the regulator's, and the amplitude loop has no "
+              "margin; regulation_margin_deg is not printed", file=sys.stderr)
+        return [("i_inj_ua", (i_ss + law.rest) * 1e6)]
     dsigma_di = model.rate_slope(reg.sigma_at, a_ss, i_ss, DI_MODEL * i_bias)
     di_da = reg.law.slope(a_ss)
     w_c = model.crossover(a_ss, dsigma_di, di_da)
@@ -770,14 +779,21 @@ def margin_part(reg, crystal, current, law, i_bias, a_ss, setting_, strategy):
     # cross-check: -Re(Zc) from the return-ratio probe at I_ss +- DI_PROBE I_b (small
     # signal), against the model's own dsigma/dI at a small amplitude
     step = DI_PROBE * i_bias
-    rneg = []
-    for n, amps in enumerate((i_ss - step, i_ss + step)):
-        probe = loopgain.probe_crystal(network_a + injected_line(amps), feedback,
-                                       folder / f"probe_inj{n}", crystal, includes=includes,
-                                       rails=(0.0, vdd))
-        rneg.append(probe.rneg_over_rm * crystal.rm)
-    dsigma_probe = (rneg[1] - rneg[0]) / (2 * step) / (2 * crystal.lm)
-    dsigma_small = model.rate_slope(reg.sigma_at, 1e-3, i_ss, step)
+    cross = []
+    if i_ss >= step:
+        rneg = []
+        for n, amps in enumerate((i_ss - step, i_ss + step)):
+            probe = loopgain.probe_crystal(network_a + injected_line(amps), feedback,
+                                           folder / f"probe_inj{n}", crystal,
+                                           includes=includes, rails=(0.0, vdd))
+            rneg.append(probe.rneg_over_rm * crystal.rm)
+        dsigma_probe = (rneg[1] - rneg[0]) / (2 * step) / (2 * crystal.lm)
+        dsigma_small = model.rate_slope(reg.sigma_at, 1e-3, i_ss, step)
+        cross = [("dsigma_di_small_model_per_ms_ua", dsigma_small * 1e-9),
+                 ("dsigma_di_small_probe_per_ms_ua", dsigma_probe * 1e-9)]
+    else:
+        print(f"model: the probe's cross-check of dsigma/dI was not run: I_ss "
+              f"{i_ss * 1e6:.3g} uA is under its {step * 1e6:.3g} uA step", file=sys.stderr)
     return [
         ("regulation_margin_deg", pm),
         ("w_c_krad_s", w_c * 1e-3),
@@ -788,9 +804,7 @@ def margin_part(reg, crystal, current, law, i_bias, a_ss, setting_, strategy):
         ("i_inj_ua", (i_ss + law.rest) * 1e6),
         ("dsigma_di_per_ms_ua", dsigma_di * 1e-9),
         ("di_da_ua_v", di_da * 1e6),
-        ("dsigma_di_small_model_per_ms_ua", dsigma_small * 1e-9),
-        ("dsigma_di_small_probe_per_ms_ua", dsigma_probe * 1e-9),
-    ]
+    ] + cross
 
 
 def main():
