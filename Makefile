@@ -86,9 +86,9 @@ tables: $(PACKAGES)
 # and the logic in d_cosim, one ngspice process that prints nothing until it ends
 demo: $(PACKAGES) logic layout
 	@echo "demo: signoff sim signoff/kobrel.toml top --corner tt: the whole macro at tt (1.8 V, 27 C),"
-	@echo "demo: crystal started at 1.2 mA, first count shortened; one ngspice run of about 5 minutes"
-	@echo "demo: (the whole make demo took 4 min 35 s from a fresh clone, with other runs on the"
-	@echo "demo: machine), silent until it ends"
+	@echo "demo: crystal started at 0.72 mA (about 0.3 V on XI), first count shortened; one ngspice"
+	@echo "demo: run of about 6 minutes (346 s at tt in the CI run of c6c7492, sharing the machine),"
+	@echo "demo: silent until it ends"
 	$(SIGNOFF) sim signoff/kobrel.toml top --corner tt
 	$(PYTHON) benches/top_plot.py build/signoff/kobrel.sim.top/spec/top/tt docs/top_tt.png
 

@@ -427,8 +427,10 @@ FORCED_F0 = 16e6  # Hz
 FORCED_XI = np.arange(0.02, 0.5001, 0.02)  # V
 FORCED_GAIN = 1.03
 FORCED_FIRST = 2e-6  # s: the first step, held longer, lets the operating point settle
-FORCED_HOLD = 3e-6  # s each step: five of the regulator's time constants at slow (0.56 us); with
-# 1.5 us the law lagged the staircase by up to 9 % of I_b at slow
+FORCED_HOLD = 3e-6  # s each step: nearly four of the regulator's time constants at slow (0.82 us
+# in the CI run of c6c7492, where I_inj moved at most 1.04 % of I_b over a step's last window,
+# law_settle_pct, over 30 mismatch samples); with 1.5 us the law lagged the staircase by up
+# to 9 % of I_b at slow
 FORCED_EDGE = 10e-9  # s: each step's ramp
 FORCED_WINDOW = 0.5e-6  # s: 8 whole cycles at each step's end, where it is measured
 FORCED_TSTEP = 2e-9  # s: 31 points a cycle, as the detector run
@@ -500,8 +502,9 @@ def set_amplitude(law):
 
 def injection_law(law):
     """The model's law: I_inj(A) - I_rest, the forced steps from (0, 0). Network (a)'s
-    y-parameters already hold the regulator's current at rest (0.42 uA at tt, 0.37 uA at tt, 1.5 V;
-    the characteristic, without the regulator, does not), so the model injects what
+    y-parameters already hold the regulator's current at rest (7 pA at slow, 0.07 nA at tt,
+    22 nA at fast in the CI run of c6c7492, behind its dead zone; the characteristic,
+    without the regulator, does not), so the model injects what
     the regulator adds to it; k_reg(A) = 1 at a small amplitude, as the probe's."""
     return model.injection_law(np.concatenate([[0.0], law.amplitude]),
                                np.concatenate([[0.0], np.maximum(law.injected - law.rest, 0)]))

@@ -37,7 +37,7 @@ def main(argv):
     axes[2].plot(us, clk, lw=0.3, color="tab:red")
     axes[2].set_ylabel("CLK (V)")
     axes[2].set_xlabel("time (us)")
-    figure.suptitle("Kobrel top bench at tt (1.8 V, 27 C): crystal started at 1.2 mA motional,\n"
+    figure.suptitle("Kobrel top bench at tt (1.8 V, 27 C): crystal started at 0.72 mA motional,\n"
                     "first count shortened to its last 64 cycles; qualify, run, EN low at 24 us, "
                     "EN high again at 26 us", fontsize=9)
     figure.tight_layout()

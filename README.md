@@ -54,45 +54,47 @@ and RDY (high while CLK is released). Inside the macro:
 The table below gives each measured row at the typical (tt, 1.8 V, 27 C), slow (ss, 1.5 V,
 -40 C, res and cap high) and fast (ff, 1.95 V, 85 C, res and cap low) corners. A range
 spans the temperatures, parameters or mismatch samples that the row runs at that corner.
-Every figure comes from one run, the `.ci/run` of commit 07465d0 on a clean clone with an
-empty HOME on an otherwise idle 8-core machine (2026-12-26, 22 min 4 s, exit 0): SIGNOFF
-PASS on signoff/kobrel.toml, every row met (37 of 37), with its three planted faults
-caught, and SIGNOFF PASS on signoff/kobrel_amp.toml, kobrel_bias.toml and
-kobrel_slicer.toml. The one item still open stands in signoff/pending: the core area.
-The amplifier, the bias and the slicer are simulated as their
-extracted layouts (capacitance only, from `make layout`); the detector, comparator,
-capacitors, clock gate and logic as their schematics, so signoff labels a row "schematic"
-whenever one of those is in its bench, and "configured" where every cell is drawn. The
-table was printed by `python3 -m kobrel.results` from that run's
-build/signoff/kobrel/spec/values.csv. startup_time is at 1.5 V; model_rneg and
-model_amplitude at each corner's own supply.
+Every figure comes from one run, the `.ci/run` of commit 5bbab8e on a clean clone with an
+empty HOME on an otherwise idle 8-core machine (2026-12-26, 55 min 25 s, exit 0): SIGNOFF
+PASS on signoff/kobrel.toml, every row met (the spec check's 47 of 47 items, with the
+stretch row supply_pulling beside them), with its four planted faults caught, and SIGNOFF
+PASS on signoff/kobrel_amp.toml, kobrel_bias.toml and kobrel_slicer.toml; the commits
+after 5bbab8e change documents, comments, a plot title and make demo's message only. The
+one item still open stands in signoff/pending: the core area. The amplifier, the bias and the
+slicer are simulated as their extracted layouts (capacitance only, from `make layout`);
+the detector, comparator, capacitors, amplitude regulator, clock gate and logic as their
+schematics, so signoff labels a row "schematic" whenever one of those is in its bench, and
+"configured" where every cell is drawn. The table was printed by `python3 -m
+kobrel.results` from that run's build/signoff/kobrel/spec/values.csv. startup_time is at
+1.5 V; model_rneg and model_amplitude at each corner's own supply.
 
 | row | limit | unit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|---|
-| loop_gain | >= 3 |  | 5.756 to 6.058 | 4.554 to 4.734 | 7.368 to 7.822 | schematic |
-| loop_gain_mismatch | >= 3 |  | - | 4.27 to 5.21 | - | schematic |
-| dc_settle | <= 10 | us | 3.549 | 3.678 | 2.842 | schematic |
-| duty_cycle | >= 45, <= 55 | % | 50.77 | 52.01 | 50.65 | schematic |
+| loop_gain | >= 3 |  | 5.861 to 6.166 | 4.634 to 4.817 | 7.496 to 7.959 | schematic |
+| loop_gain_mismatch | >= 3 |  | - | 4.346 to 5.298 | - | schematic |
+| dc_settle | <= 10 | us | 3.151 | 4.336 | 2.846 | schematic |
+| duty_cycle | >= 45, <= 55 | % | 50.8 | 52.02 | 50.36 | schematic |
 | runt_transistor | <= 0 |  | 0 | 0 | 0 | schematic |
 | runt_gate | <= 0 |  | 0 | 0 | 0 | schematic |
 | runt_logic | <= 0 |  | 0 | - | - | configured |
-| pd_current | <= 1 | uA | 0.01534 | 0.002745 | 0.1014 | schematic |
-| run_current | <= 400 | uA | 296 | - | - | schematic |
-| startup_time | <= 5 | ms | 1.337 | 1.824 | 1.026 | schematic |
-| model_rneg | <= 5 | % | 0.482 | 1.107 | 0.2138 | schematic |
-| startup_ramp | <= 10 | us | 3.25 | 3.57 | 2.45 | schematic |
-| stability_margin | >= 45 | deg | 87.17 | 68.23 | 91.74 | schematic |
+| pd_current | <= 1 | uA | 0.01548 | 0.002856 | 0.1016 | schematic |
+| run_current | <= 400 | uA | 143 | - | - | schematic |
+| startup_time | <= 5 | ms | 1.467 | 2.016 | 1.127 | schematic |
+| model_rneg | <= 5 | % | 1.403 | 2.015 | 1.877 | schematic |
+| startup_ramp | <= 10 | us | 2.81 | 3.79 | 1.72 | schematic |
+| stability_margin | >= 45 | deg | 87.17 | 68.22 | 91.22 | schematic |
 | bias_loop | <= 0.9 |  | 0.5093 | 0.4999 | 0.5215 | schematic |
 | logic_bench | <= 0 |  | 0 | - | - | configured |
 | logic_reset | <= 0 |  | 0 | - | - | configured |
 | flow_violations | <= 0 |  | 0 | - | - | configured |
 | flow_setup_slack | >= 0 | ns | 4.276 | - | - | configured |
 | flow_hold_slack | >= 0 | ns | 0.0853 | - | - | configured |
-| supply_pulling | <= 2 | ppm | 0.08408 | 0.06188 | 0.05245 | schematic |
+| supply_pulling | <= 2 | ppm | 0.05921 | 0.09653 | 0.04735 | schematic |
 | enable_pulse_runts | <= 0 |  | 0 | 0 | 0 | schematic |
 | enable_pulse_early | <= 0 |  | 0 | 0 | 0 | schematic |
 | enable_pulse_restart | >= 1 |  | 1 | 1 | 1 | schematic |
-| model_amplitude | <= 15 | % | 1.523 | 4.523 | 11.28 | schematic |
+| model_amplitude | <= 15 | % | 1.812 | 2.848 | 0.05686 | schematic |
+| amplitude_window_1v5 | >= 0.22, <= 0.38 | V | 0.2939 | - | 0.3366 | schematic |
 | detector_rest | <= 0 |  | 0 | 0 | 0 | schematic |
 | detector_rest_mismatch | <= 0 |  | - | 0 | - | schematic |
 | detector_threshold | >= 120, <= 180 | mV | 145.5 | 141.4 | 148.4 | schematic |
@@ -104,21 +106,32 @@ model_amplitude at each corner's own supply.
 | top_ready_again | <= 0 |  | 0 | 0 | 0 | schematic |
 | pd_outputs | <= 0 |  | 0 | 0 | 0 | schematic |
 | ramp_outputs_low | <= 0 |  | 0 | 0 | 0 | schematic |
-| dc_settle_hot | <= 10 | us | - | 3.561 | - | schematic |
-| loop_gain_mismatch_fast | >= 3 |  | - | - | 6.996 to 7.726 | schematic |
-| loop_gain_mismatch_tt | >= 3 |  | 5.517 to 6.339 | - | - | schematic |
+| dc_settle_hot | <= 10 | us | - | 3.453 | - | schematic |
+| loop_gain_mismatch_fast | >= 3 |  | - | - | 7.121 to 7.857 | schematic |
+| loop_gain_mismatch_tt | >= 3 |  | 5.619 to 6.451 | - | - | schematic |
+| amplitude_window | >= 0.22, <= 0.38 | V | 0.302 | 0.2567 | 0.3471 | schematic |
+| amplitude_set | >= 0.22, <= 0.38 | V | 0.2622 | 0.2494 | 0.2763 | schematic |
+| amplitude_window_mismatch | >= 0.22, <= 0.38 | V | - | 0.236 to 0.2745 | - | schematic |
+| detector_margin | >= 1.3 |  | 2.074 | 1.813 | 2.337 | schematic |
+| drive_level | <= 50 | uW | 21.22 | 17.71 | 24.55 | schematic |
+| xo_min | >= 0 | V | 0.1067 | 0.2362 | 0.03375 | schematic |
+| run_current_regulated | <= 200 | uA | 137.4 | - | - | schematic |
+| amplitude_ripple | <= 1 | % | 0.03924 | 0.002214 | 0.1231 | schematic |
+| regulation_margin | >= 45 | deg | 89.47 | 89.43 | 89.59 | schematic |
 
-The rows from enable_pulse_runts down are
-the design's own, from signoff/kobrel.toml (model_amplitude among them). The same run measured loop-gain frequency
-errors of +2.7 to +2.8 ppm at tt, -10.2 to -10.0 ppm at slow and +16.8 to +16.9 ppm at
-fast, and -Re(Zc)/Rm of 6.1 to 6.3 at tt, 4.8 to 4.9 at slow and 7.8 to 8.1 at fast. The
-stability bench's least margins were the slicer's self-bias loop (87.2, 68.2 and 91.7
-degrees at tt, slow and fast); the amplifier's self-bias loop had 95.1, 95.6 and 95.0
+The rows from enable_pulse_runts down are the design's own, from signoff/kobrel.toml
+(model_amplitude among them); those from amplitude_window down are the run mode's (below).
+The same run measured loop-gain frequency errors of +3.0 to +3.1 ppm at tt, -9.9 to -9.8
+ppm at slow and +17.3 ppm at fast, and -Re(Zc)/Rm of 6.2 to 6.4 at tt, 4.8 to 5.0 at slow
+and 7.8 to 8.2 at fast (the probe at rest, where the regulator carries no current). The
+stability bench's least margins were the slicer's self-bias loop (87.2, 68.2 and 91.2
+degrees at tt, slow and fast); the amplifier's self-bias loop had 95.4, 95.9 and 95.3
 degrees, and the beta multiplier's return ratio was 0.51, 0.50 and 0.52. The running
-current is bounded at the typical corner only; the same top bench read 187.1 uA at slow
-and 419.5 uA at fast. The drawn slicer's Schmitt window (signoff/kobrel_slicer.toml,
-stretch rows) was 48.8, 112.7 and 182.7 mV at slow, tt and fast, with its first stage's
-rest point 19.3 to 94.2 mV inside either edge.
+current is bounded at the typical corner only; the same top bench read 92.3 uA at slow and
+209.6 uA at fast, 20 us after a start near the set amplitude (the settled figures are in
+the run-mode table below). The drawn slicer's Schmitt window (signoff/kobrel_slicer.toml,
+stretch rows) was 48.8, 112.7 and 182.7 mV at slow, tt and fast, with its first stage's rest point
+19.3 to 94.2 mV inside either edge.
 
 The top and enable benches shorten the first qualification count of each run to its last
 64 cycles (benches/ctrl_fastforward.sv, a bench view of the logic; tests/test_fastforward.py):
@@ -126,63 +139,129 @@ the qualifying edge, the runts around it and every later count run on the real l
 and the whole count from reset is run by `make wakeup` below. So RDY rises about 7 us after
 EN in those benches, not 66 us.
 
-### Model
+### Run mode: the amplitude regulator
 
-kobrel/model.py is the oscillator in closed form, fed by block simulations at each corner
-(benches/model.py, benches model and amplitude): the amplifier as a pi network of conductances and
-capacitances from its y-parameters at 1 MHz, C1 and C2 from the MIM arrays, the
-amplifier's DC characteristic on a grid of XI and XO voltages, and the detector's threshold
-from two envelope ramps. From these it gives the negative resistance Re(Zc) that the
-crystal's motional arm sees, the start-up time from a noise-level start (the crystal's
-thermal noise plus the circuit's own, referred to the motional arm: the variance
-(1 + F Rm / (Rneg - Rm)) kT / Lm, with the noise factor F from .noise at the corner), the
-settled amplitude from the describing function on the XI-XO orbit, the drive level and a
-phase-noise estimate. Its references on transistors at the same corner are the
-return-ratio probe (row model_rneg) and the same network run to a settled amplitude with
-the crystal's Q divided by 200 (row model_amplitude), run at each corner's own supply
-only. Figures of the same CI run:
+kobrel_aac (cells/kobrel_aac.spice) couples XI's AC part onto a node biased at a fixed VB,
+holds its trough with a PMOS follower against a PMOS replica on VB (so the sense is XI's
+trough against its own mean), and compares the difference with 2/11 of an NMOS VGS in a
+weak-inversion NMOS pair. Past the set amplitude the pair steers its tail (a fifth of the
+bias current I_b that the amplifier's load mirrors) into a 1 : 8 PMOS mirror that sources
+into IBAMP, the
+amplifier's load gate, so the load diode carries less of the bias's sink current and the
+amplifier's current falls; a 1.8 pF capacitor on IBAMP is the loop's filter. At small
+amplitude the tail goes wholly to VDD: the loop-gain, DC-settle, ramp and start-up rows run
+with the amplifier at full current. The design log, section 11, argues the choices (rows
+63 to 73).
+
+Settled figures of the same CI run, with the regulator, beside the unregulated macro of
+the CI run of ff20c43. The transistor figures come from the amplitude bench's settled run
+(benches/regulation.py settled_run): network (a) with the clock gate driving CLK into
+50 fF and a crystal of Q / 20 (same Rm, C0 and load frequency), started near the set
+amplitude and run 70 us, read over the last 5 us; the blocks as their schematics except
+the extracted amplifier, bias and slicer. The logic is not simulated there.
 
 | figure | tt 1.8 V | tt 1.5 V | slow 1.5 V | fast 1.95 V | fast 1.5 V |
 |---|---|---|---|---|---|
-| start-up from a noise-level start (ms; row startup_time at 1.5 V, <= 5) | 1.235 | 1.337 | 1.824 | 0.945 | 1.026 |
-| noise factor F at f0 (times 4kTRm), which sets the start | 1,007 | 833 | 639 | 1,463 | 1,160 |
-| start on XI (uV peak; the crystal's thermal noise alone) | 3.12 (0.23) | 2.96 (0.23) | 2.49 (0.19) | 3.78 (0.27) | 3.54 (0.27) |
-| -Re(Zc), model / probe (ohm) | 531.6 / 534.2 | 497.5 / 500.9 | 391.0 / 395.4 | 667.2 / 668.6 | 621.0 / 622.7 |
-| model_rneg: error (%, <= 5) | 0.48 | 0.67 | 1.11 | 0.21 | 0.28 |
-| settled XI, model / transistors (V peak) | 0.583 / 0.592 | 0.553 / - | 0.457 / 0.438 | 0.672 / 0.757 | 0.615 / - |
-| model_amplitude: difference (%, <= 15) | 1.5 | - | 4.5 | 11.3 | - |
-| drive level, model (uW) | 82.4 | 74.2 | 58.9 | 94.3 | 79.0 |
-| detector threshold, model bench (mV peak) | 145.6 | - | 141.6 | 148.6 | 146.4 |
-| phase noise at 1 kHz, estimate (dBc/Hz) | -135.7 | -136.0 | -137.3 | -133.9 | -134.1 |
+| settled XI, transistors (V peak; rows amplitude_window, _1v5: 0.22 to 0.38) | 0.302 | 0.294 | 0.257 | 0.347 | 0.337 |
+| the same, unregulated (ff20c43, Q / 200) | 0.592 | 0.549 | 0.438 | 0.757 | 0.642 |
+| set amplitude of the forced-XI law, no crystal (row amplitude_set) | 0.262 | 0.260 | 0.249 | 0.276 | 0.272 |
+| lowest XO in a settled cycle (V; row xo_min, >= 0) | 0.107 | 0.120 | 0.236 | 0.034 | 0.041 |
+| the same, unregulated (design review D1's reading) | - | - | 0.000 | -0.025 | - |
+| XI's mean (V) | 0.454 | 0.457 | 0.532 | 0.431 | 0.426 |
+| drive level, transistors (uW; row drive_level, <= 50) | 21.2 | 20.1 | 17.7 | 24.6 | 23.0 |
+| the same, unregulated (ff20c43, model) | 82.5 | 74.4 | 58.9 | 94.6 | 79.1 |
+| macro supply current, settled (uA; row run_current_regulated at tt, <= 200) | 137.4 | 124.9 | 111.8 | 178.0 | 150.2 |
+| the same, unregulated (ff20c43, top bench) | 296 | - | 187.1 | 419.5 | - |
+| settled XI over the detector's rising threshold (row detector_margin, >= 1.3) | 2.07 | 2.04 | 1.81 | 2.34 | 2.30 |
+| envelope ripple, peak to peak over the last 15 us (%; row amplitude_ripple, < 1) | 0.039 | 0.024 | 0.002 | 0.123 | 0.120 |
+| amplitude loop's phase margin with the real crystal, model (deg; row regulation_margin, >= 45) | 89.47 | 89.48 | 89.43 | 89.59 | 89.62 |
+| its crossover (krad/s) | 7.37 | 7.00 | 6.36 | 7.00 | 6.23 |
+| phase noise at 1 kHz at the settled bias, estimate (dBc/Hz) | -143.8 | -144.2 | -145.5 | -142.0 | -142.6 |
+| the same, unregulated (ff20c43, at rest) | -135.7 | -136.0 | -137.3 | -133.9 | -134.1 |
 
-The start-up figures are about 18 % shorter than those of the CI run of ff20c43 (1.627,
-2.216 and 1.253 ms at 1.5 V), which started from the crystal's thermal noise alone (design
-log row 57).
+The unregulated drive level at fast, 94.6 uW from the model, was about 120 uW on the
+transistors' amplitude (12.7 % higher); with the regulator the highest is 24.6 uW. Over 30
+mismatch samples at slow, 1.5 V the set amplitude spans 0.236 to 0.274 V (row
+amplitude_window_mismatch, forced-XI bench). The regulated phase-noise estimate is F at the
+settled bias in Leeson's form at the settled power, with the regulator's current given as
+an ideal, noiseless source: the regulator's own noise is left out (datasheet, section 8).
 
-The highest drive level is 94.3 uW at fast (model); the transistors' amplitude there is
-12.7 % higher, about 120 uW. Crystals of this size are commonly rated 100 to 200 uW. The
-phase noise is an estimate from .noise in Leeson's form (datasheet, section 8); the kit's
-res_xhigh_po makes no noise in ngspice, so the bench gives each a thermal-noise stand-in.
+`make regulation` ran the same network with the supported crystal at full Q at tt for 1 ms
+(docs/regulation.md, 3ae0318's netlists, 90.5 min of wall time): from 0.242 V the envelope
+settled at 0.2997 V, within 1 % by 327 us and with no overshoot, ripple 0.0045 % over the
+last 100 us, lowest XO 0.107 V, 20.8 uW, 132.6 uA. The model's regulated envelope (dA/dt =
+sigma(A) A on the model bench's table) settles at 0.2965 V beside it.
+
+![Regulated envelope at tt, transistors and model](docs/regulation_envelope.png)
+
+### Model
+
+kobrel/model.py is the oscillator in closed form, fed by block simulations at each corner
+(benches/model.py, benches model, amplitude and aacset): the amplifier as a pi network of
+conductances and capacitances from its y-parameters at 1 MHz, C1 and C2 from the MIM
+arrays, the amplifier's DC characteristic on a grid of XI and XO voltages and its change
+with a current into IBAMP, the regulator's static law (XI forced by a 16 MHz staircase
+from 0.02 to 0.50 V with no crystal: the current it sources into IBAMP against the
+amplitude, and its time constant), and the detector's threshold from two envelope ramps.
+From these it gives the negative resistance Re(Zc) that the crystal's motional arm sees,
+the start-up time with the regulator acting from a noise-level start (the crystal's thermal
+noise plus the circuit's own, referred to the motional arm: the variance (1 + F Rm / (Rneg -
+Rm)) kT / Lm, with the noise factor F from .noise at the corner), the settled amplitude
+from the describing function on the XI-XO orbit at the regulated bias, the amplitude
+loop's phase margin with the real crystal (L(s) = (w_c / s) H_reg(s) H_m(s), w_c =
+A |dsigma/dI| dI/dA, with the regulator's lag and the amplifier's XI-mean lag), the drive
+level, the lowest XO and a phase-noise estimate. Its references on transistors at the same
+corner are the return-ratio probe (row model_rneg) and the settled Q / 20 run above (row
+model_amplitude). Figures of the same CI run:
+
+| figure | tt 1.8 V | tt 1.5 V | slow 1.5 V | fast 1.95 V | fast 1.5 V |
+|---|---|---|---|---|---|
+| start-up from a noise-level start (ms; row startup_time at 1.5 V, <= 5) | 1.352 | 1.467 | 2.016 | 1.035 | 1.127 |
+| noise factor F at f0 and at rest (times 4kTRm), which sets the start | 111 | 85 | 51 | 205 | 148 |
+| start on XI (uV peak; the crystal's thermal noise alone) | 1.06 (0.23) | 0.97 (0.23) | 0.73 (0.19) | 1.44 (0.27) | 1.29 (0.27) |
+| -Re(Zc), model / probe (ohm) | 530.6 / 538.2 | 496.6 / 504.8 | 390.5 / 398.5 | 660.2 / 672.8 | 614.9 / 627.1 |
+| model_rneg: error (%, <= 5) | 1.40 | 1.63 | 2.01 | 1.88 | 1.95 |
+| settled XI, model / transistors (V peak) | 0.297 / 0.302 | 0.288 / 0.294 | 0.249 / 0.257 | 0.347 / 0.347 | 0.336 / 0.337 |
+| model_amplitude: difference (%, <= 15) | 1.8 | 1.9 | 2.8 | 0.06 | 0.20 |
+| drive level, model (uW) | 21.5 | 20.3 | 17.6 | 25.4 | 23.8 |
+| lowest XO, model (V) | 0.135 | 0.148 | 0.269 | 0.043 | 0.053 |
+| detector threshold, model bench (mV peak) | 145.6 | 144.1 | 141.6 | 148.6 | 146.4 |
+| phase noise at 1 kHz, estimate at rest's F and the settled power (dBc/Hz) | -139.4 | -140.3 | -143.0 | -136.7 | -137.8 |
+
+The start-up is about 10 % longer than in the CI run of 07465d0 (1.337, 1.824 and 1.026 ms
+at 1.5 V): the regulator's 1.8 pF on IBAMP shunts the bias noise that led F, so the growth
+starts from a smaller noise (design log row 69). The model's -Re(Zc) is 1.4 to 2.0 % under
+the probe's, where it was 0.2 to 1.1 % without the regulator, whose coupling from XI and
+filter on IBAMP are in the model's 1 MHz y-parameters (design log rows 64 and 69). The
+model's settled amplitude is now within 3 % of the transistors' at every
+corner, against 11.3 % at fast unregulated, where the drain swung furthest below ground.
+The phase noise is an estimate from .noise in Leeson's form (datasheet, section 8); the
+kit's res_xhigh_po makes no noise in ngspice, so the bench gives each a thermal-noise
+stand-in.
 
 The planted fault tests/faults/caps_unit_density.patch writes every MIM unit 25 x 50 um,
-as if sized for 1 fF/um2: on a scratch configuration with the model bench alone, its
-start-up time went from 1.26 to 2.24 ms to 3.69 to 11.06 ms at 1.5 V with the crystal-only
-start, and to 9.05 ms at slow with the circuit noise in the start (a single run outside
-CI), failing startup_time; the CI run's faults check catches it.
+as if sized for 1 fF/um2: with the regulator in, a single run of the model bench at slow
+on a patched copy (outside CI) read a start-up of 9.95 ms at 1.5 V, the envelope settling
+at 0.164 V below the regulator's onset (so regulation_margin has no value there), failing
+startup_time; the CI run's faults check catches it. The planted fault
+tests/faults/aac_sense_tap.patch puts the regulator's sense gate on the top of its offset
+divider in place of the tap, so the set amplitude loses its offset: the forced-XI bench at
+tt read 0.086 V (row amplitude_set, 0.22 to 0.38), and the faults check catches it.
 
 ### Amplitude in the top bench
 
-The top bench starts the supported crystal charge-neutral at 1.2 mA of motional current
-and reads the amplitudes and the crystal's drive level (Rm times the mean square of the
-motional current) over the 5 us before EN falls at 24 us. That crystal's envelope settles
-over about 0.6 ms, so these are amplitudes about 20 us after the start, not settled ones
-(the model's settled figures are above).
+The top bench starts the supported crystal charge-neutral at 0.72 mA of motional current,
+about 0.3 V peak on XI, near the set amplitude, and reads the amplitudes, the crystal's
+drive level (Rm times the mean square of the motional current) over the 5 us before EN
+falls at 24 us, and XI's change from the 5 us before those. With the regulator acting
+these are about 20 us after the start, not settled ones (the settled figures are in the
+run-mode table above); the supply current there is row run_current's at tt.
 
-| corner | XI (V peak) | XO (V peak) | drive level (uW) |
-|---|---|---|---|
-| tt | 0.499 | 0.573 | 58.4 |
-| slow | 0.454 | 0.484 | 55.1 |
-| fast | 0.552 | 0.663 | 60.7 |
+| corner | XI (V peak) | XO (V peak) | drive level (uW) | XI's change (%) | supply current (uA) |
+|---|---|---|---|---|---|
+| tt | 0.299 | 0.335 | 20.6 | -0.53 | 143.0 |
+| slow | 0.279 | 0.313 | 19.8 | -2.50 | 92.3 |
+| fast | 0.323 | 0.376 | 21.2 | 0.00 | 209.6 |
 
 The top bench at tt of the same run is plotted below (XI, EN and RDY, CLK): the clock is
 released after the shortened first count, EN falls at 24 us, and CLK stays low after the
@@ -191,6 +270,14 @@ second EN rise at 26 us, since the second count runs whole.
 ![Top bench at typical](docs/top_tt.png)
 
 ### Wake-up from a small amplitude
+
+The records of this section and the next (wake-up, model against wake-up, EN falls with
+the gate netlist, mismatch over 200 samples, crossings) ran before the regulator was built,
+on the netlists of the commits they name, and were not run again with it: below the
+detector threshold the regulator sources under 1 % of the amplifier's bias current (its
+forced law in the CI run above, at 0.15 V: 0.1 nA at tt, 0.1 uA at fast), so the start
+they record is the amplifier's at full current, but their settled amplitudes are
+unregulated.
 
 `make wakeup` ran the whole macro with the logic, counting the whole 1,024 cycles, from
 under 50 mV peak on XI to a qualified clock (docs/wakeup.md, blocks as their schematics,
@@ -250,8 +337,9 @@ Rows that are not met or not built yet stand in signoff/pending with their reaso
   Python of the project through it, the benches that signoff starts included. A system
   Python that is externally managed is never installed into.
 
-Main job, the top bench at typical (the whole macro with the crystal started at 1.2 mA and
-the first count shortened, about 5 minutes) and its plot, docs/top_tt.png:
+Main job, the top bench at typical (the whole macro with the crystal started at 0.72 mA,
+near the set amplitude, and the first count shortened, about 6 minutes) and its plot,
+docs/top_tt.png:
 
     make demo
 
@@ -262,8 +350,11 @@ Tests, then `signoff run` on each configuration in signoff/:
 Other targets: `make tables` (gm/ID and inverter delay tables in build/tables), `make logic`
 (the d_cosim and gate views of the logic in build/logic), `make layout` (the GDS of the drawn
 amplifier, bias and slicer in build/gds, which `make signoff` draws first; Magic, netgen and
-KLayout check it) and `make layout-png` (docs/layout.png). Three records run outside CI, each
-writing its table with its run into docs/: `make wakeup` (the whole macro from 41 mV peak on
+KLayout check it) and `make layout-png` (docs/layout.png). Four records run outside CI, each
+writing its table with its run into docs/: `make regulation` (the model bench at tt, then
+the regulated network with the supported crystal at full Q for 1 ms, about 55 to 90 minutes
+of one core, docs/regulation.md and its plot; REGULATION_ARGS=--reuse measures the last run
+again), `make wakeup` (the whole macro from 41 mV peak on
 XI to a qualified clock at slow and tt, about 55 minutes, docs/wakeup.md), `make mc200` (the
 loop gain over 200 mismatch samples at slow, 1.5 V, docs/mc200.md) and `make crossings`
 (each block's shortest bench at ten crossings of the ranges, docs/crossings.md). Two more
@@ -277,29 +368,31 @@ over corners from the last `make signoff`.
 
 Each bench prints its figures as `name = number`. The times are wall-clock seconds of one
 run at tt in the CI run named above, from the file times of its run folder, where the runs
-shared the eight cores. signoff's spec stage took 1,107 s and its faults stage 141 s of
-that run's 22 min 4 s. Earlier clean-clone runs took 42 to 47 minutes (commits 13e3ff2 to
-ff20c43; in 13e3ff2's run up to three other ngspice runs shared the machine, design log
-row 45); the enable bench's run at tt took 1,290 s in ff20c43's run against 509 s in this
-one, on the same deck (design log row 62).
+shared the eight cores. signoff's spec stage took 2,744 s and its faults stage 484 s of
+that run's 55 min 25 s, against 1,107 and 141 s of the 22 min 4 s of 07465d0's run before
+the regulator: the amplitude bench's settled runs (five of about 15 minutes each) and the
+aacset bench's 30 mismatch samples (about 3 minutes each) add about 165 CPU minutes, and
+the enable runs now take 10 to 13 minutes. The run of c6c7492 before it (48 min 42 s) gave the same
+figures in every row and failed its faults check (design log row 73).
 
 | bench | what it runs | one run at tt |
 |---|---|---|
-| loopgain | return-ratio probe on the amplifier and feedback networks (kobrel/loopgain.py) | 2 s |
+| loopgain | return-ratio probe on the amplifier and feedback networks (kobrel/loopgain.py) | 4 s |
 | stability | phase margins of the amplifier's and slicer's self-bias loops, return ratio of the beta multiplier (kobrel/stability.py) | 7 s |
-| pulling | zero-phase frequency from the probe at 1.5 and 1.95 V | 3 s |
-| dcsettle | EN edge from power-down, crystal at rest, 40 us | 31 s |
-| ramp | supply ramps of 1 us and 1 ms (steps of up to 0.2 us), EN high and low, crystal at rest as C0, logic as its gate netlist, gear integration | 167 s |
-| top | whole macro with the crystal: qualify (first count shortened), run, EN low, EN high again, 32 us, logic in d_cosim | 296 s |
+| pulling | zero-phase frequency from the probe at 1.5 and 1.95 V | 4 s |
+| dcsettle | EN edge from power-down, crystal at rest, 40 us | 41 s |
+| ramp | supply ramps of 1 us and 1 ms (steps of up to 0.2 us), EN high and low, crystal at rest as C0, logic as its gate netlist, gear integration, started damped at 0 V | 219 s |
+| top | whole macro with the crystal started at 0.72 mA: qualify (first count shortened), run, EN low, EN high again, 32 us, logic in d_cosim | 349 s |
 | gate | clock gate with CLKEN edges every 0.5 ns through the CLKR cycle | 60 s |
-| pdcurrent | power-down current over 20 us, logic as its gate netlist, 85 C | 27 s |
-| detector | real bias, amplifier, peak detector and comparator on a 16 MHz drive swept at 8 and 16 mV/us, extrapolated to zero rate | 52 s |
-| slicer | slicer duty and swing at 75 and 800 mV peak | 178 s |
-| enable | whole macro with the crystal, EN low for 130 or 205 ns just after the qualifying edge (first count shortened), then the whole new count, 84 us | 509 s |
-| model | the model fed by block simulations: y-parameters at 1 MHz, DC characteristic, detector threshold; the return-ratio probe as reference; .noise with poly-resistor noise stand-ins (benches/model.py model) | 99 s |
-| amplitude | the model's settled amplitude against the same network on transistors with a Q / 200 crystal, 20 us (benches/model.py amplitude) | 133 s |
-| logic | Icarus: self-checking bench of kobrel_ctrl around a behavioural analog, clock gate and sequencer, and a reset test (benches/logic.py); no corners | 4 s |
-| flow | the kit's stock OpenROAD flow for kobrel_ctrl on sky130hd, slow and fast corners with a 5 % derate (flow/run.py); no corners | 72 s |
+| pdcurrent | power-down current over 20 us, logic as its gate netlist, 85 C | 33 s |
+| detector | real bias, amplifier, peak detector and comparator on a 16 MHz drive swept at 8 and 16 mV/us, extrapolated to zero rate | 65 s |
+| slicer | slicer duty and swing at 75 and 800 mV peak | 228 s |
+| enable | whole macro with the crystal, EN low for 130 or 205 ns just after the qualifying edge (first count shortened), then the whole new count, 84 us | 679 s |
+| model | the model fed by block simulations: y-parameters at 1 MHz, DC characteristic and its change with the current into IBAMP, the regulator's forced law, detector threshold, XI's mean time constant; the return-ratio probe as reference, also at the settled current +- 0.1 I_b; .noise with poly-resistor noise stand-ins (benches/model.py model) | 279 s |
+| amplitude | the model's settled amplitude, orbit and noise at the regulated bias against the same network on transistors with the clock gate and a Q / 20 crystal, started near the set amplitude, 70 us (benches/model.py amplitude, benches/regulation.py settled_run) | 931 s |
+| aacset | the regulator's set amplitude: XI forced through 18 pF by a 16 MHz staircase from 0.02 to 0.50 V, no crystal (benches/model.py aacset) | 197 s |
+| logic | Icarus: self-checking bench of kobrel_ctrl around a behavioural analog, clock gate and sequencer, and a reset test (benches/logic.py); no corners | 5 s |
+| flow | the kit's stock OpenROAD flow for kobrel_ctrl on sky130hd, slow and fast corners with a 5 % derate (flow/run.py); no corners | 78 s |
 
 The drawn blocks have their own configurations, each with DRC in Magic and KLayout, LVS in
 netgen and rows on the extracted block at tt, slow and fast: signoff/kobrel_amp.toml

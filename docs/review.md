@@ -49,7 +49,7 @@ results section.
 
 | id | failing case | severity | fix | covered by |
 |---|---|---|---|---|
-| D1 | The amplitude is set by the rails: XO bottoms out for 14 to 22 % of each cycle, and the drive level reaches about 120 uW at fast. | high | An amplitude regulator, cells/kobrel_aac.spice, on the amplifier's IBAMP port (amplifier and bias unchanged): full current at small amplitude, less as XI's amplitude passes its set value, 0.3 V peak; its sense is XI's trough against XI's mean on an AC-coupled copy (design log row 63 says why not the detector's divider), its filter a 1.8 pF capacitor on the load's gate, which also cut the noise factor F about tenfold (row 69). Design log rows 63 to 71. | rows amplitude_window and amplitude_window_1v5 (settled XI, every corner, own supply and 1.5 V), amplitude_set and amplitude_window_mismatch (the set amplitude, forced-XI bench; 30 samples at slow), detector_margin, drive_level, xo_min, amplitude_ripple, run_current_regulated, regulation_margin (the amplitude loop with the real crystal, model), model_amplitude; the planted fault tests/faults/aac_sense_tap.patch (row amplitude_set); `make regulation` (docs/regulation.md: the supported crystal at tt from 0.24 V to settled); stability_margin keeps the small-signal loops (the regulator has no loop inside it) |
+| D1 | The amplitude is set by the rails: XO bottoms out for 14 to 22 % of each cycle, and the drive level reaches about 120 uW at fast. | high | An amplitude regulator, cells/kobrel_aac.spice, on the amplifier's IBAMP port (amplifier and bias unchanged): full current at small amplitude, less as XI's amplitude passes its set value, 0.3 V peak; its sense is XI's trough against XI's mean on an AC-coupled copy (design log row 63 says why not the detector's divider), its filter a 1.8 pF capacitor on the load's gate, which also cut the noise factor F about tenfold (row 69). Design log rows 63 to 71. | rows amplitude_window and amplitude_window_1v5 (settled XI, every corner, own supply and 1.5 V), amplitude_set and amplitude_window_mismatch (the set amplitude, forced-XI bench; 30 samples at slow), detector_margin, drive_level, xo_min, amplitude_ripple, run_current_regulated, regulation_margin (the amplitude loop with the real crystal, model), model_amplitude; the planted fault tests/faults/aac_sense_tap.patch (row amplitude_set); `make regulation` (docs/regulation.md: the supported crystal at tt from 0.242 V to 0.2997 V settled, 3ae0318's netlists); stability_margin keeps the small-signal loops (the regulator has no loop inside it). Every row met at tt, slow and fast in the CI run of 5bbab8e (README, run-mode table) |
 | D2 | loopgain at tt, 1.5 V, 30 mismatch samples: sample 16 voided ("6.03e178 out of range for ^" in the slicer's folded feedback resistor). | high | The probe's operating point: node damping, the beta multiplier's gates started at mid-supply and the squaring stage in its power-down state, beside the earlier starts; a warning when an operating point falls back on gmin or source stepping (design log row 59). | own row loop_gain_mismatch_tt (30 samples at tt, 1.5 V): `signoff sim signoff/kobrel.toml loopgain --corner tt --samples 30 --at vdd=1.5` at 1f989fe, 30 of 30, 5.517 to 6.339, no warning, and the CI run; tests/test_spice.py and tests/test_loopgain.py on the extracted blocks; 700 further draws converged directly; `make mc200` (docs/mc200.md, c56fe56): 400 of 400, least 3.864, none voided |
 | D3 | `make check` on a clean clone with the Debian Python 3.13 first on PATH stopped with "externally-managed-environment". | high | The Makefile makes build/venv from the first python3 on PATH and runs every Python through it, signoff's benches included; .ci/run installs python3-venv where missing (design log row 58). | fresh clones of 55cfedd with an empty HOME: Debian Python 3.13.5 first on PATH, `make test` (143 passed) and `make demo` (275 s), both exit 0; pyenv Python 3.12.1 first on PATH, `make test` and `make demo` (271 s), both exit 0; the CI run (pyenv Python 3.11 first on PATH) |
 | D4 | The drawn core takes 5,863 um^2 against 3,000. | medium | Open: route over the devices, MIMs over the resistors and bias rows, the amplifier in two rows. Not drawn yet. | signoff/pending, core_area |
