@@ -145,3 +145,4 @@ mode), the later ones had it.
 | 71 | The model counted the regulator's current at rest twice: k_reg(0) under 1. | Network (a)'s y-parameters already hold kobrel_aac at rest; the DC characteristic has no regulator. | The model injects I_inj(A) - I_rest; the settled orbit and the regulator-free decks take the whole I_inj. | signoff sim model at tt, before and after |
 | 72 | The first `make regulation` record (commit cb736de's run) gave the settled frequency as -201.6 ppm from 16 MHz at tt, below the crystal's own series resonance (-172.5 ppm). | Not the circuit: trapezoidal integration at step h runs a resonance at (2 / h) atan(w h / 2), 210 ppm slow at 0.5 ns and 16 MHz; the Q / 20 runs of the amplitude bench carry the same lag. | The record names the figure "as simulated" with the lag's bound beside it, and the amplitude bench's f_tran_ppm is no row; no frequency figure of the run mode is given in README or datasheet. | docs/regulation.md; the arithmetic in benches/regulation.py |
 | 73 | The CI run of c6c7492 failed its faults check: under the planted caps fault the model bench stopped at slow ("the current step 3.31e-07 A reaches below zero from 7.69e-11 A"), so startup_time had no value and the fault was not caught. | With C1 and C2 doubled the loop gain at slow is 1.8: the envelope settles at 0.164 V by the amplifier's own compression, below the regulator's onset, and the amplitude loop's dsigma/dI stepped the regulator's current below zero. | The model bench prints no regulation margin when the regulator carries less than the 0.05 I_b step beyond its rest current at the settled amplitude (it says why on stderr), and runs the probe's cross-check only above its own step: under the fault, startup_time reads 9.95 ms (fails, the fault caught) and regulation_margin has no value (fails). | CI run of c6c7492; signoff sim model --corner slow on a patched copy |
+| 74 | Not a failure, recorded: the clean-clone CI run of 5bbab8e took 55 min 25 s (spec stage 2,744 s, faults 484 s), against 22 min 4 s for 07465d0's before the regulator; the aim is 30 minutes, the issue's bound 75. | The amplitude bench's five settled Q / 20 runs (14 to 16 minutes each, sharing the cores) and the aacset bench's 30 mismatch samples (2.5 to 3.3 minutes each) add about 165 CPU minutes; the spec stage is bound by CPU over the eight cores, so file order moves only which runs come last. | Not cut yet. The forced staircase could end at 0.40 V for the set amplitude alone (every sample settled under 0.28 V), and the settled run could start nearer each corner's amplitude; neither is built. | CI runs of c6c7492 and 5bbab8e |
