@@ -105,7 +105,7 @@ wakeup: $(PACKAGES) logic layout
 # Network (a) with the amplitude regulator, the caps, the clock gate and the crystal
 # at full Q, schematic cells at one corner (REGULATION_CORNER, default tt), from about
 # 0.25 V peak on XI to a settled amplitude: one ngspice process, 1 ms of circuit time
-# (about 55 min at tt, see docs/regulation.md); output in build/regulation/CORNER.
+# (55 to 90 min at tt, see docs/regulation.md); output in build/regulation/CORNER.
 # The model bench runs first at the same corner (signoff sim, extracted amplifier and
 # bias, about 3 min) for the model's regulated envelope drawn beside the transistors'.
 # REGULATION_ARGS=--reuse measures the last run again.
