@@ -35,13 +35,14 @@ GATE_CONTACT = -0.455    # centre of the gate licon
 LEG = 0.26               # metal 1 leg width, via 1 inside by 0.055
 TRACK = 0.3              # metal 2 track width, via 2 inside by 0.05
 TRACK_PITCH = 0.46
-SPINE = 0.34             # metal 3 spine width, via 2 inside by 0.07
-SPINE_PITCH = 0.72
+SPINE_PITCH = 0.46       # metal 1 spines in a slot
+SLOT_MARGIN = 0.3        # slot edge to its first spine
+OVER_FIRST = 0.3         # first track over a row, above its diffusion's foot
 ROW_GAP = 0.25           # clearance between a row and its channels
 ELEMENT_GAP = 0.6
 RESISTOR_GAP = 1.2
 RING = 0.41              # guard ring tap width
-RING_MARGIN = 1.0
+RING_MARGIN = 0.5
 HEAD = 2.16              # poly resistor head: 2.0 slot with 0.08 around it
 SEGMENT_GAP = 0.4
 SPACING = {"nsdm": 0.38, "psdm": 0.38, "lvtn": 0.38, "rpm": 0.84, "urpm": 0.84}
@@ -63,13 +64,24 @@ class Element:
         self.kind = kind            # n, p (in the n-well), r (resistor)
         self.shapes = []            # (layer, x0, y0, x1, y1)
         self.implants = []          # (layer, x0, y0, x1, y1), merged along the row
-        self.terminals = []         # (net, x, y, side, layer)
+        self.terminals = []         # (net, x, y, side, bottom): side column, up or down
+        self.extent = None          # bounds of an element with no shapes (a slot)
+        self.down_ok = False        # its columns may leave downwards
+        self.matched = False        # tracks that cross it span it whole
 
     def box(self, layer, x0, y0, x1, y1):
         self.shapes.append((layer, snap(min(x0, x1)), snap(min(y0, y1)),
                             snap(max(x0, x1)), snap(max(y0, y1))))
 
+    def height(self):
+        """Top of the diffusion or resistor: tracks over the element lie below it."""
+        if self.extent:
+            return self.extent[3]
+        return max(s[4] for s in self.shapes if s[0] in ("diff", "tap", "polyres"))
+
     def bounds(self):
+        if self.extent:
+            return self.extent
         shapes = self.shapes + self.implants
         return (min(s[1] for s in shapes), min(s[2] for s in shapes),
                 max(s[3] for s in shapes), max(s[4] for s in shapes))
@@ -96,14 +108,18 @@ def contact_column(element, x, y0, y1):
 
 # ---- Elements ---------------------------------------------------------------
 
-def mos(kind, width, length, columns, gate, threshold=""):
+def mos(kind, width, length, columns, gate, threshold="", capacitor=False, matched=False):
     """Finger row on one diffusion: columns[i] and columns[i + 1] flank finger i.
 
-    A finger whose two columns are one net is a shorted dummy."""
+    A finger whose two columns are one net is a shorted dummy, unless the row
+    is a capacitor (gate over a channel tied to one net). A lone short finger
+    has its gate contact beside the diffusion, so that both its columns can
+    leave downwards past the gate strip."""
     element = Element("p" if kind == "p" else "n")
     pitch = length + GATE_GAP
     fingers = len(columns) - 1
     right = 2 * END + fingers * pitch
+    side = fingers == 1 and pitch < 0.9
     element.box("diff", 0, 0, right, width)
     implant = "psdm" if kind == "p" else "nsdm"
     element.implants.append((implant, -0.125, -0.125, snap(right + 0.125), snap(width + 0.125)))
@@ -111,19 +127,24 @@ def mos(kind, width, length, columns, gate, threshold=""):
     for index, net in enumerate(columns):
         x = END + index * pitch
         bottom, top = contact_column(element, x, 0.06, width - 0.06)
-        element.terminals.append((net, x, top, "up", "met1"))
+        element.terminals.append((net, x, top, "column", bottom))
 
     gates = [END + (index + 0.5) * pitch for index in range(fingers)]
-    real = [x for index, x in enumerate(gates) if columns[index] != columns[index + 1]]
+    real = [x for index, x in enumerate(gates)
+            if capacitor or columns[index] != columns[index + 1]]
     for index, x in enumerate(gates):
         if x in real:
             element.box("poly", x - length / 2, STRIP[0], x + length / 2, width + 0.13)
         else:
             dummy(element, x, length, width, END + (0 if index == 0 else fingers) * pitch)
-    element.box("poly", real[0] - length / 2 - 0.13, STRIP[0],
-                real[-1] + length / 2 + 0.13, STRIP[1])
-    step = 1 if pitch >= 0.5 else 2
-    contacts = real[::step]
+    if side:
+        contacts = [fine(right + 0.33)]
+        element.box("poly", real[0] - length / 2, STRIP[0], fine(contacts[0] - 0.085) + 0.25,
+                    STRIP[1])
+    else:
+        element.box("poly", real[0] - length / 2 - 0.13, STRIP[0],
+                    real[-1] + length / 2 + 0.13, STRIP[1])
+        contacts = real[::1 if pitch >= 0.5 else 2]
     for x in contacts:
         y = GATE_CONTACT
         cut = fine(x - 0.085)
@@ -131,12 +152,14 @@ def mos(kind, width, length, columns, gate, threshold=""):
         element.box("li", cut - 0.08, y - 0.135, cut + 0.25, y + 0.135)
         element.box("mcon", cut, y - 0.085, cut + 0.17, y + 0.085)
         element.box("met1", cut - 0.045, y - 0.145, cut + 0.215, y + 0.145)
-        element.terminals.append((gate, cut + 0.085, y + 0.145, "down", "met1"))
+        element.terminals.append((gate, cut + 0.085, y + 0.145, "down", y + 0.145))
     element.box("npc", contacts[0] - 0.185, GATE_CONTACT - 0.185,
                 contacts[-1] + 0.185, GATE_CONTACT + 0.185)
     if threshold == "lvt":
         element.implants.append(("lvtn", gates[0] - length / 2 - 0.18, -0.18,
                                  gates[-1] + length / 2 + 0.18, width + 0.18))
+    element.matched = matched
+    element.down_ok = side or pitch >= 0.9
     return element
 
 
@@ -160,7 +183,8 @@ def tap(kind, net, height):
     implant = "nsdm" if kind == "p" else "psdm"
     element.implants.append((implant, -0.125, -0.125, 0.535, snap(height + 0.125)))
     bottom, top = contact_column(element, 0.205, 0.06, height - 0.06)
-    element.terminals.append((net, 0.205, top, "up", "met1"))
+    element.terminals.append((net, 0.205, top, "column", bottom))
+    element.down_ok = True
     return element
 
 
@@ -202,15 +226,15 @@ def resistors(kind, width, parts, vertical=True):
         last = (segments - 1) * pitch
         far = length + 1.08 if segments % 2 else -1.08
         if vertical:
-            element.terminals.append((net_a, shift + width / 2, -HEAD + 0.215, "down", "met1"))
+            element.terminals.append((net_a, shift + width / 2, -HEAD + 0.215, "down", -HEAD + 0.215))
             if segments % 2:
-                element.terminals.append((net_b, shift + last + width / 2, length + 1.945, "up", "met1"))
+                element.terminals.append((net_b, shift + last + width / 2, length + 1.945, "up", length + 1.945))
             else:
-                element.terminals.append((net_b, shift + last + width / 2, -HEAD + 0.215, "down", "met1"))
+                element.terminals.append((net_b, shift + last + width / 2, -HEAD + 0.215, "down", -HEAD + 0.215))
             along += last + width + RESISTOR_GAP
         else:
-            element.terminals.append((net_a, shift - 1.08, 0.03, "down", "met1"))
-            element.terminals.append((net_b, shift + far, last + width - 0.03, "up", "met1"))
+            element.terminals.append((net_a, shift - 1.08, 0.03, "down", 0.03))
+            element.terminals.append((net_b, shift + far, last + width - 0.03, "up", last + width - 0.03))
             along += length + 2 * HEAD + RESISTOR_GAP
     poly = [s for s in element.shapes if s[0] == "poly"]
     x0, y0 = min(s[1] for s in poly), min(s[2] for s in poly)
@@ -227,7 +251,25 @@ def resistors(kind, width, parts, vertical=True):
 
 # ---- Block ------------------------------------------------------------------
 
+def slot(label, nets):
+    """Empty column of a row for the metal 1 spines of nets; rows that hold a
+    slot of the same label have it at the same x, so its spines cross them."""
+    element = Element("s")
+    element.label, element.nets = label, list(nets)
+    width = 2 * SLOT_MARGIN + LEG + (len(nets) - 1) * SPINE_PITCH
+    element.extent = (0.0, 0.0, snap(width), 0.0)
+    return element
+
+
 class Block:
+    """Rows of elements, bottom to top, inside a p-tap guard ring.
+
+    Diffusion columns reach metal 2 tracks over their own row; gates, and the
+    resistors' ends, reach tracks in the channels between rows. A net whose
+    tracks lie in more than one band is joined by a metal 1 spine in a slot
+    that its rows share. VSS tracks end on the ring. Only diffusion, poly, li,
+    metal 1 and metal 2 are used, so the MIM field can lie above."""
+
     def __init__(self, name, ports):
         self.name = name
         self.ports = ports
@@ -238,129 +280,217 @@ class Block:
         self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
                                       layer=layer_number, datatype=datatype))
 
-    def build(self, rows, spine_limit=None, spined=(), last=()):
-        """Place rows bottom to top, with spines left of spine_limit; the nets
-        in last take the top lanes of each channel, above the ends of the
-        spines that rise from below."""
-        start = RING + RING_MARGIN + 0.6
-        # a net with one terminal in the block (the middle of a series stack)
-        # needs no leg or track: left unrouted, it has no metal to couple
-        # through (the first stage's stack nodes took 0.1 to 0.3 fF each from
-        # CLKR and the later stages and closed a ring through the slicer)
-        count = {}
-        for row in rows:
-            for element in row:
-                for terminal in element.terminals:
-                    count[terminal[0]] = count.get(terminal[0], 0) + 1
-        for row in rows:
-            for element in row:
-                element.terminals = [terminal for terminal in element.terminals
-                                     if count[terminal[0]] > 1 or terminal[0] in self.ports]
+    # ---- placement --------------------------------------------------------
+
+    def place(self, rows):
+        """x of every element, left to right, slots of one label aligned."""
+        start = RING + RING_MARGIN
         placed = []
         for row in rows:
             x, previous, items = start, None, []
             for element in row:
                 left, _, right, _ = element.bounds()
-                if previous is not None:
+                if previous is not None and "s" not in (previous.kind, element.kind):
                     x += RESISTOR_GAP if "r" in (previous.kind, element.kind) else ELEMENT_GAP
                 x = fine(x - left)
                 items.append([element, x, 0.0])
                 x += right
                 previous = element
             placed.append(items)
+        labels = []
+        for items in placed:
+            labels += [item[0].label for item in items
+                       if item[0].kind == "s" and item[0].label not in labels]
+        for label in labels:
+            found = [(items, n) for items in placed for n, item in enumerate(items)
+                     if item[0].kind == "s" and item[0].label == label]
+            target = max(items[n][1] for items, n in found)
+            for items, n in found:
+                shift = target - items[n][1]
+                for item in items[n:]:
+                    item[1] = fine(item[1] + shift)
+        return placed
+
+    # ---- bands and lanes --------------------------------------------------
+
+    def build(self, rows, wide=None):
+        """wide: {net: lanes} for nets given several tracks over each row (straps)."""
+        wide = wide or {}
+        count = {}
+        for row in rows:
+            for element in row:
+                for terminal in element.terminals:
+                    count[terminal[0]] = count.get(terminal[0], 0) + 1
+        # a net with one terminal (the middle of a series stack) gets no metal
+        for row in rows:
+            for element in row:
+                element.terminals = [t for t in element.terminals
+                                     if count[t[0]] > 1 or t[0] in self.ports]
+        placed = self.place(rows)
         self.right = max(item[1] + item[0].bounds()[2] for items in placed for item in items)
+        self.ring_right = fine(self.right + RING_MARGIN)
+        self.slots = {}
+        for items in placed:
+            for element, x, _ in items:
+                if element.kind == "s":
+                    for n, net in enumerate(element.nets):
+                        spine = fine(x + SLOT_MARGIN + LEG / 2 + n * SPINE_PITCH)
+                        if self.slots.setdefault(net, spine) != spine:
+                            raise SystemExit(f"kobrel_core: {self.name}: {net} in two slots")
 
-        def legs(items, side):
-            return [(net, x + tx) for element, x, _ in items
-                    for net, tx, _, where, _ in element.terminals if where == side]
+        def terminals(items, sides):
+            return [(t[0], snap(x + t[1]), t, element, index)
+                    for index, (element, x, _) in enumerate(items)
+                    for t in element.terminals if t[3] in sides]
 
-        groups = [([], legs(placed[0], "down"))]
-        groups += [(legs(placed[k - 1], "up"), legs(placed[k], "down")) for k in range(1, len(placed))]
-        groups += [(legs(placed[-1], "up"), [])]
+        rows_n = len(placed)
+        # channel k lies below row k; channel rows_n above the last row
+        downs = [terminals(items, ("down",)) for items in placed] + [[]]
+        ups = [[]] + [terminals(items, ("up",)) for items in placed]
+        columns = [terminals(items, ("column",)) for items in placed]
 
-        # spines: nets in more than one channel, each on its own slot near its legs
-        found = {}
-        for index, (ups, downs) in enumerate(groups):
-            for net, x in ups + downs:
-                found.setdefault(net, {}).setdefault(index, []).append(x)
-        limit = self.right if spine_limit is None else spine_limit
-        slots = [fine(start + k * SPINE_PITCH) for k in range(int((limit - start) / SPINE_PITCH) + 1)]
-        self.spine_x = {}
-        for net in sorted(found, key=lambda n: sorted(x for xs in found[n].values() for x in xs)[0]):
-            if net == "VSS" or (len(found[net]) < 2 and net not in spined):
-                continue
-            xs = sorted(x for xs in found[net].values() for x in xs)
-            free = [slot for slot in slots if all(abs(slot - x) >= 0.3 for x in xs)]
-            if not free:
-                raise SystemExit(f"kobrel_core: {self.name}: no spine slot for {net}")
-            middle = xs[len(xs) // 2]
-            self.spine_x[net] = min(free, key=lambda slot: abs(slot - middle))
-            slots.remove(self.spine_x[net])
-        self.ring_right = fine(self.right + RING_MARGIN + 0.6)
+        # a column reaches a channel where its net has gate or resistor legs, else
+        # a track over its own row
+        fixed = [{t[0] for t in downs[k] + ups[k]} for k in range(rows_n + 1)]
+        self.column_side = {}
+        for k in range(rows_n):
+            for net in {t[0] for t in columns[k]}:
+                mine = [t for t in columns[k] if t[0] == net]
+                if net in fixed[k] and all(t[3].down_ok for t in mine):
+                    side = "down"
+                    downs[k] += mine
+                elif net in fixed[k + 1]:
+                    side = "up"
+                    ups[k + 1] += mine
+                else:
+                    side = "over"
+                self.column_side[(k, net)] = side
+        over = []
+        for k, items in enumerate(placed):
+            mine = [t for t in columns[k] if self.column_side[(k, t[0])] == "over"]
+            height = max(element.height() for element, _, _ in items)
+            capacity = max(0, int((height - OVER_FIRST - TRACK / 2) / TRACK_PITCH) + 1)
+            lanes, spill = self.pack_over(mine, items, capacity, wide)
+            for t in spill:
+                self.column_side[(k, t[0])] = "up"
+            ups[k + 1] += spill
+            over.append(lanes)
+        channels = [self.pack_channel(ups[k], downs[k],
+                                      placed[k] if k < rows_n else [],
+                                      placed[k - 1] if k > 0 else [])
+                    for k in range(rows_n + 1)]
 
-        # tracks packed into lanes, bottom to top
-        self.channels = []
-        y = start
-        for index, (ups, downs) in enumerate(groups):
-            spans = {}
-            for net, x in ups + downs:
-                span = spans.setdefault(net, [x, x])
-                span[0], span[1] = min(span[0], x), max(span[1], x)
-            for net, span in spans.items():
-                if net in self.spine_x:
-                    span[0], span[1] = min(span[0], self.spine_x[net]), max(span[1], self.spine_x[net])
-                if net == "VSS":
-                    span[1] = self.ring_right + RING
-            lanes = self.pack(ups, downs, spans, last)
-            self.channels.append({net: snap(y + TRACK / 2 + lane * TRACK_PITCH)
-                                  for lane, nets in enumerate(lanes) for net in nets})
+        # heights: channel k, row k, ..., channel rows_n
+        y = RING + RING_MARGIN
+        self.lane_y = {}
+        origins = []
+        for k in range(rows_n + 1):
+            lanes = channels[k]
+            for lane, nets in enumerate(lanes):
+                for net in nets:
+                    self.lane_y[("c", k, net)] = snap(y + TRACK / 2 + lane * TRACK_PITCH)
             y += len(lanes) * TRACK_PITCH + ROW_GAP
-            if index == len(placed):
+            if k == rows_n:
                 break
-            items = placed[index]
+            items = placed[k]
             origin = fine(y - min(item[0].bounds()[1] for item in items))
+            origins.append(origin)
             for item in items:
                 item[2] = origin
+            for lane, nets in enumerate(over[k]):
+                for net in nets:
+                    self.lane_y.setdefault(("o", k, net), []).append(
+                        snap(origin + OVER_FIRST + lane * TRACK_PITCH))
             y = origin + max(item[0].bounds()[3] for item in items) + ROW_GAP
-        self.top = y
+        self.top = y + RING_MARGIN - ROW_GAP
+
         self.wells = []
-        for index, items in enumerate(placed):
+        for items in placed:
             self.draw_row(items)
         self.bridge_wells()
-        self.route(placed)
+        self.route(placed, downs, ups, columns, over, channels)
 
     @staticmethod
-    def pack(ups, downs, spans, last=()):
+    def span(points, items, stretch=True):
+        """x range of a track through points, stretched over every matched element
+        that it crosses, so that each finger of a matched group sees the same metal."""
+        x0, x1 = min(points) - 0.2, max(points) + 0.2
+        if stretch:
+            for element, x, _ in items:
+                if getattr(element, "matched", False):
+                    left, _, right, _ = element.bounds()
+                    if x0 < x + right and x1 > x + left:
+                        x0, x1 = min(x0, x + left), max(x1, x + right)
+        return x0, x1
+
+    def reach(self, net, points):
+        if net == "VSS":
+            points = points + [self.ring_right + RING / 2]
+        if net in self.slots:
+            points = points + [self.slots[net]]
+        return points
+
+    def pack_over(self, terms, items, capacity, wide):
+        """Lanes over a row for its diffusion columns, packed bottom to top; nets
+        that find no lane spill into the channel above."""
+        spans = {}
+        for net, x, *_ in terms:
+            spans.setdefault(net, []).append(x)
+        tracks = []
+        for net, xs in spans.items():
+            x0, x1 = self.span(self.reach(net, xs), items)
+            copies = wide.get(net, 1)
+            tracks += [((net, n), x0, x1) for n in range(copies)]
+        tracks.sort(key=lambda t: (t[1], str(t[0])))
+        lanes = []
+        spill = set()
+        for track in tracks:
+            for lane in lanes:
+                if all(track[1] > other[2] + 0.6 or other[1] > track[2] + 0.6 for other in lane):
+                    lane.append(track)
+                    break
+            else:
+                if len(lanes) < capacity:
+                    lanes.append([track])
+                else:
+                    spill.add(track[0][0])
+        # a net spills whole, so that its columns share one track
+        lanes = [[t for t in lane if t[0][0] not in spill] for lane in lanes]
+        lanes = [[t[0][0] for t in lane] for lane in lanes if lane]
+        return lanes, [t for t in terms if t[0] in spill]
+
+    def pack_channel(self, ups, downs, above, below):
         """Lanes of one channel, bottom to top: tracks whose spans keep 0.6 apart
         share a lane, and a leg rising from the row below never crosses a leg
-        falling from the row above on metal 1. Nets in last, and those that
-        must lie above them, wait until every other net has its lane."""
-        below = {net: set() for net in spans}
-        for up, x_up in ups:
-            for down, x_down in downs:
+        falling from the row above on metal 1."""
+        spans = {}
+        for net, x, *_ in ups + downs:
+            spans.setdefault(net, []).append(x)
+        spans = {net: self.span(self.reach(net, xs), above + below)
+                 for net, xs in spans.items()}
+        blocked = {net: set() for net in spans}
+        for up, x_up, *_ in ups:
+            for down, x_down, *_ in downs:
                 if up != down and abs(x_up - x_down) < LEG + 0.2:
-                    below[down].add(up)
-        held = {net for net in spans if net in last}
-        grown = True
-        while grown:
-            grown = False
-            for net in spans:
-                if net not in held and below[net] & held:
-                    held.add(net)
-                    grown = True
+                    blocked[down].add(up)
         lanes, done = [], set()
         while len(done) < len(spans):
             lane = []
-            waiting = held if set(spans) - done - held else set()
-            for net in sorted(set(spans) - done - waiting, key=lambda n: spans[n][0]):
-                if below[net] <= done and all(spans[net][0] > spans[other][1] + 0.6 or
-                                              spans[other][0] > spans[net][1] + 0.6 for other in lane):
+            for net in sorted(set(spans) - done, key=lambda n: spans[n][0]):
+                if blocked[net] <= done and all(spans[net][0] > spans[other][1] + 0.6 or
+                                                spans[other][0] > spans[net][1] + 0.6
+                                                for other in lane):
                     lane.append(net)
             if not lane:
-                raise SystemExit(f"kobrel_core: crossing legs among {sorted(set(spans) - done)}")
+                left = sorted(set(spans) - done)
+                pairs = sorted({(d, u) for d in left for u in blocked[d] if u in left})
+                raise SystemExit(f"kobrel_core: {self.name}: crossing legs among {left}: "
+                                 + ", ".join(f"{d} falls past {u}" for d, u in pairs))
             lanes.append(lane)
             done.update(lane)
         return lanes
+
+    # ---- drawing ----------------------------------------------------------
 
     def draw_row(self, placed):
         implants = {}
@@ -399,44 +529,91 @@ class Block:
                 self.box("nwell", min(lower[0], upper[0]), lower[3] - 0.01,
                          max(lower[2], upper[2]), upper[1] + 0.01)
 
-    def route(self, placed):
-        spans = {}
-        for index, items in enumerate(placed):
-            for element, x, y in items:
-                for net, tx, ty, side, layer in element.terminals:
-                    number = index if side == "down" else index + 1
-                    track = self.channels[number][net]
-                    tx, ty = snap(x + tx), snap(y + ty)
-                    span = spans.setdefault((number, net), [net, track, tx, tx])
-                    span[2], span[3] = min(span[2], tx), max(span[3], tx)
-                    if layer == "met1":
-                        low, high = sorted((ty, track + (0.16 if side == "up" else -0.16)))
-                        self.box("met1", tx - LEG / 2, low, tx + LEG / 2, high)
-                        self.box("via", tx - 0.075, track - 0.075, tx + 0.075, track + 0.075)
-                    else:
-                        self.box("met3", tx - 0.2, track - 0.2, tx + 0.2, ty)
-                        self.box("via2", tx - 0.1, track - 0.1, tx + 0.1, track + 0.1)
+    def leg(self, x, y_from, lane):
+        """Metal 1 from a terminal to its lane, and via 1 with 0.085 of metal 1
+        above and below it; a leg next to another one on the same lane shares
+        its via through a metal 1 bar."""
+        self.box("met1", x - LEG / 2, min(y_from, lane - 0.16), x + LEG / 2,
+                 max(y_from, lane + 0.16))
+        near = [v for v in self.vias.get(lane, []) if abs(v - x) < 0.32]
+        if near:
+            self.box("met1", min(x, near[0]) - LEG / 2, lane - 0.16,
+                     max(x, near[0]) + LEG / 2, lane + 0.16)
+            return
+        self.vias.setdefault(lane, []).append(x)
+        self.box("via", x - 0.075, lane - 0.075, x + 0.075, lane + 0.075)
+
+    def route(self, placed, downs, ups, columns, over, channels):
+        self.vias = {}
+        tracks = {}  # (band, net, lane y) -> [x...]
+        for k, items in enumerate(placed):
+            origin = items[0][2]
+            mine = {net for lane in over[k] for net in lane}
+            for net, x, t, element, _ in columns[k]:
+                if net not in mine:
+                    continue
+                top, bottom = origin + t[2], origin + t[4]
+                for lane in self.lane_y[("o", k, net)]:
+                    inside = bottom + 0.16 <= lane <= top - 0.16
+                    self.leg(x, lane if inside else top, lane)
+                    tracks.setdefault((("o", k), net, lane), []).append(x)
+        for k in range(len(placed) + 1):
+            for net, x, t, element, index in ups[k]:
+                lane = self.lane_y[("c", k, net)]
+                self.leg(x, placed[k - 1][0][2] + t[2], lane)
+                tracks.setdefault((("c", k), net, lane), []).append(x)
+            for net, x, t, element, index in downs[k]:
+                lane = self.lane_y[("c", k, net)]
+                self.leg(x, placed[k][0][2] + t[4], lane)
+                tracks.setdefault((("c", k), net, lane), []).append(x)
+
         self.tracks = {}
-        for net, track, x0, x1 in spans.values():
-            x0, x1 = x0 - 0.2, x1 + 0.2
-            if net in self.spine_x:
-                spine = self.spine_x[net]
-                x0, x1 = min(x0, spine - 0.2), max(x1, spine + 0.2)
-                self.box("via2", spine - 0.1, track - 0.1, spine + 0.1, track + 0.1)
+        spines = {}
+        for (band, net, lane), xs in tracks.items():
+            k = band[1]
+            near = []
+            if band[0] == "o":
+                near = placed[k]
+            else:
+                near = (placed[k] if k < len(placed) else []) + (placed[k - 1] if k else [])
+            x0, x1 = self.span(self.reach(net, xs), near)
             if net == "VSS":
-                x1 = self.ring_right + RING / 2 + 0.2
-                self.box("via", self.ring_right + RING / 2 - 0.075, track - 0.075,
-                         self.ring_right + RING / 2 + 0.075, track + 0.075)
-            self.box("met2", x0, track - TRACK / 2, x1, track + TRACK / 2)
-            self.tracks.setdefault(net, []).append((x0, track - TRACK / 2, x1, track + TRACK / 2))
-        for net, x in self.spine_x.items():
-            ys = [track for n, track, _, _ in spans.values() if n == net]
-            self.box("met3", x - SPINE / 2, min(ys) - 0.2, x + SPINE / 2, max(ys) + 0.2)
+                self.box("via", self.ring_right + RING / 2 - 0.075, lane - 0.075,
+                         self.ring_right + RING / 2 + 0.075, lane + 0.075)
+            self.box("met2", x0, lane - TRACK / 2, x1, lane + TRACK / 2)
+            self.tracks.setdefault(net, []).append((x0, lane - TRACK / 2, x1, lane + TRACK / 2))
+            if net != "VSS":
+                spines.setdefault(net, set()).add(lane)
+        missing = []
+        for net in spines:
+            bands = sorted({band for band, n, _ in tracks if n == net})
+            if len(bands) > 1 and net not in self.slots:
+                missing.append(f"{net} in {', '.join(f'{a}{b}' for a, b in bands)}")
+        if missing:
+            raise SystemExit(f"kobrel_core: {self.name}: tracks in several bands and no "
+                             f"slot: {'; '.join(missing)}")
+        for net, lanes in spines.items():
+            bands = {band for band, n, _ in tracks if n == net}
+            if len(bands) < 2:
+                continue
+            x = self.slots[net]
+            low, high = min(lanes), max(lanes)
+            for k, items in enumerate(placed):
+                origin = items[0][2]
+                bottom = origin + min(item[0].bounds()[1] for item in items)
+                top = origin + max(item[0].bounds()[3] for item in items)
+                if bottom < high and top > low and not any(
+                        e.kind == "s" and net in e.nets for e, _, _ in items):
+                    raise SystemExit(f"kobrel_core: {self.name}: the spine of {net} "
+                                     f"crosses row {k}, which has no slot for it")
+            self.box("met1", x - LEG / 2, low - 0.16, x + LEG / 2, high + 0.16)
+            for lane in lanes:
+                self.box("via", x - 0.075, lane - 0.075, x + 0.075, lane + 0.075)
 
     def ring(self):
         """p-tap guard ring tied to VSS, contacted all round."""
         x0, y0 = 0.0, 0.0
-        x1, y1 = self.ring_right + RING, self.top + RING_MARGIN
+        x1, y1 = self.ring_right + RING, self.top + RING
         self.outline = (x0, y0, x1, y1)
         for layer in ("tap", "li", "met1"):
             for a, b, c, d in ((x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1),
@@ -459,57 +636,14 @@ class Block:
                         for xc in (x0 + centre, x1 - centre):
                             self.box(cut, xc - 0.085, p, xc + 0.085, p + 0.17)
 
-    def mim_over(self, width, height, top_net, bottom_net, y0):
-        """cap_mim_m3_1 over the rows: the metal 4 top plate reaches its net's
-        spine through via 3; the bottom plate either takes via 2 down to the
-        VSS tracks under a tab at its right, or carries its port label."""
-        x0 = fine(self.ring_right - RING_MARGIN - 1.2 - width)
-        if x0 - 0.2 - (max(self.spine_x.values()) + SPINE / 2) < 1.34:
-            raise SystemExit(f"kobrel_core: {self.name}: MIM too close to the spines")
-        x1, y1 = x0 + width, y0 + height
-        self.box("capm", x0, y0, x1, y1)
-        self.box("met3", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
-        self.box("met4", x0 + 0.195, y0 + 0.195, x1 - 0.195, y1 - 0.195)
-        count_x, count_y = int((width - 0.4) / 0.4), int((height - 0.4) / 0.4)
-        left = fine(x0 + width / 2 - (count_x * 0.4 - 0.2) / 2)
-        bottom = fine(y0 + height / 2 - (count_y * 0.4 - 0.2) / 2)
-        for i in range(count_x):
-            for j in range(count_y):
-                self.box("via3", left + 0.4 * i, bottom + 0.4 * j, left + 0.4 * i + 0.2, bottom + 0.4 * j + 0.2)
-        spine = self.spine_x[top_net]
-        tab = fine(y0 + height / 2)
-        self.box("met4", spine - 0.2, tab - 0.2, x0 + 1.0, tab + 0.2)
-        self.box("via3", spine - 0.1, tab - 0.1, spine + 0.1, tab + 0.1)
-        ys = [(t[1] + t[3]) / 2 for t in self.tracks[top_net]] + [tab]
-        self.box("met3", spine - SPINE / 2, min(ys) - 0.2, spine + SPINE / 2, max(ys) + 0.2)
-        if bottom_net == "VSS":
-            self.box("met3", x1, y0 - 0.2, x1 + 1.0, y1 + 0.2)
-            found = 0
-            for tx0, ty0, tx1, ty1 in self.tracks["VSS"]:
-                track = (ty0 + ty1) / 2
-                if tx0 < x1 + 0.4 and tx1 > x1 + 0.8 and y0 < track < y1:
-                    self.box("via2", x1 + 0.5, track - 0.1, x1 + 0.7, track + 0.1)
-                    found += 1
-            if not found:
-                raise SystemExit(f"kobrel_core: {self.name}: no VSS track under the MIM tab")
-        else:
-            self.plates = (bottom_net, (x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2))
-        self.top = max(self.top, y1 + 0.2 + RING_MARGIN)
-
     def labels(self):
-        plate = getattr(self, "plates", (None, None))
         for port in self.ports:
-            if port == plate[0]:
-                x0, y0, x1, y1 = plate[1]
-                pin, text = (70, 16), (70, 5)
-            elif port in self.tracks:
-                x0, y0, x1, y1 = max(self.tracks[port], key=lambda t: t[2] - t[0])
-                pin, text = (69, 16), (69, 5)
-            else:
+            if port not in self.tracks:
                 raise SystemExit(f"kobrel_core: {self.name}: port {port} has no metal")
-            self.box(pin, x0, y0, x1, y1)
-            self.cell.add(gdstk.Label(port, ((x0 + x1) / 2, (y0 + y1) / 2),
-                                      layer=text[0], texttype=text[1]))
+            x0, y0, x1, y1 = max(self.tracks[port], key=lambda t: t[2] - t[0])
+            self.box((69, 16), x0, y0, x1, y1)
+            self.cell.add(gdstk.Label(port, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
+                                      layer=69, texttype=5))
 
     def write(self, folder):
         self.ring()
@@ -532,38 +666,34 @@ def alternate(first, second, fingers):
     return [first if index % 2 == 0 else second for index in range(fingers + 1)]
 
 
+AMP_SPINES = ["XO", "XI", "VDD", "SL", "SD", "RUNB", "ENB", "EN", "BIASOK"]
+
+
 def amplifier():
     block = Block("kobrel_amp", ["VDD", "VSS", "XI", "XO", "IBAMP", "EN", "BIASOK"])
+    # gate bias resistor, 150 um as 4 x 37.5; XI leaves upwards to the gates
+    row_r = [slot("left", AMP_SPINES),
+             resistors("xhigh", 0.35, [("XO", "XI", 4, 37.5)], vertical=False)]
     # amplifier, equaliser, power-down clamp and enable logic
     row_n = [
+        slot("left", AMP_SPINES),
         tap("n", "VSS", 1.0),
         mos("n", 5.75, 1, alternate("VSS", "XO", 20), "XI"),            # XMN 115/1
-        mos("n", 5, 0.5, ["XO", "XI", "XO"], "RUNB", "lvt"),            # XMQN 10/0.5
+        mos("n", 10, 0.5, ["XO", "XI"], "RUNB", "lvt"),                 # XMQN 10/0.5
         mos("n", 1, 0.15, ["XO", "VSS"], "ENB"),                        # XMCL
         mos("n", 0.42, 0.15, ["ENB", "VSS"], "EN"),                     # XMEN1
         mos("n", 0.42, 0.15, ["RUNB", "NA"], "EN"),                     # XMRN1
         mos("n", 0.42, 0.15, ["NA", "VSS"], "BIASOK"),                  # XMRN2
         mos("n", 0.42, 0.15, ["RUN", "VSS"], "RUNB"),                   # XMRN3
-    ]
-    # gate bias resistor, 150 um as 5 x 30
-    row_r = [resistors("xhigh", 0.35, [("XI", "XO", 5, 30)], vertical=False)]
-    # load mirror 1 : 23, XMPD's finger between the two halves of XMPL
-    load = ["SL"] + alternate("SL", "XO", 12) + ["SL"]
-    row_load = [
-        tap("p", "VDD", 1.0),
-        mos("p", 4, 1, load, "IBAMP", "lvt"),                           # XMPL, 12 fingers
-        tap("p", "VDD", 1.0),
-        mos("p", 4, 1, ["SD", "SD", "IBAMP", "IBAMP"], "IBAMP", "lvt"), # XMPD
-        tap("p", "VDD", 1.0),
-        mos("p", 4, 1, alternate("SL", "XO", 11) + ["XO"], "IBAMP", "lvt"),  # XMPL, 11 fingers
-        tap("p", "VDD", 1.0),
+        tap("n", "VSS", 1.0),
     ]
     # power-down switches, equaliser PMOS and enable logic
     row_p = [
+        slot("left", AMP_SPINES),
         tap("p", "VDD", 1.0),
         mos("p", 2.875, 0.15, alternate("VDD", "SL", 8), "ENB"),        # XMSL 23/0.15
         mos("p", 1, 0.15, ["VDD", "SD"], "ENB"),                        # XMSD
-        mos("p", 2, 0.15, ["XO", "XI", "XO"], "RUN"),                   # XMQP 4/0.15
+        mos("p", 4, 0.15, ["XO", "XI"], "RUN"),                         # XMQP
         mos("p", 0.84, 0.15, ["IBAMP", "VDD"], "EN"),                   # XMPU
         mos("p", 0.84, 0.15, ["ENB", "VDD"], "EN"),                     # XMEP1
         mos("p", 0.42, 0.15, ["RUNB", "VDD"], "EN"),                    # XMRP1
@@ -571,7 +701,19 @@ def amplifier():
         mos("p", 0.84, 0.15, ["RUN", "VDD"], "RUNB"),                   # XMRP3
         tap("p", "VDD", 1.0),
     ]
-    block.build([row_n, row_r, row_load, row_p])
+    # load mirror 1 : 23, XMPD's finger between the two halves of XMPL
+    load = ["SL"] + alternate("SL", "XO", 12) + ["SL"]
+    row_load = [
+        slot("left", AMP_SPINES),
+        tap("p", "VDD", 1.0),
+        mos("p", 4, 1, load, "IBAMP", "lvt", matched=True),              # XMPL, 12 fingers
+        tap("p", "VDD", 1.0),
+        mos("p", 4, 1, ["SD", "SD", "IBAMP", "IBAMP"], "IBAMP", "lvt", matched=True),  # XMPD
+        tap("p", "VDD", 1.0),
+        mos("p", 4, 1, alternate("SL", "XO", 11) + ["XO"], "IBAMP", "lvt", matched=True),  # XMPL
+        tap("p", "VDD", 1.0),
+    ]
+    block.build([row_r, row_n, row_p, row_load], wide={"VSS": 3})
     return block
 
 
@@ -617,9 +759,7 @@ def bias():
         mos("p", 0.84, 8, ["VST", "VDD"], "ENB"),                       # XMS1
         tap("p", "VDD", 1.0),
     ]
-    block.build([row_mirror, row_logic, row_p], spine_limit=10.5, spined=("NOK",))
-    # BIASOK delay capacitor over the rows, 900 um2 as 36 x 25
-    block.mim_over(36, 25, "NOK", "VSS", 2.4)
+    block.build([row_mirror, row_logic, row_p])
     return block
 
 
