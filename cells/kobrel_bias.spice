@@ -33,11 +33,11 @@ XMOA IBAMP VN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.6 ps
 XMOD IBDET VN VSS VSS sky130_fd_pr__nfet_01v8 W=1.25 L=1 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ 1:4, detector
 XMOC IBCMP VN VSS VSS sky130_fd_pr__nfet_01v8 W=1.25 L=1 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ 1:4, comparator
 
-* BIASOK: I/4 up against I/8 down charges the delay capacitor
-XMKP NOK VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:4 of XM4
-XMKN NOK VN VSS VSS sky130_fd_pr__nfet_01v8 W=0.62 L=1 ad=0.18 as=0.18 pd=2.48 ps=2.48 $ 1:8 of XM1
+* BIASOK: I/16 up against I/32 down charges the delay capacitor
+XMKP NOK VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1:16 of XM4: the net I/32 that a 64 um2 MOS capacitor needs
+XMKN NOK VN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1:32 of XM1, half of XMKP's current
 XMKR NOK ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clear in power-down
-XCKD NOK VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF linear: 1 to 1.6 us at the net I/8
+XCKD VSS NOK VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ MOS capacitor under the MIM field, 0.2 to 0.5 pF as NOK rises: BIASOK 0.8 to 1.1 us after EN, as the 1.8 pF MIM at I/8 gave
 XMK1N NOKB NOK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 XMK1P NOKB NOK VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum
 XMK2N BIASOK NOKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum

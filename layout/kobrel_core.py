@@ -42,7 +42,7 @@ ROW_GAP = 0.25           # clearance between a row and its channels
 ELEMENT_GAP = 0.6
 RESISTOR_GAP = 1.2
 RING = 0.41              # guard ring tap width
-RING_MARGIN = 0.5
+RING_MARGIN = 0.3
 HEAD = 2.16              # poly resistor head: 2.0 slot with 0.08 around it
 SEGMENT_GAP = 0.4
 SPACING = {"nsdm": 0.38, "psdm": 0.38, "lvtn": 0.38, "rpm": 0.84, "urpm": 0.84}
@@ -188,12 +188,13 @@ def tap(kind, net, height):
     return element
 
 
-def resistors(kind, width, parts, vertical=True):
+def resistors(kind, width, parts, vertical=True, up=False):
     """Bank of poly resistors, each straight segments joined in metal 1.
 
     parts: (net_a, net_b, segments, segment_length). Vertical segments stand
     side by side; horizontal ones are stacked, one stack a resistor. net_a
-    leaves downwards from the first segment, net_b from the last one's free end."""
+    leaves downwards from the first segment (up: upwards, beside the stack's
+    left end), net_b from the last one's free end."""
     element = Element("r")
     pitch = width + SEGMENT_GAP
     slots = [0.0] if width < 1 else [-0.355, 0.355]
@@ -233,7 +234,11 @@ def resistors(kind, width, parts, vertical=True):
                 element.terminals.append((net_b, shift + last + width / 2, -HEAD + 0.215, "down", -HEAD + 0.215))
             along += last + width + RESISTOR_GAP
         else:
-            element.terminals.append((net_a, shift - 1.08, 0.03, "down", 0.03))
+            if up:
+                element.box("met1", shift - HEAD - 0.62, 0.03, shift - HEAD + 0.5, width - 0.03)
+                element.terminals.append((net_a, shift - HEAD - 0.49, 0.03, "up", 0.03))
+            else:
+                element.terminals.append((net_a, shift - 1.08, 0.03, "down", 0.03))
             element.terminals.append((net_b, shift + far, last + width - 0.03, "up", last + width - 0.03))
             along += length + 2 * HEAD + RESISTOR_GAP
     poly = [s for s in element.shapes if s[0] == "poly"]
@@ -356,7 +361,9 @@ class Block:
         for k in range(rows_n):
             for net in {t[0] for t in columns[k]}:
                 mine = [t for t in columns[k] if t[0] == net]
-                if net in fixed[k] and all(t[3].down_ok for t in mine):
+                if net == "VSS":
+                    side = "over"
+                elif net in fixed[k] and all(t[3].down_ok for t in mine):
                     side = "down"
                     downs[k] += mine
                 elif net in fixed[k + 1]:
@@ -535,7 +542,7 @@ class Block:
         its via through a metal 1 bar."""
         self.box("met1", x - LEG / 2, min(y_from, lane - 0.16), x + LEG / 2,
                  max(y_from, lane + 0.16))
-        near = [v for v in self.vias.get(lane, []) if abs(v - x) < 0.32]
+        near = [v for v in self.vias.get(lane, []) if abs(v - x) < LEG + 0.14]
         if near:
             self.box("met1", min(x, near[0]) - LEG / 2, lane - 0.16,
                      max(x, near[0]) + LEG / 2, lane + 0.16)
@@ -666,100 +673,123 @@ def alternate(first, second, fingers):
     return [first if index % 2 == 0 else second for index in range(fingers + 1)]
 
 
-AMP_SPINES = ["XO", "XI", "VDD", "SL", "SD", "RUNB", "ENB", "EN", "BIASOK"]
-
-
 def amplifier():
     block = Block("kobrel_amp", ["VDD", "VSS", "XI", "XO", "IBAMP", "EN", "BIASOK"])
-    # gate bias resistor, 150 um as 4 x 37.5; XI leaves upwards to the gates
-    row_r = [slot("left", AMP_SPINES),
-             resistors("xhigh", 0.35, [("XO", "XI", 4, 37.5)], vertical=False)]
-    # amplifier, equaliser, power-down clamp and enable logic
+    left = slot("left", ["XI", "XO", "VDD", "SL", "IBAMP"])
+    right = slot("right", ["RUNB", "ENB", "RUN"])
+    # gate bias resistor, 150 um as 5 x 30, both ends up to the amplifier
+    row_r = [left, resistors("xhigh", 0.35, [("XI", "XO", 5, 30)], vertical=False, up=True)]
+    # amplifier, equaliser and clamp
     row_n = [
-        slot("left", AMP_SPINES),
+        left,
         tap("n", "VSS", 1.0),
         mos("n", 5.75, 1, alternate("VSS", "XO", 20), "XI"),            # XMN 115/1
-        mos("n", 10, 0.5, ["XO", "XI"], "RUNB", "lvt"),                 # XMQN 10/0.5
+        mos("n", 5, 0.5, ["XO", "XI"], "RUNB", "lvt"),                  # XMQN 10/0.5
+        mos("n", 5, 0.5, ["XI", "XO"], "RUNB", "lvt"),                  # XMQN
         mos("n", 1, 0.15, ["XO", "VSS"], "ENB"),                        # XMCL
-        mos("n", 0.42, 0.15, ["ENB", "VSS"], "EN"),                     # XMEN1
-        mos("n", 0.42, 0.15, ["RUNB", "NA"], "EN"),                     # XMRN1
-        mos("n", 0.42, 0.15, ["NA", "VSS"], "BIASOK"),                  # XMRN2
-        mos("n", 0.42, 0.15, ["RUN", "VSS"], "RUNB"),                   # XMRN3
         tap("n", "VSS", 1.0),
+        right,
     ]
-    # power-down switches, equaliser PMOS and enable logic
-    row_p = [
-        slot("left", AMP_SPINES),
+    # load mirror 1 : 23 in two rows, XMPD beside its first half; series switches
+    load = ["SL"] + alternate("SL", "XO", 12) + ["SL"]
+    row_load = [
+        left,
         tap("p", "VDD", 1.0),
+        mos("p", 4, 1, load, "IBAMP", "lvt", matched=True),              # XMPL, 12 fingers
+        tap("p", "VDD", 1.0),
+        mos("p", 4, 1, ["SD", "SD", "IBAMP", "IBAMP"], "IBAMP", "lvt", matched=True),  # XMPD
         mos("p", 2.875, 0.15, alternate("VDD", "SL", 8), "ENB"),        # XMSL 23/0.15
         mos("p", 1, 0.15, ["VDD", "SD"], "ENB"),                        # XMSD
         mos("p", 4, 0.15, ["XO", "XI"], "RUN"),                         # XMQP
+        tap("p", "VDD", 1.0),
+        right,
+    ]
+    # second half of the load, clamps and enable logic
+    row_logic = [
+        left,
+        tap("p", "VDD", 1.0),
+        mos("p", 4, 1, alternate("SL", "XO", 11) + ["XO"], "IBAMP", "lvt", matched=True),  # XMPL
         mos("p", 0.84, 0.15, ["IBAMP", "VDD"], "EN"),                   # XMPU
         mos("p", 0.84, 0.15, ["ENB", "VDD"], "EN"),                     # XMEP1
         mos("p", 0.42, 0.15, ["RUNB", "VDD"], "EN"),                    # XMRP1
         mos("p", 0.42, 0.15, ["VDD", "RUNB"], "BIASOK"),                # XMRP2
         mos("p", 0.84, 0.15, ["RUN", "VDD"], "RUNB"),                   # XMRP3
         tap("p", "VDD", 1.0),
+        mos("n", 0.42, 0.15, ["ENB", "VSS"], "EN"),                     # XMEN1
+        mos("n", 0.42, 0.15, ["RUNB", "NA"], "EN"),                     # XMRN1
+        mos("n", 0.42, 0.15, ["NA", "VSS"], "BIASOK"),                  # XMRN2
+        mos("n", 0.42, 0.15, ["RUN", "VSS"], "RUNB"),                   # XMRN3
+        tap("n", "VSS", 1.0),
+        right,
     ]
-    # load mirror 1 : 23, XMPD's finger between the two halves of XMPL
-    load = ["SL"] + alternate("SL", "XO", 12) + ["SL"]
-    row_load = [
-        slot("left", AMP_SPINES),
-        tap("p", "VDD", 1.0),
-        mos("p", 4, 1, load, "IBAMP", "lvt", matched=True),              # XMPL, 12 fingers
-        tap("p", "VDD", 1.0),
-        mos("p", 4, 1, ["SD", "SD", "IBAMP", "IBAMP"], "IBAMP", "lvt", matched=True),  # XMPD
-        tap("p", "VDD", 1.0),
-        mos("p", 4, 1, alternate("SL", "XO", 11) + ["XO"], "IBAMP", "lvt", matched=True),  # XMPL
-        tap("p", "VDD", 1.0),
-    ]
-    block.build([row_r, row_n, row_p, row_load], wide={"VSS": 3})
+    block.build([row_r, row_n, row_load, row_logic], wide={"VSS": 3})
     return block
 
 
 def bias():
     block = Block("kobrel_bias", ["VDD", "VSS", "EN", "IBAMP", "IBDET", "IBCMP", "BIASOK"])
-    # beta multiplier and output sinks, unit finger 1.25/1, gate VN:
-    # K = 4 array in two halves round the unit XM1 and its 1:1 copy XMOA
-    # (centroid), the 1:4 copies XMOD and XMOC at the ends, dummies outside
-    beta = ["VR", "VR"] + alternate("VR", "VP", 8)[1:] + ["VR"]
-    centre = ["IBDET", "IBDET", "VSS", "IBAMP", "VSS", "VN", "VSS", "VN", "VSS",
-              "IBAMP", "VSS", "IBCMP", "IBCMP"]
-    row_mirror = [
-        tap("n", "VSS", 1.0),
-        mos("n", 1.25, 1, beta, "VN"),                                  # XM2A, XM2B
-        mos("n", 1.25, 1, centre, "VN"),                                # XM1, XMOA, XMOD, XMOC
-        mos("n", 1.25, 1, beta, "VN"),                                  # XM2C, XM2D
-        tap("n", "VSS", 1.0),
-    ]
-    # start-up, power-down clamps, BIASOK logic, bias resistor 30 um as 2 x 15
-    row_logic = [
-        tap("n", "VSS", 1.0),
-        mos("n", 0.62, 1, ["NOK", "VSS"], "VN"),                        # XMKN 1:8
+    left = slot("left", ["VN", "VP", "VR", "NOK", "ENB", "VST", "IBAMP", "VDD"])
+    # bias resistor 30 um as 2 x 15; start-up
+    row_r = [
+        left,
+        resistors("high", 1.41, [("VR", "VSS", 2, 15)], vertical=False, up=True),  # XRB
+        mos("n", 0.42, 2.7, ["NOK", "VSS"], "VN"),                      # XMKN 1:32
         mos("n", 2, 0.5, ["VST", "VSS"], "VN"),                         # XMS2
         mos("n", 1, 0.5, ["VP", "VN"], "VST"),                          # XMS3
+    ]
+    # beta multiplier and output sinks, unit finger 1.25/1, gate VN, in two rows
+    # turned about their common centre: XM2A..D at the outer ends, XM1 and its
+    # 1:1 copy XMOA inside them, the 1:4 copies XMOD and XMOC at the ends of the
+    # centre
+    beta = ["VR", "VR"] + alternate("VR", "VP", 8)[1:] + ["VR"]
+    centre = ["VSS", "VSS", "VN", "VSS", "IBAMP", "VSS"]
+    row_beta_1 = [
+        left,
+        tap("n", "VSS", 1.0),
+        mos("n", 1.25, 1, beta, "VN", matched=True),                    # XM2A, XM2B
+        mos("n", 1.25, 1, centre + ["IBDET", "IBDET"], "VN", matched=True),  # XM1, XMOA, XMOD
+        tap("n", "VSS", 1.0),
+    ]
+    row_beta_2 = [
+        left,
+        tap("n", "VSS", 1.0),
+        mos("n", 1.25, 1, ["IBCMP", "IBCMP"] + centre[::-1], "VN", matched=True),  # XMOC, XMOA, XM1
+        mos("n", 1.25, 1, beta, "VN", matched=True),                    # XM2C, XM2D
+        tap("n", "VSS", 1.0),
+    ]
+    # PMOS mirror 2/2 fingers: XM3 and XM4 common-centroid
+    mirror = ["VDD", "VDD", "VP", "VDD", "VN", "VDD", "VN", "VDD", "VP", "VDD", "VDD"]
+    row_p = [
+        left,
+        tap("p", "VDD", 1.0),
+        mos("p", 2, 2, mirror, "VP", "lvt", matched=True),              # XM3, XM4
+        mos("p", 0.5, 2, ["NOK", "VDD"], "VP", "lvt"),                  # XMKP 1:16
+        tap("p", "VDD", 1.0),
+    ]
+    # enable, start-up pull-up, power-down clamps and BIASOK logic
+    row_logic = [
+        left,
+        tap("p", "VDD", 1.0),
+        mos("p", 0.84, 8, ["VST", "VDD"], "ENB"),                       # XMS1
+        mos("p", 0.84, 0.15, ["VP", "VDD"], "EN"),                      # XMPU
+        mos("p", 0.84, 0.15, ["ENB", "VDD"], "EN"),                     # XMEP1
+        mos("p", 0.84, 0.15, ["NOKB", "VDD"], "NOK"),                   # XMK1P
+        mos("p", 0.84, 0.15, ["BIASOK", "VDD"], "NOKB"),                # XMK2P
+        tap("p", "VDD", 1.0),
         mos("n", 0.42, 0.15, ["VN", "VSS"], "ENB"),                     # XMPD
         mos("n", 0.42, 0.15, ["VST", "VSS"], "ENB"),                    # XMS4
         mos("n", 0.42, 0.15, ["NOK", "VSS"], "ENB"),                    # XMKR
         mos("n", 0.42, 0.15, ["ENB", "VSS"], "EN"),                     # XMEN1
         mos("n", 0.42, 0.15, ["NOKB", "VSS"], "NOK"),                   # XMK1N
         mos("n", 0.42, 0.15, ["BIASOK", "VSS"], "NOKB"),                # XMK2N
-        resistors("high", 1.41, [("VR", "VSS", 2, 15)], vertical=False),  # XRB
     ]
-    # PMOS mirror 2/2 fingers: XM3 and XM4 common-centroid, XMKP at the end
-    mirror = ["NOK", "NOK", "VDD", "VP", "VDD", "VN", "VDD", "VN", "VDD", "VP", "VDD", "VDD"]
-    row_p = [
-        tap("p", "VDD", 1.0),
-        mos("p", 2, 2, mirror, "VP", "lvt"),                            # XM3, XM4, XMKP
-        tap("p", "VDD", 1.0),
-        mos("p", 0.84, 0.15, ["VP", "VDD"], "EN"),                      # XMPU
-        mos("p", 0.84, 0.15, ["ENB", "VDD"], "EN"),                     # XMEP1
-        mos("p", 0.84, 0.15, ["NOKB", "VDD"], "NOK"),                   # XMK1P
-        mos("p", 0.84, 0.15, ["BIASOK", "VDD"], "NOKB"),                # XMK2P
-        mos("p", 0.84, 8, ["VST", "VDD"], "ENB"),                       # XMS1
-        tap("p", "VDD", 1.0),
+    # BIASOK delay: MOS capacitor 16/4 on NOK
+    row_c = [
+        left,
+        mos("n", 4, 4, ["VSS"] * 5, "NOK", "lvt", capacitor=True),      # XCKD
+        tap("n", "VSS", 1.0),
     ]
-    block.build([row_mirror, row_logic, row_p])
+    block.build([row_r, row_beta_1, row_beta_2, row_p, row_logic, row_c])
     return block
 
 
