@@ -729,18 +729,16 @@ def amplifier():
 def bias():
     block = Block("kobrel_bias", ["VDD", "VSS", "EN", "IBAMP", "IBDET", "IBCMP", "BIASOK"])
     left = slot("left", ["VN", "VP", "VR", "NOK", "ENB", "VST", "IBAMP", "VDD"])
-    # bias resistor 30 um as 2 x 15; start-up
+    # bias resistor 30 um as 2 x 15; BIASOK delay, a MOS capacitor 16/4 on NOK
     row_r = [
         left,
         resistors("high", 1.41, [("VR", "VSS", 2, 15)], vertical=False, up=True),  # XRB
-        mos("n", 0.42, 2.7, ["NOK", "VSS"], "VN"),                      # XMKN 1:32
-        mos("n", 2, 0.5, ["VST", "VSS"], "VN"),                         # XMS2
-        mos("n", 1, 0.5, ["VP", "VN"], "VST"),                          # XMS3
+        mos("n", 8, 4, ["VSS"] * 3, "NOK", "lvt", capacitor=True),      # XCKD
     ]
     # beta multiplier and output sinks, unit finger 1.25/1, gate VN, in two rows
     # turned about their common centre: XM2A..D at the outer ends, XM1 and its
     # 1:1 copy XMOA inside them, the 1:4 copies XMOD and XMOC at the ends of the
-    # centre
+    # centre; start-up beside them
     beta = ["VR", "VR"] + alternate("VR", "VP", 8)[1:] + ["VR"]
     centre = ["VSS", "VSS", "VN", "VSS", "IBAMP", "VSS"]
     row_beta_1 = [
@@ -749,6 +747,8 @@ def bias():
         mos("n", 1.25, 1, beta, "VN", matched=True),                    # XM2A, XM2B
         mos("n", 1.25, 1, centre + ["IBDET", "IBDET"], "VN", matched=True),  # XM1, XMOA, XMOD
         tap("n", "VSS", 1.0),
+        mos("n", 0.42, 2.7, ["NOK", "VSS"], "VN"),                      # XMKN 1:32
+        mos("n", 2, 0.5, ["VST", "VSS"], "VN"),                         # XMS2
     ]
     row_beta_2 = [
         left,
@@ -756,6 +756,7 @@ def bias():
         mos("n", 1.25, 1, ["IBCMP", "IBCMP"] + centre[::-1], "VN", matched=True),  # XMOC, XMOA, XM1
         mos("n", 1.25, 1, beta, "VN", matched=True),                    # XM2C, XM2D
         tap("n", "VSS", 1.0),
+        mos("n", 1, 0.5, ["VP", "VN"], "VST"),                          # XMS3
     ]
     # PMOS mirror 2/2 fingers: XM3 and XM4 common-centroid
     mirror = ["VDD", "VDD", "VP", "VDD", "VN", "VDD", "VN", "VDD", "VP", "VDD", "VDD"]
@@ -783,13 +784,7 @@ def bias():
         mos("n", 0.42, 0.15, ["NOKB", "VSS"], "NOK"),                   # XMK1N
         mos("n", 0.42, 0.15, ["BIASOK", "VSS"], "NOKB"),                # XMK2N
     ]
-    # BIASOK delay: MOS capacitor 16/4 on NOK
-    row_c = [
-        left,
-        mos("n", 4, 4, ["VSS"] * 5, "NOK", "lvt", capacitor=True),      # XCKD
-        tap("n", "VSS", 1.0),
-    ]
-    block.build([row_r, row_beta_1, row_beta_2, row_p, row_logic, row_c])
+    block.build([row_r, row_beta_1, row_beta_2, row_p, row_logic])
     return block
 
 
