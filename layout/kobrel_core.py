@@ -258,10 +258,14 @@ def resistors(kind, width, parts, vertical=True, up=False):
 
 def slot(label, nets):
     """Empty column of a row for the metal 1 spines of nets; rows that hold a
-    slot of the same label have it at the same x, so its spines cross them."""
+    slot of the same label have it at the same x, so its spines cross them.
+    A net given as (net, n) gets a spine n pitches wide."""
     element = Element("s")
-    element.label, element.nets = label, list(nets)
-    width = 2 * SLOT_MARGIN + LEG + (len(nets) - 1) * SPINE_PITCH
+    element.label = label
+    element.widths = dict(net if isinstance(net, tuple) else (net, 1) for net in nets)
+    element.nets = list(element.widths)
+    pitches = sum(element.widths.values())
+    width = 2 * SLOT_MARGIN + LEG + (pitches - 1) * SPINE_PITCH
     element.extent = (0.0, 0.0, snap(width), 0.0)
     return element
 
@@ -335,11 +339,16 @@ class Block:
         self.right = max(item[1] + item[0].bounds()[2] for items in placed for item in items)
         self.ring_right = fine(self.right + RING_MARGIN)
         self.slots = {}
+        self.spine_width = {}
         for items in placed:
             for element, x, _ in items:
                 if element.kind == "s":
-                    for n, net in enumerate(element.nets):
-                        spine = fine(x + SLOT_MARGIN + LEG / 2 + n * SPINE_PITCH)
+                    used = 0
+                    for net, pitches in element.widths.items():
+                        spine = fine(x + SLOT_MARGIN + LEG / 2 + (used + (pitches - 1) / 2)
+                                     * SPINE_PITCH)
+                        used += pitches
+                        self.spine_width[net] = LEG + (pitches - 1) * SPINE_PITCH
                         if self.slots.setdefault(net, spine) != spine:
                             raise SystemExit(f"kobrel_core: {self.name}: {net} in two slots")
 
@@ -434,7 +443,8 @@ class Block:
         if net == "VSS":
             points = points + [self.ring_right + RING / 2]
         if net in self.slots:
-            points = points + [self.slots[net]]
+            half = (self.spine_width[net] - LEG) / 2
+            points = points + [self.slots[net] - half, self.slots[net] + half]
         return points
 
     def pack_over(self, terms, items, capacity, wide):
@@ -613,9 +623,13 @@ class Block:
                         e.kind == "s" and net in e.nets for e, _, _ in items):
                     raise SystemExit(f"kobrel_core: {self.name}: the spine of {net} "
                                      f"crosses row {k}, which has no slot for it")
-            self.box("met1", x - LEG / 2, low - 0.16, x + LEG / 2, high + 0.16)
+            half = self.spine_width[net] / 2
+            self.box("met1", x - half, low - 0.16, x + half, high + 0.16)
+            count = int(round((2 * half - LEG) / SPINE_PITCH)) + 1
             for lane in lanes:
-                self.box("via", x - 0.075, lane - 0.075, x + 0.075, lane + 0.075)
+                for n in range(count):
+                    via = x + (n - (count - 1) / 2) * SPINE_PITCH
+                    self.box("via", via - 0.075, lane - 0.075, via + 0.075, lane + 0.075)
 
     def ring(self):
         """p-tap guard ring tied to VSS, contacted all round."""
@@ -675,7 +689,7 @@ def alternate(first, second, fingers):
 
 def amplifier():
     block = Block("kobrel_amp", ["VDD", "VSS", "XI", "XO", "IBAMP", "EN", "BIASOK"])
-    left = slot("left", ["XI", "XO", "VDD", "SL", "IBAMP"])
+    left = slot("left", ["XI", "XO", ("VDD", 3), ("SL", 3), "IBAMP"])
     right = slot("right", ["RUNB", "ENB", "RUN"])
     # gate bias resistor, 150 um as 5 x 30, both ends up to the amplifier
     row_r = [left, resistors("xhigh", 0.35, [("XI", "XO", 5, 30)], vertical=False, up=True)]
@@ -722,7 +736,7 @@ def amplifier():
         tap("n", "VSS", 1.0),
         right,
     ]
-    block.build([row_r, row_n, row_load, row_logic], wide={"VSS": 3})
+    block.build([row_r, row_n, row_load, row_logic], wide={"VSS": 3, "VDD": 3, "SL": 3})
     return block
 
 
@@ -847,11 +861,108 @@ def slicer():
 BLOCKS = {"kobrel_amp": amplifier, "kobrel_bias": bias, "kobrel_slicer": slicer}
 
 
+# ---- Floorplan ----------------------------------------------------------------
+
+# The macro, um from its lower left corner. The MIM field lies over every analog
+# block; its XI edge (left) holds a strip for the floating coupling capacitors,
+# drawn in the slicer and the regulator at their left ends; the logic strip runs
+# along the lower edge with its pins on its upper side.
+MACRO = (176.0, 137.0)
+FIELD = (17.0, 30.0, 173.0, 134.0)     # 6 x 4 units at a 26 um pitch
+COUPLING = (3.0, 30.0, 16.0, 134.0)     # XI edge strip
+LOGIC = (10.0, 3.0, 172.0, 27.0)
+LOGIC_PINS = ["det", "clk_r", "ana_en", "stop", "clk_en", "en", "rdy", "bias_ok"]
+# lower left corners; drawn blocks take their drawn size, the others an estimate
+PLACES = {
+    "kobrel_slicer": (3.5, 31.0),
+    "kobrel_clkgate": (46.0, 31.0, 26.0, 22.0),
+    "kobrel_amp": (74.0, 31.0),
+    "kobrel_bias": (126.0, 31.0),
+    "kobrel_peakdet": (3.5, 68.0, 36.0, 26.0),
+    "kobrel_cmp": (43.0, 68.0, 20.0, 18.0),
+    "kobrel_aac": (3.5, 98.0, 40.0, 35.0),
+}
+VIAS = {"XI": (88.0, 63.0), "XO": (104.0, 63.0)}
+PINS = {"XI": ("left", 120.0), "XO": ("right", 80.0), "VDD": ("bottom", 30.0),
+        "VSS": ("bottom", 150.0), "EN": ("bottom", 70.0), "CLK": ("bottom", 90.0),
+        "RDY": ("bottom", 110.0)}
+
+
+def floorplan(sizes, path):
+    """Outlines and names of the macro's regions, as a small PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.patches import Rectangle
+
+    figure, axes = plt.subplots(figsize=(8.4, 6.8), dpi=100)
+
+    def rect(box, text="", style="-", colour="k", fill="none", size=7):
+        x0, y0, x1, y1 = box
+        axes.add_patch(Rectangle((x0, y0), x1 - x0, y1 - y0, fill=fill != "none",
+                                 facecolor=fill, edgecolor=colour, linestyle=style, lw=0.9))
+        if text:
+            axes.text((x0 + x1) / 2, (y0 + y1) / 2, text, ha="center", va="center", fontsize=size)
+
+    rect((0, 0) + MACRO, colour="#404040")
+    x0, y0, x1, y1 = FIELD
+    pitch = (x1 - x0) / 6
+    for column in range(6):
+        for row in range(4):
+            ux, uy = x0 + column * pitch, y0 + row * pitch
+            name = "C1 (XI)" if column < 3 else "C2 (XO)"
+            rect((ux + 0.5, uy + 0.5, ux + pitch - 0.5, uy + pitch - 0.5),
+                 name if row == 3 else "", colour="#b080d0", size=6)
+    rect(FIELD, colour="#8040a0")
+    rect(COUPLING, colour="#8040a0", style=":")
+    axes.text(9.5, 132.0, "coupling\nunits", ha="center", va="top", fontsize=6)
+    rect(LOGIC, "kobrel_ctrl (stock flow): logic strip", fill="#e8f0e0")
+    for n, pin in enumerate(LOGIC_PINS):
+        x = LOGIC[0] + (n + 0.5) * (LOGIC[2] - LOGIC[0]) / len(LOGIC_PINS)
+        axes.text(x, LOGIC[3] - 1.0, pin, ha="center", va="top", fontsize=5.5)
+    for name, place in PLACES.items():
+        drawn = len(place) == 2
+        if drawn and name not in sizes:
+            raise SystemExit(f"kobrel_core: the floorplan places {name}, which was not drawn")
+        w, h = sizes[name] if drawn else place[2:]
+        label = f"{name[7:]}\n{w:.0f} x {h:.0f}" + ("" if drawn else "\n(estimate)")
+        rect((place[0], place[1], place[0] + w, place[1] + h), label,
+             style="-" if drawn else "--", colour="#205080", fill="#dde8f4" if drawn else "none")
+    for net, (x, y) in VIAS.items():
+        rect((x - 1.5, y - 1.5, x + 1.5, y + 1.5), fill="#c03030", colour="#c03030")
+        axes.text(x, y + 2.5, f"{net} stack", ha="center", fontsize=6)
+    for name, (side, at) in PINS.items():
+        x, y = {"left": (0, at), "right": (MACRO[0], at), "bottom": (at, 0)}[side]
+        axes.plot([x], [y], "s", color="#c06000", ms=5)
+        axes.text(x, y - 3 if side == "bottom" else y + 2, name, ha="center", fontsize=7)
+    axes.text(MACRO[0] / 2, MACRO[1] + 2, f"Kobrel floorplan: {MACRO[0]:.0f} x {MACRO[1]:.0f} um "
+              f"= {MACRO[0] * MACRO[1]:,.0f} um2 (budget 25,000)", ha="center", fontsize=8)
+    axes.set_xlim(-6, MACRO[0] + 6)
+    axes.set_ylim(-8, MACRO[1] + 6)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.tick_params(labelsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    print(f"kobrel_core: wrote {path}")
+
+
 def main(arguments):
+    plan = None
+    if arguments[:1] == ["--floorplan"]:
+        if len(arguments) < 2:
+            raise SystemExit("usage: kobrel_core.py [--floorplan OUT.png] [GDS_FOLDER]")
+        plan, arguments = Path(arguments[1]), arguments[2:]
     folder = Path(arguments[0]) if arguments else Path("build/gds")
     folder.mkdir(parents=True, exist_ok=True)
+    sizes = {}
     for name, make in BLOCKS.items():
-        make().write(folder)
+        block = make()
+        block.write(folder)
+        (x0, y0), (x1, y1) = block.cell.bounding_box()
+        sizes[name] = (x1 - x0, y1 - y0)
+    if plan:
+        floorplan(sizes, plan)
 
 
 if __name__ == "__main__":
