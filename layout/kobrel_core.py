@@ -679,7 +679,104 @@ def slicer():
     return block
 
 
+# ---- MIM field ----------------------------------------------------------------
+
+UNIT = 25.0              # capm square of one cap_mim_m3_1
+PITCH = 26.5
+STRIPE = 2.0             # width of the metal 4 strips of a top plate
+COLUMNS, ROWS = 6, 4     # C1 in the left three columns, C2 in the right three
+
+
+class Field:
+    """A cell drawn by hand, with no guard ring, written as the blocks are."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        number, datatype = LAYER[layer] if isinstance(layer, str) else layer
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                                      layer=number, datatype=datatype))
+
+    def label(self, net, metal, x0, y0, x1, y1):
+        """Pin shape, and text on the metal's label purpose at its centre."""
+        number = LAYER[metal][0]
+        self.box((number, 16), x0, y0, x1, y1)
+        self.cell.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
+                                  layer=number, texttype=5))
+
+    def write(self, folder):
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(self.cell)
+        path = folder / f"{self.cell.name}.gds"
+        library.write_gds(path, timestamp=datetime.datetime(2026, 1, 1))
+        (x0, y0), (x1, y1) = self.cell.bounding_box()
+        print(f"{self.cell.name}_area_um2 = {(x1 - x0) * (y1 - y0):.1f}")
+        return path
+
+
+def caps():
+    """kobrel_caps: C1 (XI) and C2 (XO), 12 units each on one metal 3 VSS plate.
+
+    The right half mirrors the left, so C1 and C2 extract equal. XI and XO go
+    down below the middle of the lower edge, where the amplifier sits under the
+    field: met4, via3, a met3 island in a hole of the plate, via2, a met2 pad."""
+    field = Field("kobrel_caps")
+    width, height = (COLUMNS - 1) * PITCH + UNIT, (ROWS - 1) * PITCH + UNIT
+    middle = width / 2
+    # islands 1.4 below the capm (Magic's capm.11: 1.34), 0.5 inside their
+    # holes (m3.3ab: 0.4 beside metal 3 wider than 3 um)
+    top, bottom = -1.4, -2.6
+    stacks = [("XI", middle - 1.75), ("XO", middle + 1.75)]
+    plate = gdstk.rectangle((-0.3, bottom - 1.5), (width + 0.3, height + 0.3))
+    holes = [gdstk.rectangle((x - 1.1, bottom - 0.5), (x + 1.1, top + 0.5)) for _, x in stacks]
+    for polygon in gdstk.boolean(plate, holes, "not", layer=70, datatype=20):
+        field.cell.add(polygon)
+
+    # Each unit's metal 4 top plate is a cross of two strips over via3 (0.2 at
+    # 0.2 gaps), which go on as the straps to the next units of the same half.
+    # A full metal 4 plate extracted 58 fF more a unit (4.6 %): Magic's deck
+    # couples metal 4 to the metal 3 plate through the capm, which in silicon
+    # screens it; the 2 um cross leaves about 17 fF (1.3 %).
+    near, far = UNIT / 2 - STRIPE / 2, UNIT / 2 + STRIPE / 2
+    count = int((UNIT - 0.6 + 0.2) / 0.4)
+    grid = [fine(UNIT / 2 - (count * 0.4 - 0.2) / 2 + 0.4 * i) for i in range(count)]
+    inside = [v for v in grid if v > near + 0.09 and v + 0.2 < far - 0.09]
+    for column in range(COLUMNS):
+        for row in range(ROWS):
+            x0, y0 = column * PITCH, row * PITCH
+            x1, y1 = x0 + UNIT, y0 + UNIT
+            field.box("capm", x0, y0, x1, y1)
+            right = x0 + PITCH + 0.195 if column % (COLUMNS // 2) != COLUMNS // 2 - 1 else x1 - 0.195
+            above = y0 + PITCH + 0.195 if row != ROWS - 1 else y1 - 0.195
+            field.box("met4", x0 + 0.195, y0 + near, right, y0 + far)
+            field.box("met4", x0 + near, y0 + 0.195, x0 + far, above)
+            for u in grid:
+                for v in inside:
+                    field.box("via3", x0 + u, y0 + v, x0 + u + 0.2, y0 + v + 0.2)
+                    if u not in inside:
+                        field.box("via3", x0 + v, y0 + u, x0 + v + 0.2, y0 + u + 0.2)
+
+    for net, x in stacks:
+        field.box("met4", x - 0.6, bottom, x + 0.6, UNIT / 2 + STRIPE / 2)
+        field.box("met3", x - 0.6, bottom, x + 0.6, top)
+        field.box("met2", x - 0.6, bottom, x + 0.6, top)
+        for vx in (x - 0.3, x + 0.1):
+            for vy in (bottom + 0.3, bottom + 0.7):
+                field.box("via3", vx, vy, vx + 0.2, vy + 0.2)
+                field.box("via2", vx, vy, vx + 0.2, vy + 0.2)
+
+    # XI and XO on the strips of the units over their stacks, VSS on the plate's lower strip
+    inner = (COLUMNS // 2 - 1) * PITCH
+    field.label("XI", "met4", inner + 0.195, near, inner + UNIT - 0.195, far)
+    inner += PITCH
+    field.label("XO", "met4", inner + 0.195, near, inner + UNIT - 0.195, far)
+    field.label("VSS", "met3", 0, bottom - 1.4, width, bottom - 0.6)
+    return field
+
+
 BLOCKS = {"kobrel_amp": amplifier, "kobrel_bias": bias, "kobrel_slicer": slicer}
+BLOCKS["kobrel_caps"] = caps
 
 
 def main(arguments):
