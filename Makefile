@@ -74,6 +74,7 @@ layout: $(PACKAGES)
 
 layout-png: layout
 	$(PYTHON) layout/plot.py build/gds docs/layout.png
+	$(PYTHON) layout/kobrel_core.py --floorplan docs/floorplan.png build/gds
 
 # ---- Sizing tables ----------------------------------------------------------
 

@@ -954,44 +954,49 @@ def caps():
     return field
 
 
-BLOCKS = {"kobrel_amp": amplifier, "kobrel_bias": bias, "kobrel_slicer": slicer}
-BLOCKS["kobrel_caps"] = caps
+BLOCKS = {"kobrel_amp": amplifier, "kobrel_bias": bias, "kobrel_slicer": slicer,
+          "kobrel_caps": caps}
 
 
 # ---- Floorplan ----------------------------------------------------------------
 
-# The macro, um from its lower left corner. The MIM field lies over every analog
-# block; its XI edge (left) holds a strip for the floating coupling capacitors,
-# drawn in the slicer and the regulator at their left ends; the logic strip runs
-# along the lower edge with its pins on its upper side.
-MACRO = (176.0, 137.0)
-FIELD = (17.0, 30.0, 173.0, 134.0)     # 6 x 4 units at a 26 um pitch
-COUPLING = (3.0, 30.0, 16.0, 134.0)     # XI edge strip
-LOGIC = (10.0, 3.0, 172.0, 27.0)
+# The macro, um from its lower left corner. The MIM field (kobrel_caps as drawn)
+# lies over every analog block; its XI edge (left) has a strip beside it for the
+# floating coupling capacitors, drawn in the slicer and the regulator at their
+# left ends; the logic strip runs along the lower edge with its pins on its upper
+# side, under the supply straps.
+EDGE = 2.0
+EDGE_STRIP = 13.0                       # XI edge strip for the coupling units
+LOGIC_SIZE = (162.0, 24.0)              # the stock flow's die, estimate
+GAP = 2.5                               # logic strip to the field's plate
 LOGIC_PINS = ["det", "clk_r", "ana_en", "stop", "clk_en", "en", "rdy", "bias_ok"]
-# lower left corners; drawn blocks take their drawn size, the others an estimate
+# lower left corners from the field's plate corner; drawn blocks take their
+# drawn size, the others an estimate (w, h)
 PLACES = {
-    "kobrel_slicer": (3.5, 31.0),
-    "kobrel_clkgate": (46.0, 31.0, 26.0, 22.0),
-    "kobrel_amp": (74.0, 31.0),
-    "kobrel_bias": (126.0, 31.0),
-    "kobrel_peakdet": (3.5, 68.0, 36.0, 26.0),
-    "kobrel_cmp": (43.0, 68.0, 20.0, 18.0),
-    "kobrel_aac": (3.5, 98.0, 40.0, 35.0),
+    "kobrel_slicer": (-EDGE_STRIP + 0.5, 0.5),
+    "kobrel_clkgate": (22.0, 0.5, 26.0, 22.0),
+    "kobrel_amp": (56.0, 0.5),
+    "kobrel_bias": (106.0, 0.5),
+    "kobrel_peakdet": (-EDGE_STRIP + 0.5, 40.0, 36.0, 26.0),
+    "kobrel_cmp": (27.0, 40.0, 20.0, 18.0),
+    "kobrel_aac": (-EDGE_STRIP + 0.5, 70.0, 40.0, 35.0),
 }
-VIAS = {"XI": (88.0, 63.0), "XO": (104.0, 63.0)}
-PINS = {"XI": ("left", 120.0), "XO": ("right", 80.0), "VDD": ("bottom", 30.0),
-        "VSS": ("bottom", 150.0), "EN": ("bottom", 70.0), "CLK": ("bottom", 90.0),
-        "RDY": ("bottom", 110.0)}
+PINS = {"XI": ("left", 0.85), "XO": ("right", 0.6), "VDD": ("left", 0.06),
+        "VSS": ("right", 0.06), "EN": ("bottom", 0.4), "CLK": ("bottom", 0.5),
+        "RDY": ("bottom", 0.6)}
 
 
 def floorplan(sizes, path):
-    """Outlines and names of the macro's regions, as a small PNG."""
+    """Outlines and names of the macro's regions, as a small PNG; returns the
+    macro's size."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from matplotlib.patches import Rectangle
 
+    field_w, field_h = sizes["kobrel_caps"]
+    fx, fy = EDGE + EDGE_STRIP, EDGE + LOGIC_SIZE[1] + GAP
+    macro = (fx + field_w + EDGE, fy + field_h + EDGE)
     figure, axes = plt.subplots(figsize=(8.4, 6.8), dpi=100)
 
     def rect(box, text="", style="-", colour="k", fill="none", size=7):
@@ -1001,47 +1006,57 @@ def floorplan(sizes, path):
         if text:
             axes.text((x0 + x1) / 2, (y0 + y1) / 2, text, ha="center", va="center", fontsize=size)
 
-    rect((0, 0) + MACRO, colour="#404040")
-    x0, y0, x1, y1 = FIELD
-    pitch = (x1 - x0) / 6
-    for column in range(6):
-        for row in range(4):
-            ux, uy = x0 + column * pitch, y0 + row * pitch
-            name = "C1 (XI)" if column < 3 else "C2 (XO)"
-            rect((ux + 0.5, uy + 0.5, ux + pitch - 0.5, uy + pitch - 0.5),
-                 name if row == 3 else "", colour="#b080d0", size=6)
-    rect(FIELD, colour="#8040a0")
-    rect(COUPLING, colour="#8040a0", style=":")
-    axes.text(9.5, 132.0, "coupling\nunits", ha="center", va="top", fontsize=6)
-    rect(LOGIC, "kobrel_ctrl (stock flow): logic strip", fill="#e8f0e0")
+    rect((0, 0) + macro, colour="#404040")
+    # capm units: the plate's margin is 0.3 at the sides and top, and holds the
+    # XI and XO stacks under the lower edge
+    ux0, uy0 = fx + 0.3, fy + field_h - 0.3 - ((ROWS - 1) * PITCH + UNIT)
+    for column in range(COLUMNS):
+        for row in range(ROWS):
+            x, y = ux0 + column * PITCH, uy0 + row * PITCH
+            rect((x, y, x + UNIT, y + UNIT), ("C1 (XI)" if column < 3 else "C2 (XO)")
+                 if row == ROWS - 1 else "", colour="#b080d0", size=6)
+    rect((fx, fy, fx + field_w, fy + field_h), colour="#8040a0")
+    rect((EDGE, fy, fx, fy + field_h), colour="#8040a0", style=":")
+    axes.text(EDGE + EDGE_STRIP / 2, fy + field_h - 1, "coupling\nunits", ha="center", va="top",
+              fontsize=6)
+    middle = ux0 + ((COLUMNS - 1) * PITCH + UNIT) / 2
+    for net, x in (("XI", middle - 1.75), ("XO", middle + 1.75)):
+        rect((x - 0.6, uy0 - 2.6, x + 0.6, uy0 - 1.4), fill="#c03030", colour="#c03030")
+        axes.text(x, uy0 - 4.5 if net == "XI" else uy0 - 7, f"{net} stack", ha="center",
+                  fontsize=5.5, color="#c03030")
+    logic = (fx + (field_w - LOGIC_SIZE[0]) / 2, EDGE)
+    rect(logic + (logic[0] + LOGIC_SIZE[0], EDGE + LOGIC_SIZE[1]),
+         "kobrel_ctrl (stock flow): logic strip, estimate", fill="#e8f0e0")
     for n, pin in enumerate(LOGIC_PINS):
-        x = LOGIC[0] + (n + 0.5) * (LOGIC[2] - LOGIC[0]) / len(LOGIC_PINS)
-        axes.text(x, LOGIC[3] - 1.0, pin, ha="center", va="top", fontsize=5.5)
+        x = logic[0] + (n + 0.5) * LOGIC_SIZE[0] / len(LOGIC_PINS)
+        axes.text(x, EDGE + LOGIC_SIZE[1] - 1.0, pin, ha="center", va="top", fontsize=5.5)
+    for net, y in (("VDD", EDGE + 4), ("VSS", EDGE + 16)):
+        rect((0, y, macro[0], y + 4), f"{net} strap, met5", colour="#c06000", style=":", size=6)
     for name, place in PLACES.items():
         drawn = len(place) == 2
         if drawn and name not in sizes:
             raise SystemExit(f"kobrel_core: the floorplan places {name}, which was not drawn")
         w, h = sizes[name] if drawn else place[2:]
+        x, y = fx + place[0], fy + place[1]
         label = f"{name[7:]}\n{w:.0f} x {h:.0f}" + ("" if drawn else "\n(estimate)")
-        rect((place[0], place[1], place[0] + w, place[1] + h), label,
-             style="-" if drawn else "--", colour="#205080", fill="#dde8f4" if drawn else "none")
-    for net, (x, y) in VIAS.items():
-        rect((x - 1.5, y - 1.5, x + 1.5, y + 1.5), fill="#c03030", colour="#c03030")
-        axes.text(x, y + 2.5, f"{net} stack", ha="center", fontsize=6)
-    for name, (side, at) in PINS.items():
-        x, y = {"left": (0, at), "right": (MACRO[0], at), "bottom": (at, 0)}[side]
+        rect((x, y, x + w, y + h), label, style="-" if drawn else "--", colour="#205080",
+             fill="#dde8f4" if drawn else "none")
+    for name, (side, share) in PINS.items():
+        x, y = {"left": (0, share * macro[1]), "right": (macro[0], share * macro[1]),
+                "bottom": (share * macro[0], 0)}[side]
         axes.plot([x], [y], "s", color="#c06000", ms=5)
-        axes.text(x, y - 3 if side == "bottom" else y + 2, name, ha="center", fontsize=7)
-    axes.text(MACRO[0] / 2, MACRO[1] + 2, f"Kobrel floorplan: {MACRO[0]:.0f} x {MACRO[1]:.0f} um "
-              f"= {MACRO[0] * MACRO[1]:,.0f} um2 (budget 25,000)", ha="center", fontsize=8)
-    axes.set_xlim(-6, MACRO[0] + 6)
-    axes.set_ylim(-8, MACRO[1] + 6)
+        axes.text(x, y - 4 if side == "bottom" else y + 2, name, ha="center", fontsize=7)
+    axes.text(macro[0] / 2, macro[1] + 2, f"Kobrel floorplan: {macro[0]:.1f} x {macro[1]:.1f} um "
+              f"= {macro[0] * macro[1]:,.0f} um2 (budget 25,000)", ha="center", fontsize=8)
+    axes.set_xlim(-6, macro[0] + 6)
+    axes.set_ylim(-8, macro[1] + 6)
     axes.set_aspect("equal")
     axes.set_xlabel("um")
     axes.tick_params(labelsize=7)
     figure.tight_layout()
     figure.savefig(path)
-    print(f"kobrel_core: wrote {path}")
+    print(f"kobrel_core: wrote {path}: macro {macro[0]:.1f} x {macro[1]:.1f} um")
+    return macro
 
 
 def main(arguments):
