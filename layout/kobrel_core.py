@@ -743,11 +743,11 @@ def amplifier():
 def bias():
     block = Block("kobrel_bias", ["VDD", "VSS", "EN", "IBAMP", "IBDET", "IBCMP", "BIASOK"])
     left = slot("left", ["VN", "VP", "VR", "NOK", "ENB", "VST", "IBAMP", "VDD"])
-    # bias resistor 30 um as 2 x 15; BIASOK delay, a MOS capacitor 16/4 on NOK
+    # bias resistor 30 um as 2 x 15; BIASOK delay, a MOS capacitor 12/4 on NOK
     row_r = [
         left,
         resistors("high", 1.41, [("VR", "VSS", 2, 15)], vertical=False, up=True),  # XRB
-        mos("n", 8, 4, ["VSS"] * 3, "NOK", "lvt", capacitor=True),      # XCKD
+        mos("n", 6, 4, ["VSS"] * 3, "NOK", "lvt", capacitor=True),      # XCKD
     ]
     # beta multiplier and output sinks, unit finger 1.25/1, gate VN, in two rows
     # turned about their common centre: XM2A..D at the outer ends, XM1 and its
