@@ -42,7 +42,7 @@ ROW_GAP = 0.25           # clearance between a row and its channels
 ELEMENT_GAP = 0.6
 RESISTOR_GAP = 1.2
 RING = 0.41              # guard ring tap width
-RING_MARGIN = 0.5
+RING_MARGIN = 0.3
 HEAD = 2.16              # poly resistor head: 2.0 slot with 0.08 around it
 SEGMENT_GAP = 0.4
 SPACING = {"nsdm": 0.38, "psdm": 0.38, "lvtn": 0.38, "rpm": 0.84, "urpm": 0.84}
@@ -67,6 +67,7 @@ class Element:
         self.terminals = []         # (net, x, y, side, bottom): side column, up or down
         self.extent = None          # bounds of an element with no shapes (a slot)
         self.down_ok = False        # its columns may leave downwards
+        self.up_ok = True           # its columns may leave upwards
         self.matched = False        # tracks that cross it span it whole
 
     def box(self, layer, x0, y0, x1, y1):
@@ -176,6 +177,24 @@ def dummy(element, x, length, width, column):
     element.box("li", column - 0.085, width - 0.2, column + 0.085, bottom + 0.22)
 
 
+def flipped(element):
+    """The element upside down: its gates and resistor ends leave upwards, its
+    columns downwards, and upwards only where they could leave downwards before."""
+    top = element.height()
+
+    def turn(shape):
+        layer, x0, y0, x1, y1 = shape
+        return (layer, x0, snap(top - y1), x1, snap(top - y0))
+
+    element.shapes = [turn(s) for s in element.shapes]
+    element.implants = [turn(s) for s in element.implants]
+    sides = {"down": "up", "up": "down"}
+    element.terminals = [(net, x, snap(top - bottom), sides.get(side, side), snap(top - y))
+                         for net, x, y, side, bottom in element.terminals]
+    element.up_ok, element.down_ok = element.down_ok, True
+    return element
+
+
 def tap(kind, net, height):
     """Substrate (p) or n-well (n) tie: one contacted tap column."""
     element = Element(kind)
@@ -243,6 +262,38 @@ def resistors(kind, width, parts, vertical=True):
     element.box("npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
     grow = (0.46, 0.2) if vertical else (0.2, 0.46)
     outline = (marker, snap(x0 - grow[0]), snap(y0 - grow[1]), snap(x1 + grow[0]), snap(y1 + grow[1]))
+    element.implants.append(outline)
+    if kind == "high":
+        element.implants.append(("psdm",) + outline[1:])
+    return element
+
+
+def bank(kind, width, parts):
+    """Horizontal resistors stacked one above another, left ends aligned.
+
+    parts as for resistors(). Each end reaches a metal 2 track at its own
+    height that runs to the left or right, to its net's slot (VSS: to the
+    ring), so a bank needs no channel and its segments keep one pitch."""
+    element = Element("r")
+    pitch = width + SEGMENT_GAP
+    v = 0.0
+    for net_a, net_b, segments, length in parts:
+        part = resistors(kind, width, [(net_a, net_b, segments, length)], vertical=False)
+        for layer, x0, y0, x1, y1 in part.shapes:
+            if layer != "npc":
+                element.box(layer, x0, v + y0, x1, v + y1)
+        a, b = part.terminals
+        element.terminals.append((net_a, a[1], v + width / 2, "left", v + width / 2))
+        side = "right" if segments % 2 else "left"
+        y = v + (segments - 1) * pitch + width / 2
+        element.terminals.append((net_b, b[1], y, side, y))
+        v += segments * pitch
+    poly = [s for s in element.shapes if s[0] == "poly"]
+    x0, y0 = min(s[1] for s in poly), min(s[2] for s in poly)
+    x1, y1 = max(s[3] for s in poly), max(s[4] for s in poly)
+    element.box("npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
+    outline = ("rpm" if kind == "high" else "urpm", snap(x0 - 0.2), snap(y0 - 0.46),
+               snap(x1 + 0.2), snap(y1 + 0.46))
     element.implants.append(outline)
     if kind == "high":
         element.implants.append(("psdm",) + outline[1:])
@@ -348,10 +399,17 @@ class Block:
         downs = [terminals(items, ("down",)) for items in placed] + [[]]
         ups = [[]] + [terminals(items, ("up",)) for items in placed]
         columns = [terminals(items, ("column",)) for items in placed]
+        # ends of a bank: metal 2 tracks at their own height over the row
+        self.stubs = [terminals(items, ("left", "right")) for items in placed]
 
         # a column reaches a channel where its net has gate or resistor legs, else
         # a track over its own row
         fixed = [{t[0] for t in downs[k] + ups[k]} for k in range(rows_n + 1)]
+        # or a bank's end in the row on its other side, whose spine then crosses
+        # that row only
+        for k in range(rows_n):
+            fixed[k] |= {t[0] for t in self.stubs[k]} - {"VSS"}
+            fixed[k + 1] |= {t[0] for t in self.stubs[k]} - {"VSS"}
         self.column_side = {}
         for k in range(rows_n):
             for net in {t[0] for t in columns[k]}:
@@ -359,7 +417,7 @@ class Block:
                 if net in fixed[k] and all(t[3].down_ok for t in mine):
                     side = "down"
                     downs[k] += mine
-                elif net in fixed[k + 1]:
+                elif net in fixed[k + 1] and all(t[3].up_ok for t in mine):
                     side = "up"
                     ups[k + 1] += mine
                 else:
@@ -371,11 +429,32 @@ class Block:
             height = max(element.height() for element, _, _ in items)
             capacity = max(0, int((height - OVER_FIRST - TRACK / 2) / TRACK_PITCH) + 1)
             lanes, spill = self.pack_over(mine, items, capacity, wide)
+            blocked = sorted({t[0] for t in spill if not t[3].up_ok})
+            if blocked:
+                raise SystemExit(f"kobrel_core: {self.name}: no lane over row {k} for "
+                                 f"{', '.join(blocked)}")
             for t in spill:
                 self.column_side[(k, t[0])] = "up"
             ups[k + 1] += spill
             over.append(lanes)
-        channels = [self.pack_channel(ups[k], downs[k],
+        # a spine that ends in a channel is a leg there, which the legs from the
+        # channel's other side must not cross; levels: channel k 2k, row k 2k + 1
+        levels = {}
+        for k in range(rows_n + 1):
+            for t in ups[k] + downs[k]:
+                levels.setdefault(t[0], set()).add(2 * k)
+        for k in range(rows_n):
+            for net in {n for lane in over[k] for n in lane} | {t[0] for t in self.stubs[k]}:
+                levels.setdefault(net, set()).add(2 * k + 1)
+        spine_ups = [[] for _ in range(rows_n + 1)]
+        spine_downs = [[] for _ in range(rows_n + 1)]
+        for net, x in self.slots.items():
+            found = levels.get(net, set())
+            if len(found) > 1 and min(found) % 2 == 0:
+                spine_downs[min(found) // 2].append((net, x))  # falls to its lowest lane
+            if len(found) > 1 and max(found) % 2 == 0:
+                spine_ups[max(found) // 2].append((net, x))    # rises to its highest
+        channels = [self.pack_channel(ups[k] + spine_ups[k], downs[k] + spine_downs[k],
                                       placed[k] if k < rows_n else [],
                                       placed[k - 1] if k > 0 else [])
                     for k in range(rows_n + 1)]
@@ -441,16 +520,24 @@ class Block:
             x0, x1 = self.span(self.reach(net, xs), items)
             copies = wide.get(net, 1)
             tracks += [((net, n), x0, x1) for n in range(copies)]
-        tracks.sort(key=lambda t: (t[1], str(t[0])))
+        # a column that may not leave upwards (gates above it) reaches only the
+        # lanes within its own height
+        most = {}
+        for net, x, t, element, _ in terms:
+            if not element.up_ok:
+                top = int((t[2] - 0.16 - OVER_FIRST) / TRACK_PITCH)
+                most[net] = min(most.get(net, top), top)
+        tracks.sort(key=lambda t: (most.get(t[0][0], capacity), t[1], str(t[0])))
         lanes = []
         spill = set()
         for track in tracks:
-            for lane in lanes:
+            limit = min(capacity, most.get(track[0][0], capacity - 1) + 1)
+            for lane in lanes[:limit]:
                 if all(track[1] > other[2] + 0.6 or other[1] > track[2] + 0.6 for other in lane):
                     lane.append(track)
                     break
             else:
-                if len(lanes) < capacity:
+                if len(lanes) < limit:
                     lanes.append([track])
                 else:
                     spill.add(track[0][0])
@@ -535,7 +622,7 @@ class Block:
         its via through a metal 1 bar."""
         self.box("met1", x - LEG / 2, min(y_from, lane - 0.16), x + LEG / 2,
                  max(y_from, lane + 0.16))
-        near = [v for v in self.vias.get(lane, []) if abs(v - x) < 0.32]
+        near = [v for v in self.vias.get(lane, []) if abs(v - x) < LEG + 0.14]
         if near:
             self.box("met1", min(x, near[0]) - LEG / 2, lane - 0.16,
                      max(x, near[0]) + LEG / 2, lane + 0.16)
@@ -557,6 +644,10 @@ class Block:
                     inside = bottom + 0.16 <= lane <= top - 0.16
                     self.leg(x, lane if inside else top, lane)
                     tracks.setdefault((("o", k), net, lane), []).append(x)
+            for net, x, t, element, _ in self.stubs[k]:
+                lane = snap(origin + t[2])
+                self.leg(x, lane, lane)
+                tracks.setdefault((("o", k), net, lane, "stub"), []).append(x)
         for k in range(len(placed) + 1):
             for net, x, t, element, index in ups[k]:
                 lane = self.lane_y[("c", k, net)]
@@ -569,7 +660,8 @@ class Block:
 
         self.tracks = {}
         spines = {}
-        for (band, net, lane), xs in tracks.items():
+        drawn = []
+        for (band, net, lane, *_), xs in tracks.items():
             k = band[1]
             near = []
             if band[0] == "o":
@@ -582,19 +674,30 @@ class Block:
                          self.ring_right + RING / 2 + 0.075, lane + 0.075)
             self.box("met2", x0, lane - TRACK / 2, x1, lane + TRACK / 2)
             self.tracks.setdefault(net, []).append((x0, lane - TRACK / 2, x1, lane + TRACK / 2))
+            for other, y, a, b in drawn:
+                if other != net and abs(y - lane) < TRACK + 0.14 and x0 < b + 0.14 and a < x1 + 0.14:
+                    raise SystemExit(f"kobrel_core: {self.name}: tracks of {net} and {other} "
+                                     f"meet at y = {lane:.3f}")
+            drawn.append((net, lane, x0, x1))
             if net != "VSS":
                 spines.setdefault(net, set()).add(lane)
         missing = []
+
+        def bands_of(net):
+            """Bands of a net's tracks; a bank's ends at several heights count as two."""
+            bands = sorted({f"{key[0][0]}{key[0][1]}" for key in tracks if key[1] == net})
+            stubs = {key[2] for key in tracks if key[1] == net and len(key) > 3}
+            return bands + (["bank"] if len(stubs) > 1 else [])
+
         for net in spines:
-            bands = sorted({band for band, n, _ in tracks if n == net})
+            bands = bands_of(net)
             if len(bands) > 1 and net not in self.slots:
-                missing.append(f"{net} in {', '.join(f'{a}{b}' for a, b in bands)}")
+                missing.append(f"{net} in {', '.join(bands)}")
         if missing:
             raise SystemExit(f"kobrel_core: {self.name}: tracks in several bands and no "
                              f"slot: {'; '.join(missing)}")
         for net, lanes in spines.items():
-            bands = {band for band, n, _ in tracks if n == net}
-            if len(bands) < 2:
+            if len(bands_of(net)) < 2:
                 continue
             x = self.slots[net]
             low, high = min(lanes), max(lanes)
@@ -609,6 +712,11 @@ class Block:
             self.box("met1", x - LEG / 2, low - 0.16, x + LEG / 2, high + 0.16)
             for lane in lanes:
                 self.box("via", x - 0.075, lane - 0.075, x + 0.075, lane + 0.075)
+                # a leg of the net close beside the spine joins it
+                for v in self.vias.get(lane, []):
+                    if abs(v - x) < LEG + 0.14:
+                        self.box("met1", min(x, v) - LEG / 2, lane - 0.16,
+                                 max(x, v) + LEG / 2, lane + 0.16)
 
     def ring(self):
         """p-tap guard ring tied to VSS, contacted all round."""
@@ -763,59 +871,105 @@ def bias():
     return block
 
 
+def coupling_capacitor(block, size, top_net, bottom_net):
+    """cap_mim_m3_1 in the block's top right corner, over the ring and what lies
+    beneath; its metal 4 top plate reaches top_net's highest metal 2 track
+    through a strap, via 3, a metal 3 island and via 2; the bottom plate
+    carries bottom_net's port label."""
+    x1, y1 = block.ring_right + RING, block.top + RING
+    x0, y0 = x1 - size - 0.4, y1 - size - 0.4
+    block.box("met3", x0, y0, x1, y1)
+    block.box("capm", x0 + 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2)
+    block.box("met4", x0 + 0.395, y0 + 0.395, x1 - 0.395, y1 - 0.395)
+    count = int((size - 0.4) / 0.4)
+    start = fine(x0 + 0.2 + size / 2 - (count * 0.4 - 0.2) / 2)
+    for i in range(count):
+        for j in range(count):
+            x, y = start + 0.4 * i, start - x0 + y0 + 0.4 * j
+            block.box("via3", x, y, x + 0.2, y + 0.2)
+    tx0, ty0, tx1, ty1 = max(block.tracks[top_net], key=lambda t: t[1])
+    x, y = fine(tx0 + 0.5), snap((ty0 + ty1) / 2)
+    block.box("met4", x - 0.2, y - 0.2, x0 + 1.0, y + 0.2)
+    block.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    block.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    block.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    block.box((70, 16), x0, y0, x1, y1)
+    block.cell.add(gdstk.Label(bottom_net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
+                               layer=70, texttype=5))
+
+
 def slicer():
-    block = Block("kobrel_slicer", ["VDD", "VSS", "XI", "CLKR", "EN", "BIASOK"])
-    # first stage: three units side by side, NMOS pairs in series
-    row_n = [
-        tap("n", "VSS", 1.0),
-        mos("n", 0.84, 0.15, ["sink1", "sink1", "foot1", "first", "foot2", "sink1",
-                              "foot3", "first", "first"], "input"),      # XMn1u1..3
-        mos("n", 0.42, 0.15, ["first", "VSS"], "disable"),              # XMc1
-        mos("n", 0.84, 0.15, ["second", "foot4", "sink2"], "first"),    # XMn2a, XMn2b
-        mos("n", 0.42, 0.15, ["second", "VSS"], "disable"),             # XMc2
-        mos("n", 0.42, 0.5, ["second", "hyn"], "first"),                # XMin
+    # XI is labelled on the coupling capacitor's bottom plate
+    block = Block("kobrel_slicer", ["VDD", "VSS", "CLKR", "EN", "BIASOK"])
+    fb = slot("fb", ["input", "first"])
+    hy = slot("hy", ["hyr", "hys"])
+    mid = slot("mid", ["second", "third"])
+    left = slot("left", ["sink3", "source3", "source1", "sink1", "source2", "sink2"])
+    right = slot("right", ["head1", "head2"])
+    vdd = slot("vdd", ["VDD"])
+    # squaring stage's hysteresis unit and clamp, output gate, enable gate;
+    # upside down, so that their gates share the channel above with the first
+    # stage's
+    row_rest = [hy, mid] + [flipped(element) for element in (
         mos("n", 0.42, 0.15, ["hyn", "hys"], "third"),                  # XMhn
-        mos("n", 0.84, 0.15, ["third", "foot5", "sink3"], "second"),    # XMn3a, XMn3b
+        mos("n", 0.42, 0.5, ["second", "hyn"], "first"),                # XMin
+        mos("n", 0.42, 0.15, ["second", "VSS"], "disable"),             # XMc2
+        mos("p", 2.52, 0.15, ["second", "hyp"], "first"),               # XMip
+        mos("p", 2.52, 0.15, ["hyp", "hyr"], "third"),                  # XMhp
+        mos("p", 2.52, 0.15, ["CLKR", "pass"], "third"),                # XMp5
+        mos("p", 2.52, 0.15, ["pass", "VDD"], "disable"),               # XMp4
+        mos("p", 0.42, 0.5, ["disable", "VDD"], "EN"),                  # XMa1
+        mos("p", 0.42, 0.5, ["disable", "VDD"], "BIASOK"),              # XMa2
+        tap("p", "VDD", 1.26),
         mos("n", 0.84, 0.15, ["CLKR", "VSS"], "third"),                 # XMn4
         mos("n", 0.84, 0.15, ["CLKR", "VSS"], "disable"),               # XMn5
         mos("n", 0.42, 0.5, ["disable", "stack"], "EN"),                # XMa3
         mos("n", 0.42, 0.5, ["stack", "VSS"], "BIASOK"),                # XMa4
-        tap("n", "VSS", 1.0),
-        resistors("high", 0.35, [("VSS", "hys", 2, 6)], vertical=False),  # XRhn
-    ]
-    row_p = [
-        tap("p", "VDD", 1.0),
-        mos("p", 1.26, 0.15, ["source1", "source1", "first", "source1", "first", "first"],
-            "input"),                                                   # XMp1u1..3
-        mos("p", 3, 0.5, ["VDD", "head1", "VDD"], "disable"),           # XMh1 6/0.5
-        mos("p", 2, 0.5, ["head2", "VDD"], "disable"),                  # XMh2
-        mos("p", 1.26, 0.15, ["second", "source2"], "first"),           # XMp2
-        mos("p", 2.52, 0.15, ["second", "hyp"], "first"),               # XMip
-        mos("p", 2.52, 0.15, ["hyp", "hyr"], "third"),                  # XMhp
+    )] + [vdd]
+    # first stage: three units, NMOS pairs in series, with the squaring stage's
+    # unit between them; third stage, headers
+    row_first = [
+        fb, hy, mid,
+        mos("n", 0.84, 0.15, ["third", "foot3", "sink3"], "second"),    # XMn3a, XMn3b
+        mos("n", 0.42, 0.15, ["first", "VSS"], "disable"),              # XMc1
+        mos("n", 0.84, 0.15, ["sink1", "sink1", "foot1u1", "first", "foot1u2", "sink1", "sink1"],
+            "input", matched=True),                                     # XMn1u1, XMn1u2
+        mos("n", 0.84, 0.15, ["second", "second", "foot2", "sink2", "sink2"], "first",
+            matched=True),                                              # XMn2a, XMn2b
+        mos("n", 0.84, 0.15, ["sink1", "sink1", "foot1u3", "first", "first"], "input",
+            matched=True),                                              # XMn1u3
         mos("p", 1.26, 0.15, ["third", "source3"], "second"),           # XMp3
-        mos("p", 2.52, 0.15, ["pass", "VDD"], "disable"),               # XMp4
-        mos("p", 2.52, 0.15, ["CLKR", "pass"], "third"),                # XMp5
-        mos("p", 0.42, 0.5, ["disable", "VDD"], "EN"),                  # XMa1
-        mos("p", 0.42, 0.5, ["disable", "VDD"], "BIASOK"),              # XMa2
-        tap("p", "VDD", 1.0),
-        resistors("high", 0.35, [("hyr", "head2", 2, 9)], vertical=False),  # XRhp
+        mos("p", 1.26, 0.15, ["source1", "source1", "first", "source1", "source1"], "input",
+            matched=True),                                              # XMp1u1, XMp1u2
+        mos("p", 1.26, 0.15, ["source2", "source2", "second", "second"], "first",
+            matched=True),                                              # XMp2
+        mos("p", 1.26, 0.15, ["source1", "source1", "first", "first"], "input",
+            matched=True),                                              # XMp1u3
+        tap("p", "VDD", 1.26),
+        mos("p", 2, 0.5, ["VDD", "head1", "VDD", "head1"], "disable"),  # XMh1 6/0.5
+        mos("p", 2, 0.5, ["head2", "VDD"], "disable"),                  # XMh2 2/0.5
+        vdd,
     ]
-    # degeneration resistors, one segment each, and the 177 um feedback resistor as
-    # 6 x 29.5: every segment is one more model evaluation in each transient of the
-    # macro, so the resistor is short (1.3 Mohm, with the 0.29 pF coupling capacitor)
-    # and its segments long
-    row_r = [
-        resistors("xhigh", 0.35, [("input", "first", 6, 29.5)]),        # XRfb
-        resistors("high", 0.35, [("head1", "source1", 1, 6), ("sink1", "VSS", 1, 4),
-                                 ("head2", "source2", 1, 18), ("sink2", "VSS", 1, 12),
-                                 ("VDD", "source3", 1, 18), ("sink3", "VSS", 1, 12)]),
+    # the stage resistors in one bank, one segment each, every resistor beside
+    # the one whose current it tracks
+    row_bank = [
+        fb, hy, left,
+        bank("high", 0.35, [("source1", "head1", 1, 6),                 # XRp1
+                            ("sink1", "VSS", 1, 4),                     # XRn1
+                            ("source2", "head2", 1, 18),                # XRp2
+                            ("hyr", "head2", 1, 18),                    # XRhp
+                            ("source3", "VDD", 1, 18),                  # XRp3
+                            ("sink3", "VSS", 1, 12),                    # XRn3
+                            ("sink2", "VSS", 1, 12),                    # XRn2
+                            ("hys", "VSS", 1, 12)]),                    # XRhn
+        right, vdd,
     ]
-    # the stage's output takes the top lane of each channel: a spine of the
-    # later stages crossing its track coupled CLKR back into it (0.07 fF against
-    # a gain of hundreds) and took the self-bias loop's margin to 31 degrees
-    block.build([row_n, row_p, row_r], spine_limit=18, spined=("input",), last=("first", "sink1", "head1", "source1"))
-    # coupling capacitor over the rows, bottom plate on XI
-    block.mim_over(12, 12, "input", "XI", block.top - 14)
+    # feedback resistor 177 um as 6 x 29.5: every segment is one more model
+    # evaluation in each transient of the macro
+    row_fb = [fb, bank("xhigh", 0.35, [("first", "input", 6, 29.5)])]  # XRfb
+    block.build([row_rest, row_first, row_bank, row_fb])
+    # coupling capacitor over the bank and the feedback resistor's far end
+    coupling_capacitor(block, 12, "input", "XI")                        # XCc
     return block
 
 
