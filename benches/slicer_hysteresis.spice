@@ -2,40 +2,40 @@ Kobrel slicer: thresholds of the Schmitt squaring stage against the first stage'
 * ----------------------------------------------------------------------------
 * benches/slicer_hysteresis.spice  squaring-stage thresholds, referred to 'first'
 * ----------------------------------------------------------------------------
-* xdut has its first stage's output forced by a source on its inner net
-* xdut.first, a 100 us ramp up to VDD and back: the squaring stage switches
-* second low at vt_plus and high again at vt_minus. xrest is the same slicer
-* left alone with no signal, whose first stage settles at its rest point.
-* The window's margins are the distances from that rest point to the two
-* thresholds: inside the window, at rest, second, third and CLKR hold a state.
+* One slicer, left alone for 20 us with no signal: its first stage settles at
+* its rest point. Then a switch hands its first stage's output, the inner net
+* xdut.first, to a 100 us ramp up to VDD and back: the squaring stage switches
+* second low at vt_plus and high again at vt_minus. The window's margins are
+* the distances from the rest point to the two thresholds of the same slicer
+* (so that a mismatch sample reads one slicer's margins): inside the window, at
+* rest, second, third and CLKR hold a state.
 vsupply VDD 0 {vdd}
 vground VSS 0 0
 ven EN 0 {vdd}
 vbiasok BIASOK 0 {vdd}
 
-* forced copy: XI at the amplifier's DC level, C1 on it
+* XI at the amplifier's DC level, C1 on it
 vxidc xidc 0 0.75
 rxi xidc XI 1meg
 cxi XI 0 18p
 xdut VDD VSS XI CLKR EN BIASOK kobrel_slicer
 cload CLKR 0 30f
-vfirst xdut.first 0 pwl(0 0 100u {vdd} 200u 0)
 
-* copy at rest
-rxir xidc XIR 1meg
-cxir XIR 0 18p
-xrest VDD VSS XIR CLKRR EN BIASOK kobrel_slicer
-cloadr CLKRR 0 30f
+* the forcing ramp, connected at 20 us
+vforce force 0 pwl(0 0 20u 0 120u {vdd} 220u 0)
+vclose close 0 pwl(0 0 19.9u 0 20u 1)
+sforce xdut.first force close 0 handover
+.model handover sw vt=0.5 vh=0.1 ron=1 roff=1e13
 
 * At slow the stages carry about 0.1 uA and follow a fast ramp late: the window
 * read 53.8 mV with a 40 us ramp against 49.9 mV with this one.
 .control
 set num_threads=1
-save v(xdut.first) v(xdut.second) v(xrest.first) v(VDD)
-tran 10n 200u
-meas tran vtp find v(xdut.first) when v(xdut.second)={vdd/2} fall=1
-meas tran vtm find v(xdut.first) when v(xdut.second)={vdd/2} rise=1 from=100u
-meas tran rest avg v(xrest.first) from=190u to=200u
+save v(xdut.first) v(xdut.second) v(VDD)
+tran 10n 220u
+meas tran rest avg v(xdut.first) from=10u to=19.5u
+meas tran vtp find v(xdut.first) when v(xdut.second)={vdd/2} fall=1 from=20.5u
+meas tran vtm find v(xdut.first) when v(xdut.second)={vdd/2} rise=1 from=120u
 let hysteresis_mv = 1000 * (vtp - vtm)
 let margin_up_mv = 1000 * (vtp - rest)
 let margin_down_mv = 1000 * (rest - vtm)

@@ -364,9 +364,16 @@ class Block:
 
     # ---- bands and lanes --------------------------------------------------
 
-    def build(self, rows, wide=None):
-        """wide: {net: lanes} for nets given several tracks over each row (straps)."""
+    def build(self, rows, wide=None, apart=None):
+        """wide: {net: lanes} for nets given several tracks over each row (straps).
+        apart: {net: [nets]}: tracks of these never run side by side in
+        neighbouring lanes (a sensitive node kept off the nets that swing)."""
         wide = wide or {}
+        self.apart = {}
+        for net, others in (apart or {}).items():
+            for other in others:
+                self.apart.setdefault(net, set()).add(other)
+                self.apart.setdefault(other, set()).add(net)
         count = {}
         for row in rows:
             for element in row:
@@ -509,6 +516,12 @@ class Block:
             points = points + [self.slots[net]]
         return points
 
+    def beside(self, net, span, lane):
+        """A track of net over span would run beside one that it must keep apart
+        from in lane (a list of (net, x0, x1))."""
+        return any(other in self.apart.get(net, ()) and span[0] < x1 and x0 < span[1]
+                   for other, x0, x1 in lane)
+
     def pack_over(self, terms, items, capacity, wide):
         """Lanes over a row for its diffusion columns, packed bottom to top; nets
         that find no lane spill into the channel above."""
@@ -532,18 +545,26 @@ class Block:
         spill = set()
         for track in tracks:
             limit = min(capacity, most.get(track[0][0], capacity - 1) + 1)
-            for lane in lanes[:limit]:
-                if all(track[1] > other[2] + 0.6 or other[1] > track[2] + 0.6 for other in lane):
+            net, span = track[0][0], track[1:]
+            near = [[(t[0][0], t[1], t[2]) for t in lane] for lane in lanes] + [[]]
+            for index, lane in enumerate(lanes[:limit]):
+                if all(track[1] > other[2] + 0.6 or other[1] > track[2] + 0.6 for other in lane) \
+                        and not self.beside(net, span, near[index - 1] if index else []) \
+                        and not self.beside(net, span, near[index + 1]):
                     lane.append(track)
                     break
             else:
+                while len(lanes) < limit and self.beside(net, span, near[len(lanes) - 1]
+                                                         if lanes else []):
+                    lanes.append([])            # an empty lane between them
+                    near.append([])
                 if len(lanes) < limit:
                     lanes.append([track])
                 else:
-                    spill.add(track[0][0])
+                    spill.add(net)
         # a net spills whole, so that its columns share one track
         lanes = [[t for t in lane if t[0][0] not in spill] for lane in lanes]
-        lanes = [[t[0][0] for t in lane] for lane in lanes if lane]
+        lanes = [[t[0][0] for t in lane] for lane in lanes if lane or self.apart]
         return lanes, [t for t in terms if t[0] in spill]
 
     def pack_channel(self, ups, downs, above, below):
@@ -562,12 +583,19 @@ class Block:
                     blocked[down].add(up)
         lanes, done = [], set()
         while len(done) < len(spans):
-            lane = []
+            lane, held = [], False
+            below = [(n,) + spans[n] for n in lanes[-1]] if lanes else []
             for net in sorted(set(spans) - done, key=lambda n: spans[n][0]):
                 if blocked[net] <= done and all(spans[net][0] > spans[other][1] + 0.6 or
                                                 spans[other][0] > spans[net][1] + 0.6
                                                 for other in lane):
-                    lane.append(net)
+                    if self.beside(net, spans[net], below):
+                        held = True
+                    else:
+                        lane.append(net)
+            if not lane and held:
+                lanes.append([])                # an empty lane between them
+                continue
             if not lane:
                 left = sorted(set(spans) - done)
                 pairs = sorted({(d, u) for d in left for u in blocked[d] if u in left})
@@ -918,13 +946,13 @@ def slicer():
         mos("p", 2.52, 0.15, ["hyp", "hyr"], "third"),                  # XMhp
         mos("p", 2.52, 0.15, ["CLKR", "pass"], "third"),                # XMp5
         mos("p", 2.52, 0.15, ["pass", "VDD"], "disable"),               # XMp4
-        mos("p", 0.42, 0.5, ["disable", "VDD"], "EN"),                  # XMa1
-        mos("p", 0.42, 0.5, ["disable", "VDD"], "BIASOK"),              # XMa2
         tap("p", "VDD", 1.26),
-        mos("n", 0.84, 0.15, ["CLKR", "VSS"], "third"),                 # XMn4
-        mos("n", 0.84, 0.15, ["CLKR", "VSS"], "disable"),               # XMn5
+        mos("p", 0.42, 0.5, ["disable", "VDD"], "BIASOK"),              # XMa2
+        mos("p", 0.42, 0.5, ["disable", "VDD"], "EN"),                  # XMa1
         mos("n", 0.42, 0.5, ["disable", "stack"], "EN"),                # XMa3
         mos("n", 0.42, 0.5, ["stack", "VSS"], "BIASOK"),                # XMa4
+        mos("n", 0.84, 0.15, ["CLKR", "VSS"], "disable"),               # XMn5
+        mos("n", 0.84, 0.15, ["CLKR", "VSS"], "third"),                 # XMn4
     )] + [vdd]
     # first stage: three units, NMOS pairs in series, with the squaring stage's
     # unit between them; third stage, headers
@@ -967,7 +995,12 @@ def slicer():
     # feedback resistor 177 um as 6 x 29.5: every segment is one more model
     # evaluation in each transient of the macro
     row_fb = [fb, bank("xhigh", 0.35, [("first", "input", 6, 29.5)])]  # XRfb
-    block.build([row_rest, row_first, row_bank, row_fb])
+    # the first stage's input and output kept off each other and off the later
+    # stages' nets, whose swing they would otherwise carry back into the first
+    # stage (design log rows 29 and 31)
+    swing = ["second", "third", "CLKR", "pass", "hyp", "hyn", "hyr", "hys"]
+    block.build([row_rest, row_first, row_bank, row_fb],
+                apart={"input": swing + ["first"], "first": swing})
     # coupling capacitor over the bank and the feedback resistor's far end
     coupling_capacitor(block, 12, "input", "XI")                        # XCc
     return block
