@@ -724,6 +724,16 @@ class Block:
         if missing:
             raise SystemExit(f"kobrel_core: {self.name}: tracks in several bands and no "
                              f"slot: {'; '.join(missing)}")
+        # a leg of a net close beside its spine, on the same lane, joins it
+        for net, lanes in spines.items():
+            if len(bands_of(net)) < 2:
+                continue
+            x = self.slots[net]
+            for lane in lanes:
+                for v in self.vias.get(lane, []):
+                    if abs(v - x) < LEG + 0.14:
+                        self.box("met1", min(x, v) - LEG / 2, lane - 0.16,
+                                 max(x, v) + LEG / 2, lane + 0.16)
         for net, lanes in spines.items():
             if len(bands_of(net)) < 2:
                 continue
@@ -740,11 +750,6 @@ class Block:
             self.box("met1", x - LEG / 2, low - 0.16, x + LEG / 2, high + 0.16)
             for lane in lanes:
                 self.box("via", x - 0.075, lane - 0.075, x + 0.075, lane + 0.075)
-                # a leg of the net close beside the spine joins it
-                for v in self.vias.get(lane, []):
-                    if abs(v - x) < LEG + 0.14:
-                        self.box("met1", min(x, v) - LEG / 2, lane - 0.16,
-                                 max(x, v) + LEG / 2, lane + 0.16)
 
     def ring(self):
         """p-tap guard ring tied to VSS, contacted all round."""
