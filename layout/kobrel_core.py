@@ -475,7 +475,7 @@ class Block:
             for lane, nets in enumerate(lanes):
                 for net in nets:
                     self.lane_y[("c", k, net)] = snap(y + TRACK / 2 + lane * TRACK_PITCH)
-            y += len(lanes) * TRACK_PITCH + ROW_GAP
+            y += len(lanes) * TRACK_PITCH + self.gap(placed, k, lanes)
             if k == rows_n:
                 break
             items = placed[k]
@@ -495,6 +495,22 @@ class Block:
             self.draw_row(items)
         self.bridge_wells()
         self.route(placed, downs, ups, columns, over, channels)
+
+    @staticmethod
+    def gap(placed, k, lanes):
+        """Clearance above channel k: none at an empty channel by the ring, whose
+        margin is enough unless the row beside it has p implant at that edge
+        (psdm.1 to the ring's)."""
+        if lanes or 0 < k < len(placed):
+            return ROW_GAP
+        items = placed[0] if k == 0 else placed[-1]
+        edge = [item[0].bounds()[1 if k == 0 else 3] for item in items]
+        edge = min(edge) if k == 0 else max(edge)
+        for element, _, _ in items:
+            for layer, x0, y0, x1, y1 in element.implants:
+                if layer == "psdm" and abs((y0 if k == 0 else y1) - edge) < ROW_GAP:
+                    return ROW_GAP
+        return 0.0
 
     @staticmethod
     def span(points, items, stretch=True):
@@ -983,8 +999,8 @@ def slicer():
         mos("p", 2, 0.5, ["head2", "VDD"], "disable"),                  # XMh2 2/0.5
         vdd,
     ]
-    # the stage resistors in one bank, one segment each, every resistor beside
-    # the one whose current it tracks
+    # the stage resistors in one bank, one segment each, all in one direction;
+    # the hysteresis unit's XRhp and XRhn beside XRp2 and XRn2, which they track
     row_bank = [
         fb, hy, left,
         bank("high", 0.35, [("source1", "head1", 1, 6),                 # XRp1
