@@ -1179,10 +1179,11 @@ LOGIC_SIZE = (162.0, 24.0)              # the stock flow's die, estimate
 GAP = 2.5                               # logic strip to the field's plate
 LOGIC_PINS = ["det", "clk_r", "ana_en", "stop", "clk_en", "en", "rdy", "bias_ok"]
 # lower left corners from the field's plate corner; drawn blocks take their
-# drawn size, the others an estimate (w, h)
+# drawn size, the others an estimate (w, h); the slicer is placed mirrored, so
+# that its coupling capacitor lies in the XI edge strip
 PLACES = {
     "kobrel_slicer": (-EDGE_STRIP + 0.5, 0.5),
-    "kobrel_clkgate": (22.0, 0.5, 26.0, 22.0),
+    "kobrel_clkgate": (26.0, 0.5, 26.0, 22.0),
     "kobrel_amp": (56.0, 0.5),
     "kobrel_bias": (106.0, 0.5),
     "kobrel_peakdet": (-EDGE_STRIP + 0.5, 40.0, 36.0, 26.0),
