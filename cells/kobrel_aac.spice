@@ -52,8 +52,9 @@ XMa PG VSET TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 XMb VDD TH TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4  $ takes the whole tail while the amplitude is small
 * output mirror 1 : 8 into IBAMP
 XMp1 PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode; lvt keeps PG above the pair's tail at 1.5 V, cold
-XMp2 IBAMP PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8  $ 1:8, up to 8 (0.2 I - 0.05 I) into IBAMP, 0.5 V or more across it; at 1:16 the amplitude loop, twice as steep, ran into a limit cycle of the amplifier's bias at tt and slow (Q/20 runs)
+XMp2 IBAMP PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8  $ 1:8, up to 8 (0.2 I - 0.05 I) into IBAMP, 0.5 V or more across it; at 1:16 the regulator's inner loop, twice as steep, ran into a limit cycle of the amplifier's bias at tt and slow (Q/20 runs; row aac_inner_loop)
 XMpt PG IBDET VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2  $ dead zone: two units (a quarter of the tail) fill PG first, so the pair's leak at zero amplitude (17% of its tail at fast) reaches no IBAMP: at rest the regulator is no small-signal path from XI to IBAMP, which the model's 1 MHz y-parameters would see and f0 does not
+XCpg PG VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF: with XMp1's 1/gm at the settled current, a pole far below f0 and far above the amplitude loop: filters the noise of the pair, tail and dead zone before the mirror's gain, and steadies the inner loop (row aac_inner_loop)
 * power-down: every node on a conducting path
 XMcp PG EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output mirror off
 XMcn NREF disable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ sinks off
