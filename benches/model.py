@@ -31,7 +31,10 @@ And the noise:
      It runs before the start-up time: F sets the start of the growth,
      (1 + F Rm / (Rneg - Rm)) kT / Lm (kobrel.model.start_variance), and the bench
      prints the F it used and the start (start_noise_factor, v_start_uv). Then
-     Leeson's form on the same F, an estimate.
+     Leeson's form on the same F, an estimate. The bench "amplitude" gives F at the
+     settled bias with the regulator's own devices at their settled current (its trough
+     hold held at DC by a source through 1 H, found by a DC sweep: regulator_noise),
+     beside F with an ideal current in their place.
 
 The amplitude regulator (kobrel_aac):
   7. forced: its static law I_inj(A), XI forced by a staircase of 16 MHz amplitudes
@@ -303,9 +306,10 @@ def resistor_kinds(kinds, folder, includes, temp):
     return result
 
 
-def circuit_noise(netlist, network_a, feedback, c0, f0, folder, includes, temp):
-    """Noise emf density (V^2/Hz) of the circuit side across XI-XO at f0, and the
-    number of poly resistors given a thermal-noise stand-in.
+def circuit_noise(netlist, network_a, feedback, c0, f0, folder, includes, temp, op_values=""):
+    """Noise emf density (V^2/Hz) of the circuit side across XI-XO at f0, the number of
+    poly resistors given a thermal-noise stand-in and of poly resistors, and the run's
+    figures (op_values: control lines after the operating point that print more).
 
     The kit's poly resistors carry a voltage-dependent body expression, which ngspice
     treats as noiseless (tool notes, SKY130). A resistor whose kind makes no noise
@@ -328,11 +332,11 @@ def circuit_noise(netlist, network_a, feedback, c0, f0, folder, includes, temp):
     deck = NOISE.format(includes="\n".join(f".include {p}" for p in includes),
                         network_a=network_a.strip(), feedback=feedback.strip(), c0=c0,
                         f0=f0, f1=f0 * 1.000001, checks="", standins="\n".join(standins),
-                        check_values="", check_noise="")
+                        check_values=op_values, check_noise="")
     found = spice.figures(spice.run(deck, folder, name="noise"))
     if "noise_emf" not in found:
         raise model.ModelError("the noise run printed no noise_emf")
-    return found["noise_emf"] ** 2, len(standins), len(resistors)
+    return found["noise_emf"] ** 2, len(standins), len(resistors), found
 
 
 def detector_threshold(folder, includes, vdd, f0, c1, c2):
@@ -687,6 +691,106 @@ def injected_line(amps):
     return f"\nIinjected vdd ibamp dc {amps:.6g}\n"
 
 
+# ---- The regulator's own noise at its settled current ---------------------------
+
+# the trough hold (xaac.th) is held at DC only, through an inductor: 1e8 ohm at f0
+# against the 1 pF hold's 10 kohm, so at f0 the node is the regulator's own
+HOLD_L = 1.0  # H
+# the hold's DC sweep: over the rails in 20 mV, then in 1 mV across the two points that
+# bracket the target (the regulator's current moves about 0.6 % of I_b a mV at tt; each
+# point takes about 0.2 s, so one sweep in 1 mV over the rails took 6.7 minutes)
+HOLD_STEPS = (20e-3, 1e-3)  # V
+HOLD_TOLERANCE = 0.02  # share of the target: the noise run's own current against it
+HOLD = """\
+* the regulator's current into ibamp (through Vi_inj) against its trough hold's DC
+{includes}
+{network_a}
+{feedback}
+{hold}
+.option sparse
+.control
+set num_threads=1
+dc Vhold {start:.6g} {stop:.6g} {step:g}
+wrdata hold.txt i(Vi_inj)
+.endc
+.end
+"""
+
+
+def with_regulator_ammeter(netlist, network_a):
+    """network (a) with the regulator's IBAMP port through a 0 V ammeter, Vi_inj (current
+    from the regulator into ibamp), and the regulator's instance name."""
+    _, _, ports = spice.subckt_span(spice.logical_lines(netlist), "kobrel_aac")
+    if "ibamp" not in ports or "vdd" not in ports:
+        raise model.ModelError(f"kobrel_aac has ports {' '.join(ports)}: no IBAMP or VDD")
+    lines, count = [], 0
+    for line in network_a.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and fields[-1] == "kobrel_aac":
+            if len(fields) != len(ports) + 2 or fields[1 + ports.index("ibamp")] != "ibamp":
+                raise model.ModelError(f"network (a)'s regulator is not on ibamp: {line!r}")
+            fields[1 + ports.index("ibamp")] = "ib_aac"
+            instance, count = fields[0].lower(), count + 1
+            line = " ".join(fields)
+        lines.append(line)
+    if count != 1:
+        raise model.ModelError(f"network (a) holds kobrel_aac {count} times, not once")
+    return "\n".join(lines) + "\nVi_inj ib_aac ibamp 0\n", instance
+
+
+def hold_lines(instance, volts):
+    """The regulator's trough hold held at volts through HOLD_L."""
+    return f"Vhold hold 0 dc {volts:.6g}\nLhold hold {instance}.th {HOLD_L:g}\n"
+
+
+def hold_voltage(volts, amps, target):
+    """The hold voltage at which the regulator sources target, straight between the
+    sweep's points; the current must fall as the hold rises (a lower trough, more
+    current) and cross target once."""
+    volts, amps = np.asarray(volts, float), np.asarray(amps, float)
+    if volts.size < 2 or volts.shape != amps.shape or np.any(np.diff(volts) <= 0):
+        raise model.ModelError("the hold sweep needs two or more points at rising voltages")
+    above = amps >= target
+    crossings = np.nonzero(above[:-1] & ~above[1:])[0]
+    if np.any(~above[:-1] & above[1:]) or crossings.size != 1:
+        raise model.ModelError(f"the regulator's current does not cross {target * 1e6:.4g} uA "
+                               f"once, falling, over the hold's {volts[0]:.3g} to "
+                               f"{volts[-1]:.3g} V (it spans {amps.min() * 1e6:.4g} to "
+                               f"{amps.max() * 1e6:.4g} uA)")
+    k = int(crossings[0])
+    return float(volts[k] + (target - amps[k]) * (volts[k + 1] - volts[k])
+                 / (amps[k + 1] - amps[k]))
+
+
+def regulator_noise(netlist, network_a, feedback, c0, f0, folder, includes, temp, vdd, target):
+    """Noise emf density (V^2/Hz) across XI-XO at f0 with the regulator's own devices
+    sourcing target into ibamp: its trough hold held at the DC voltage found by a sweep,
+    free at f0; and that voltage and the current of the noise run's operating point."""
+    folder = Path(folder)
+    network, instance = with_regulator_ammeter(netlist, network_a)
+    start, stop = 0.0, vdd
+    for n, step in enumerate(HOLD_STEPS):
+        deck = HOLD.format(includes="\n".join(f".include {p}" for p in includes),
+                           network_a=network.strip(), feedback=feedback.strip(),
+                           hold=hold_lines(instance, 0).strip(), start=start, stop=stop,
+                           step=step)
+        run = folder / f"hold{n}"
+        (run / "hold.txt").unlink(missing_ok=True)
+        spice.run(deck, run, name="hold")
+        volts, amps = spice.read_wrdata(run / "hold.txt", 1)
+        v_hold = hold_voltage(volts, amps, target)
+        start, stop = v_hold - step, v_hold + step
+    emf, _, _, found = circuit_noise(netlist, network + hold_lines(instance, v_hold), feedback,
+                                     c0, f0, folder / "noise_reg", includes, temp,
+                                     op_values='let i_hold = i(Vi_inj)\necho "i_hold = $&i_hold"')
+    if "i_hold" not in found:
+        raise model.ModelError("the regulator's noise run printed no i_hold")
+    if abs(found["i_hold"] / target - 1) > HOLD_TOLERANCE:
+        raise model.ModelError(f"with its hold at {v_hold:.4g} V the regulator sources "
+                               f"{found['i_hold'] * 1e6:.4g} uA, not {target * 1e6:.4g} uA")
+    return emf, v_hold, found["i_hold"]
+
+
 def transistor_amplitude(network_a, feedback, crystal, folder, includes, vdd):
     """The transistors' settled run: network (a) with the regulator, the caps and strays,
     the clock gate into 50 fF and the crystal with its Q divided by 20, run until its
@@ -707,15 +811,23 @@ def amplitude_part(reg, crystal, c1, c2, c0, current, change, law, setting_):
     # the orbit on the characteristic (no regulator) at the whole I_inj(A_ss)
     xi_mean, xo_min = model.settled_bias(model.regulated(current, change, i_ss + law.rest), a_ss,
                                          reg.ratio)
-    # F at the settled bias: network (a) with an ideal, noiseless current into ibamp
-    # that brings the regulator's own (its current at rest) up to I_inj(A_ss); the
-    # regulator's noise at that current is left out
-    emf, _, _ = circuit_noise(netlist, network_a + injected_line(i_ss), feedback,
-                              crystal.c0, reg.f0, folder / "noise", includes, temp)
+    # F at the settled bias, twice: with the regulator's own devices sourcing the whole
+    # I_inj(A_ss) (its trough hold held at DC), and, for comparison, with the regulator
+    # at rest and an ideal, noiseless current bringing it up to I_inj(A_ss)
+    emf, v_hold, i_hold = regulator_noise(netlist, network_a, feedback, crystal.c0, reg.f0,
+                                          folder, includes, temp, vdd, i_ss + law.rest)
     factor = model.noise_factor(emf, crystal.rm, temp)
     pn = model.leeson(PN_OFFSET, reg.f0, crystal.q, factor, drive, temp)
-    print("model: phase noise at the settled bias with the regulator's current ideal: its "
-          "own noise is left out", file=sys.stderr)
+    emf, _, _, _ = circuit_noise(netlist, network_a + injected_line(i_ss), feedback,
+                                 crystal.c0, reg.f0, folder / "noise", includes, temp)
+    factor_ideal = model.noise_factor(emf, crystal.rm, temp)
+    pn_ideal = model.leeson(PN_OFFSET, reg.f0, crystal.q, factor_ideal, drive, temp)
+    print("model: phase-noise estimate at the settled bias with the regulator's own devices at "
+          "their settled current, its trough hold set by a DC source through 1 H and free at "
+          "f0. Left out: .noise is linear about a DC point with no 16 MHz swing, so the peak "
+          "hold's sampled, cyclostationary noise (its follower conducts only near each trough and "
+          "holds between) and every device's noise mixed by the swing are missing, as are flicker "
+          "noise and its up-conversion; Leeson's form on F is an estimate", file=sys.stderr)
     lines = [
         ("model_v", a_ss),
         ("i_inj_ua", (i_ss + law.rest) * 1e6),
@@ -723,7 +835,11 @@ def amplitude_part(reg, crystal, c1, c2, c0, current, change, law, setting_):
         ("xo_min_v", xo_min),
         ("xi_mean_v", xi_mean),
         ("noise_factor_settled", factor),
-        ("pn_1khz_dbc_estimate_without_regulator_noise", pn),
+        ("pn_1khz_dbc_estimate_settled", pn),
+        ("noise_factor_settled_ideal_source", factor_ideal),
+        ("pn_1khz_dbc_estimate_settled_ideal_source", pn_ideal),
+        ("hold_v", v_hold),
+        ("i_hold_ua", i_hold * 1e6),
         ("orbit_ratio", abs(reg.ratio)),
         ("f0_ppm", (reg.f0 / crystal.fl - 1) * 1e6),
     ]
@@ -878,9 +994,9 @@ def main():
 
         # 6. the noise of network (a) at f0, at rest: its noise factor F sets the start
         # of the growth (model.start_variance), so it comes before the start-up time
-        emf, standins, resistors = circuit_noise(setting_[0], network_a, feedback,
-                                                 crystal.c0, at.f0, folder / "noise",
-                                                 includes, temp)
+        emf, standins, resistors, _ = circuit_noise(setting_[0], network_a, feedback,
+                                                    crystal.c0, at.f0, folder / "noise",
+                                                    includes, temp)
         factor = model.noise_factor(emf, crystal.rm, temp)
 
         # 3. the detector's threshold at XI

@@ -86,3 +86,29 @@ def test_injected_current_not_below_the_rest():
     assert bench.injected_line(2e-6).split() == ["Iinjected", "vdd", "ibamp", "dc", "2e-06"]
     with pytest.raises(bench.model.ModelError):
         bench.injected_line(-1e-9)
+
+
+def test_hold_voltage_between_the_sweep_points():
+    volts = np.array([0.80, 0.82, 0.84, 0.86])
+    amps = np.array([9e-6, 8e-6, 6e-6, 2e-6])
+    assert bench.hold_voltage(volts, amps, 7e-6) == pytest.approx(0.83)
+
+
+def test_hold_voltage_needs_one_falling_crossing():
+    volts = np.array([0.80, 0.82, 0.84])
+    with pytest.raises(bench.model.ModelError):
+        bench.hold_voltage(volts, np.array([1e-6, 2e-6, 3e-6]), 1.5e-6)
+    with pytest.raises(bench.model.ModelError):
+        bench.hold_voltage(volts, np.array([9e-6, 8e-6, 7e-6]), 1e-6)
+
+
+def test_regulator_through_an_ammeter():
+    netlist = ".subckt kobrel_aac VDD VSS XI IBDET IBAMP EN\n.ends\n"
+    network = ("Xamp vdd 0 xi xo ibamp vdd biasok kobrel_amp\n"
+               "Xaac vdd 0 xi ibdet ibamp vdd kobrel_aac\n")
+    lines, instance = bench.with_regulator_ammeter(netlist, network)
+    assert instance == "xaac"
+    assert "Xaac vdd 0 xi ibdet ib_aac vdd kobrel_aac" in lines
+    assert "Vi_inj ib_aac ibamp 0" in lines
+    with pytest.raises(bench.model.ModelError):
+        bench.with_regulator_ammeter(netlist, "Xamp vdd 0 xi xo ibamp vdd biasok kobrel_amp\n")
