@@ -1,14 +1,18 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# layout/kobrel_core.py  gdstk layout of the amplifier, bias and slicer
+# layout/kobrel_core.py  gdstk layout of the MIM field and the core beneath it
 # ----------------------------------------------------------------------------
-"""Draws kobrel_amp, kobrel_bias and kobrel_slicer into build/gds/{cell}.gds.
+"""Draws kobrel_amp, kobrel_bias, kobrel_slicer and kobrel_caps into
+build/gds/{cell}.gds; with --floorplan OUT.png also the macro's floorplan.
 
-A block is a stack of rows inside a p-tap guard ring. Each row places its
-elements (finger rows, taps, resistor banks) left to right; gates leave
-downwards and diffusion columns upwards on metal 1 to metal 2 tracks in the
-channels between rows. Nets that reach more than one channel are joined by
-metal 3 spines; VSS tracks end on the guard ring. A MIM is drawn over the rows.
+A block is a stack of rows inside a p-tap guard ring, on diffusion, poly, li,
+metal 1 and metal 2 only, so that the MIM field can lie above it. Each row
+places its elements (finger rows, taps, resistor banks) left to right; its
+diffusion columns reach metal 2 tracks over the row, its gates and resistor
+ends tracks in the channels between rows. A net whose tracks lie in several
+bands is joined by a metal 1 spine in a slot that its rows share; VSS tracks
+end on the guard ring. The field, kobrel_caps, is C1 and C2 on one metal 3
+VSS plate.
 """
 
 import datetime

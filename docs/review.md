@@ -2,7 +2,7 @@
 
 The plan was reviewed before any circuit existed (findings R1 to R8), and a second
 reading of the plan added the cases S1 to S4. The review of the first circuit added C1 to C4, and the review of the drawn core and the
-model D1 to D10; the review of the plan beyond the specification P1 to P5. Each row gives the failing case, its
+model D1 to D10; the review of the plan beyond the specification P1 to P5; the review of the regulator and of the plan for the whole macro A1, A2 and W1 to W5. Each row gives the failing case, its
 severity, the fix and the test or run that covers it. A row whose bench is not built yet
 names its entry in signoff/pending.
 
@@ -52,11 +52,11 @@ results section.
 | D1 | The amplitude is set by the rails: XO bottoms out for 14 to 22 % of each cycle, and the drive level reaches about 120 uW at fast. | high | An amplitude regulator, cells/kobrel_aac.spice, on the amplifier's IBAMP port (amplifier and bias unchanged): full current at small amplitude, less as XI's amplitude passes its set value, 0.3 V peak; its sense is XI's trough against XI's mean on an AC-coupled copy (design log row 63 says why not the detector's divider), its filter a 1.8 pF capacitor on the load's gate, which also cut the noise factor F about tenfold (row 69). Design log rows 63 to 71. | rows amplitude_window and amplitude_window_1v5 (settled XI, every corner, own supply and 1.5 V), amplitude_set and amplitude_window_mismatch (the set amplitude, forced-XI bench; 30 samples at slow), detector_margin, drive_level, xo_min, amplitude_ripple, run_current_regulated, regulation_margin (the amplitude loop with the real crystal, model), model_amplitude; the planted fault tests/faults/aac_sense_tap.patch (row amplitude_set); `make regulation` (docs/regulation.md: the supported crystal at tt from 0.242 V to 0.2997 V settled, 3ae0318's netlists); stability_margin keeps the small-signal loops (the regulator has no loop inside it). Every row met at tt, slow and fast in the CI run of 5bbab8e (README, run-mode table) |
 | D2 | loopgain at tt, 1.5 V, 30 mismatch samples: sample 16 voided ("6.03e178 out of range for ^" in the slicer's folded feedback resistor). | high | The probe's operating point: node damping, the beta multiplier's gates started at mid-supply and the squaring stage in its power-down state, beside the earlier starts; a warning when an operating point falls back on gmin or source stepping (design log row 59). | own row loop_gain_mismatch_tt (30 samples at tt, 1.5 V): `signoff sim signoff/kobrel.toml loopgain --corner tt --samples 30 --at vdd=1.5` at 1f989fe, 30 of 30, 5.517 to 6.339, no warning, and the CI run; tests/test_spice.py and tests/test_loopgain.py on the extracted blocks; 700 further draws converged directly; `make mc200` (docs/mc200.md, c56fe56): 400 of 400, least 3.864, none voided |
 | D3 | `make check` on a clean clone with the Debian Python 3.13 first on PATH stopped with "externally-managed-environment". | high | The Makefile makes build/venv from the first python3 on PATH and runs every Python through it, signoff's benches included; .ci/run installs python3-venv where missing (design log row 58). | fresh clones of 55cfedd with an empty HOME: Debian Python 3.13.5 first on PATH, `make test` (143 passed) and `make demo` (275 s), both exit 0; pyenv Python 3.12.1 first on PATH, `make test` and `make demo` (271 s), both exit 0; the CI run (pyenv Python 3.11 first on PATH) |
-| D4 | The drawn core takes 5,863 um^2 against 3,000. | medium | Open: route over the devices, MIMs over the resistors and bias rows, the amplifier in two rows. Not drawn yet. | signoff/pending, core_area |
-| D5 | The bias's common-centroid mirrors lie under uneven metal (MIM edge over half the K = 4 array). | medium | Open, with the redrawing of the bias. | the bias configuration and the detector and loop-gain mismatch rows as they stand |
-| D6 | The slicer's tracking resistors are drawn unlike the devices they track (+3.9 to +7.5 %); the squaring unit sits alone. | medium | Open, with the redrawing of the slicer. | the slicer configuration's rows as they stand |
+| D4 | The drawn core takes 5,863 um^2 against 3,000. | medium | Redrawn beneath the MIM field: section 6, D4. | signoff/pending, core_area (3,400 um^2, three recorded attempts) |
+| D5 | The bias's common-centroid mirrors lie under uneven metal (MIM edge over half the K = 4 array). | medium | Section 6, D5. | the bias configuration; the detector and loop-gain mismatch rows |
+| D6 | The slicer's tracking resistors are drawn unlike the devices they track (+3.9 to +7.5 %); the squaring unit sits alone. | medium | Section 6, D6. | the slicer configuration's rows and its mismatch rows |
 | D7 | No LEF, boundary or edge pins; labels off grid. | medium | Open, with the whole macro's drawing. | nothing yet |
-| D8 | The amplifier's source and VSS wiring is thin: amp_gm 2.450 to 2.341 mS at tt with resistance extracted. | medium | Open, with the redrawing of the amplifier. | nothing yet (capacitance stays the sign-off's extraction) |
+| D8 | The amplifier's source and VSS wiring is thin: amp_gm 2.450 to 2.341 mS at tt with resistance extracted. | medium | Section 6, D8. | a resistance-and-capacitance extraction outside CI (design log row 78) |
 | D9 | The model's start-up began from the crystal's thermal noise only, about 18 % long. | low | The start is (1 + F Rm / (Rneg - Rm)) kT / Lm with the corner's own noise factor F, run before the start-up figure; F missing or below 1 stops the bench (design log row 57). | tests/test_model.py: test_start_with_the_circuit_noise_by_hand (hand-solved), test_start_variance_against_the_exact_resonator, test_start_needs_a_noise_factor; `signoff sim signoff/kobrel.toml model` at 221a3e4: 1.627 to 1.337 ms at tt, 1.5 V, 2.216 to 1.824 ms at slow; row startup_time in the CI run; the datasheet says which start it assumes |
 | D10 | `make demo` silent for 274 s; the README's tool list short; areas given twice, differently; the demo plot mistitled; DET, CLKR, CLKEN, ANAEN and BIASOK undefined. | low | make demo prints what it runs and about how long first; README section 3 lists every tool that `make check` needs and how signoff is provided; layout/kobrel_core.py prints each cell's GDS extent, the figure signoff's area_um2 reads (1,813.2, 1,534.3, 2,516.3 um^2); the plot, now docs/top_tt.png, says it starts at 1.2 mA with the first count shortened; the README defines the five signals under its block diagram. | `make demo` from the fresh clones of D3 (its first lines name the bench and its time); `make layout` |
 
