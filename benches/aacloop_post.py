@@ -23,7 +23,8 @@ from kobrel import ring, spice  # noqa: E402
 PERIOD = 1 / 16e6  # s: the drive's
 STEP_AT = 10e-6  # s: the step, as the deck has it
 SKIP = 0.3e-6  # s after the step: XCf's charge and the fast poles, before the ring
-DEAD_BAND = 0.005  # of the response's largest excursion: smaller moves make no turn
+DEAD_BAND = 0.002  # of the response's largest excursion: smaller moves make no turn; at
+# fast, open, the third turn moves back 0.4 % of it (0.5 % found only two turns)
 
 
 def fail(message):

@@ -423,12 +423,14 @@ wrdata forced.txt v(xi) v(ibamp) i(Vi_bias) i(Vi_inj)
 """
 FORCED_C = 18e-12  # F: C2's stand-in on XO and the drive's coupling capacitor on XI, as C1
 FORCED_F0 = 16e6  # Hz
-# the staircase: XI from 0.02 to 0.50 V in 20 mV steps: the regulator's law settles
-# (half its current) at 0.25 to 0.27 V and saturates by 0.45 V at every corner; the
+# the staircase: XI from 0.02 to 0.40 V in 20 mV steps: the regulator's law settles
+# (half its current) at 0.25 to 0.28 V at every corner and over mismatch, and the
+# settled amplitude lies at 0.25 to 0.35 V; beyond the last step the model holds the
+# law flat (0.50 V took 5 steps more, a fifth of the run, design log row 85). The
 # low end reaches the planted fault's law, which acts from a small amplitude. The
 # source's amplitude is XI's over FORCED_GAIN, XI's amplitude against the source's
 # (1.03 at tt, 0.94 at slow in the first forced runs); XI's amplitude itself is measured
-FORCED_XI = np.arange(0.02, 0.5001, 0.02)  # V
+FORCED_XI = np.arange(0.02, 0.4001, 0.02)  # V
 FORCED_GAIN = 1.03
 FORCED_FIRST = 2e-6  # s: the first step, held longer, lets the operating point settle
 FORCED_HOLD = 3e-6  # s each step: nearly four of the regulator's time constants at slow (0.82 us

@@ -53,11 +53,13 @@ CRDY RDY 0 50f
 * ---- Runs ---------------------------------------------------------------------
 * Each EN-high run goes on 40 us after VDD is up, so that every self-biased node
 * has a final value; the EN-low runs go on 20 us. The 1 ms ramps take steps of
-* up to 0.2 us: with steps of up to 1 us the EN-high ramp at tt, from the right
-* operating point at VDD 0, sent the slicer's input from 0.2 V to -2.6 V within
-* one 1.4 ns step at VDD 0.79 V and on to -1.6 MV through its res_xhigh_po
-* feedback resistor, where 0.2 us steps end at the 1 us ramp's state (XI and XO
-* 0.704 V); design log row 44 met the same at slow with trapezoidal steps.
+* up to 0.2 us, the EN-high one 0.1 us: with steps of up to 1 us the EN-high ramp
+* at tt, from the right operating point at VDD 0, sent the slicer's input from
+* 0.2 V to -2.6 V within one 1.4 ns step at VDD 0.79 V and on to -1.6 MV through
+* its res_xhigh_po feedback resistor, where 0.2 us steps end at the 1 us ramp's
+* state (XI and XO 0.704 V); design log row 44 met the same at slow with
+* trapezoidal steps, and the slicer drawn beneath the MIM field met it at slow
+* with 0.2 us steps (row 84).
 * benches/ramp_post.py rejects a run that leaves the rails or starts off 0 V.
 .control
 set num_threads=1
@@ -68,7 +70,7 @@ wrdata ramp_1us_en_high.txt v(VDD) v(CLK) v(RDY) v(XI) v(XO) v(XDUT.IBAMP) v(XDU
 
 alterparam ramp = 1m
 reset
-tran 5n 1.04m 0 0.2u
+tran 5n 1.04m 0 0.1u
 wrdata ramp_1ms_en_high.txt v(VDD) v(CLK) v(RDY) v(XI) v(XO) v(XDUT.IBAMP) v(XDUT.XBIAS.VN) v(XDUT.XBIAS.VP) v(XDUT.XSLICER.input) v(XDUT.VREF)
 
 alterparam en_level = 0

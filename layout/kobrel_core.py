@@ -437,7 +437,7 @@ class Block:
             fixed[k + 1] |= {t[0] for t in self.stubs[k]} - {"VSS"}
         self.column_side = {}
         for k in range(rows_n):
-            for net in {t[0] for t in columns[k]}:
+            for net in sorted({t[0] for t in columns[k]}):
                 mine = [t for t in columns[k] if t[0] == net]
                 if net == "VSS":
                     side = "over"
@@ -622,7 +622,7 @@ class Block:
         while len(done) < len(spans):
             lane, held = [], False
             below = [(n,) + spans[n] for n in lanes[-1]] if lanes else []
-            for net in sorted(set(spans) - done, key=lambda n: spans[n][0]):
+            for net in sorted(set(spans) - done, key=lambda n: (spans[n][0], n)):
                 if blocked[net] <= done and all(spans[net][0] > spans[other][1] + 0.6 or
                                                 spans[other][0] > spans[net][1] + 0.6
                                                 for other in lane):
