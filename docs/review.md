@@ -73,3 +73,24 @@ P3 belongs to the drawing of the macro, which is not built yet.
 | P4 | The amplitude loop cannot feed the locked stability_margin row, and a Q / 200 bench squegs. | high | Own row regulation_margin from the model with the real crystal on transistor inputs (the forced law's slope and time constant, the amplifier's XI-mean time constant); the settled figures from a Q / 20 crystal. | rows regulation_margin and amplitude_ripple; `make regulation` (the real crystal, settled without overshoot) |
 | P5 | The work orders overran and drew the amplifier and bias twice. | medium | The regulator steers the existing IBAMP port; the set amplitude's mismatch from a short forced-XI bench; `make regulation` at tt only. | kobrel_amp and kobrel_bias unchanged (their configurations); the bench aacset; the Makefile's regulation target, outside CI |
 
+
+## 6. Review of the regulator and of the plan for the whole macro
+
+A1 and A2 are repairs of the regulator; W1 to W5 concern drawing every block and
+assembling the macro. This section covers the floorplan, the MIM field and the core
+redrawn beneath it; the other four blocks, the CI cuts and the assembly follow. "CI run"
+is the `.ci/run` named in the README's results section.
+
+| id | failing case | severity | fix | covered by |
+|---|---|---|---|---|
+| A1 | The run-mode phase-noise estimate gave the regulator's current as an ideal source: F with its devices live was 33.7 / 26.7 at slow, 59.4 / 40.2 at tt, 105.4 / 64.9 at fast. | medium | XCpg, 1 pF from PG to VDD in kobrel_aac, filters the pair, tail and dead-zone units before the 1 : 8 mirror (a pole near 1 MHz at the settled current); the amplitude bench takes F at the settled bias with the regulator's own devices live, its trough hold held at the DC voltage that gives its settled current, and prints the ideal-source figure beside it (design log row 82). | the amplitude bench at every corner in the CI run (model_noise_factor_settled and model_pn_1khz_dbc_estimate_settled beside the _ideal_source pair); the datasheet's phase-noise table, section 8, from that run |
+| A2 | No row could see the regulator's inner loop through IBAMP, the amplifier's current, XI's mean and the XCc-XRb high-pass, which limit-cycled at 1 : 16. | high | benches/aacloop.spice: XI forced at the level where the regulator sources half of I_b, a 5 % step into IBAMP, the loop closed and opened at PG; row aac_inner_loop bounds the damping it takes away (at most half, about 6 dB of gain margin at the ring) at every corner; regulation_margin stays (design log row 83). | row aac_inner_loop in the CI run; the planted fault tests/faults/aac_mirror_16.patch (the 1 : 16 mirror) fails it at every corner (0.60 / 0.87 / 0.68 against 0.5 in the faults check of the CI run of 9de53ba) |
+| W1 | The 25,000 um^2 macro cannot hold its blocks beside the MIM arrays. | high | docs/floorplan.md: the MIM field over every analog block, blocks on diffusion to metal 2, floating coupling units in an XI edge strip, the logic strip along the lower edge with its pin side and order, the straps and pins; 175.1 x 139.4 um, 24,409 um^2 estimated. | the floorplan PNG drawn by `make layout-png` from the drawn field and blocks; the field (signoff/kobrel_caps.toml) and the amplifier, bias and slicer drawn to it |
+| W2 | CI with every block extracted would take about 86 minutes. | medium | Begun: resistors stay in as few segments as before (amplifier 5, bias 2, slicer 14), and the forced staircase of the set-amplitude law ends at 0.40 V (design log row 85). The rest comes with the other four blocks. | the CI run's time (README, section 4) |
+| W3 | Planted faults stop being seen once their blocks are drawn, and the bias's two patches no longer apply after the redraw. | high | caps_unit_density planted again in the layout script (the field's units drawn 35.36 um square, built by `make layout`); bias_resistor_length and bias_resistor_segment_layout made again on the redrawn bias; aac_sense_tap made again on the present cell (still a schematic patch until the regulator is drawn). | the CI run's faults check: caps_unit_density fails startup_time, bias_resistor_length fails loop_gain, bias_resistor_segment_layout fails the bias's LVS, aac_sense_tap fails amplitude_set |
+| W4 | The assembled macro would be checked where it matters least. | medium | Not built: the assembly comes last. | nothing yet |
+| W5 | The drawing work did not fit two issues and drew blocks before their place was known. | medium | Floorplan first, then the field and the core beneath it, then the other four blocks, then the assembly. | docs/floorplan.md, drawn before the other blocks |
+| D4 | The drawn core took 5,863 um^2 against 3,000. | medium | Redrawn beneath the field on diffusion to metal 2: tracks over the rows, metal 1 spines in slots, lone short fingers with their gate contact beside them, rows turned upside down, one resistor bank in the slicer, a 0.3 um ring margin, the slicer's empty resistor row closed; 1,305 + 1,107 + 988 = 3,400 um^2. Three recorded attempts (design log row 79); still 400 um^2 over. | signoff/pending, core_area; the area of each block printed by its configuration (kobrel_*.area_um2), and the slicer's goal of at most 1,000 um^2 |
+| D5 | The bias's common-centroid mirrors lay under uneven metal. | medium | No MIM over any block of the core (the field's metal 3 plate lies evenly over all); every track that crosses a matched element is drawn over all of it, dummies included; the beta multiplier in two rows turned about their common centre with every device in both; the PMOS mirror ABBA in one row. | signoff/kobrel_bias.toml (bias_current); the loop-gain and detector mismatch rows in the CI run |
+| D6 | The slicer's tracking resistors were drawn unlike the devices they track, and the squaring unit sat alone. | medium | One bank, one segment each, one direction: XRhp beside XRp2 (18 um each), XRhn beside XRn2 (12 um); the squaring unit's fingers in their own island between the first stage's second and third units, in the NMOS and PMOS groups. | signoff/kobrel_slicer.toml: slicer_trip and the stretch rest-margin rows, with 30 mismatch samples at slow; the rest margin's spread under mismatch is the circuit's and stays open (design log row 81: 7 of 30 samples under 10 mV, one below zero) |
+| D8 | The amplifier's source and VSS wiring was thin. | medium | VDD, VSS and the load's source SL as three tracks over every row with three-via spines; the extraction showed SL, not VSS, as the cause (design log row 78). | a resistance-and-capacitance extraction outside CI: amp_gm 2.374 / 2.640 / 2.192 mS against 2.450 / 2.727 / 2.259 capacitance only (the review's 2.341 at tt) |
