@@ -10,7 +10,9 @@ no runt pulse, until the crystal has run 1,024 cycles above the detector thresho
 run mode an amplitude regulator keeps the amplifier at full current while the amplitude is
 small and lowers it as XI's amplitude grows, so that XI settles at about 0.3 V peak
 (0.26 to 0.35 V over corners) rather than at the rails. One supply (1.5 to 1.95 V), core
-devices, -40 to 85 C, no trim.
+devices, -40 to 85 C, no trim. C1 and C2 are drawn as one MIM field that lies over the
+analog blocks, and the amplifier, bias and slicer are drawn beneath it on diffusion to
+metal 2 (docs/floorplan.md); the other blocks are drawn next.
 
 ## 1. Block diagram
 
@@ -54,84 +56,93 @@ and RDY (high while CLK is released). Inside the macro:
 The table below gives each measured row at the typical (tt, 1.8 V, 27 C), slow (ss, 1.5 V,
 -40 C, res and cap high) and fast (ff, 1.95 V, 85 C, res and cap low) corners. A range
 spans the temperatures, parameters or mismatch samples that the row runs at that corner.
-Every figure comes from one run, the `.ci/run` of commit 5bbab8e on a clean clone with an
-empty HOME on an otherwise idle 8-core machine (2026-12-26, 55 min 25 s, exit 0): SIGNOFF
-PASS on signoff/kobrel.toml, every row met (the spec check's 47 of 47 items, with the
-stretch row supply_pulling beside them), with its four planted faults caught, and SIGNOFF
-PASS on signoff/kobrel_amp.toml, kobrel_bias.toml and kobrel_slicer.toml; the commits
-after 5bbab8e change documents, comments, a plot title and make demo's message only. The
-one item still open stands in signoff/pending: the core area. The amplifier, the bias and the
-slicer are simulated as their extracted layouts (capacitance only, from `make layout`);
-the detector, comparator, capacitors, amplitude regulator, clock gate and logic as their
-schematics, so signoff labels a row "schematic" whenever one of those is in its bench, and
-"configured" where every cell is drawn. The table was printed by `python3 -m
-kobrel.results` from that run's build/signoff/kobrel/spec/values.csv. startup_time is at
+Every figure comes from one run, the `.ci/run` of commit 48f5186 on a clean clone with an
+empty HOME and the Debian system Python first on PATH, on an otherwise idle 8-core machine
+(2026-12-26, 72 min 1 s, exit 0): SIGNOFF PASS on signoff/kobrel.toml, every row met (the
+spec check's 48 of 48 items, with the stretch row supply_pulling beside them), with its
+five planted faults caught, and SIGNOFF PASS on signoff/kobrel_amp.toml, kobrel_bias.toml,
+kobrel_caps.toml and kobrel_slicer.toml; the commits after 48f5186 change documents only.
+The one item still open stands in signoff/pending: the core area. The MIM field, the
+amplifier, the bias and the slicer are simulated as their extracted layouts (capacitance
+only, from `make layout`); the detector, comparator, amplitude regulator, clock gate and
+logic as their schematics, so signoff labels a row "schematic" whenever one of those is in
+its bench, and "configured" where every cell is drawn. The table was printed by `python3
+-m kobrel.results` from that run's build/signoff/kobrel/spec/values.csv. startup_time is at
 1.5 V; model_rneg and model_amplitude at each corner's own supply.
 
 | row | limit | unit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|---|
-| loop_gain | >= 3 |  | 5.861 to 6.166 | 4.634 to 4.817 | 7.496 to 7.959 | schematic |
-| loop_gain_mismatch | >= 3 |  | - | 4.346 to 5.298 | - | schematic |
-| dc_settle | <= 10 | us | 3.151 | 4.336 | 2.846 | schematic |
-| duty_cycle | >= 45, <= 55 | % | 50.8 | 52.02 | 50.36 | schematic |
+| loop_gain | >= 3 |  | 5.788 to 6.083 | 4.579 to 4.75 | 7.402 to 7.895 | schematic |
+| loop_gain_mismatch | >= 3 |  | - | 4.105 to 5.429 | - | schematic |
+| dc_settle | <= 10 | us | 3.046 | 4.331 | 2.07 | schematic |
+| duty_cycle | >= 45, <= 55 | % | 50.46 | 52.16 | 50.28 | schematic |
 | runt_transistor | <= 0 |  | 0 | 0 | 0 | schematic |
 | runt_gate | <= 0 |  | 0 | 0 | 0 | schematic |
 | runt_logic | <= 0 |  | 0 | - | - | configured |
-| pd_current | <= 1 | uA | 0.01548 | 0.002856 | 0.1016 | schematic |
-| run_current | <= 400 | uA | 143 | - | - | schematic |
-| startup_time | <= 5 | ms | 1.467 | 2.016 | 1.127 | schematic |
-| model_rneg | <= 5 | % | 1.403 | 2.015 | 1.877 | schematic |
-| startup_ramp | <= 10 | us | 2.81 | 3.79 | 1.72 | schematic |
-| stability_margin | >= 45 | deg | 87.17 | 68.22 | 91.22 | schematic |
+| pd_current | <= 1 | uA | 0.01536 | 0.002848 | 0.101 | schematic |
+| run_current | <= 400 | uA | 152 | - | - | schematic |
+| startup_time | <= 5 | ms | 1.491 | 2.051 | 1.141 | schematic |
+| model_rneg | <= 5 | % | 1.392 | 1.903 | 1.695 | schematic |
+| startup_ramp | <= 10 | us | 2.55 | 3.81 | 1.58 | schematic |
+| stability_margin | >= 45 | deg | 88.92 | 64.86 | 93.72 | schematic |
 | bias_loop | <= 0.9 |  | 0.5093 | 0.4999 | 0.5215 | schematic |
 | logic_bench | <= 0 |  | 0 | - | - | configured |
 | logic_reset | <= 0 |  | 0 | - | - | configured |
 | flow_violations | <= 0 |  | 0 | - | - | configured |
 | flow_setup_slack | >= 0 | ns | 4.276 | - | - | configured |
 | flow_hold_slack | >= 0 | ns | 0.0853 | - | - | configured |
-| supply_pulling | <= 2 | ppm | 0.05921 | 0.09653 | 0.04735 | schematic |
+| supply_pulling | <= 2 | ppm | 0.0795 | 0.1148 | 0.09338 | schematic |
 | enable_pulse_runts | <= 0 |  | 0 | 0 | 0 | schematic |
 | enable_pulse_early | <= 0 |  | 0 | 0 | 0 | schematic |
 | enable_pulse_restart | >= 1 |  | 1 | 1 | 1 | schematic |
-| model_amplitude | <= 15 | % | 1.812 | 2.848 | 0.05686 | schematic |
-| amplitude_window_1v5 | >= 0.22, <= 0.38 | V | 0.2939 | - | 0.3366 | schematic |
+| model_amplitude | <= 15 | % | 1.818 | 3.14 | 0.07829 | schematic |
+| amplitude_window_1v5 | >= 0.22, <= 0.38 | V | 0.2929 | - | 0.3354 | schematic |
 | detector_rest | <= 0 |  | 0 | 0 | 0 | schematic |
 | detector_rest_mismatch | <= 0 |  | - | 0 | - | schematic |
-| detector_threshold | >= 120, <= 180 | mV | 145.5 | 141.4 | 148.4 | schematic |
-| detector_threshold_mismatch | >= 120, <= 180 | mV | - | 133.2 to 156.8 | - | schematic |
-| detector_hysteresis | >= 5, <= 20 | % | 8.194 | 7.242 | 9.208 | schematic |
-| slicer_duty_small | >= 45, <= 55 | % | 50.6 | 49.28 | 50.04 | configured |
-| slicer_swing | >= 95 | % | 100 | 100 | 99.99 | configured |
+| detector_threshold | >= 120, <= 180 | mV | 145.5 | 141.5 | 148.4 | schematic |
+| detector_threshold_mismatch | >= 120, <= 180 | mV | - | 133 to 150.4 | - | schematic |
+| detector_hysteresis | >= 5, <= 20 | % | 8.194 | 7.219 | 9.167 | schematic |
+| slicer_duty_small | >= 45, <= 55 | % | 50.44 | 48.92 | 50.24 | configured |
+| slicer_swing | >= 95 | % | 100 | 100 | 100 | configured |
 | top_unqualified_clock | <= 0 |  | 0 | 0 | 0 | schematic |
 | top_ready_again | <= 0 |  | 0 | 0 | 0 | schematic |
 | pd_outputs | <= 0 |  | 0 | 0 | 0 | schematic |
 | ramp_outputs_low | <= 0 |  | 0 | 0 | 0 | schematic |
-| dc_settle_hot | <= 10 | us | - | 3.453 | - | schematic |
-| loop_gain_mismatch_fast | >= 3 |  | - | - | 7.121 to 7.857 | schematic |
-| loop_gain_mismatch_tt | >= 3 |  | 5.619 to 6.451 | - | - | schematic |
-| amplitude_window | >= 0.22, <= 0.38 | V | 0.302 | 0.2567 | 0.3471 | schematic |
-| amplitude_set | >= 0.22, <= 0.38 | V | 0.2622 | 0.2494 | 0.2763 | schematic |
-| amplitude_window_mismatch | >= 0.22, <= 0.38 | V | - | 0.236 to 0.2745 | - | schematic |
-| detector_margin | >= 1.3 |  | 2.074 | 1.813 | 2.337 | schematic |
-| drive_level | <= 50 | uW | 21.22 | 17.71 | 24.55 | schematic |
-| xo_min | >= 0 | V | 0.1067 | 0.2362 | 0.03375 | schematic |
-| run_current_regulated | <= 200 | uA | 137.4 | - | - | schematic |
-| amplitude_ripple | <= 1 | % | 0.03924 | 0.002214 | 0.1231 | schematic |
-| regulation_margin | >= 45 | deg | 89.47 | 89.43 | 89.59 | schematic |
+| dc_settle_hot | <= 10 | us | - | 2.77 | - | schematic |
+| loop_gain_mismatch_fast | >= 3 |  | - | - | 6.871 to 7.894 | schematic |
+| loop_gain_mismatch_tt | >= 3 |  | 5.398 to 6.556 | - | - | schematic |
+| amplitude_window | >= 0.22, <= 0.38 | V | 0.301 | 0.2557 | 0.346 | schematic |
+| amplitude_set | >= 0.22, <= 0.38 | V | 0.2614 | 0.248 | 0.2757 | schematic |
+| amplitude_window_mismatch | >= 0.22, <= 0.38 | V | - | 0.2285 to 0.2682 | - | schematic |
+| detector_margin | >= 1.3 |  | 2.067 | 1.806 | 2.329 | schematic |
+| drive_level | <= 50 | uW | 21.48 | 17.89 | 24.88 | schematic |
+| xo_min | >= 0 | V | 0.1091 | 0.2385 | 0.03522 | schematic |
+| run_current_regulated | <= 200 | uA | 138.4 | - | - | schematic |
+| amplitude_ripple | <= 1 | % | 0.03773 | 0.001684 | 0.1264 | schematic |
+| regulation_margin | >= 45 | deg | 89.39 | 89.44 | 89.54 | schematic |
+| aac_inner_loop | <= 0.5 |  | 0.3849 | 0.2592 | 0.368 | schematic |
 
 The rows from enable_pulse_runts down are the design's own, from signoff/kobrel.toml
 (model_amplitude among them); those from amplitude_window down are the run mode's (below).
-The same run measured loop-gain frequency errors of +3.0 to +3.1 ppm at tt, -9.9 to -9.8
-ppm at slow and +17.3 ppm at fast, and -Re(Zc)/Rm of 6.2 to 6.4 at tt, 4.8 to 5.0 at slow
-and 7.8 to 8.2 at fast (the probe at rest, where the regulator carries no current). The
-stability bench's least margins were the slicer's self-bias loop (87.2, 68.2 and 91.2
-degrees at tt, slow and fast); the amplifier's self-bias loop had 95.4, 95.9 and 95.3
-degrees, and the beta multiplier's return ratio was 0.51, 0.50 and 0.52. The running
-current is bounded at the typical corner only; the same top bench read 92.3 uA at slow and
-209.6 uA at fast, 20 us after a start near the set amplitude (the settled figures are in
-the run-mode table below). The drawn slicer's Schmitt window (signoff/kobrel_slicer.toml,
-stretch rows) was 48.8, 112.7 and 182.7 mV at slow, tt and fast, with its first stage's rest point
-19.3 to 94.2 mV inside either edge.
+The same run measured loop-gain frequency errors of +1.4 to +1.5 ppm at tt, -11.3 to -11.2
+ppm at slow and +15.5 ppm at fast, and -Re(Zc)/Rm of 6.1 to 6.3 at tt, 4.8 to 4.9 at slow
+and 7.7 to 8.1 at fast (the probe at rest, where the regulator carries no current); the
+drawn field's C1 and C2, 1.2 to 1.5 % above the schematic's, moved the zero-phase point
+about 1.6 ppm down and the loop gain about 1 % down from the run of 5bbab8e. The loop gain
+over 30 mismatch samples at slow spans 4.105 to 5.429 (4.346 to 5.298 in that run, whose
+extracted netlists drew other mismatch values for each device). The stability bench's
+least margins were the slicer's self-bias loop (88.9, 64.9 and 93.7 degrees at tt, slow
+and fast); the amplifier's self-bias loop had 95.3, 95.9 and 95.2 degrees, and the beta
+multiplier's return ratio was 0.51, 0.50 and 0.52. The running current is bounded at the
+typical corner only; the same top bench read 94.7 uA at slow and 213.1 uA at fast, 20 us
+after a start near the set amplitude (the settled figures are in the run-mode table
+below). The drawn slicer's Schmitt window (signoff/kobrel_slicer.toml, stretch rows) was
+51.1, 115.6 and 186.9 mV at slow, tt and fast, with its first stage's rest point 19.9 to
+96.3 mV inside either edge; over 30 mismatch samples at slow the upper margin spans -5.4
+to 47.2 mV, 7 of them under the 10 mV that the stretch row asks (design log row 81), the
+lower 17.1 to 58.7 mV. The regulator's inner loop (row aac_inner_loop) takes 0.38, 0.26
+and 0.37 of the amplifier's own damping at tt, slow and fast: gain margins of 8.3, 11.7
+and 8.7 dB at the ring.
 
 The top and enable benches shorten the first qualification count of each run to its last
 64 cycles (benches/ctrl_fastforward.sv, a bench view of the logic; tests/test_fastforward.py):
@@ -148,7 +159,8 @@ weak-inversion NMOS pair. Past the set amplitude the pair steers its tail (a fif
 bias current I_b that the amplifier's load mirrors) into a 1 : 8 PMOS mirror that sources
 into IBAMP, the
 amplifier's load gate, so the load diode carries less of the bias's sink current and the
-amplifier's current falls; a 1.8 pF capacitor on IBAMP is the loop's filter. At small
+amplifier's current falls; a 1.8 pF capacitor on IBAMP is the loop's filter, and 1 pF on
+the mirror's gate filters the regulator's own noise before the mirror's gain. At small
 amplitude the tail goes wholly to VDD: the loop-gain, DC-settle, ramp and start-up rows run
 with the amplifier at full current. The design log, section 11, argues the choices (rows
 63 to 73).
@@ -158,33 +170,36 @@ the CI run of ff20c43. The transistor figures come from the amplitude bench's se
 (benches/regulation.py settled_run): network (a) with the clock gate driving CLK into
 50 fF and a crystal of Q / 20 (same Rm, C0 and load frequency), started near the set
 amplitude and run 70 us, read over the last 5 us; the blocks as their schematics except
-the extracted amplifier, bias and slicer. The logic is not simulated there.
+the extracted MIM field, amplifier, bias and slicer. The logic is not simulated there.
 
 | figure | tt 1.8 V | tt 1.5 V | slow 1.5 V | fast 1.95 V | fast 1.5 V |
 |---|---|---|---|---|---|
-| settled XI, transistors (V peak; rows amplitude_window, _1v5: 0.22 to 0.38) | 0.302 | 0.294 | 0.257 | 0.347 | 0.337 |
+| settled XI, transistors (V peak; rows amplitude_window, _1v5: 0.22 to 0.38) | 0.301 | 0.293 | 0.256 | 0.346 | 0.335 |
 | the same, unregulated (ff20c43, Q / 200) | 0.592 | 0.549 | 0.438 | 0.757 | 0.642 |
-| set amplitude of the forced-XI law, no crystal (row amplitude_set) | 0.262 | 0.260 | 0.249 | 0.276 | 0.272 |
-| lowest XO in a settled cycle (V; row xo_min, >= 0) | 0.107 | 0.120 | 0.236 | 0.034 | 0.041 |
+| set amplitude of the forced-XI law, no crystal (row amplitude_set) | 0.261 | 0.259 | 0.248 | 0.276 | 0.271 |
+| lowest XO in a settled cycle (V; row xo_min, >= 0) | 0.109 | 0.122 | 0.239 | 0.035 | 0.042 |
 | the same, unregulated (design review D1's reading) | - | - | 0.000 | -0.025 | - |
-| XI's mean (V) | 0.454 | 0.457 | 0.532 | 0.431 | 0.426 |
-| drive level, transistors (uW; row drive_level, <= 50) | 21.2 | 20.1 | 17.7 | 24.6 | 23.0 |
+| XI's mean (V) | 0.455 | 0.458 | 0.534 | 0.431 | 0.426 |
+| drive level, transistors (uW; row drive_level, <= 50) | 21.5 | 20.3 | 17.9 | 24.9 | 23.3 |
 | the same, unregulated (ff20c43, model) | 82.5 | 74.4 | 58.9 | 94.6 | 79.1 |
-| macro supply current, settled (uA; row run_current_regulated at tt, <= 200) | 137.4 | 124.9 | 111.8 | 178.0 | 150.2 |
+| macro supply current, settled (uA; row run_current_regulated at tt, <= 200) | 138.4 | 125.8 | 112.9 | 179.4 | 150.9 |
 | the same, unregulated (ff20c43, top bench) | 296 | - | 187.1 | 419.5 | - |
-| settled XI over the detector's rising threshold (row detector_margin, >= 1.3) | 2.07 | 2.04 | 1.81 | 2.34 | 2.30 |
-| envelope ripple, peak to peak over the last 15 us (%; row amplitude_ripple, < 1) | 0.039 | 0.024 | 0.002 | 0.123 | 0.120 |
-| amplitude loop's phase margin with the real crystal, model (deg; row regulation_margin, >= 45) | 89.47 | 89.48 | 89.43 | 89.59 | 89.62 |
-| its crossover (krad/s) | 7.37 | 7.00 | 6.36 | 7.00 | 6.23 |
-| phase noise at 1 kHz at the settled bias, estimate (dBc/Hz) | -143.8 | -144.2 | -145.5 | -142.0 | -142.6 |
+| settled XI over the detector's rising threshold (row detector_margin, >= 1.3) | 2.07 | 2.03 | 1.81 | 2.33 | 2.29 |
+| envelope ripple, peak to peak over the last 15 us (%; row amplitude_ripple, < 1) | 0.038 | 0.023 | 0.002 | 0.126 | 0.121 |
+| amplitude loop's phase margin with the real crystal, model (deg; row regulation_margin, >= 45) | 89.39 | 89.42 | 89.44 | 89.54 | 89.56 |
+| its crossover (krad/s) | 7.33 | 6.68 | 6.02 | 6.92 | 6.27 |
+| noise factor F at the settled bias, the regulator's devices live (its current as an ideal source) | 43.0 (42.0) | 36.6 (35.9) | 29.8 (29.4) | 64.8 (62.3) | 52.8 (51.3) |
+| phase noise at 1 kHz at the settled bias, estimate (dBc/Hz) | -143.6 | -144.0 | -145.4 | -141.8 | -142.4 |
 | the same, unregulated (ff20c43, at rest) | -135.7 | -136.0 | -137.3 | -133.9 | -134.1 |
 
 The unregulated drive level at fast, 94.6 uW from the model, was about 120 uW on the
-transistors' amplitude (12.7 % higher); with the regulator the highest is 24.6 uW. Over 30
-mismatch samples at slow, 1.5 V the set amplitude spans 0.236 to 0.274 V (row
-amplitude_window_mismatch, forced-XI bench). The regulated phase-noise estimate is F at the
-settled bias in Leeson's form at the settled power, with the regulator's current given as
-an ideal, noiseless source: the regulator's own noise is left out (datasheet, section 8).
+transistors' amplitude (12.7 % higher); with the regulator the highest is 24.9 uW. Over 30
+mismatch samples at slow, 1.5 V the set amplitude spans 0.2285 to 0.2682 V (row
+amplitude_window_mismatch, forced-XI bench; 0.236 to 0.274 V in the run of 5bbab8e, design
+log row 86). The regulated phase-noise estimate is F at the settled bias in Leeson's form at
+the settled power, with the regulator's own devices live: its trough hold is held at the
+DC voltage that gives its settled current, and its 1 pF filter before the output mirror
+(XCpg) keeps its noise to 1 to 4 % of F (review A1; datasheet, section 8).
 
 `make regulation` ran the same network with the supported crystal at full Q at tt for 1 ms
 (docs/regulation.md, 3ae0318's netlists, 90.5 min of wall time): from 0.242 V the envelope
@@ -201,7 +216,7 @@ kobrel/model.py is the oscillator in closed form, fed by block simulations at ea
 conductances and capacitances from its y-parameters at 1 MHz, C1 and C2 from the MIM
 arrays, the amplifier's DC characteristic on a grid of XI and XO voltages and its change
 with a current into IBAMP, the regulator's static law (XI forced by a 16 MHz staircase
-from 0.02 to 0.50 V with no crystal: the current it sources into IBAMP against the
+from 0.02 to 0.40 V with no crystal: the current it sources into IBAMP against the
 amplitude, and its time constant), and the detector's threshold from two envelope ramps.
 From these it gives the negative resistance Re(Zc) that the crystal's motional arm sees,
 the start-up time with the regulator acting from a noise-level start (the crystal's thermal
@@ -216,37 +231,38 @@ model_amplitude). Figures of the same CI run:
 
 | figure | tt 1.8 V | tt 1.5 V | slow 1.5 V | fast 1.95 V | fast 1.5 V |
 |---|---|---|---|---|---|
-| start-up from a noise-level start (ms; row startup_time at 1.5 V, <= 5) | 1.352 | 1.467 | 2.016 | 1.035 | 1.127 |
-| noise factor F at f0 and at rest (times 4kTRm), which sets the start | 111 | 85 | 51 | 205 | 148 |
-| start on XI (uV peak; the crystal's thermal noise alone) | 1.06 (0.23) | 0.97 (0.23) | 0.73 (0.19) | 1.44 (0.27) | 1.29 (0.27) |
-| -Re(Zc), model / probe (ohm) | 530.6 / 538.2 | 496.6 / 504.8 | 390.5 / 398.5 | 660.2 / 672.8 | 614.9 / 627.1 |
-| model_rneg: error (%, <= 5) | 1.40 | 1.63 | 2.01 | 1.88 | 1.95 |
-| settled XI, model / transistors (V peak) | 0.297 / 0.302 | 0.288 / 0.294 | 0.249 / 0.257 | 0.347 / 0.347 | 0.336 / 0.337 |
-| model_amplitude: difference (%, <= 15) | 1.8 | 1.9 | 2.8 | 0.06 | 0.20 |
-| drive level, model (uW) | 21.5 | 20.3 | 17.6 | 25.4 | 23.8 |
-| lowest XO, model (V) | 0.135 | 0.148 | 0.269 | 0.043 | 0.053 |
-| detector threshold, model bench (mV peak) | 145.6 | 144.1 | 141.6 | 148.6 | 146.4 |
-| phase noise at 1 kHz, estimate at rest's F and the settled power (dBc/Hz) | -139.4 | -140.3 | -143.0 | -136.7 | -137.8 |
+| start-up from a noise-level start (ms; row startup_time at 1.5 V, <= 5) | 1.373 | 1.491 | 2.051 | 1.048 | 1.141 |
+| noise factor F at f0 and at rest (times 4kTRm), which sets the start | 114 | 87 | 52 | 211 | 153 |
+| start on XI (uV peak; the crystal's thermal noise alone) | 1.07 (0.23) | 0.98 (0.23) | 0.73 (0.19) | 1.46 (0.26) | 1.31 (0.27) |
+| -Re(Zc), model / probe (ohm) | 523.1 / 530.5 | 489.4 / 497.8 | 385.0 / 392.5 | 652.1 / 663.4 | 607.3 / 618.0 |
+| model_rneg: error (%, <= 5) | 1.39 | 1.67 | 1.90 | 1.70 | 1.72 |
+| settled XI, model / transistors (V peak) | 0.296 / 0.301 | 0.287 / 0.293 | 0.248 / 0.256 | 0.346 / 0.346 | 0.335 / 0.335 |
+| model_amplitude: difference (%, <= 15) | 1.8 | 1.9 | 3.1 | 0.08 | 0.09 |
+| drive level, model (uW) | 21.7 | 20.5 | 17.6 | 25.8 | 24.1 |
+| lowest XO, model (V) | 0.137 | 0.150 | 0.272 | 0.044 | 0.054 |
+| detector threshold, model bench (mV peak) | 145.7 | 144.1 | 141.6 | 148.6 | 146.4 |
+| phase noise at 1 kHz, estimate at rest's F and the settled power (dBc/Hz) | -139.3 | -140.3 | -142.9 | -136.6 | -137.8 |
 
 The start-up is about 10 % longer than in the CI run of 07465d0 (1.337, 1.824 and 1.026 ms
 at 1.5 V): the regulator's 1.8 pF on IBAMP shunts the bias noise that led F, so the growth
-starts from a smaller noise (design log row 69). The model's -Re(Zc) is 1.4 to 2.0 % under
-the probe's, where it was 0.2 to 1.1 % without the regulator, whose coupling from XI and
-filter on IBAMP are in the model's 1 MHz y-parameters (design log rows 64 and 69). The
-model's settled amplitude is now within 3 % of the transistors' at every
-corner, against 11.3 % at fast unregulated, where the drain swung furthest below ground.
-The phase noise is an estimate from .noise in Leeson's form (datasheet, section 8); the
-kit's res_xhigh_po makes no noise in ngspice, so the bench gives each a thermal-noise
-stand-in.
+starts from a smaller noise (design log row 69), and the drawn field's C1 and C2 take
+about 1 % of the loop gain. The model's -Re(Zc) is 1.4 to 1.9 % under the probe's, where it
+was 0.2 to 1.1 % without the regulator, whose coupling from XI and filter on IBAMP are in
+the model's 1 MHz y-parameters (design log rows 64 and 69). The model's settled amplitude
+is within 3.2 % of the transistors' at every corner, against 11.3 % at fast unregulated,
+where the drain swung furthest below ground. The phase noise is an estimate from .noise in
+Leeson's form (datasheet, section 8); the kit's res_xhigh_po makes no noise in ngspice, so
+the bench gives each a thermal-noise stand-in.
 
-The planted fault tests/faults/caps_unit_density.patch writes every MIM unit 25 x 50 um,
-as if sized for 1 fF/um2: with the regulator in, a single run of the model bench at slow
-on a patched copy (outside CI) read a start-up of 9.95 ms at 1.5 V, the envelope settling
-at 0.164 V below the regulator's onset (so regulation_margin has no value there), failing
-startup_time; the CI run's faults check catches it. The planted fault
-tests/faults/aac_sense_tap.patch puts the regulator's sense gate on the top of its offset
-divider in place of the tap, so the set amplitude loses its offset: the forced-XI bench at
-tt read 0.086 V (row amplitude_set, 0.22 to 0.38), and the faults check catches it.
+The planted fault tests/faults/caps_unit_density.patch draws every MIM unit of the field
+35.36 um square, as if sized for 1 fF/um2, so that C1 and C2 as extracted double (30.5 pF
+at tt against 15.4): built by `make layout`, it fails startup_time (10.26 ms at slow,
+1.5 V, in the faults check of the CI run). The
+planted fault tests/faults/aac_sense_tap.patch puts the regulator's sense gate on the top
+of its offset divider in place of the tap, so the set amplitude loses its offset and fails
+amplitude_set (0.067 to 0.099 V); tests/faults/aac_mirror_16.patch draws the regulator's
+output mirror 1 : 16, whose inner loop limit-cycled, and fails aac_inner_loop (0.60 to 0.87
+against 0.5 at the three corners).
 
 ### Amplitude in the top bench
 
@@ -259,9 +275,9 @@ run-mode table above); the supply current there is row run_current's at tt.
 
 | corner | XI (V peak) | XO (V peak) | drive level (uW) | XI's change (%) | supply current (uA) |
 |---|---|---|---|---|---|
-| tt | 0.299 | 0.335 | 20.6 | -0.53 | 143.0 |
-| slow | 0.279 | 0.313 | 19.8 | -2.50 | 92.3 |
-| fast | 0.323 | 0.376 | 21.2 | 0.00 | 209.6 |
+| tt | 0.305 | 0.326 | 19.6 | -3.62 | 152.0 |
+| slow | 0.270 | 0.289 | 19.8 | -0.33 | 94.7 |
+| fast | 0.320 | 0.374 | 21.4 | 0.20 | 213.1 |
 
 The top bench at tt of the same run is plotted below (XI, EN and RDY, CLK): the clock is
 released after the shortened first count, EN falls at 24 us, and CLK stays low after the
@@ -309,12 +325,21 @@ figure with no operating point falling back on gmin stepping, the least 3.864 (-
 3.990 (85 C). docs/crossings.md records each
 block's shortest bench at ten crossings of the ranges: 70 runs, every row met, none voided
 by the simulator. The drawn amplifier, bias and slicer are pictured below, from the
-script's GDS; they take 1,813, 1,534 and 2,516 um^2 (each GDS cell's extent, implants
-included, as `make layout` prints it and signoff's kobrel_*.area_um2 reads it; 5,863 in all, against a 3,000 um^2
-budget, pending as core_area), each clean in Magic's and KLayout's DRC and matched by
-netgen in the CI run above.
+script's GDS: 1,305, 1,107 and 988 um^2 (each GDS cell's extent, implants included, as
+`make layout` prints it and signoff's kobrel_*.area_um2 reads it; 3,400 in all, against a
+3,000 um^2 budget, pending as core_area with three recorded attempts, design log row 79),
+each on diffusion, poly, li, metal 1 and metal 2 only, so that the MIM field lies over
+them, except the slicer's 0.29 pF coupling capacitor, which sits at the field's XI edge.
+The field, kobrel_caps, is 158.1 x 108.9 um (17,217 um^2): C1 and C2 extract within +1.2
+to +1.5 % of 12 of the kit's units each and equal (signoff/kobrel_caps.toml). Each block is
+clean in Magic's and KLayout's DRC and matched by netgen in the CI run above. The macro's
+floorplan (docs/floorplan.md) puts every analog block beneath the field and the logic in
+a strip along its lower edge: 175.1 x 139.4 um, 24,409 um^2 against the 25,000 um^2
+budget, with the undrawn blocks and the logic strip as estimates.
 
 ![Layout](docs/layout.png)
+
+![Floorplan](docs/floorplan.png)
 
 Rows that are not met or not built yet stand in signoff/pending with their reasons.
 
@@ -348,9 +373,10 @@ Tests, then `signoff run` on each configuration in signoff/:
     make check
 
 Other targets: `make tables` (gm/ID and inverter delay tables in build/tables), `make logic`
-(the d_cosim and gate views of the logic in build/logic), `make layout` (the GDS of the drawn
-amplifier, bias and slicer in build/gds, which `make signoff` draws first; Magic, netgen and
-KLayout check it) and `make layout-png` (docs/layout.png). Four records run outside CI, each
+(the d_cosim and gate views of the logic in build/logic), `make layout` (the GDS of the MIM
+field and of the amplifier, bias and slicer beneath it in build/gds, which `make signoff`
+draws first; Magic, netgen and KLayout check it) and `make layout-png` (docs/layout.png and
+the floorplan, docs/floorplan.png). Four records run outside CI, each
 writing its table with its run into docs/: `make regulation` (the model bench at tt, then
 the regulated network with the supported crystal at full Q for 1 ms, about 55 to 90 minutes
 of one core, docs/regulation.md and its plot; REGULATION_ARGS=--reuse measures the last run
@@ -368,43 +394,51 @@ over corners from the last `make signoff`.
 
 Each bench prints its figures as `name = number`. The times are wall-clock seconds of one
 run at tt in the CI run named above, from the file times of its run folder, where the runs
-shared the eight cores. signoff's spec stage took 2,744 s and its faults stage 484 s of
-that run's 55 min 25 s, against 1,107 and 141 s of the 22 min 4 s of 07465d0's run before
-the regulator: the amplitude bench's settled runs (five of about 15 minutes each) and the
-aacset bench's 30 mismatch samples (about 3 minutes each) add about 165 CPU minutes, and
-the enable runs now take 10 to 13 minutes. The run of c6c7492 before it (48 min 42 s) gave the same
-figures in every row and failed its faults check (design log row 73).
+shared the eight cores. signoff's spec stage took 3,184 s and its faults stage 973 s of that
+run's 72 min 1 s (456 CPU minutes of user time and 4 of system time, as `time` reported),
+against 2,744 and 484 s of the 55 min 25 s of 5bbab8e's run: the rows now simulate the
+drawn MIM field beside the redrawn core, the new row aac_inner_loop and its fault, the
+slicer's 30-sample rest margins and the amplitude bench's second noise run are added, and
+every transient of the whole macro ran 1.3 to 1.6 times as long as in that run (top at tt
+581 against 349 s), although the top bench at tt took 7 min 12 s on the new netlists
+against 7 min 5 s on 6f780ef's when both ran side by side (design log row 86). The
+forced staircase's end at 0.40 V (row 85) took a fifth off the aacset runs. Within the
+75-minute bound; the cuts towards 200 CPU minutes come with the other four blocks.
 
 | bench | what it runs | one run at tt |
 |---|---|---|
 | loopgain | return-ratio probe on the amplifier and feedback networks (kobrel/loopgain.py) | 4 s |
-| stability | phase margins of the amplifier's and slicer's self-bias loops, return ratio of the beta multiplier (kobrel/stability.py) | 7 s |
+| stability | phase margins of the amplifier's and slicer's self-bias loops, return ratio of the beta multiplier (kobrel/stability.py) | 8 s |
 | pulling | zero-phase frequency from the probe at 1.5 and 1.95 V | 4 s |
-| dcsettle | EN edge from power-down, crystal at rest, 40 us | 41 s |
-| ramp | supply ramps of 1 us and 1 ms (steps of up to 0.2 us), EN high and low, crystal at rest as C0, logic as its gate netlist, gear integration, started damped at 0 V | 219 s |
-| top | whole macro with the crystal started at 0.72 mA: qualify (first count shortened), run, EN low, EN high again, 32 us, logic in d_cosim | 349 s |
-| gate | clock gate with CLKEN edges every 0.5 ns through the CLKR cycle | 60 s |
-| pdcurrent | power-down current over 20 us, logic as its gate netlist, 85 C | 33 s |
-| detector | real bias, amplifier, peak detector and comparator on a 16 MHz drive swept at 8 and 16 mV/us, extrapolated to zero rate | 65 s |
-| slicer | slicer duty and swing at 75 and 800 mV peak | 228 s |
-| enable | whole macro with the crystal, EN low for 130 or 205 ns just after the qualifying edge (first count shortened), then the whole new count, 84 us | 679 s |
-| model | the model fed by block simulations: y-parameters at 1 MHz, DC characteristic and its change with the current into IBAMP, the regulator's forced law, detector threshold, XI's mean time constant; the return-ratio probe as reference, also at the settled current +- 0.1 I_b; .noise with poly-resistor noise stand-ins (benches/model.py model) | 279 s |
-| amplitude | the model's settled amplitude, orbit and noise at the regulated bias against the same network on transistors with the clock gate and a Q / 20 crystal, started near the set amplitude, 70 us (benches/model.py amplitude, benches/regulation.py settled_run) | 931 s |
-| aacset | the regulator's set amplitude: XI forced through 18 pF by a 16 MHz staircase from 0.02 to 0.50 V, no crystal (benches/model.py aacset) | 197 s |
+| dcsettle | EN edge from power-down, crystal at rest, 40 us | 73 s |
+| ramp | supply ramps of 1 us and 1 ms (steps of up to 0.1 us with EN high, 0.2 us with EN low), EN high and low, crystal at rest as C0, logic as its gate netlist, gear integration, started damped at 0 V | 331 s |
+| top | whole macro with the crystal started at 0.72 mA: qualify (first count shortened), run, EN low, EN high again, 32 us, logic in d_cosim | 581 s |
+| gate | clock gate with CLKEN edges every 0.5 ns through the CLKR cycle | 79 s |
+| pdcurrent | power-down current over 20 us, logic as its gate netlist, 85 C | 48 s |
+| detector | real bias, amplifier, peak detector and comparator on a 16 MHz drive swept at 8 and 16 mV/us, extrapolated to zero rate | 71 s |
+| slicer | slicer duty and swing at 75 and 800 mV peak | 268 s |
+| enable | whole macro with the crystal, EN low for 130 or 205 ns just after the qualifying edge (first count shortened), then the whole new count, 84 us | 871 s |
+| model | the model fed by block simulations: y-parameters at 1 MHz, DC characteristic and its change with the current into IBAMP, the regulator's forced law, detector threshold, XI's mean time constant; the return-ratio probe as reference, also at the settled current +- 0.1 I_b; .noise with poly-resistor noise stand-ins (benches/model.py model) | 330 s |
+| amplitude | the model's settled amplitude, orbit and noise at the regulated bias (the noise with the regulator's devices live and with its current ideal) against the same network on transistors with the clock gate and a Q / 20 crystal, started near the set amplitude, 70 us (benches/model.py amplitude, benches/regulation.py settled_run) | 1,036 s |
+| aacset | the regulator's set amplitude: XI forced through 18 pF by a 16 MHz staircase from 0.02 to 0.40 V, no crystal (benches/model.py aacset) | 190 s |
+| aacloop | the regulator's inner loop: XI forced at its set point, a 5 % current step into IBAMP with the loop closed and opened at PG, XI's cycle mean ringing (benches/aacloop.spice, benches/aacloop_post.py) | 120 s |
 | logic | Icarus: self-checking bench of kobrel_ctrl around a behavioural analog, clock gate and sequencer, and a reset test (benches/logic.py); no corners | 5 s |
-| flow | the kit's stock OpenROAD flow for kobrel_ctrl on sky130hd, slow and fast corners with a 5 % derate (flow/run.py); no corners | 78 s |
+| flow | the kit's stock OpenROAD flow for kobrel_ctrl on sky130hd, slow and fast corners with a 5 % derate (flow/run.py); no corners | 87 s |
 
 The drawn blocks have their own configurations, each with DRC in Magic and KLayout, LVS in
 netgen and rows on the extracted block at tt, slow and fast: signoff/kobrel_amp.toml
-(amp_gm), kobrel_bias.toml (bias_current, with the planted layout fault) and
-kobrel_slicer.toml (slicer_trip, and the Schmitt window as stretch rows).
+(amp_gm), kobrel_bias.toml (bias_current, with the planted layout fault), kobrel_caps.toml
+(C1 and C2 at 16 MHz within 2 % of 12 of the kit's units, and equal within 0.5 %: +1.33,
++1.18 and +1.50 % at tt, slow and fast, equal) and kobrel_slicer.toml (slicer_trip, its
+area goal of 1,000 um^2, and the Schmitt window and rest margins as stretch rows, the
+margins also over 30 mismatch samples at slow).
 
 ## 5. Repository
 
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; kobrel_top.spice joins them |
-| layout/ | gdstk script of the drawn amplifier, bias and slicer; its plot |
+| layout/ | gdstk script of the MIM field, the amplifier, bias and slicer beneath it, and the floorplan; the core's plot |
 | rtl/ | kobrel_ctrl.sv and its synthesis script |
 | benches/ | ngspice decks, the crystal model, command and post scripts; logic/ the Icarus bench and reset test of kobrel_ctrl; ctrl_fastforward.sv the bench view of the logic |
 | flow/ | the kit's stock OpenROAD flow for kobrel_ctrl on sky130hd: config.mk, constraint.sdc, run.py |

@@ -1,12 +1,12 @@
 # Kobrel datasheet: 16 MHz Pierce crystal oscillator macro for SKY130
 
-Fourth edition: the amplitude regulator as the run mode (XI settled at 0.26 to 0.35 V peak,
-the drive level at most 25 uW, XO above VSS), its rows, and the model with the regulator
-acting. Every figure names the run that made it and where it comes from: "model" for the
-Python model (kobrel/model.py) fed by block simulations at the same corner, "extracted"
-where the amplifier, bias and slicer are simulated from their drawn layouts, "schematic"
-for the blocks that are not drawn (detector, comparator, capacitors, amplitude regulator,
-clock gate).
+Fifth edition: C1 and C2 drawn as one MIM field over the analog blocks, the amplifier,
+bias and slicer redrawn beneath it on diffusion to metal 2, the macro's floorplan, the
+regulator's noise filter and its inner-loop row. Every figure names the run that made it
+and where it comes from: "model" for the Python model (kobrel/model.py) fed by block
+simulations at the same corner, "extracted" where the MIM field, amplifier, bias and slicer
+are simulated from their drawn layouts, "schematic" for the blocks that are not drawn
+(detector, comparator, amplitude regulator, clock gate).
 
 ## 1. Description
 
@@ -55,36 +55,37 @@ of the temperature range at every corner, and the start-up time at 1.5 V.
 
 ## 5. Electrical characteristics
 
-From the `.ci/run` of commit 5bbab8e (clean clone, empty HOME, 2026-12-26, 55 min 25 s, signoff/kobrel.toml; the README's table comes from the same run),
-amplifier, bias and slicer extracted, the other blocks schematic, logic as RTL in d_cosim
+From the `.ci/run` of commit 48f5186 (clean clone, empty HOME, 2026-12-26, 72 min 1 s, signoff/kobrel.toml; the README's table comes from the same run),
+MIM field, amplifier, bias and slicer extracted, the other blocks schematic, logic as RTL in d_cosim
 or as its gate netlist (ramp, pdcurrent). A range spans temperatures, parameters or
 mismatch samples. The small-signal rows are taken at rest, where the regulator carries
 no current; the run mode's settled figures are in section 7.
 
 | characteristic | limit | tt | slow | fast |
 |---|---|---|---|---|
-| loop gain (y-parameter return ratio), 1.5 V, -40 and 85 C | >= 3 | 5.861 to 6.166 | 4.634 to 4.817 | 7.496 to 7.959 |
-| loop gain, 30 mismatch samples, 1.5 V | >= 3 | 5.619 to 6.451 | 4.346 to 5.298 | 7.121 to 7.857 |
-| -Re(Zc) / Rm at f0 | - | 6.2 to 6.4 | 4.8 to 5.0 | 7.8 to 8.2 |
-| -Re(Zc) at f0, model against the probe (model_rneg) | <= 5 % | 1.40 % | 2.01 % | 1.88 % |
-| settled XI amplitude, model against transistors (model_amplitude) | <= 15 % | 1.81 % | 2.85 % | 0.06 % |
-| frequency error of the zero-phase point | - | +3.0 to +3.1 ppm | -9.9 to -9.8 ppm | +17.3 ppm |
-| supply pulling, 1.5 to 1.95 V | <= 2 ppm | 0.059 ppm | 0.097 ppm | 0.047 ppm |
-| duty cycle at CLK | 45 to 55 % | 50.80 % | 52.02 % | 50.36 % |
+| loop gain (y-parameter return ratio), 1.5 V, -40 and 85 C | >= 3 | 5.788 to 6.083 | 4.579 to 4.750 | 7.402 to 7.895 |
+| loop gain, 30 mismatch samples, 1.5 V | >= 3 | 5.398 to 6.556 | 4.105 to 5.429 | 6.871 to 7.894 |
+| -Re(Zc) / Rm at f0 | - | 6.1 to 6.3 | 4.8 to 4.9 | 7.7 to 8.1 |
+| -Re(Zc) at f0, model against the probe (model_rneg) | <= 5 % | 1.39 % | 1.90 % | 1.70 % |
+| settled XI amplitude, model against transistors (model_amplitude) | <= 15 % | 1.82 % | 3.14 % | 0.08 % |
+| frequency error of the zero-phase point | - | +1.4 to +1.5 ppm | -11.3 to -11.2 ppm | +15.5 ppm |
+| supply pulling, 1.5 to 1.95 V | <= 2 ppm | 0.080 ppm | 0.115 ppm | 0.093 ppm |
+| duty cycle at CLK | 45 to 55 % | 50.46 % | 52.16 % | 50.28 % |
 | runt pulses at CLK (enable, qualify, power-down; gate window) | 0 | 0 | 0 | 0 |
-| running current, CLK loaded, top bench 20 us after a start near the set amplitude | <= 400 uA at tt | 143.0 uA | 92.3 uA | 209.6 uA |
-| running current, settled (section 7) | <= 200 uA at tt | 137.4 uA | 111.8 uA | 178.0 uA |
-| power-down current, 85 C | <= 1 uA | 0.0155 uA | 0.0029 uA | 0.102 uA |
+| running current, CLK loaded, top bench 20 us after a start near the set amplitude | <= 400 uA at tt | 152.0 uA | 94.7 uA | 213.1 uA |
+| running current, settled (section 7) | <= 200 uA at tt | 138.4 uA | 112.9 uA | 179.4 uA |
+| power-down current, 85 C | <= 1 uA | 0.0154 uA | 0.0028 uA | 0.101 uA |
 | CLK and RDY in power-down | below 10 % of VDD | yes | yes | yes |
-| detector threshold (XI amplitude) | 120 to 180 mV | 145.5 mV | 141.4 mV | 148.4 mV |
-| detector threshold, 30 mismatch samples | 120 to 180 mV | - | 133.2 to 156.8 mV | - |
-| detector hysteresis | 5 to 20 % | 8.19 % | 7.24 % | 9.21 % |
-| slicer duty at 75 mV on XI | 45 to 55 % | 50.6 % | 49.28 % | 50.04 % |
-| slicer swing at 75 and 800 mV | >= 95 % | 100 % | 100 % | 99.99 % |
-| least phase margin of the self-bias loops | >= 45 deg | 87.2 deg | 68.2 deg | 91.2 deg |
+| detector threshold (XI amplitude) | 120 to 180 mV | 145.5 mV | 141.5 mV | 148.4 mV |
+| detector threshold, 30 mismatch samples | 120 to 180 mV | - | 133.0 to 150.4 mV | - |
+| detector hysteresis | 5 to 20 % | 8.19 % | 7.22 % | 9.17 % |
+| slicer duty at 75 mV on XI | 45 to 55 % | 50.44 % | 48.92 % | 50.24 % |
+| slicer swing at 75 and 800 mV | >= 95 % | 100 % | 100 % | 100 % |
+| least phase margin of the self-bias loops | >= 45 deg | 88.9 deg | 64.9 deg | 93.7 deg |
 | beta multiplier return ratio | <= 0.9 | 0.509 | 0.500 | 0.522 |
+| regulator's inner loop: share of the amplifier's damping it takes away (aac_inner_loop) | <= 0.5 | 0.385 | 0.259 | 0.368 |
 
-The slicer's Schmitt window, referred to its first stage's output, is 112.7 / 48.8 / 182.7 mV at tt / slow / fast (signoff/kobrel_slicer.toml in the same run, extracted).
+The slicer's Schmitt window, referred to its first stage's output, is 115.6 / 51.1 / 186.9 mV at tt / slow / fast (signoff/kobrel_slicer.toml in the same run, extracted); its first stage's rest point lies 19.9 mV or more inside either edge, and 7 of 30 mismatch samples at slow come within 10 mV of the upper edge, one 5.4 mV beyond it (section 12).
 
 ![Loop gain over corners and mismatch](loopgain_corners.png)
 
@@ -94,16 +95,16 @@ The plot is drawn by `make plots` (benches/loopgain_plot.py) from the same run's
 
 | characteristic | limit | tt | slow | fast | source, run |
 |---|---|---|---|---|---|
-| start-up, EN to qualified clock from a noise-level start (the crystal's thermal noise plus the circuit's, (1 + F Rm / (Rneg - Rm)) kT / Lm; text below), 1.5 V | <= 5 ms | 1.467 ms | 2.016 ms | 1.127 ms | model with the regulator acting, CI run of 5bbab8e |
-| the same at the corner's own supply (1.8, 1.5, 1.95 V) | - | 1.352 ms | 2.016 ms | 1.035 ms | model, same run |
-| DC settle from the EN edge, crystal at rest | <= 10 us | 3.15 us | 4.34 us | 2.85 us | extracted, same run |
-| DC settle, slow corner at 85 C | <= 10 us | - | 3.45 us | - | same |
-| self-biased blocks settled after a 1 us or 1 ms supply ramp, EN high | <= 10 us | 2.81 us | 3.79 us | 1.72 us | logic as its gate netlist, same run (the 1.52 us at tt of the CI run of ff20c43 came from a false operating point, XI at 1.1 V with VDD at 0; design log row 56; the ramp deck now starts damped at 0 V, row 67) |
+| start-up, EN to qualified clock from a noise-level start (the crystal's thermal noise plus the circuit's, (1 + F Rm / (Rneg - Rm)) kT / Lm; text below), 1.5 V | <= 5 ms | 1.491 ms | 2.051 ms | 1.141 ms | model with the regulator acting, CI run of 48f5186 |
+| the same at the corner's own supply (1.8, 1.5, 1.95 V) | - | 1.373 ms | 2.051 ms | 1.048 ms | model, same run |
+| DC settle from the EN edge, crystal at rest | <= 10 us | 3.05 us | 4.33 us | 2.07 us | extracted, same run |
+| DC settle, slow corner at 85 C | <= 10 us | - | 2.77 us | - | same |
+| self-biased blocks settled after a 1 us or 1 ms supply ramp, EN high | <= 10 us | 2.55 us | 3.81 us | 1.58 us | logic as its gate netlist, same run (the 1.52 us at tt of the CI run of ff20c43 came from a false operating point, XI at 1.1 V with VDD at 0; design log row 56; the ramp deck now starts damped at 0 V, row 67) |
 | EN to RDY from a 41 / 39 mV start, whole count | - | 224.9 us | 313.1 us | not run | transistors, make wakeup (docs/wakeup.md), without the regulator (not run again with it) |
 | the same, model from the same start | - | 224.4 us | 332.5 us | - | model, make model-wakeup (docs/model_wakeup.md) |
 | EN to DET from the same start | - | 160.7 us | 248.9 us | not run | transistors, make wakeup |
 | CLKR cycles from DET to RDY | 1,024 plus synchronisers | 1,028 | 1,028 | not run | same |
-| cycles to requalify after an EN-low pulse | 1,024 plus synchronisers | 1,030 | 1,030 | 1,030 | enable bench, CI run of 5bbab8e |
+| cycles to requalify after an EN-low pulse | 1,024 plus synchronisers | 1,030 | 1,030 | 1,030 | enable bench, CI run of 48f5186 |
 | EN falling to RDY falling, RDY high (1.5 V): 1 to 2 CLKR periods | - | 64.9 to 126.2 ns | 66.7 to 127.7 ns | not run | transistors, logic as its gate netlist, make en-fall-gates (docs/en_fall_gates.md), without the regulator |
 | shortest RDY high pulse (1.5 V): one CLKR period at the flop | - | 62.16 ns | 62.23 ns | not run | same |
 
@@ -161,44 +162,48 @@ former RDY, gated by EN at once, gave a 1 ns pulse there; design log row 53).
 ## 7. Amplitude and drive level
 
 The run mode: the amplitude regulator (kobrel_aac) holds XI near its set amplitude at every
-corner. Settled figures from the CI run of 5bbab8e, the transistors from the amplitude
+corner. Settled figures from the CI run of 48f5186, the transistors from the amplitude
 bench's settled run (benches/regulation.py settled_run: network (a), the clock gate
 driving CLK into 50 fF, a crystal of Q / 20 at the same Rm, C0 and load frequency, started
-near the set amplitude and run 70 us, read over the last 5 us; amplifier, bias and slicer
-extracted, the rest schematic, the logic not simulated), the model from the describing
+near the set amplitude and run 70 us, read over the last 5 us; MIM field, amplifier, bias
+and slicer extracted, the rest schematic, the logic not simulated), the model from the describing
 function at the regulated bias with the regulator's static law; beside them the
 unregulated macro of the CI run of ff20c43.
 
 | characteristic | limit | tt 1.8 V | tt 1.5 V | slow 1.5 V | fast 1.95 V | fast 1.5 V |
 |---|---|---|---|---|---|---|
-| settled XI amplitude, transistors (V peak) | 0.22 to 0.38 | 0.302 | 0.294 | 0.257 | 0.347 | 0.337 |
-| the same, model (V peak) | - | 0.297 | 0.288 | 0.249 | 0.347 | 0.336 |
-| model against transistors (model_amplitude) | <= 15 % | 1.8 % | 1.9 % | 2.8 % | 0.06 % | 0.20 % |
+| settled XI amplitude, transistors (V peak) | 0.22 to 0.38 | 0.301 | 0.293 | 0.256 | 0.346 | 0.335 |
+| the same, model (V peak) | - | 0.296 | 0.287 | 0.248 | 0.346 | 0.335 |
+| model against transistors (model_amplitude) | <= 15 % | 1.8 % | 1.9 % | 3.1 % | 0.08 % | 0.09 % |
 | the same, unregulated (ff20c43, transistors, Q / 200) | - | 0.592 | 0.549 | 0.438 | 0.757 | 0.642 |
-| set amplitude of the forced-XI law (the regulator alone, no crystal) | 0.22 to 0.38 | 0.262 | 0.260 | 0.249 | 0.276 | 0.272 |
-| set amplitude, 30 mismatch samples | 0.22 to 0.38 | - | - | 0.236 to 0.274 | - | - |
-| settled XI over the detector's rising threshold | >= 1.3 | 2.07 | 2.04 | 1.81 | 2.34 | 2.30 |
-| lowest XO in a settled cycle (V) | >= 0 | 0.107 | 0.120 | 0.236 | 0.034 | 0.041 |
+| set amplitude of the forced-XI law (the regulator alone, no crystal) | 0.22 to 0.38 | 0.261 | 0.259 | 0.248 | 0.276 | 0.271 |
+| set amplitude, 30 mismatch samples | 0.22 to 0.38 | - | - | 0.229 to 0.268 | - | - |
+| settled XI over the detector's rising threshold | >= 1.3 | 2.07 | 2.03 | 1.81 | 2.33 | 2.29 |
+| lowest XO in a settled cycle (V) | >= 0 | 0.109 | 0.122 | 0.239 | 0.035 | 0.042 |
 | the same, unregulated (design review D1) | - | - | - | 0.000 | -0.025 | - |
-| XI's mean (V) | - | 0.454 | 0.457 | 0.532 | 0.431 | 0.426 |
-| drive level, Rm times the mean square of the motional current, transistors (uW) | <= 50 | 21.2 | 20.1 | 17.7 | 24.6 | 23.0 |
+| XI's mean (V) | - | 0.455 | 0.458 | 0.534 | 0.431 | 0.426 |
+| drive level, Rm times the mean square of the motional current, transistors (uW) | <= 50 | 21.5 | 20.3 | 17.9 | 24.9 | 23.3 |
 | the same, unregulated (ff20c43, model) | - | 82.5 | 74.4 | 58.9 | 94.6 | 79.1 |
-| macro supply current, settled (uA) | <= 200 at tt | 137.4 | 124.9 | 111.8 | 178.0 | 150.2 |
+| macro supply current, settled (uA) | <= 200 at tt | 138.4 | 125.8 | 112.9 | 179.4 | 150.9 |
 | the same, unregulated (ff20c43, top bench) | <= 400 at tt | 296 | - | 187.1 | 419.5 | - |
-| envelope ripple, peak to peak over the last 15 us (%) | < 1 | 0.039 | 0.024 | 0.002 | 0.123 | 0.120 |
-| amplitude loop's phase margin with the real crystal, model (deg) | >= 45 | 89.47 | 89.48 | 89.43 | 89.59 | 89.62 |
-| its crossover, model (krad/s) | - | 7.37 | 7.00 | 6.36 | 7.00 | 6.23 |
+| envelope ripple, peak to peak over the last 15 us (%) | < 1 | 0.038 | 0.023 | 0.002 | 0.126 | 0.121 |
+| amplitude loop's phase margin with the real crystal, model (deg) | >= 45 | 89.39 | 89.42 | 89.44 | 89.54 | 89.56 |
+| its crossover, model (krad/s) | - | 7.33 | 6.68 | 6.02 | 6.92 | 6.27 |
+| regulator's own lag, tau_reg, and the amplifier's XI mean, tau_m (us) | - | 0.80, 0.67 | 0.84, 0.67 | 0.89, 0.74 | 0.60, 0.57 | 0.64, 0.58 |
 
 The unregulated highest drive level, 94.6 uW at fast from the model, was about 120 uW on
 the transistors' 12.7 % higher amplitude, at or over the 100 to 200 uW that crystals of
-this size are commonly rated; the regulated highest is 24.6 uW. The amplitude loop is the
+this size are commonly rated; the regulated highest is 24.9 uW. The amplitude loop is the
 crystal's envelope, an integrator near the settled amplitude (dA/dt = sigma(I) A with
-sigma = 0 there), closed by the regulator's law and two lags, the regulator's own (0.44 to
-0.82 us) and the amplifier's XI mean (0.58 to 0.75 us): L(s) = (w_c / s) / ((1 + s
-tau_reg)(1 + s tau_m)), w_c = A |dsigma/dI| dI/dA. Crossing over at 6 to 7.4 krad/s, about two
-decades under either lag, it keeps about 89.5 degrees. The Q / 20 crystal moves that
-crossover 20 times up (0.12 to 0.15 Mrad/s), still at least 9 times under the lags' poles
-(1.2 to 2.3 Mrad/s), and its settled runs show a ripple under 0.13 %.
+sigma = 0 there), closed by the regulator's law and two lags, the regulator's own (0.60 to
+0.89 us, longer since its 1 pF filter XCpg) and the amplifier's XI mean (0.57 to 0.74 us):
+L(s) = (w_c / s) / ((1 + s tau_reg)(1 + s tau_m)), w_c = A |dsigma/dI| dI/dA. Crossing over
+at 6 to 7.4 krad/s, about two decades under either lag, it keeps about 89.4 degrees. The
+regulator's own inner loop, through IBAMP, the amplifier's current and XI's mean, is
+row aac_inner_loop (section 5): with XI forced and a 5 % step into IBAMP it takes 0.26 to
+0.38 of the amplifier's own damping away, 8.3 to 11.7 dB of gain margin at its ring. The Q / 20 crystal moves that
+crossover 20 times up (0.12 to 0.15 Mrad/s), still at least 7 times under the lags' poles
+(1.1 to 1.8 Mrad/s), and its settled runs show a ripple under 0.13 %.
 
 `make regulation` (docs/regulation.md) ran the same network at tt with the supported
 crystal at full Q for 1 ms (3ae0318's netlists, all blocks schematic): from 0.242 V the
@@ -209,9 +214,9 @@ envelope settles at 0.2965 V beside it, on a like time constant.
 ![Regulated envelope at tt, transistors and model](regulation_envelope.png)
 
 The top bench (same CI run) starts the supported crystal charge-neutral at 0.72 mA of
-motional current, about 0.3 V on XI, and reads XI 0.299, 0.279 and 0.323 V, XO 0.335,
-0.313 and 0.376 V and 20.6, 19.8 and 21.2 uW about 20 us later at tt, slow and fast: not
-settled (XI moved -0.5, -2.5 and 0.0 % over the 5 us before).
+motional current, about 0.3 V on XI, and reads XI 0.305, 0.270 and 0.320 V, XO 0.326,
+0.289 and 0.374 V and 19.6, 19.8 and 21.4 uW about 20 us later at tt, slow and fast: not
+settled (XI moved -3.6, -0.3 and +0.2 % over the 5 us before).
 
 ## 8. Phase noise (estimate)
 
@@ -222,19 +227,31 @@ flicker noise left out. The kit's res_xhigh_po makes no noise in ngspice's .nois
 one read 1.8 nV/rtHz against its 130 nV/rtHz of 4kTR); the model bench checks each kind of
 poly resistor at the corner and gives the 17 noiseless instances a thermal-noise stand-in
 of their value (design log row 51). F at rest sets the start of the start-up's growth
-(section 6). With the regulator the estimate is taken at the settled bias: network (a) with
-the regulator's settled current into IBAMP given as an ideal, noiseless source, and the
-model's settled drive level; the regulator's own noise is left out. CI run of
-5bbab8e, beside the unregulated estimate of the CI run of ff20c43 (F at rest, the
+(section 6). With the regulator the estimate is taken at the settled bias, with the
+regulator's own devices live: network (a), the regulator's trough hold held through 1 H at
+the DC voltage that makes it source its settled current I_inj(A_ss) into IBAMP (found by a
+DC sweep and checked within 2 % in the noise run), so that at f0 the hold is free; beside
+it the same bias with the regulator's current given as an ideal, noiseless source; and the
+model's settled drive level. The regulator's pair, tail and dead-zone units reach IBAMP
+through its 1 : 8 mirror and the load's 1 : 23; a 1 pF capacitor from PG to VDD (XCpg,
+review A1) filters them before that gain, with a pole near 1 MHz at the settled current.
+CI run of 48f5186, beside the unregulated estimate of the CI run of ff20c43 (F at rest, the
 unregulated drive level):
 
-| corner, supply | F at the settled bias | L(1 kHz), settled, estimate (dBc/Hz) | F at rest | L(1 kHz) with F at rest and the settled power | unregulated (ff20c43): F, L(1 kHz) |
+| corner, supply | F at the settled bias, regulator live (ideal source) | L(1 kHz), settled, estimate (dBc/Hz) | F at rest | L(1 kHz) with F at rest and the settled power | unregulated (ff20c43): F, L(1 kHz) |
 |---|---|---|---|---|---|
-| tt, 1.8 V | 40.6 | -143.8 | 111 | -139.4 | 1,007, -135.7 |
-| tt, 1.5 V | 34.8 | -144.2 | 85 | -140.3 | 833, -136.0 |
-| slow, 1.5 V | 28.7 | -145.5 | 51 | -143.0 | 639, -137.3 |
-| fast, 1.95 V | 60.1 | -142.0 | 205 | -136.7 | 1,463, -133.9 |
-| fast, 1.5 V | 49.4 | -142.6 | 148 | -137.8 | 1,160, -134.1 |
+| tt, 1.8 V | 43.0 (42.0) | -143.6 | 114 | -139.3 | 1,007, -135.7 |
+| tt, 1.5 V | 36.6 (35.9) | -144.0 | 87 | -140.3 | 833, -136.0 |
+| slow, 1.5 V | 29.8 (29.4) | -145.4 | 52 | -142.9 | 639, -137.3 |
+| fast, 1.95 V | 64.8 (62.3) | -141.8 | 211 | -136.6 | 1,463, -133.9 |
+| fast, 1.5 V | 52.8 (51.3) | -142.4 | 153 | -137.8 | 1,160, -134.1 |
+
+Without XCpg the regulator's devices raised F at the settled bias by 20 to 64 % (60.1
+against 40.6 at tt, 35.6 against 28.7 at slow, 98.7 against 60.1 at fast; design log row
+82); with it, by 1.4 to 4 %. What the estimate still leaves out: the trough hold's
+sampled noise (it conducts only at XI's troughs, a cyclostationary noise that .noise, linear
+about a DC point, cannot see), noise that the 16 MHz swing mixes to the carrier, flicker
+noise and its up-conversion; Leeson's form itself is an estimate.
 
 A standalone rerun of the noise deck at tt, before the regulator, with each device's
 contribution listed put the bias's NMOS devices at the top, each a few per cent of the
@@ -249,8 +266,10 @@ back part of that, since in Leeson's form the phase noise rises as the power fal
 `make mc200` (docs/mc200.md, commit 1f989fe, before the regulator): loop gain at slow,
 1.5 V, 200 samples at each of -40 and 85 C: 400 of 400 at least 3, none voided, least 3.864
 and 3.990, mean 4.741 and 4.557. The 30-sample rows of sections 5 and 7 hold at every
-sample in the CI run of 5bbab8e (loop gain 4.346 to 5.298 at slow, the regulator at
-rest in the network; set amplitude 0.236 to 0.274 V). Crossings (docs/crossings.md, before
+sample in the CI run of 48f5186 (loop gain 4.105 to 5.429 at slow, the regulator at
+rest in the network; set amplitude 0.229 to 0.268 V; the slicer's rest margins, a stretch
+row, miss at 7 of 30 samples, section 12). The mismatch run of 200 samples was not run
+again with the drawn field and the redrawn core. Crossings (docs/crossings.md, before
 the regulator): each block's shortest bench at ten crossings of process, supply,
 temperature and passives, 70 runs, every row met; the regulator's rows were not run at the
 crossings.
@@ -265,30 +284,48 @@ period), each falling on the CLKR edge after the first EN-low sample (266) or at
 clear (6).
 The kit's stock OpenROAD flow on sky130hd (flow/run.py, slow ss_100C_1v60 and fast
 ff_n40C_1v95, 5 % derate): 0 violations, setup slack 4.276 ns, hold slack 0.085 ns
-(`signoff sim signoff/kobrel.toml flow` at fa16dc3, and the CI run of 5bbab8e). Its gate netlist on the transistor
+(`signoff sim signoff/kobrel.toml flow` at fa16dc3, and the CI run of 48f5186). Its gate netlist on the transistor
 macro: section 6.
 
 ## 11. Layout
 
-The amplifier, bias and slicer are drawn by layout/kobrel_core.py: 1,813, 1,534 and
-2,516 um^2, 5,863 um^2 in all, each clean in Magic's and KLayout's DRC and matched by
-netgen (CI run of 5bbab8e). The detector, comparator, capacitor arrays, amplitude
-regulator, clock gate and logic are not drawn.
+The macro's floorplan (floorplan.md) puts C1 and C2, drawn as one MIM field of 24 units of
+25 x 25 um on a continuous metal 3 VSS plate, over every analog block, with the logic in a
+strip along the lower edge: 175.1 x 139.4 um, 24,409 um^2 estimated against the 25,000
+um^2 budget. The field and the amplifier, bias and slicer beneath it are drawn by
+layout/kobrel_core.py, each clean in Magic's and KLayout's DRC and matched by netgen (CI
+run of 48f5186); the detector, comparator, amplitude regulator, clock gate and logic are
+not drawn yet.
+
+The table below gives each drawn cell's extent, as signoff's area figure reads it.
+
+| cell | size (um) | area (um^2) | layers |
+|---|---|---|---|
+| kobrel_caps (the field) | 158.1 x 108.9 | 17,217 | met2 to met4 |
+| kobrel_amp | 45.5 x 28.7 | 1,305 | diffusion to met2 |
+| kobrel_bias | 38.6 x 28.7 | 1,107 | diffusion to met2 |
+| kobrel_slicer | 37.2 x 26.5 | 988 | diffusion to met2; its coupling MIM to met4 |
+
+The core (amplifier, bias, slicer) takes 3,400 um^2 against its 3,000 um^2 budget.
 
 ![Layout](layout.png)
 
+![Floorplan](floorplan.png)
+
 ## 12. Not met or not built
 
-- Core area: 5,863 um^2 against the 3,000 um^2 budget (signoff/pending, core_area).
-- The phase noise is an estimate in Leeson's form on a .noise figure, without flicker noise;
-  ngspice has no periodic noise analysis.
-- The detector, comparator, capacitor arrays, amplitude regulator, clock gate and logic
-  are not drawn; the run mode's rows run on the regulator's schematic.
-- The run mode's phase-noise estimate leaves out the regulator's own noise (its settled
-  current enters the noise deck as an ideal source).
-- The regulated figures at full Q come from one `make regulation` run at tt only; slow and
-  fast use the Q / 20 crystal. The wake-up, EN-fall, 200-sample and crossing records ran
-  before the regulator and were not run again with it.
+- Core area: 3,400 um^2 against the 3,000 um^2 budget (signoff/pending, core_area), after
+  three recorded attempts (design log row 79).
+- The slicer's rest margin under mismatch at slow: 7 of 30 samples under 10 mV and one
+  below zero (stretch rows; the schematic shows the same spread, design log row 81).
+- The phase noise is an estimate in Leeson's form on a .noise figure, without flicker noise
+  or the peak hold's sampled noise; ngspice has no periodic noise analysis.
+- The detector, comparator, amplitude regulator, clock gate and logic are not drawn; the
+  rows run on their schematics, and the macro is not assembled (no LEF, pins or straps).
+- The regulated figures at full Q come from one `make regulation` run at tt only, of
+  3ae0318's netlists; slow and fast use the Q / 20 crystal. The wake-up, EN-fall,
+  200-sample and crossing records ran before the regulator and were not run again with it
+  or with the redrawn core.
 - The settled frequency of the run mode is not given: the transistor runs' trapezoidal
   integration lowers a 16 MHz resonance by up to 210 ppm (design log row 72), and the
   zero-phase rows are taken at rest.

@@ -158,9 +158,12 @@ committed.
 | 75 | The core's layout could not go beneath the MIM field: the old script routed each net on its own metal 2 lane in the channels between rows and joined channels with metal 3 spines, the layer of the field's VSS plate, and put the bias's and slicer's MIMs over their rows; the three blocks took 5,863 um^2 (review D4, W1). | A lane for every net, spines on metal 3, 2 um ring bands, an empty resistor row in the slicer. | A new drawing engine in layout/kobrel_core.py, diffusion to metal 2 only: a row's diffusion columns reach metal 2 tracks over the row itself, or a channel where their net has gate or resistor legs; gates and resistor ends reach the channels; a net in several bands is joined by a metal 1 spine in a slot that every row it crosses holds at the same x; a lone short finger has its gate contact beside its diffusion so that its columns can leave downwards; rows may be turned upside down so that two rows share a gate channel; resistors of one kind stack in a bank whose ends reach tracks at their own height; tracks crossing a matched element span all of it. The bias's MIM became a MOS capacitor (row 77); the slicer's coupling capacitor stays a MIM at its end (docs/floorplan.md). | make layout; signoff run of kobrel_amp, kobrel_bias, kobrel_slicer: DRC and LVS clean |
 | 76 | The drawn MIM field, with each unit's metal 4 top plate as wide as its capm, extracted C1 and C2 4.6 % over 12 of the kit's units (row caps_c1, at most 2 %). | Magic's sky130 extraction couples metal 4 to the metal 3 plate straight through the capm (84 aF/um^2 and fringe, 58 fF a unit), where in silicon the capm, on metal 4's own net, screens it. The same defect was found and mended in Magic's deck of the IHP open PDK; none was found for sky130. | Each top plate is a cross of two 2 um metal 4 strips over via3, which run on as the straps of its half: 17 fF a unit remains, C1 = C2 within +1.18 to +1.50 % of the design value. The cost, a top-plate resistance of a few tenths of an ohm a unit in the capm and strips, is not simulated (capacitance-only extraction); 3 um strips gave +1.8 % at fast. | signoff run signoff/kobrel_caps.toml |
 | 77 | The BIASOK delay capacitor (1.8 pF MIM on NOK) had to leave the MIM layers. A PMOS capacitor to VDD would couple a supply ramp into NOK and raise BIASOK early; a PMOS in accumulation held 213 to 670 fF per 100 um^2 from 0 to 1.2 V. An nfet_01v8_lvt 16/4 at a quarter of the charging current (XMKP 1:16, XMKN 1:32) matched the MIM's delay in a standalone deck, but extracted at the sign-off's corners it gave 1.48 / 2.21 / 1.13 us at tt / slow / fast against the MIM's 1.23 / 1.71 / 0.93 us, and dc_settle at slow rose from 4.34 to 5.25 us. | dc_settle at slow ends as XO recovers from the kick that the slicer's input gives XI when BIASOK enables it (design review R2's equaliser opens then too): a later BIASOK moves that kick later. The standalone deck had no cap corner and no extraction. | nfet_01v8_lvt 12/4 (48 um^2): BIASOK 1.13 / 1.72 / 0.86 us after EN, extracted; dc_settle at slow 4.365 us (4.336 with the MIM), 2.774 us at 85 C. | scratch bias deck through signoff sim at the three corners; signoff sim dcsettle --corner slow on the old and new bias |
-| 78 | The amplifier's resistance-and-capacitance extraction (review D8) with three metal 2 VSS tracks over the amplifier and three vias on each source column: amp_gm 2.450 to 2.356 mS at tt, barely better than the review's 2.341; eight VSS tracks gave 2.357. | Not the source wiring. Shorting each net's extracted resistors in turn: SL (the load's source, between the series switch XMSL and the 23 load fingers) 2.430, VDD 2.381, VSS 2.374; XI, XO and IBAMP nothing. SL carries the amplifier's whole DC current, and its drop lowers the load's VSG and with it the current that sets gm. | VDD, SL and VSS each three tracks over every row they cross and joined by spines three vias wide: amp_gm with resistance 2.374 / 2.640 / 2.192 mS against 2.450 / 2.727 / 2.259 capacitance only (tt / slow / fast; -3.1 % at tt, the review's -4.4 %). What remains is mostly SL's contacts and li (2.3 %). The sign-off's extraction stays capacitance only. | scratch configuration build/rc/kobrel_amp_rc.toml (signoff/kobrel_amp.toml with parasitics = "rc"), amplifier of commit 85b4200 |
+| 78 | The amplifier's resistance-and-capacitance extraction (review D8) with three metal 2 VSS tracks over the amplifier and three vias on each source column: amp_gm 2.450 to 2.356 mS at tt, barely better than the review's 2.341; eight VSS tracks gave 2.357. | Not the source wiring. Shorting each net's extracted resistors in turn: SL (the load's source, between the series switch XMSL and the 23 load fingers) 2.430, VDD 2.381, VSS 2.374; XI, XO and IBAMP nothing. SL carries the amplifier's whole DC current, and its drop lowers the load's VSG and with it the current that sets gm. | VDD, SL and VSS each three tracks over every row they cross and joined by spines three vias wide: amp_gm with resistance 2.374 / 2.640 / 2.192 mS against 2.450 / 2.727 / 2.259 capacitance only (tt / slow / fast; -3.1 % at tt, the review's -4.4 %). What remains is mostly SL's contacts and li (2.3 %). The sign-off's extraction stays capacitance only. | scratch configuration build/rc/kobrel_amp_rc.toml (signoff/kobrel_amp.toml with parasitics = "rc"), amplifier of commit 85b4200, and the same figures on 48f5186's |
 | 79 | The drawn core is 3,400 um^2 against its 3,000 budget (core_area, pending). Attempts: 5,863 (the old lanes, row 75); 3,426 (the new engine's first pass: amplifier 1,254, bias 1,184, slicer 988); 3,400 (amplifier 1,305 with its straps, bias 1,107 with its beta rows and the delay capacitor beside the resistor, slicer 988 with rows upside down and one resistor bank). Also tried and dropped: a 0.15 um ring margin (the slicer's resistors then fail poly.9 and psdm.1 at the ring; the amplifier and bias lost 23 and 20 um^2), a 0.44 um track pitch (tracks of XI and XO met), the load's first half upside down (1,326) and the bias's first beta row upside down (1,108). | Devices take about 560 um^2 in the amplifier, 400 in the bias and 350 in the slicer; the rest is the channels between four or five rows, the metal 1 slots of the nets that cross rows (4.5 um wide in the amplifier with its wide SL and VDD spines), the ring and the row ends. Each block is one stack of rows in this engine; the budget would need the blocks folded into two columns of rows, or fewer rows with the amplifier's and bias's small logic moved beside the large devices. | Left pending with its best figure. | make layout at 9de53ba |
 | 80 | Slicer redraw: a PMOS among NMOS in one row put the NMOS inside the n-well (88 of diff/tap.9); PMOS more than 15 um from an n-tap (LU.3); legs crossing spines that ended in a channel (met1.2, via.2); a leg 0.36 um from its own spine; in an upside-down two-finger PMOS a column's leg ran into the gate contact and shorted disable to VDD (LVS); psdm.1 at the ring once the empty edge clearance went; 'second' beside 'first' in neighbouring lanes for 20 um coupled 5.0 fF (0.38 fF in the old layout). | Each a rule of the engine. | Each row's PMOS together and its n-tap among them; spines that end in a channel count as legs there; a leg beside its own spine joins it; upside-down columns use lanes within their own height or fail with an error; the edge clearance kept where p implant meets the ring; build(apart=...) keeps 'input' and 'first' out of the lanes beside the later stages' nets: 1.30 fF. 'first' to 'input' still couples 2.87 fF (old 1.02) through the feedback resistor's two spines side by side; spreading them costs 0.46 um of width. | signoff run signoff/kobrel_slicer.toml; the slicer's stability margin 86.8 / 64.9 / 93.7 deg (old 81.1 / 60.2 / 81.4) |
 | 81 | Open, recorded: the slicer's rest margins over 30 mismatch samples at slow (review D6), extracted: upper -5.37 to 47.2 mV (7 of 30 under 10 mV, sample 17 below zero), lower 17.1 to 58.7 mV; at tt 28.4 to 80.0 and 42.6 to 77.7 mV. | The circuit, not the drawing: the schematic gives -6.7 to 60.6 mV (9 of 30 under 10 mV). The squaring stage's window at slow, 51 mV, is of the order of the first stage's rest offset under mismatch (sigma 11.5 mV). A sample below zero sits at rest on the other side of the window, in a defined state. | None yet; the rows slicer_rest_margin_up_mismatch and _down_mismatch are stretch rows and print the miss. A wider window at slow (the hysteresis unit's share) would move the squaring stage's trip points and needs the slicer's duty and runt rows again. | signoff sim signoff/kobrel_slicer.toml hysteresis --corner slow --samples 30, and --schematic |
 | 82 | Review A1: the run-mode phase-noise estimate gave the regulator's current as an ideal source. With its devices live, F at the settled bias was 60.1 against 40.6 (tt), 35.6 / 28.7 (slow), 98.7 / 60.1 (fast). | The regulator's pair, tail and dead-zone units reach IBAMP through the 1 : 8 mirror and the load's 1 : 23 with no filter before the gain. | XCpg, 1 pF from PG to VDD: with XMp1's 8 uS (tt) a pole near 1 MHz, far below f0 and far above the amplitude loop. F with the regulator live 41.7 / 29.1 / 62.7 (ideal 40.6 / 28.7 / 60.1). The amplitude bench now holds the trough hold xaac.th at the DC voltage that gives I_inj(A_ss) (a 20 mV, then 1 mV sweep through a 0 V ammeter; the first sweep at 1 mV took 6.7 minutes) through 1 H, and prints both figures. | scratch driver of the bench's own functions at the model's settled point; signoff sim amplitude --corner tt |
 | 83 | Review A2: no row saw the regulator's inner loop. The new bench's first cuts: the step sat on XI's mean still falling 23 mV/us from the operating point; a 10 kohm and 1 mH equaliser rang with XI's capacitance; the start-up ring lasted 10 us and held the regulator at 0.38 of I_b at slow; opening the loop by copying the regulator's current left XCf off IBAMP; ngspice's `let` vectors made before a tran were gone after the next, so an open-loop run ran closed. | | benches/aacloop.spice: XI forced at the level where the regulator sources half of I_b, 100 kohm across XI-XO for the first 3 us, a 5 % step into IBAMP at 10 us less a run without it, the loop opened by holding PG, `set` variables. The row bounds the damping that the loop takes away, 1 - zeta_closed / zeta_open at most 0.5 (6 dB of gain margin at the ring): the closed ring's own damping, 0.25 to 0.29, cannot reach 45 degrees' 0.42 since the amplifier alone rings at 0.38 to 0.45 at this point. Design 0.380 / 0.250 / 0.364; without XCpg 0.48 at tt; the 1 : 16 copy 0.598 / 0.879 / 0.681. | signoff sim aacloop --corner tt, slow, fast, on the design and on a patched copy |
+| 84 | The CI run of 9de53ba failed: in the ramp bench's 1 ms ramp with EN high at slow, the slicer's input ran to 1 MV and XI to 2.63 V from 645 us on (VDD 0.97 V), so ramp_post rejected the run and startup_ramp and ramp_outputs_low had no value. A rerun of the bench here passed, on a GDS that differed from CI's. | Two causes. The layout script drew a different GDS on each run: it walked sets of net names, whose order follows Python's hash seed, so lanes and legs came in another order (amplifier, bias and slicer differed between two runs of `make layout`; four hash seeds now give one GDS). And the old hazard of the slicer's res_xhigh_po feedback resistor (rows 44 and 56): a false solution past its voltage coefficient's range as the slicer is enabled during the ramp, which 0.2 us steps escaped on the old slicer and on some drawings of the new. | Nets walked in sorted order; the 1 ms EN-high ramp in steps of up to 0.1 us: startup_ramp at slow 3.81 us on CI's drawing and on the present one, where 0.2 us failed on both; about a minute more a corner. | CI run of 9de53ba; signoff sim ramp --corner slow on each drawing with 0.2 and 0.1 us steps |
+| 85 | Not a failure, a cut (review W2, row 74): the forced staircase of the regulator's law ran from 0.02 to 0.50 V, though the law settles at 0.25 to 0.28 V and the settled amplitude lies at 0.25 to 0.35 V. The same CI run also lost aac_inner_loop at fast: XI's mean, open loop, turned twice after the step, where the bench needs three, so the 1 : 16 fault "failed without the fault". | The open ring at fast is damped (zeta 0.46): its third turn moved back 0.43 % of the excursion, under the 0.5 % dead band. | The staircase ends at 0.40 V, 20 steps in place of 25 (the model holds the law flat beyond): aacset at tt 0.2619 to 0.2614 V (the law's mean I_b over fewer steps), tau_reg 0.796 us both; the model bench at tt startup_ms 1.373 ms and its settled amplitude 0.2956 V both. The dead band is 0.2 %: aac_inner_loop 0.385 / 0.259 unchanged at tt and slow, 0.368 at fast. | signoff sim aacset model --corner tt before and after; the post on the CI run's own aacloop data |
+| 86 | Recorded: the CI run of 48f5186 took 72 min 1 s, 456 CPU minutes of user time, against 55 min 25 s for 5bbab8e's; every whole-macro transient ran 1.3 to 1.6 times as long (top at tt 581 against 349 s, enable 871 against 679 s, model 330 against 279 s). The set amplitude over 30 mismatch samples at slow moved from 0.236 to 0.2745 V to 0.2285 to 0.2682 V (row 0.22 to 0.38). | Not the netlists: the top bench at tt ran 7 min 12 s on 48f5186's drawings and 7 min 5 s on 6f780ef's, side by side on the same machine; the machine's throughput under eight parallel runs was lower than in 5bbab8e's run. The added work is about 25 CPU minutes (aac_inner_loop and its fault, the slicer's 30 samples, the second noise run). The set amplitude's samples draw other mismatch values now that the extracted bias and amplifier hold their devices in another order, with XCpg and the shorter staircase beside. | The 75-minute bound holds; the cuts towards 200 CPU minutes come with the other four blocks, as planned. | CI runs of 9de53ba and 48f5186; signoff sim top --corner tt on both commits at once |
