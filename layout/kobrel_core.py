@@ -830,15 +830,19 @@ class Block:
     def write(self, folder):
         self.ring()
         self.labels()
-        library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(self.cell)
-        path = folder / f"{self.name}.gds"
-        library.write_gds(path, timestamp=datetime.datetime(2026, 1, 1))
-        # the area of every shape's extent (implants past the ring included), as
-        # signoff's CELL.area_um2 reads it, not the ring's outline
-        (x0, y0), (x1, y1) = self.cell.bounding_box()
-        print(f"{self.name}_area_um2 = {(x1 - x0) * (y1 - y0):.1f}")
-        return path
+        return write_cell(self.cell, folder)
+
+
+def write_cell(cell, folder):
+    """cell into folder/NAME.gds; prints the area of every shape's extent
+    (implants past the ring included), as signoff's CELL.area_um2 reads it."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    path = folder / f"{cell.name}.gds"
+    library.write_gds(path, timestamp=datetime.datetime(2026, 1, 1))
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{cell.name}_area_um2 = {(x1 - x0) * (y1 - y0):.1f}")
+    return path
 
 
 # ---- Blocks -----------------------------------------------------------------
@@ -1097,13 +1101,7 @@ class Field:
                                   layer=number, texttype=5))
 
     def write(self, folder):
-        library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(self.cell)
-        path = folder / f"{self.cell.name}.gds"
-        library.write_gds(path, timestamp=datetime.datetime(2026, 1, 1))
-        (x0, y0), (x1, y1) = self.cell.bounding_box()
-        print(f"{self.cell.name}_area_um2 = {(x1 - x0) * (y1 - y0):.1f}")
-        return path
+        return write_cell(self.cell, folder)
 
 
 def caps():
