@@ -61,7 +61,8 @@ empty HOME and the Debian system Python first on PATH, on an otherwise idle 8-co
 (2026-12-26, 72 min 1 s, exit 0): SIGNOFF PASS on signoff/kobrel.toml, every row met (the
 spec check's 48 of 48 items, with the stretch row supply_pulling beside them), with its
 five planted faults caught, and SIGNOFF PASS on signoff/kobrel_amp.toml, kobrel_bias.toml,
-kobrel_caps.toml and kobrel_slicer.toml; the commits after 48f5186 change documents only.
+kobrel_caps.toml and kobrel_slicer.toml; the commits after 48f5186 change documents, plots
+and the layout script's GDS writing, which writes the same GDS.
 The one item still open stands in signoff/pending: the core area. The MIM field, the
 amplifier, the bias and the slicer are simulated as their extracted layouts (capacitance
 only, from `make layout`); the detector, comparator, amplitude regulator, clock gate and
