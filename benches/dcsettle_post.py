@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kobrel import clock, settle, spice  # noqa: E402
 
-NODES = ["xi", "xo", "ibamp", "bias_vn", "bias_vp", "slicer_input", "vref", "vpk"]
+NODES = ["xi", "xo", "ibamp", "bias_vn", "bias_vp", "slicer_input", "vref", "vpk",
+         "aac_th", "aac_vset", "aac_vb"]
 
 
 def main():

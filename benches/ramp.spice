@@ -29,6 +29,9 @@ XDUT VDD 0 EN XI XO CLK RDY kobrel_top
 C0 XI XO {xtal_c0}
 Cpin_xi XI 0 {xtal_cstray}
 Cpin_xo XO 0 {xtal_cstray}
+* CLK and RDY on 50 fF each: the load holds a pin down while VDD is too low for
+* its output stage to drive it (row ramp_outputs_low is for this load; into a
+* kit inverter both pins follow the supply while it is below 1.5 V).
 CCLK CLK 0 50f
 CRDY RDY 0 50f
 
@@ -63,15 +66,15 @@ CRDY RDY 0 50f
 * benches/ramp_post.py rejects a run that leaves the rails or starts off 0 V.
 .control
 set num_threads=1
-save v(VDD) v(CLK) v(RDY) v(XI) v(XO) v(XDUT.IBAMP) v(XDUT.XBIAS.VN) v(XDUT.XBIAS.VP) v(XDUT.XSLICER.input) v(XDUT.VREF)
+save v(VDD) v(CLK) v(RDY) v(XI) v(XO) v(XDUT.IBAMP) v(XDUT.XBIAS.VN) v(XDUT.XBIAS.VP) v(XDUT.XSLICER.input) v(XDUT.VREF) v(XDUT.XAAC.TH) v(XDUT.XAAC.VSET) v(XDUT.XAAC.VB)
 
 tran 5n 41u 0 20n
-wrdata ramp_1us_en_high.txt v(VDD) v(CLK) v(RDY) v(XI) v(XO) v(XDUT.IBAMP) v(XDUT.XBIAS.VN) v(XDUT.XBIAS.VP) v(XDUT.XSLICER.input) v(XDUT.VREF)
+wrdata ramp_1us_en_high.txt v(VDD) v(CLK) v(RDY) v(XI) v(XO) v(XDUT.IBAMP) v(XDUT.XBIAS.VN) v(XDUT.XBIAS.VP) v(XDUT.XSLICER.input) v(XDUT.VREF) v(XDUT.XAAC.TH) v(XDUT.XAAC.VSET) v(XDUT.XAAC.VB)
 
 alterparam ramp = 1m
 reset
 tran 5n 1.04m 0 0.1u
-wrdata ramp_1ms_en_high.txt v(VDD) v(CLK) v(RDY) v(XI) v(XO) v(XDUT.IBAMP) v(XDUT.XBIAS.VN) v(XDUT.XBIAS.VP) v(XDUT.XSLICER.input) v(XDUT.VREF)
+wrdata ramp_1ms_en_high.txt v(VDD) v(CLK) v(RDY) v(XI) v(XO) v(XDUT.IBAMP) v(XDUT.XBIAS.VN) v(XDUT.XBIAS.VP) v(XDUT.XSLICER.input) v(XDUT.VREF) v(XDUT.XAAC.TH) v(XDUT.XAAC.VSET) v(XDUT.XAAC.VB)
 
 alterparam en_level = 0
 reset

@@ -5,9 +5,11 @@
 """Reads the four wrdata files of benches/ramp.spice from $SIGNOFF_DIR.
 
 settle_us is the worst, over the EN-high ramps, of the time from VDD reaching
-its final value until every self-biased node stays within 5% of its own final
-value. outputs_high counts each ramp and pin (CLK, RDY) that rises above 10%
-of the final VDD at any time of the run.
+its final value until every node in NODES (XI, XO, IBAMP, the bias's VN and VP,
+the slicer's input, VREF, and the regulator's TH, VSET and VB) stays within 5%
+of its own final value. outputs_high counts each ramp and pin (CLK, RDY) that
+rises above 10% of the final VDD at any time of the run; the bench loads each
+pin with 50 fF to ground.
 
 A run is an error, not a figure, when it is no physical solution: a saved node
 away from 0 V at the start, where VDD is 0, or beyond RAIL_MARGIN outside the
@@ -27,7 +29,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kobrel import settle, spice  # noqa: E402
 
-NODES = ["xi", "xo", "ibamp", "bias_vn", "bias_vp", "slicer_input", "vref"]
+NODES = ["xi", "xo", "ibamp", "bias_vn", "bias_vp", "slicer_input", "vref", "aac_th", "aac_vset",
+         "aac_vb"]
 RAMPS = {"1us_en_high": True, "1ms_en_high": True, "1ms_en_low": False, "1us_en_low": False}
 OUTPUT_LEVEL = 0.1  # of VDD
 SUPPLY_TOLERANCE = 1e-6  # VDD is up once within this share of its final value

@@ -31,7 +31,7 @@ def ramp(rise, tau, clk_peak=0.0, rdy_peak=0.0, nodes=True, span=40e-6):
     waves = [supply, clk, rdy]
     if nodes:
         after = np.clip(t - rise, 0, None)
-        for final in (0.7, 0.7, 1.0, 0.7, 1.0, 0.9, 0.23):
+        for final in (0.7, 0.7, 1.0, 0.7, 1.0, 0.9, 0.23, 0.8, 0.9, 0.55):
             waves.append(final * (1 - np.exp(-after / tau)))
     return t, waves
 

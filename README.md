@@ -123,6 +123,13 @@ its bench, and "configured" where every cell is drawn. The table was printed by 
 | regulation_margin | >= 45 | deg | 89.39 | 89.44 | 89.54 | schematic |
 | aac_inner_loop | <= 0.5 |  | 0.3849 | 0.2592 | 0.368 | schematic |
 
+dc_settle and dc_settle_hot judge XI, XO, IBAMP, the bias's VN and VP, the slicer's input,
+VREF, VPK and the amplitude regulator's TH, VSET and VB; startup_ramp judges the same nodes
+but VPK. The regulator's hold node TH waits at VDD through its start delay and then falls to
+its operating point, so it settles last. ramp_outputs_low loads CLK and RDY with 50 fF
+each: from VDD 1.5 V up the macro holds both pins low, and into a light CMOS load they
+rise with the supply while it is below the operating range.
+
 The rows from enable_pulse_runts down are the design's own, from signoff/kobrel.toml
 (model_amplitude among them); those from amplitude_window down are the run mode's (below).
 The same run measured loop-gain frequency errors of +1.4 to +1.5 ppm at tt, -11.3 to -11.2
@@ -412,7 +419,7 @@ forced staircase's end at 0.40 V (row 85) took a fifth off the aacset runs. With
 | stability | phase margins of the amplifier's and slicer's self-bias loops, return ratio of the beta multiplier (kobrel/stability.py) | 8 s |
 | pulling | zero-phase frequency from the probe at 1.5 and 1.95 V | 4 s |
 | dcsettle | EN edge from power-down, crystal at rest, 40 us | 73 s |
-| ramp | supply ramps of 1 us and 1 ms (steps of up to 0.1 us with EN high, 0.2 us with EN low), EN high and low, crystal at rest as C0, logic as its gate netlist, gear integration, started damped at 0 V | 331 s |
+| ramp | supply ramps of 1 us and 1 ms (steps of up to 0.1 us with EN high, 0.2 us with EN low), EN high and low, crystal at rest as C0, CLK and RDY on 50 fF each, logic as its gate netlist, gear integration, started damped at 0 V | 331 s |
 | top | whole macro with the crystal started at 0.72 mA: qualify (first count shortened), run, EN low, EN high again, 32 us, logic in d_cosim | 581 s |
 | gate | clock gate with CLKEN edges every 0.5 ns through the CLKR cycle | 79 s |
 | pdcurrent | power-down current over 20 us, logic as its gate netlist, 85 C | 48 s |
