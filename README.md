@@ -56,26 +56,29 @@ and RDY (high while CLK is released). Inside the macro:
 The table below gives each measured row at the typical (tt, 1.8 V, 27 C), slow (ss, 1.5 V,
 -40 C, res and cap high) and fast (ff, 1.95 V, 85 C, res and cap low) corners. A range
 spans the temperatures, parameters or mismatch samples that the row runs at that corner.
-Every figure comes from one run, the `.ci/run` of commit 48f5186 on a clean clone with an
-empty HOME and the Debian system Python first on PATH, on an otherwise idle 8-core machine
-(2026-12-26, 72 min 1 s, exit 0): SIGNOFF PASS on signoff/kobrel.toml, every row met (the
-spec check's 48 of 48 items, with the stretch row supply_pulling beside them), with its
-five planted faults caught, and SIGNOFF PASS on signoff/kobrel_amp.toml, kobrel_bias.toml,
-kobrel_caps.toml and kobrel_slicer.toml; the commits after 48f5186 change documents, plots
-and the layout script's GDS writing, which writes the same GDS.
+Every figure in the table comes from the `.ci/run` of commit 4fee583 on a clean clone with
+an empty HOME and the Debian system Python first on PATH, on an otherwise idle 8-core
+machine (2026-12-27, 42 min 54 s of wall time, 277 CPU-min of user time, exit 0): SIGNOFF
+PASS on signoff/kobrel.toml, every row met (the spec check's 48 of 48 items, with the
+stretch row supply_pulling beside them), with its five planted faults caught, and SIGNOFF
+PASS on signoff/kobrel_amp.toml, kobrel_bias.toml, kobrel_caps.toml and
+kobrel_slicer.toml. That commit added the amplitude regulator's nodes to the DC-settle and
+ramp benches; every row but dc_settle, dc_settle_hot and startup_ramp reads as in the
+`.ci/run` of 48f5186 (2026-12-26, 72 min 1 s, exit 0, the same checks passed), which made
+the figures of the text around the table where no other run is named.
 The one item still open stands in signoff/pending: the core area. The MIM field, the
 amplifier, the bias and the slicer are simulated as their extracted layouts (capacitance
 only, from `make layout`); the detector, comparator, amplitude regulator, clock gate and
 logic as their schematics, so signoff labels a row "schematic" whenever one of those is in
 its bench, and "configured" where every cell is drawn. The table was printed by `python3
--m kobrel.results` from that run's build/signoff/kobrel/spec/values.csv. startup_time is at
-1.5 V; model_rneg and model_amplitude at each corner's own supply.
+-m kobrel.results` from the build/signoff/kobrel/spec/values.csv of the run of 4fee583.
+startup_time is at 1.5 V; model_rneg and model_amplitude at each corner's own supply.
 
 | row | limit | unit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|---|
 | loop_gain | >= 3 |  | 5.788 to 6.083 | 4.579 to 4.75 | 7.402 to 7.895 | schematic |
 | loop_gain_mismatch | >= 3 |  | - | 4.105 to 5.429 | - | schematic |
-| dc_settle | <= 10 | us | 3.046 | 4.331 | 2.07 | schematic |
+| dc_settle | <= 10 | us | 3.31 | 5.411 | 3.041 | schematic |
 | duty_cycle | >= 45, <= 55 | % | 50.46 | 52.16 | 50.28 | schematic |
 | runt_transistor | <= 0 |  | 0 | 0 | 0 | schematic |
 | runt_gate | <= 0 |  | 0 | 0 | 0 | schematic |
@@ -84,7 +87,7 @@ its bench, and "configured" where every cell is drawn. The table was printed by 
 | run_current | <= 400 | uA | 152 | - | - | schematic |
 | startup_time | <= 5 | ms | 1.491 | 2.051 | 1.141 | schematic |
 | model_rneg | <= 5 | % | 1.392 | 1.903 | 1.695 | schematic |
-| startup_ramp | <= 10 | us | 2.55 | 3.81 | 1.58 | schematic |
+| startup_ramp | <= 10 | us | 3.05 | 5.29 | 2.68 | schematic |
 | stability_margin | >= 45 | deg | 88.92 | 64.86 | 93.72 | schematic |
 | bias_loop | <= 0.9 |  | 0.5093 | 0.4999 | 0.5215 | schematic |
 | logic_bench | <= 0 |  | 0 | - | - | configured |
@@ -109,7 +112,7 @@ its bench, and "configured" where every cell is drawn. The table was printed by 
 | top_ready_again | <= 0 |  | 0 | 0 | 0 | schematic |
 | pd_outputs | <= 0 |  | 0 | 0 | 0 | schematic |
 | ramp_outputs_low | <= 0 |  | 0 | 0 | 0 | schematic |
-| dc_settle_hot | <= 10 | us | - | 2.77 | - | schematic |
+| dc_settle_hot | <= 10 | us | - | 3.941 | - | schematic |
 | loop_gain_mismatch_fast | >= 3 |  | - | - | 6.871 to 7.894 | schematic |
 | loop_gain_mismatch_tt | >= 3 |  | 5.398 to 6.556 | - | - | schematic |
 | amplitude_window | >= 0.22, <= 0.38 | V | 0.301 | 0.2557 | 0.346 | schematic |
@@ -126,9 +129,10 @@ its bench, and "configured" where every cell is drawn. The table was printed by 
 dc_settle and dc_settle_hot judge XI, XO, IBAMP, the bias's VN and VP, the slicer's input,
 VREF, VPK and the amplitude regulator's TH, VSET and VB; startup_ramp judges the same nodes
 but VPK. The regulator's hold node TH waits at VDD through its start delay and then falls to
-its operating point, so it settles last. ramp_outputs_low loads CLK and RDY with 50 fF
-each: from VDD 1.5 V up the macro holds both pins low, and into a light CMOS load they
-rise with the supply while it is below the operating range.
+its operating point, so it settles last: TH set all three rows at every corner in the run
+of 4fee583. ramp_outputs_low loads CLK and RDY with 50 fF each: from VDD 1.5 V up the
+macro holds both pins low, and into a light CMOS load they rise with the supply while it
+is below the operating range.
 
 The rows from enable_pulse_runts down are the design's own, from signoff/kobrel.toml
 (model_amplitude among them); those from amplitude_window down are the run mode's (below).
@@ -401,37 +405,33 @@ over corners from the last `make signoff`.
 ## 4. Benches
 
 Each bench prints its figures as `name = number`. The times are wall-clock seconds of one
-run at tt in the CI run named above, from the file times of its run folder, where the runs
-shared the eight cores. signoff's spec stage took 3,184 s and its faults stage 973 s of that
-run's 72 min 1 s (456 CPU minutes of user time and 4 of system time, as `time` reported),
-against 2,744 and 484 s of the 55 min 25 s of 5bbab8e's run: the rows now simulate the
-drawn MIM field beside the redrawn core, the new row aac_inner_loop and its fault, the
-slicer's 30-sample rest margins and the amplitude bench's second noise run are added, and
-every transient of the whole macro ran 1.3 to 1.6 times as long as in that run (top at tt
-581 against 349 s), although the top bench at tt took 7 min 12 s on the new netlists
-against 7 min 5 s on 6f780ef's when both ran side by side (design log row 86). The
-forced staircase's end at 0.40 V (row 85) took a fifth off the aacset runs. Within the
-75-minute bound; the cuts towards 200 CPU minutes come with the other four blocks.
+run at tt in the `.ci/run` of 4fee583, from the file times of its run folder, where the
+runs shared the eight cores (the enable bench's two runs at tt, EN low for 130 and 205 ns).
+signoff's spec stage took 1,972 s and its faults stage 498 s of that run's 42 min 54 s (277
+CPU minutes of user time and 3 of system time, as `time` reported). The run of 48f5186,
+whose netlists differ only in the settle benches' saved nodes, took 72 min 1 s (3,184 and
+973 s, 456 CPU minutes of user time; design log row 86). Within the 75-minute bound; the
+cuts towards 200 CPU minutes come with the other four blocks.
 
 | bench | what it runs | one run at tt |
 |---|---|---|
-| loopgain | return-ratio probe on the amplifier and feedback networks (kobrel/loopgain.py) | 4 s |
-| stability | phase margins of the amplifier's and slicer's self-bias loops, return ratio of the beta multiplier (kobrel/stability.py) | 8 s |
-| pulling | zero-phase frequency from the probe at 1.5 and 1.95 V | 4 s |
-| dcsettle | EN edge from power-down, crystal at rest, 40 us | 73 s |
-| ramp | supply ramps of 1 us and 1 ms (steps of up to 0.1 us with EN high, 0.2 us with EN low), EN high and low, crystal at rest as C0, CLK and RDY on 50 fF each, logic as its gate netlist, gear integration, started damped at 0 V | 331 s |
-| top | whole macro with the crystal started at 0.72 mA: qualify (first count shortened), run, EN low, EN high again, 32 us, logic in d_cosim | 581 s |
-| gate | clock gate with CLKEN edges every 0.5 ns through the CLKR cycle | 79 s |
-| pdcurrent | power-down current over 20 us, logic as its gate netlist, 85 C | 48 s |
-| detector | real bias, amplifier, peak detector and comparator on a 16 MHz drive swept at 8 and 16 mV/us, extrapolated to zero rate | 71 s |
-| slicer | slicer duty and swing at 75 and 800 mV peak | 268 s |
-| enable | whole macro with the crystal, EN low for 130 or 205 ns just after the qualifying edge (first count shortened), then the whole new count, 84 us | 871 s |
-| model | the model fed by block simulations: y-parameters at 1 MHz, DC characteristic and its change with the current into IBAMP, the regulator's forced law, detector threshold, XI's mean time constant; the return-ratio probe as reference, also at the settled current +- 0.1 I_b; .noise with poly-resistor noise stand-ins (benches/model.py model) | 330 s |
-| amplitude | the model's settled amplitude, orbit and noise at the regulated bias (the noise with the regulator's devices live and with its current ideal) against the same network on transistors with the clock gate and a Q / 20 crystal, started near the set amplitude, 70 us (benches/model.py amplitude, benches/regulation.py settled_run) | 1,036 s |
-| aacset | the regulator's set amplitude: XI forced through 18 pF by a 16 MHz staircase from 0.02 to 0.40 V, no crystal (benches/model.py aacset) | 190 s |
-| aacloop | the regulator's inner loop: XI forced at its set point, a 5 % current step into IBAMP with the loop closed and opened at PG, XI's cycle mean ringing (benches/aacloop.spice, benches/aacloop_post.py) | 120 s |
-| logic | Icarus: self-checking bench of kobrel_ctrl around a behavioural analog, clock gate and sequencer, and a reset test (benches/logic.py); no corners | 5 s |
-| flow | the kit's stock OpenROAD flow for kobrel_ctrl on sky130hd, slow and fast corners with a 5 % derate (flow/run.py); no corners | 87 s |
+| loopgain | return-ratio probe on the amplifier and feedback networks (kobrel/loopgain.py) | 2 s |
+| stability | phase margins of the amplifier's and slicer's self-bias loops, return ratio of the beta multiplier (kobrel/stability.py) | 7 s |
+| pulling | zero-phase frequency from the probe at 1.5 and 1.95 V | 3 s |
+| dcsettle | EN edge from power-down, crystal at rest, 40 us | 72 s |
+| ramp | supply ramps of 1 us and 1 ms (steps of up to 0.1 us with EN high, 0.2 us with EN low), EN high and low, crystal at rest as C0, CLK and RDY on 50 fF each, logic as its gate netlist, gear integration, started damped at 0 V | 282 s |
+| top | whole macro with the crystal started at 0.72 mA: qualify (first count shortened), run, EN low, EN high again, 32 us, logic in d_cosim | 355 s |
+| gate | clock gate with CLKEN edges every 0.5 ns through the CLKR cycle | 56 s |
+| pdcurrent | power-down current over 20 us, logic as its gate netlist, 85 C | 36 s |
+| detector | real bias, amplifier, peak detector and comparator on a 16 MHz drive swept at 8 and 16 mV/us, extrapolated to zero rate | 48 s |
+| slicer | slicer duty and swing at 75 and 800 mV peak | 156 s |
+| enable | whole macro with the crystal, EN low for 130 or 205 ns just after the qualifying edge (first count shortened), then the whole new count, 84 us | 1,001 and 1,049 s |
+| model | the model fed by block simulations: y-parameters at 1 MHz, DC characteristic and its change with the current into IBAMP, the regulator's forced law, detector threshold, XI's mean time constant; the return-ratio probe as reference, also at the settled current +- 0.1 I_b; .noise with poly-resistor noise stand-ins (benches/model.py model) | 222 s |
+| amplitude | the model's settled amplitude, orbit and noise at the regulated bias (the noise with the regulator's devices live and with its current ideal) against the same network on transistors with the clock gate and a Q / 20 crystal, started near the set amplitude, 70 us (benches/model.py amplitude, benches/regulation.py settled_run) | 719 s |
+| aacset | the regulator's set amplitude: XI forced through 18 pF by a 16 MHz staircase from 0.02 to 0.40 V, no crystal (benches/model.py aacset) | 102 s |
+| aacloop | the regulator's inner loop: XI forced at its set point, a 5 % current step into IBAMP with the loop closed and opened at PG, XI's cycle mean ringing (benches/aacloop.spice, benches/aacloop_post.py) | 61 s |
+| logic | Icarus: self-checking bench of kobrel_ctrl around a behavioural analog, clock gate and sequencer, and a reset test (benches/logic.py); no corners | 4 s |
+| flow | the kit's stock OpenROAD flow for kobrel_ctrl on sky130hd, slow and fast corners with a 5 % derate (flow/run.py); no corners | 76 s |
 
 The drawn blocks have their own configurations, each with DRC in Magic and KLayout, LVS in
 netgen and rows on the extracted block at tt, slow and fast: signoff/kobrel_amp.toml

@@ -55,7 +55,7 @@ of the temperature range at every corner, and the start-up time at 1.5 V.
 
 ## 5. Electrical characteristics
 
-From the `.ci/run` of commit 48f5186 (clean clone, empty HOME, 2026-12-26, 72 min 1 s, signoff/kobrel.toml; the README's table comes from the same run),
+From the `.ci/run` of commit 48f5186 (clean clone, empty HOME, 2026-12-26, 72 min 1 s, signoff/kobrel.toml), except the DC-settle and ramp-settle rows of section 6, which come from the `.ci/run` of 4fee583 (2026-12-27, 42 min 54 s, SIGNOFF PASS on every configuration), where the regulator's nodes joined those benches; every other row of the README's table, printed from that run, reads as in the run of 48f5186,
 MIM field, amplifier, bias and slicer extracted, the other blocks schematic, logic as RTL in d_cosim
 or as its gate netlist (ramp, pdcurrent). A range spans temperatures, parameters or
 mismatch samples. The small-signal rows are taken at rest, where the regulator carries
@@ -97,9 +97,9 @@ The plot is drawn by `make plots` (benches/loopgain_plot.py) from the same run's
 |---|---|---|---|---|---|
 | start-up, EN to qualified clock from a noise-level start (the crystal's thermal noise plus the circuit's, (1 + F Rm / (Rneg - Rm)) kT / Lm; text below), 1.5 V | <= 5 ms | 1.491 ms | 2.051 ms | 1.141 ms | model with the regulator acting, CI run of 48f5186 |
 | the same at the corner's own supply (1.8, 1.5, 1.95 V) | - | 1.373 ms | 2.051 ms | 1.048 ms | model, same run |
-| DC settle from the EN edge, crystal at rest, over XI, XO, IBAMP, the bias's VN and VP, the slicer's input, VREF, VPK and the amplitude regulator's TH, VSET and VB (TH, held at VDD through the regulator's start delay, settles last) | <= 10 us | 3.05 us | 4.33 us | 2.07 us | extracted, same run |
-| DC settle, slow corner at 85 C | <= 10 us | - | 2.77 us | - | same |
-| self-biased blocks settled after a 1 us or 1 ms supply ramp, EN high, over the same nodes but VPK | <= 10 us | 2.55 us | 3.81 us | 1.58 us | logic as its gate netlist, same run (the 1.52 us at tt of the CI run of ff20c43 came from a false operating point, XI at 1.1 V with VDD at 0; design log row 56; the ramp deck now starts damped at 0 V, row 67) |
+| DC settle from the EN edge, crystal at rest, over XI, XO, IBAMP, the bias's VN and VP, the slicer's input, VREF, VPK and the amplitude regulator's TH, VSET and VB (TH, held at VDD through the regulator's start delay, settles last) | <= 10 us | 3.31 us | 5.41 us | 3.04 us | extracted, CI run of 4fee583 (TH the last node at every corner) |
+| DC settle, slow corner at 85 C, the same nodes | <= 10 us | - | 3.94 us | - | same |
+| self-biased blocks settled after a 1 us or 1 ms supply ramp, EN high, over the same nodes but VPK | <= 10 us | 3.05 us | 5.29 us | 2.68 us | logic as its gate netlist, CI run of 4fee583, TH the last node at every corner (the 1.52 us at tt of the CI run of ff20c43 came from a false operating point, XI at 1.1 V with VDD at 0; design log row 56; the ramp deck now starts damped at 0 V, row 67) |
 | EN to RDY from a 41 / 39 mV start, whole count | - | 224.9 us | 313.1 us | not run | transistors, make wakeup (docs/wakeup.md), without the regulator (not run again with it) |
 | the same, model from the same start | - | 224.4 us | 332.5 us | - | model, make model-wakeup (docs/model_wakeup.md) |
 | EN to DET from the same start | - | 160.7 us | 248.9 us | not run | transistors, make wakeup |

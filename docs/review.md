@@ -2,7 +2,7 @@
 
 The plan was reviewed before any circuit existed (findings R1 to R8), and a second
 reading of the plan added the cases S1 to S4. The review of the first circuit added C1 to C4, and the review of the drawn core and the
-model D1 to D10; the review of the plan beyond the specification P1 to P5; the review of the regulator and of the plan for the whole macro A1, A2 and W1 to W5. Each row gives the failing case, its
+model D1 to D10; the review of the plan beyond the specification P1 to P5; the review of the regulator and of the plan for the whole macro A1, A2 and W1 to W5; a reading of the documents E1. Each row gives the failing case, its
 severity, the fix and the test or run that covers it. A row whose bench is not built yet
 names its entry in signoff/pending.
 
@@ -11,7 +11,7 @@ names its entry in signoff/pending.
 | id | failing case | severity | fix | covered by |
 |---|---|---|---|---|
 | R1 | The loop gain of eq. 7 read at its own zero phase gives 5.64 for an ideal 1.40 mS Pierce whose true figure is 3.00, and has three roots. | high | The active transadmittance of the amplifier network is scaled by k until det(Ya + Yb) = 0 at a real frequency; loop_gain = 1/k, f0 there, on the load-resonance branch (kobrel/loopgain.py). T at its own zero phase and -Re(Zc)/Rm are printed beside it. | tests/test_loopgain.py (Colpitts of eqs. 18 to 20; ideal Pierce 1.40 mS gives 3.003, 0.466 mS gives 1.000, eq. 7 gives 5.65); row loop_gain at every corner at 1.5 V, both temperatures, and loop_gain_mismatch (30 samples at slow) |
-| R2 | From power-down at slow the gate charges through Rf into C1 + C0 for 11 to 25 us. | high | Equaliser XI-XO (nfet_01v8_lvt with a PMOS) closed in power-down and until BIASOK, which rises about 1 us after the bias current; the stage settles diode-connected. VREF's low-pass is 0.5 us. | row dc_settle at every corner (2.99 us at slow, worst node VREF) |
+| R2 | From power-down at slow the gate charges through Rf into C1 + C0 for 11 to 25 us. | high | Equaliser XI-XO (nfet_01v8_lvt with a PMOS) closed in power-down and until BIASOK, which rises about 1 us after the bias current; the stage settles diode-connected. VREF's low-pass is 0.5 us. | row dc_settle at every corner, over XI, XO, IBAMP, the bias's VN and VP, the slicer's input, VREF, VPK and the amplitude regulator's TH, VSET and VB (5.411 us at slow in the CI run of 4fee583, worst node TH) |
 | R3 | clk_en falling at once on EN reaches the transparent latch asynchronously and cuts a pulse. | high | clk_en comes only from a flop on CLKR rising; RDY falls at once; the sequencer in kobrel_clkgate ends ana_en after STOP and GATEQ low, or on a 3 to 5 us timeout. | row runt_gate (CLKEN edges every 0.5 ns over 0 to 34.5 ns after CLKR rises, rising and falling, every corner); row runt_logic waits for the logic bench (pending) |
 | R4 | The sticky qualified flag survives a power-down, and flops start at random with EN tied high. | high | Every flop is cleared while ana_en or BIASOK is low and released through a 2-flop reset synchroniser on CLKR; CLKR is held low while the slicer is disabled or BIASOK is low. | rows top_unqualified_clock and top_ready_again (second EN rise in the top bench, every corner); startup_ramp (ramp bench, every corner); logic_bench and logic_reset wait for their benches (pending) |
 | R5 | -(loop gain) x Rm is 7 to 15% off the negative resistance, and two definitions differ by 2. | medium | One definition, Re(Zc) seen by the motional arm with C0 and strays on the circuit side, at f0. | row model_rneg (bench model, every corner): the model's closed form on a pi network of conductances and capacitances from the amplifier's 1 MHz y-parameters, C1, C2, C0 and strays, against the return-ratio probe at f0: 0.21 to 1.11 % (CI run of ff20c43); tests/test_model.py checks the closed form against hand-solved cases and a nodal solve at a loop gain near 8 |
@@ -23,7 +23,7 @@ names its entry in signoff/pending.
 
 | id | failing case | severity | fix | covered by |
 |---|---|---|---|---|
-| S1 | With EN high during a supply ramp, an unsettled slicer can leave the gate latch closed on a random 1, and CLK high. | high | The slicer holds CLKR low while its EN or BIASOK is low, which opens the latch onto the cleared CLKEN; the clock-gate latch is also cleared while the sequencer is off, and its timers start the sequencer off at power-up. | row pd_outputs (CLK and RDY low in power-down, every corner); rows startup_ramp and ramp_outputs_low (benches/ramp.spice: 1 us and 1 ms supply ramps with EN high and low, logic as its gate netlist, every corner: settled 1.7, 2.51 and 1.2 us after VDD at tt, slow and fast, CLK and RDY never above 10% of VDD; single-corner runs `signoff sim signoff/kobrel.toml ramp --corner C`, and the CI run) |
+| S1 | With EN high during a supply ramp, an unsettled slicer can leave the gate latch closed on a random 1, and CLK high. | high | The slicer holds CLKR low while its EN or BIASOK is low, which opens the latch onto the cleared CLKEN; the clock-gate latch is also cleared while the sequencer is off, and its timers start the sequencer off at power-up. | row pd_outputs (CLK and RDY low in power-down, every corner); rows startup_ramp and ramp_outputs_low (benches/ramp.spice: 1 us and 1 ms supply ramps with EN high and low, logic as its gate netlist, every corner: the same nodes as dc_settle but VPK settled 3.05, 5.29 and 2.68 us after VDD at tt, slow and fast in the CI run of 4fee583; CLK and RDY, each on 50 fF, never above 10% of the final VDD; from VDD 1.5 V up the macro holds both low, and into a light CMOS load they rise with the supply below that; single-corner runs `signoff sim signoff/kobrel.toml ramp --corner C`, and the CI run) |
 | S2 | EN low for about 130 ns drops clk_en but never ana_en, so the qualification survives. | high | The en synchroniser is sticky: once it samples en low, STOP rises and the shutdown completes whatever EN does; ana_en then stays low for a minimum off time of 1.1 to 1.7 us. | rows enable_pulse_runts, enable_pulse_early and enable_pulse_restart (benches/enable.spice, whole macro with the crystal, logic in d_cosim): EN low for 130 ns (high again before the gate shuts) and 205 ns (high again -0.2 to +2.3 ns from ANAEN falling), at every corner; 1,030 to 1,047 CLKR cycles from the shutdown to the new clock (CI run of commit f52a860); widths from below one CLKR cycle to several microseconds run in the logic bench (row logic_bench, benches/logic.py: 31 EN-low widths from 0.2 ns to 8 us at six CLKR phases, RTL with a behavioural clock gate and sequencer); on transistors only the 130 and 205 ns pulses run |
 | S3 | EN falling just after clk_en rises cuts ana_en at once and can emit a runt. | high | ana_en is held in a latch in kobrel_clkgate, released only when STOP is high and GATEQ low, or on the timeout. | the same enable rows: EN falls 15.6 to 16.3 ns after the qualifying CLKR edge, inside its high phase, at every corner, with no runt; the logic bench's 152 EN falls around the qualifying edge (RTL), which also check that RDY moves only on CLKR rising edges or at the clear, never rises once EN has been sampled low, falls on the edge after that sample and stays high for at least a CLKR period (272 pulses, shortest 62.5 ns); `make en-fall-gates` (docs/en_fall_gates.md, commit 87a5a48): the whole macro with the logic as its gate netlist and the whole first count, EN falling at 10 phases from two CLKR edges before the qualifying edge to late in its low phase, tt and slow at 1.5 V: 20 of 20 runs pass, no runt at CLK, RDY falling on the second CLKR edge after EN (64.9 to 127.7 ns), no RDY pulse shorter than 62.16 ns. The 1 ns RDY pulse that this run found when EN fell 2.3 ns after the qualifying edge (design log row 53) is gone since RDY is a flop on CLKR (row 55). An EN fall in the CLKR period before the qualifying edge, not yet sampled, still gives one whole RDY pulse and one CLK pulse; RDY falls one to two CLKR periods after EN, where the plan (architecture, power-down step 5) says it falls at once |
 | S4 | No row fails if DET is high with no oscillation. | high | New rows detector_rest (DET low at 0 and 100 mV peak) and detector_threshold (120 to 180 mV), at every corner and over a 30-sample mismatch run at slow, on the real bias and amplifier. | benches/detector.spice; a standalone run showed DET high for 0.17 to 0.28 us right after enable at tt and slow, which no row judges yet; it can at most start a count that restarts when DET falls |
@@ -35,7 +35,7 @@ the others name their own command.
 
 | id | failing case | severity | fix | covered by |
 |---|---|---|---|---|
-| C1 | Nodes that float in power-down void runs: dcsettle at slow, 85 C stopped in the detector divider's res_xhigh_po ("out of range for ^"), and the same error voided loop-gain mismatch sample 27 at fast, 1.5 V. | high | Every power-down node gets a conducting path: the divider's top (XMtd), the follower's and replica's drains (XMpkc, XMrc) in kobrel_peakdet, the comparator's tail and hysteresis source (XMtc, XMhc) in kobrel_cmp, each a minimum NMOS on the disable line. The whole-macro benches start their operating point from ANAEN low (`.nodeset`). The loop-gain probe starts XI, XO, the slicer's input and first-stage output, and the inner nodes of the drawn resistors, at mid-supply, with 500 Newton steps (design log rows 26 and 27; a global rshunt was tried and gave a false operating point). | own rows dc_settle_hot (dcsettle at slow, 85 C: 2.24 us with every node defined, no "singular matrix" in its log; pdcurrent at slow, 85 C: 0.0027 uA, no warning) and loop_gain_mismatch_fast (30 samples at fast, 1.5 V: 30 of 30, 7.151 to 7.919, `signoff sim signoff/kobrel.toml loopgain --corner fast --samples 30 --at vdd=1.5`); mismatch at slow, 85 C: 30 of 30, 4.290 to 4.920; the CI run |
+| C1 | Nodes that float in power-down void runs: dcsettle at slow, 85 C stopped in the detector divider's res_xhigh_po ("out of range for ^"), and the same error voided loop-gain mismatch sample 27 at fast, 1.5 V. | high | Every power-down node gets a conducting path: the divider's top (XMtd), the follower's and replica's drains (XMpkc, XMrc) in kobrel_peakdet, the comparator's tail and hysteresis source (XMtc, XMhc) in kobrel_cmp, each a minimum NMOS on the disable line. The whole-macro benches start their operating point from ANAEN low (`.nodeset`). The loop-gain probe starts XI, XO, the slicer's input and first-stage output, and the inner nodes of the drawn resistors, at mid-supply, with 500 Newton steps (design log rows 26 and 27; a global rshunt was tried and gave a false operating point). | own rows dc_settle_hot (dcsettle at slow, 85 C: 3.941 us in the CI run of 4fee583, with every node defined, no "singular matrix" in its log; pdcurrent at slow, 85 C: 0.0027 uA, no warning) and loop_gain_mismatch_fast (30 samples at fast, 1.5 V: 30 of 30, 7.151 to 7.919, `signoff sim signoff/kobrel.toml loopgain --corner fast --samples 30 --at vdd=1.5`); mismatch at slow, 85 C: 30 of 30, 4.290 to 4.920; the CI run |
 | C2 | No run takes the macro through the detector threshold: the crystal started with 1,300 V on Cm under uic. | high | The crystal model starts charge-neutral: a bench fixture drives its start current through Lm in the operating point and steps to zero at 10 ps, so Cm sits at its operating-point voltage (benches/xtal16m.spice, istart); top and enable start this way. `make wakeup` (benches/wakeup.py) runs the whole macro with the logic from 41 mV peak on XI at slow and tt. | docs/wakeup.md (tt: DET at 160.1 us, RDY at 224.3 us, no runt, no CLK edge before RDY); top and enable rows in the CI run |
 | C3 | Amplitude and drive level are measured nowhere. | medium | The top bench prints the XI and XO amplitudes, the drive level Rm <i_m^2> (kobrel/drive.py, tests/test_drive.py) and the drift of XI's amplitude. | top bench figures top.xi_amp_v, top.xo_amp_v, top.drive_uw, top.xi_amp_drift_pct at every corner in the CI run of 13e3ff2 (README results): about 20 us after a start at 1.2 mA, within 0.5 % of the window before; the envelope settles over about 0.6 ms, so the settled amplitude and drive level come from the model, checked against the transistors with the crystal's Q divided by 200 (row model_amplitude, 0.8 to 11.2 %); highest drive level 94.6 uW at fast from the model, about 120 uW at the transistors' amplitude there (CI run of ff20c43, README and datasheet section 7) |
 | C4 | `make demo` on a fresh machine stopped after 12 minutes with "No module named 'numpy'". | medium | `make demo`, `make check` and every target that runs Python take the pinned packages first (build/python-packages.stamp from requirements.txt); .ci/run calls `make check`. | a clean clone with a new virtual environment that had no numpy: `make setup test PYTHON=<that python>` installed requirements.txt and ran the tests (a standalone run outside CI, not recorded in docs); `make demo` itself was not rerun on a bare Python then; since D3 every Python runs in build/venv, and `make demo` and `make test` ran from fresh clones with two Pythons (row D3) |
@@ -94,3 +94,9 @@ is the `.ci/run` named in the README's results section.
 | D5 | The bias's common-centroid mirrors lay under uneven metal. | medium | No MIM over any block of the core (the field's metal 3 plate lies evenly over all); every track that crosses a matched element is drawn over all of it, dummies included; the beta multiplier in two rows turned about their common centre with every device in both; the PMOS mirror ABBA in one row. | signoff/kobrel_bias.toml (bias_current); the loop-gain and detector mismatch rows in the CI run |
 | D6 | The slicer's tracking resistors were drawn unlike the devices they track, and the squaring unit sat alone. | medium | One bank, one segment each, one direction: XRhp beside XRp2 (18 um each), XRhn beside XRn2 (12 um); the squaring unit's fingers in their own island between the first stage's second and third units, in the NMOS and PMOS groups. | signoff/kobrel_slicer.toml: slicer_trip and the stretch rest-margin rows, with 30 mismatch samples at slow; the rest margin's spread under mismatch is the circuit's and stays open (design log row 81: 7 of 30 samples under 10 mV, one below zero) |
 | D8 | The amplifier's source and VSS wiring was thin. | medium | VDD, VSS and the load's source SL as three tracks over every row with three-via spines; the extraction showed SL, not VSS, as the cause (design log row 78). | a resistance-and-capacitance extraction outside CI: amp_gm 2.374 / 2.640 / 2.192 mS against 2.450 / 2.727 / 2.259 capacitance only (the review's 2.341 at tt) |
+
+## 7. Reading of the documents
+
+| id | failing case | severity | fix | covered by |
+|---|---|---|---|---|
+| E1 | Settle figures omitted the regulator's nodes; CLK and RDY stay low in a ramp only on 50 fF. | low | dcsettle and ramp judge TH, VSET and VB; the ramp row names its load. | dc_settle, startup_ramp; CI run of 4fee583 |
