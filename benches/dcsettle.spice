@@ -21,9 +21,8 @@ CRDY RDY 0 50f
 
 * The crystal starts at rest, so it cannot swing in 40 us (growth time about 100 us
 * from the simulator's own residue).
-* Judged: XI, XO, IBAMP, the bias's VN and VP, the slicer's input, VREF, VPK, and the
-* regulator's hold node TH, set point VSET and sense bias VB. TH waits at VDD through
-* the regulator's start delay and then falls to its operating point, so it can settle last.
+* The regulator's hold node TH waits at VDD through its start delay and then falls to
+* its operating point, so it can settle last.
 .control
 set num_threads=1
 save v(XI) v(XO) v(XDUT.IBAMP) v(XDUT.XBIAS.VN) v(XDUT.XBIAS.VP) v(XDUT.XSLICER.input) v(XDUT.VREF) v(XDUT.VPK) v(XDUT.XAAC.TH) v(XDUT.XAAC.VSET) v(XDUT.XAAC.VB) v(EN)

@@ -29,9 +29,7 @@ XDUT VDD 0 EN XI XO CLK RDY kobrel_top
 C0 XI XO {xtal_c0}
 Cpin_xi XI 0 {xtal_cstray}
 Cpin_xo XO 0 {xtal_cstray}
-* CLK and RDY on 50 fF each: the load holds a pin down while VDD is too low for
-* its output stage to drive it (row ramp_outputs_low is for this load; into a
-* kit inverter both pins rise with the supply while it is below 1.5 V).
+* CLK and RDY on 50 fF each, the load that row ramp_outputs_low is judged with
 CCLK CLK 0 50f
 CRDY RDY 0 50f
 

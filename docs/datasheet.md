@@ -44,7 +44,7 @@ The bench model is benches/xtal16m.spice (Butterworth-Van Dyke).
 | EN | digital in, asynchronous | 1 runs, 0 powers down through the sequencer |
 | XI, XO | analog | crystal; XI is the amplifier's gate and C1, XO its drain and C2 |
 | CLK | digital out | qualified 16 MHz clock, low while not qualified and in power-down; drives 50 fF. Held low from VDD 1.5 V up through a supply ramp; the ramp row holds with 50 fF on the pin, and into a light CMOS load the pin rises with the supply while it is below the operating range |
-| RDY | digital out | high while the clock is released; held low from VDD 1.5 V up through a supply ramp, like CLK (the ramp row holds with 50 fF on the pin; into a light CMOS load it rises with the supply while that is below the operating range); a flop on CLKR rising, so it moves only on a CLKR rising edge (or at power-down) and no RDY pulse is shorter than a CLKR period. Rises on the edge on which CLKEN rises, one CLKR cycle before the first whole CLK pulse; falls on the CLKR rising edge after the EN synchroniser has sampled EN low, 1 to 2 CLKR periods after EN falls (65 to 128 ns on the transistor macro), after which CLK gives one more whole pulse and stops; if CLKR has stopped, RDY falls at once when the sequencer shuts the analog (the EN-low timeout, 3 to 5 us). An EN fall inside the CLKR period before the qualifying edge is not yet sampled there: RDY then rises after EN has fallen and stays high for one period; an EN fall in the period before that releases one whole CLK pulse with RDY low (section 6) |
+| RDY | digital out | high while the clock is released; in a supply ramp as CLK (row above); a flop on CLKR rising, so it moves only on a CLKR rising edge (or at power-down) and no RDY pulse is shorter than a CLKR period. Rises on the edge on which CLKEN rises, one CLKR cycle before the first whole CLK pulse; falls on the CLKR rising edge after the EN synchroniser has sampled EN low, 1 to 2 CLKR periods after EN falls (65 to 128 ns on the transistor macro), after which CLK gives one more whole pulse and stops; if CLKR has stopped, RDY falls at once when the sequencer shuts the analog (the EN-low timeout, 3 to 5 us). An EN fall inside the CLKR period before the qualifying edge is not yet sampled there: RDY then rises after EN has fallen and stays high for one period; an EN fall in the period before that releases one whole CLK pulse with RDY low (section 6) |
 
 ## 4. Operating conditions and corners
 
@@ -97,7 +97,7 @@ The plot is drawn by `make plots` (benches/loopgain_plot.py) from the same run's
 |---|---|---|---|---|---|
 | start-up, EN to qualified clock from a noise-level start (the crystal's thermal noise plus the circuit's, (1 + F Rm / (Rneg - Rm)) kT / Lm; text below), 1.5 V | <= 5 ms | 1.491 ms | 2.051 ms | 1.141 ms | model with the regulator acting, CI run of 48f5186 |
 | the same at the corner's own supply (1.8, 1.5, 1.95 V) | - | 1.373 ms | 2.051 ms | 1.048 ms | model, same run |
-| DC settle from the EN edge, crystal at rest, over XI, XO, IBAMP, the bias's VN and VP, the slicer's input, VREF, VPK and the amplitude regulator's TH, VSET and VB (TH, held at VDD through the regulator's start delay, settles last) | <= 10 us | 3.31 us | 5.41 us | 3.04 us | extracted, CI run of 4fee583 (TH the last node at every corner) |
+| DC settle from the EN edge, crystal at rest, over XI, XO, IBAMP, the bias's VN and VP, the slicer's input, VREF, VPK and the amplitude regulator's TH, VSET and VB (TH, held at VDD through the regulator's start delay, settles last at every corner) | <= 10 us | 3.31 us | 5.41 us | 3.04 us | extracted, CI run of 4fee583 |
 | DC settle, slow corner at 85 C, the same nodes | <= 10 us | - | 3.94 us | - | same |
 | self-biased blocks settled after a 1 us or 1 ms supply ramp, EN high, over the same nodes but VPK | <= 10 us | 3.05 us | 5.29 us | 2.68 us | logic as its gate netlist, CI run of 4fee583, TH the last node at every corner (the 1.52 us at tt of the CI run of ff20c43 came from a false operating point, XI at 1.1 V with VDD at 0; design log row 56; the ramp deck now starts damped at 0 V, row 67) |
 | EN to RDY from a 41 / 39 mV start, whole count | - | 224.9 us | 313.1 us | not run | transistors, make wakeup (docs/wakeup.md), without the regulator (not run again with it) |
