@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC   := build/logic
 
-.PHONY: all setup logic layout layout-png tables demo check test signoff plots mc200 crossings wakeup regulation model-wakeup en-fall-gates clean
+.PHONY: all setup logic layout rules layout-png tables demo check test signoff plots mc200 crossings wakeup regulation model-wakeup en-fall-gates clean
 
 all: logic
 
@@ -71,6 +71,11 @@ $(LOGIC)/kobrel_ctrl_gates.vvp: $(LOGIC)/kobrel_ctrl_gates.v
 # The script takes about a second, so the GDS is always drawn afresh.
 layout: $(PACKAGES)
 	$(PYTHON) layout/kobrel_core.py build/gds
+
+# The kit's rule licon.15 (npc around poly licons), which signoff's KLayout deck
+# does not hold, on every drawn cell (layout/licon15.drc in KLayout)
+rules: layout
+	$(PYTHON) layout/rules.py build/gds
 
 layout-png: layout
 	$(PYTHON) layout/plot.py build/gds docs/layout.png
@@ -147,7 +152,7 @@ signoff: $(PACKAGES) logic layout
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)'; \
 	done
 
-check: $(PACKAGES) logic test signoff
+check: $(PACKAGES) logic test rules signoff
 
 # ---- Records outside CI ------------------------------------------------------
 

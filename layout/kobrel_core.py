@@ -143,23 +143,23 @@ def mos(kind, width, length, columns, gate, threshold="", capacitor=False, match
         else:
             dummy(element, x, length, width, END + (0 if index == 0 else fingers) * pitch)
     if side:
-        contacts = [fine(right + 0.33)]
-        element.box("poly", real[0] - length / 2, STRIP[0], fine(contacts[0] - 0.085) + 0.25,
-                    STRIP[1])
+        # the cut on the 0.01 grid at most 0.245 past the diffusion (licon.14: 0.19)
+        cuts = [round(int((right + 0.245) / 0.01 + 1e-6) * 0.01, 3)]
+        element.box("poly", real[0] - length / 2, STRIP[0], cuts[0] + 0.25, STRIP[1])
     else:
         element.box("poly", real[0] - length / 2 - 0.13, STRIP[0],
                     real[-1] + length / 2 + 0.13, STRIP[1])
-        contacts = real[::1 if pitch >= 0.5 else 2]
-    for x in contacts:
+        cuts = [fine(x - 0.085) for x in real[::1 if pitch >= 0.5 else 2]]
+    for cut in cuts:
         y = GATE_CONTACT
-        cut = fine(x - 0.085)
         element.box("licon", cut, y - 0.085, cut + 0.17, y + 0.085)
         element.box("li", cut - 0.08, y - 0.135, cut + 0.25, y + 0.135)
         element.box("mcon", cut, y - 0.085, cut + 0.17, y + 0.085)
         element.box("met1", cut - 0.045, y - 0.145, cut + 0.215, y + 0.145)
         element.terminals.append((gate, cut + 0.085, y + 0.145, "down", y + 0.145))
-    element.box("npc", contacts[0] - 0.185, GATE_CONTACT - 0.185,
-                contacts[-1] + 0.185, GATE_CONTACT + 0.185)
+    # npc 0.1 around each gate licon (licon.15), from the cuts as set on their grid
+    element.box("npc", cuts[0] - 0.1, GATE_CONTACT - 0.185,
+                cuts[-1] + 0.27, GATE_CONTACT + 0.185)
     if threshold == "lvt":
         element.implants.append(("lvtn", gates[0] - length / 2 - 0.18, -0.18,
                                  gates[-1] + length / 2 + 0.18, width + 0.18))

@@ -337,14 +337,17 @@ figure with no operating point falling back on gmin stepping, the least 3.864 (-
 3.990 (85 C). docs/crossings.md records each
 block's shortest bench at ten crossings of the ranges: 70 runs, every row met, none voided
 by the simulator. The drawn amplifier, bias and slicer are pictured below, from the
-script's GDS: 1,305, 1,107 and 988 um^2 (each GDS cell's extent, implants included, as
-`make layout` prints it and signoff's kobrel_*.area_um2 reads it; 3,400 in all, against a
+script's GDS: 1,303, 1,106 and 988 um^2 (each GDS cell's extent, implants included, as
+`make layout` prints it and signoff's kobrel_*.area_um2 reads it; 3,396 in all, against a
 3,000 um^2 budget, pending as core_area with three recorded attempts, design log row 79),
 each on diffusion, poly, li, metal 1 and metal 2 only, so that the MIM field lies over
 them, except the slicer's 0.29 pF coupling capacitor, which sits at the field's XI edge.
 The field, kobrel_caps, is 158.1 x 108.9 um (17,217 um^2): C1 and C2 extract within +1.2
 to +1.5 % of 12 of the kit's units each and equal (signoff/kobrel_caps.toml). Each block is
-clean in Magic's and KLayout's DRC and matched by netgen in the CI run above. The macro's
+clean in Magic's and KLayout's DRC and matched by netgen in the CI run above. signoff's
+KLayout deck does not hold the kit's rule licon.15 (npc 0.1 um around every licon on poly);
+`make rules` (layout/rules.py with layout/licon15.drc, part of `make check`) checks it on
+every drawn cell and fails on any hit. The macro's
 floorplan (docs/floorplan.md) puts every analog block beneath the field and the logic in
 a strip along its lower edge: 175.1 x 139.4 um, 24,409 um^2 against the 25,000 um^2
 budget, with the undrawn blocks and the logic strip as estimates.
@@ -380,7 +383,8 @@ docs/top_tt.png:
 
     make demo
 
-Tests, then `signoff run` on each configuration in signoff/:
+Tests, the kit's rule licon.15 on the drawn cells (`make rules`), then `signoff run` on each
+configuration in signoff/:
 
     make check
 
@@ -446,7 +450,7 @@ margins also over 30 mismatch samples at slow).
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; kobrel_top.spice joins them |
-| layout/ | gdstk script of the MIM field, the amplifier, bias and slicer beneath it, and the floorplan; the core's plot |
+| layout/ | gdstk script of the MIM field, the amplifier, bias and slicer beneath it, and the floorplan; the core's plot; the kit's rule licon.15 in KLayout (licon15.drc) and its runner (rules.py) |
 | rtl/ | kobrel_ctrl.sv and its synthesis script |
 | benches/ | ngspice decks, the crystal model, command and post scripts; logic/ the Icarus bench and reset test of kobrel_ctrl; ctrl_fastforward.sv the bench view of the logic |
 | flow/ | the kit's stock OpenROAD flow for kobrel_ctrl on sky130hd: config.mk, constraint.sdc, run.py |

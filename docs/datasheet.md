@@ -294,7 +294,8 @@ The macro's floorplan (floorplan.md) puts C1 and C2, drawn as one MIM field of 2
 strip along the lower edge: 175.1 x 139.4 um, 24,409 um^2 estimated against the 25,000
 um^2 budget. The field and the amplifier, bias and slicer beneath it are drawn by
 layout/kobrel_core.py, each clean in Magic's and KLayout's DRC and matched by netgen (CI
-run of 48f5186); the detector, comparator, amplitude regulator, clock gate and logic are
+run of 48f5186), with no hit of the kit's rule licon.15 (`make rules`, which signoff's
+DRC does not cover); the detector, comparator, amplitude regulator, clock gate and logic are
 not drawn yet.
 
 The table below gives each drawn cell's extent, as signoff's area figure reads it.
@@ -302,11 +303,11 @@ The table below gives each drawn cell's extent, as signoff's area figure reads i
 | cell | size (um) | area (um^2) | layers |
 |---|---|---|---|
 | kobrel_caps (the field) | 158.1 x 108.9 | 17,217 | met2 to met4 |
-| kobrel_amp | 45.5 x 28.7 | 1,305 | diffusion to met2 |
-| kobrel_bias | 38.6 x 28.7 | 1,107 | diffusion to met2 |
+| kobrel_amp | 45.5 x 28.7 | 1,303 | diffusion to met2 |
+| kobrel_bias | 38.5 x 28.7 | 1,106 | diffusion to met2 |
 | kobrel_slicer | 37.2 x 26.5 | 988 | diffusion to met2; its coupling MIM to met4 |
 
-The core (amplifier, bias, slicer) takes 3,400 um^2 against its 3,000 um^2 budget.
+The core (amplifier, bias, slicer) takes 3,396 um^2 against its 3,000 um^2 budget.
 
 ![Layout](layout.png)
 
@@ -314,7 +315,7 @@ The core (amplifier, bias, slicer) takes 3,400 um^2 against its 3,000 um^2 budge
 
 ## 12. Not met or not built
 
-- Core area: 3,400 um^2 against the 3,000 um^2 budget (signoff/pending, core_area), after
+- Core area: 3,396 um^2 against the 3,000 um^2 budget (signoff/pending, core_area), after
   three recorded attempts (design log row 79).
 - The slicer's rest margin under mismatch at slow: 7 of 30 samples under 10 mV and one
   below zero (stretch rows; the schematic shows the same spread, design log row 81).

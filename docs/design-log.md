@@ -167,3 +167,4 @@ committed.
 | 84 | The CI run of 9de53ba failed: in the ramp bench's 1 ms ramp with EN high at slow, the slicer's input ran to 1 MV and XI to 2.63 V from 645 us on (VDD 0.97 V), so ramp_post rejected the run and startup_ramp and ramp_outputs_low had no value. A rerun of the bench here passed, on a GDS that differed from CI's. | Two causes. The layout script drew a different GDS on each run: it walked sets of net names, whose order follows Python's hash seed, so lanes and legs came in another order (amplifier, bias and slicer differed between two runs of `make layout`; four hash seeds now give one GDS). And the old hazard of the slicer's res_xhigh_po feedback resistor (rows 44 and 56): a false solution past its voltage coefficient's range as the slicer is enabled during the ramp, which 0.2 us steps escaped on the old slicer and on some drawings of the new. | Nets walked in sorted order; the 1 ms EN-high ramp in steps of up to 0.1 us: startup_ramp at slow 3.81 us on CI's drawing and on the present one, where 0.2 us failed on both; about a minute more a corner. | CI run of 9de53ba; signoff sim ramp --corner slow on each drawing with 0.2 and 0.1 us steps |
 | 85 | Not a failure, a cut (review W2, row 74): the forced staircase of the regulator's law ran from 0.02 to 0.50 V, though the law settles at 0.25 to 0.28 V and the settled amplitude lies at 0.25 to 0.35 V. The same CI run also lost aac_inner_loop at fast: XI's mean, open loop, turned twice after the step, where the bench needs three, so the 1 : 16 fault "failed without the fault". | The open ring at fast is damped (zeta 0.46): its third turn moved back 0.43 % of the excursion, under the 0.5 % dead band. | The staircase ends at 0.40 V, 20 steps in place of 25 (the model holds the law flat beyond): aacset at tt 0.2619 to 0.2614 V (the law's mean I_b over fewer steps), tau_reg 0.796 us both; the model bench at tt startup_ms 1.373 ms and its settled amplitude 0.2956 V both. The dead band is 0.2 %: aac_inner_loop 0.385 / 0.259 unchanged at tt and slow, 0.368 at fast. | signoff sim aacset model --corner tt before and after; the post on the CI run's own aacloop data |
 | 86 | Recorded: the CI run of 48f5186 took 72 min 1 s, 456 CPU minutes of user time, against 55 min 25 s for 5bbab8e's; every whole-macro transient ran 1.3 to 1.6 times as long (top at tt 581 against 349 s, enable 871 against 679 s, model 330 against 279 s). The set amplitude over 30 mismatch samples at slow moved from 0.236 to 0.2745 V to 0.2285 to 0.2682 V (row 0.22 to 0.38). | Not the netlists: the top bench at tt ran 7 min 12 s on 48f5186's drawings and 7 min 5 s on 6f780ef's, side by side on the same machine; the machine's throughput under eight parallel runs was lower than in 5bbab8e's run. The added work is about 25 CPU minutes (aac_inner_loop and its fault, the slicer's 30 samples, the second noise run). The set amplitude's samples draw other mismatch values now that the extracted bias and amplifier hold their devices in another order, with XCpg and the shorter staircase beside. | The 75-minute bound holds; the cuts towards 200 CPU minutes come with the other four blocks, as planned. | CI runs of 9de53ba and 48f5186; signoff sim top --corner tt on both commits at once |
+| 87 | The kit's rule licon.15 (npc at least 0.1 um past each licon on poly) failed at 17 gate contacts of kobrel_amp, 22 of kobrel_bias and 18 of kobrel_slicer, each at 0.095 um; signoff's KLayout deck (the kit's sky130A_mr.drc) does not hold the rule, so its DRC passed. | Each gate's npc was drawn 0.185 um around the gate's centre, while its licon is set on the 0.01 um grid (Magic drops cuts on odd 5 nm steps): where that moved a cut by 0.005 um, one side's enclosure fell to 0.095. | npc drawn 0.1 um around the cuts as set; a lone short finger's side cut now rounds down onto the grid, so that its npc does not widen the element (rounded up, the amplifier's row of lone fingers grew 0.08 um, 2.3 um^2). The core comes to 1,303 + 1,106 + 988 = 3,396 um^2. `make rules` (layout/licon15.drc in KLayout) checks the rule on every drawn cell in `make check`. | layout/rules.py on the GDS of 44cc556: 17, 22 and 18 hits; after the fix 0 on each cell; signoff run signoff/kobrel_amp, _bias and _slicer.toml --only drc,lvs passed |
