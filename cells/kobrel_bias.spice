@@ -33,11 +33,11 @@ XMOA IBAMP VN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.6 ps
 XMOD IBDET VN VSS VSS sky130_fd_pr__nfet_01v8 W=1.25 L=1 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ 1:4, detector
 XMOC IBCMP VN VSS VSS sky130_fd_pr__nfet_01v8 W=1.25 L=1 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ 1:4, comparator
 
-* BIASOK: I/16 up against I/32 down charges the delay capacitor
-XMKP NOK VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1:16 of XM4: the net I/32 that a 64 um2 MOS capacitor needs
-XMKN NOK VN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1:32 of XM1, half of XMKP's current
+* BIASOK: a current up from VP against a smaller one down from VN charges the delay capacitor
+XMKP NOK VP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1:32 of XM4: I/31 to I/36 (extracted, NOK at VDD/2)
+XMKN NOK VN VR VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4.8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ at XM2's VGS, source on VR: I/85 to I/145 (extracted, NOK at VDD/2), so XMKP wins by 2.5 to 4.2 over corners and by at least 2.4 in 100 mismatch samples at slow
 XMKR NOK ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clear in power-down
-XCKD VSS NOK VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ MOS capacitor under the MIM field, 0.1 to 0.4 pF as NOK rises: BIASOK 0.86 to 1.72 us after EN over corners (extracted), as the 1.8 pF MIM at I/8 gave
+XCKD VSS NOK VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ MOS capacitor under the MIM field, 0.1 to 0.4 pF as NOK rises: BIASOK 0.89 to 1.51 us after EN at fast to slow (bias bench, extracted), as the 1.8 pF MIM at I/8 gave
 XMK1N NOKB NOK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 XMK1P NOKB NOK VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum
 XMK2N BIASOK NOKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum

@@ -926,8 +926,7 @@ def bias():
         mos("n", 1.25, 1, beta, "VN", matched=True),                    # XM2A, XM2B
         mos("n", 1.25, 1, centre + ["IBDET", "IBDET"], "VN", matched=True),  # XM1, XMOA, XMOD
         tap("n", "VSS", 1.0),
-        mos("n", 0.42, 2.7, ["NOK", "VSS"], "VN"),                      # XMKN 1:32
-        mos("n", 2, 0.5, ["VST", "VSS"], "VN"),                         # XMS2
+        mos("n", 0.42, 4.8, ["NOK", "VR"], "VN"),                       # XMKN, source on VR
     ]
     row_beta_2 = [
         left,
@@ -936,6 +935,7 @@ def bias():
         mos("n", 1.25, 1, beta, "VN", matched=True),                    # XM2C, XM2D
         tap("n", "VSS", 1.0),
         mos("n", 1, 0.5, ["VP", "VN"], "VST"),                          # XMS3
+        mos("n", 2, 0.5, ["VST", "VSS"], "VN"),                         # XMS2
     ]
     # PMOS mirror 2/2 fingers: XM3 and XM4 common-centroid
     mirror = ["VDD", "VDD", "VP", "VDD", "VN", "VDD", "VN", "VDD", "VP", "VDD", "VDD"]
@@ -943,8 +943,8 @@ def bias():
         left,
         tap("p", "VDD", 1.0),
         mos("p", 2, 2, mirror, "VP", "lvt", matched=True),              # XM3, XM4
-        mos("p", 0.5, 2, ["NOK", "VDD"], "VP", "lvt"),                  # XMKP 1:16
         tap("p", "VDD", 1.0),
+        mos("p", 0.5, 4, ["NOK", "VDD"], "VP", "lvt"),                  # XMKP 1:32
     ]
     # enable, start-up pull-up, power-down clamps and BIASOK logic
     row_logic = [

@@ -337,8 +337,8 @@ figure with no operating point falling back on gmin stepping, the least 3.864 (-
 3.990 (85 C). docs/crossings.md records each
 block's shortest bench at ten crossings of the ranges: 70 runs, every row met, none voided
 by the simulator. The drawn amplifier, bias and slicer are pictured below, from the
-script's GDS: 1,303, 1,106 and 988 um^2 (each GDS cell's extent, implants included, as
-`make layout` prints it and signoff's kobrel_*.area_um2 reads it; 3,396 in all, against a
+script's GDS: 1,303, 1,101 and 988 um^2 (each GDS cell's extent, implants included, as
+`make layout` prints it and signoff's kobrel_*.area_um2 reads it; 3,391 in all, against a
 3,000 um^2 budget, pending as core_area with three recorded attempts, design log row 79),
 each on diffusion, poly, li, metal 1 and metal 2 only, so that the MIM field lies over
 them, except the slicer's 0.29 pF coupling capacitor, which sits at the field's XI edge.

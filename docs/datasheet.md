@@ -304,10 +304,10 @@ The table below gives each drawn cell's extent, as signoff's area figure reads i
 |---|---|---|---|
 | kobrel_caps (the field) | 158.1 x 108.9 | 17,217 | met2 to met4 |
 | kobrel_amp | 45.5 x 28.7 | 1,303 | diffusion to met2 |
-| kobrel_bias | 38.5 x 28.7 | 1,106 | diffusion to met2 |
+| kobrel_bias | 38.4 x 28.7 | 1,101 | diffusion to met2 |
 | kobrel_slicer | 37.2 x 26.5 | 988 | diffusion to met2; its coupling MIM to met4 |
 
-The core (amplifier, bias, slicer) takes 3,396 um^2 against its 3,000 um^2 budget.
+The core (amplifier, bias, slicer) takes 3,391 um^2 against its 3,000 um^2 budget.
 
 ![Layout](layout.png)
 
@@ -315,7 +315,7 @@ The core (amplifier, bias, slicer) takes 3,396 um^2 against its 3,000 um^2 budge
 
 ## 12. Not met or not built
 
-- Core area: 3,396 um^2 against the 3,000 um^2 budget (signoff/pending, core_area), after
+- Core area: 3,391 um^2 against the 3,000 um^2 budget (signoff/pending, core_area), after
   three recorded attempts (design log row 79).
 - The slicer's rest margin under mismatch at slow: 7 of 30 samples under 10 mV and one
   below zero (stretch rows; the schematic shows the same spread, design log row 81).

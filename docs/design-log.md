@@ -168,3 +168,4 @@ committed.
 | 85 | Not a failure, a cut (review W2, row 74): the forced staircase of the regulator's law ran from 0.02 to 0.50 V, though the law settles at 0.25 to 0.28 V and the settled amplitude lies at 0.25 to 0.35 V. The same CI run also lost aac_inner_loop at fast: XI's mean, open loop, turned twice after the step, where the bench needs three, so the 1 : 16 fault "failed without the fault". | The open ring at fast is damped (zeta 0.46): its third turn moved back 0.43 % of the excursion, under the 0.5 % dead band. | The staircase ends at 0.40 V, 20 steps in place of 25 (the model holds the law flat beyond): aacset at tt 0.2619 to 0.2614 V (the law's mean I_b over fewer steps), tau_reg 0.796 us both; the model bench at tt startup_ms 1.373 ms and its settled amplitude 0.2956 V both. The dead band is 0.2 %: aac_inner_loop 0.385 / 0.259 unchanged at tt and slow, 0.368 at fast. | signoff sim aacset model --corner tt before and after; the post on the CI run's own aacloop data |
 | 86 | Recorded: the CI run of 48f5186 took 72 min 1 s, 456 CPU minutes of user time, against 55 min 25 s for 5bbab8e's; every whole-macro transient ran 1.3 to 1.6 times as long (top at tt 581 against 349 s, enable 871 against 679 s, model 330 against 279 s). The set amplitude over 30 mismatch samples at slow moved from 0.236 to 0.2745 V to 0.2285 to 0.2682 V (row 0.22 to 0.38). | Not the netlists: the top bench at tt ran 7 min 12 s on 48f5186's drawings and 7 min 5 s on 6f780ef's, side by side on the same machine; the machine's throughput under eight parallel runs was lower than in 5bbab8e's run. The added work is about 25 CPU minutes (aac_inner_loop and its fault, the slicer's 30 samples, the second noise run). The set amplitude's samples draw other mismatch values now that the extracted bias and amplifier hold their devices in another order, with XCpg and the shorter staircase beside. | The 75-minute bound holds; the cuts towards 200 CPU minutes come with the other four blocks, as planned. | CI runs of 9de53ba and 48f5186; signoff sim top --corner tt on both commits at once |
 | 87 | The kit's rule licon.15 (npc at least 0.1 um past each licon on poly) failed at 17 gate contacts of kobrel_amp, 22 of kobrel_bias and 18 of kobrel_slicer, each at 0.095 um; signoff's KLayout deck (the kit's sky130A_mr.drc) does not hold the rule, so its DRC passed. | Each gate's npc was drawn 0.185 um around the gate's centre, while its licon is set on the 0.01 um grid (Magic drops cuts on odd 5 nm steps): where that moved a cut by 0.005 um, one side's enclosure fell to 0.095. | npc drawn 0.1 um around the cuts as set; a lone short finger's side cut now rounds down onto the grid, so that its npc does not widen the element (rounded up, the amplifier's row of lone fingers grew 0.08 um, 2.3 um^2). The core comes to 1,303 + 1,106 + 988 = 3,396 um^2. `make rules` (layout/licon15.drc in KLayout) checks the rule on every drawn cell in `make check`. | layout/rules.py on the GDS of 44cc556: 17, 22 and 18 hits; after the fix 0 on each cell; signoff run signoff/kobrel_amp, _bias and _slicer.toml --only drc,lvs passed |
+| 88 | The .ci/run of 95ff8ea failed loop_gain_mismatch and amplitude_window_mismatch at slow, 1.5 V, mismatch sample 21: BIASOK sat at 3.7 mV with NOK at 0.72 V, so the amplifier stayed equalised (the probe found no critical point; the regulator's current never reached its set value in aacset). Row 87's layout moved devices in the extracted netlists, so each fixed seed drew other mismatch values. | BIASOK had little margin. Extracted, with NOK held at VDD/2, XMKP's current beat XMKN's by only 1.07 to 1.52 over corners (1.32 at slow), against 1.40 to 2.30 in the schematic; the cause of that gap was not isolated. At slow over 100 mismatch samples the extracted ratio's median was 1.25 and its least 0.98, 2.2 sigma. | XMKN's source on VR, so that it runs at XM2's VGS, and 4.8 um long; XMKP 4 um long. Extracted ratio 2.46 to 4.18 over corners, at slow a median of 3.06 and a least of 2.40 over 100 samples (13 sigma). BIASOK comes 1.13 / 1.51 / 0.89 us after EN at tt / slow / fast (was 1.14 / 1.72 / 0.87). XMKN's current through RB lowers IBAMP by 1 % (10.10 against 10.20 uA at tt). XMS2 moved to the second beta row, and a tap stands between the PMOS mirror and XMKP (Magic's LU.3 failed with XMKP beyond the mirror). Bias 1,101 um^2, core 1,303 + 1,101 + 988 = 3,391 um^2. | scratch decks in build/scratch_biasok (not committed: the extracted bias, NOK forced to VDD/2, seeds 1 to 100); signoff sim signoff/kobrel_bias.toml bias at tt, slow and fast (biasok_delay_us); signoff sim loopgain --corner slow --samples 30 --at vdd=1.5: 30 of 30, least 4.108, NOK at least 1.446 V |

@@ -19,7 +19,7 @@ their bounding boxes as `make layout` prints them and signoff's CELL.area_um2 re
 |---|---|---|---|
 | MIM field | C1 (XI, left three columns) and C2 (XO, right three columns): 24 units of cap_mim_m3_1 25 x 25 um at a 26.5 um pitch on one continuous metal 3 VSS plate; each unit's metal 4 top plate a 2 um cross of strips that runs on as the straps of its half | met2 (stack pads), via2, met3, capm, via3, met4 | 158.1 x 108.9 um, 17,217 um^2 |
 | XI edge strip | the slicer's and the regulator's floating 0.29 pF coupling capacitors, drawn in those blocks at their left ends, beside the field's XI edge | met3, capm, via3, met4 (their units only) | 13 um wide, the field's height |
-| under the field | amplifier, bias, slicer (drawn); detector, comparator, regulator, clock gate (estimates) | diffusion, poly, li, met1, met2 | amplifier 45.5 x 28.7 um (1,303 um^2), bias 38.5 x 28.7 (1,106), slicer 37.2 x 26.5 (988); estimates: detector 36 x 26, comparator 20 x 18, regulator 40 x 35, clock gate 26 x 22; about 6,700 um^2 in all |
+| under the field | amplifier, bias, slicer (drawn); detector, comparator, regulator, clock gate (estimates) | diffusion, poly, li, met1, met2 | amplifier 45.5 x 28.7 um (1,303 um^2), bias 38.4 x 28.7 (1,101), slicer 37.2 x 26.5 (988); estimates: detector 36 x 26, comparator 20 x 18, regulator 40 x 35, clock gate 26 x 22; about 6,700 um^2 in all |
 | logic strip | kobrel_ctrl from the kit's stock flow, pins on its upper side | met1 to met4 | 162 x 24 um (estimate) |
 | edges and straps | seven pins, VDD and VSS straps on metal 5 over the logic strip, a 2 um margin | met4, met5 | 2 um a side |
 
@@ -43,7 +43,7 @@ block's end. The table lists every capacitor of every block and what it becomes.
 
 | block | capacitor | now | under the field | reason |
 |---|---|---|---|---|
-| kobrel_bias | XCKD, BIASOK delay on NOK to VSS | MOS: nfet_01v8_lvt 12/4 (this drawing) | MOS | a delay to a rail; the lvt NMOS is inverted over most of NOK's ramp, and the charging current was cut to a quarter (I/16 up, I/32 down) so that 48 um^2 give the 1.8 pF MIM's delay (design log row 77) |
+| kobrel_bias | XCKD, BIASOK delay on NOK to VSS | MOS: nfet_01v8_lvt 12/4 (this drawing) | MOS | a delay to a rail; the lvt NMOS is inverted over most of NOK's ramp, and the charging current is small (XMKP at I/31 to I/36 up against XMKN at I/85 to I/145 down, extracted) so that 48 um^2 give the 1.8 pF MIM's delay (design log rows 77 and 88) |
 | kobrel_slicer | XCc, XI to the input, 0.29 pF | MIM, 12 x 12 um in a corner of the slicer, over its resistor bank; the slicer is placed mirrored so that the unit lies in the XI edge strip | MIM unit in the XI edge strip | floating, and must stay linear: the input swings about its self-bias point |
 | kobrel_amp | none | | | |
 | kobrel_peakdet | XCh, VPK hold to VSS, 2 pF | MIM (schematic) | MOS | a hold to a rail |
@@ -93,5 +93,5 @@ and its plate margins 17,217 um^2, the XI edge strip 1,416, the logic strip 3,88
 stock flow's die, an estimate until it is run as a strip) and 2 um edges with a 2.5 um gap
 between the logic and the field. The circuits beneath the field take about 6,700 um^2 of
 its 17,217, so the blocks still to be drawn have room beyond their estimates. The drawn
-core (amplifier, bias and slicer) takes 3,396 um^2 against its own 3,000 um^2 budget,
+core (amplifier, bias and slicer) takes 3,391 um^2 against its own 3,000 um^2 budget,
 which stays open in signoff/pending (core_area, design log row 79).

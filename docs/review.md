@@ -52,7 +52,7 @@ results section.
 | D1 | The amplitude is set by the rails: XO bottoms out for 14 to 22 % of each cycle, and the drive level reaches about 120 uW at fast. | high | An amplitude regulator, cells/kobrel_aac.spice, on the amplifier's IBAMP port (amplifier and bias unchanged): full current at small amplitude, less as XI's amplitude passes its set value, 0.3 V peak; its sense is XI's trough against XI's mean on an AC-coupled copy (design log row 63 says why not the detector's divider), its filter a 1.8 pF capacitor on the load's gate, which also cut the noise factor F about tenfold (row 69). Design log rows 63 to 71. | rows amplitude_window and amplitude_window_1v5 (settled XI, every corner, own supply and 1.5 V), amplitude_set and amplitude_window_mismatch (the set amplitude, forced-XI bench; 30 samples at slow), detector_margin, drive_level, xo_min, amplitude_ripple, run_current_regulated, regulation_margin (the amplitude loop with the real crystal, model), model_amplitude; the planted fault tests/faults/aac_sense_tap.patch (row amplitude_set); `make regulation` (docs/regulation.md: the supported crystal at tt from 0.242 V to 0.2997 V settled, 3ae0318's netlists); stability_margin keeps the small-signal loops (the regulator has no loop inside it). Every row met at tt, slow and fast in the CI run of 5bbab8e (README, run-mode table) |
 | D2 | loopgain at tt, 1.5 V, 30 mismatch samples: sample 16 voided ("6.03e178 out of range for ^" in the slicer's folded feedback resistor). | high | The probe's operating point: node damping, the beta multiplier's gates started at mid-supply and the squaring stage in its power-down state, beside the earlier starts; a warning when an operating point falls back on gmin or source stepping (design log row 59). | own row loop_gain_mismatch_tt (30 samples at tt, 1.5 V): `signoff sim signoff/kobrel.toml loopgain --corner tt --samples 30 --at vdd=1.5` at 1f989fe, 30 of 30, 5.517 to 6.339, no warning, and the CI run; tests/test_spice.py and tests/test_loopgain.py on the extracted blocks; 700 further draws converged directly; `make mc200` (docs/mc200.md, c56fe56): 400 of 400, least 3.864, none voided |
 | D3 | `make check` on a clean clone with the Debian Python 3.13 first on PATH stopped with "externally-managed-environment". | high | The Makefile makes build/venv from the first python3 on PATH and runs every Python through it, signoff's benches included; .ci/run installs python3-venv where missing (design log row 58). | fresh clones of 55cfedd with an empty HOME: Debian Python 3.13.5 first on PATH, `make test` (143 passed) and `make demo` (275 s), both exit 0; pyenv Python 3.12.1 first on PATH, `make test` and `make demo` (271 s), both exit 0; the CI run (pyenv Python 3.11 first on PATH) |
-| D4 | The drawn core takes 5,863 um^2 against 3,000. | medium | Redrawn beneath the MIM field: section 6, D4. | signoff/pending, core_area (3,396 um^2, three recorded attempts) |
+| D4 | The drawn core takes 5,863 um^2 against 3,000. | medium | Redrawn beneath the MIM field: section 6, D4. | signoff/pending, core_area (3,391 um^2, three recorded attempts) |
 | D5 | The bias's common-centroid mirrors lie under uneven metal (MIM edge over half the K = 4 array). | medium | Section 6, D5. | the bias configuration; the detector and loop-gain mismatch rows |
 | D6 | The slicer's tracking resistors are drawn unlike the devices they track (+3.9 to +7.5 %); the squaring unit sits alone. | medium | Section 6, D6. | the slicer configuration's rows and its mismatch rows |
 | D7 | No LEF, boundary or edge pins; labels off grid. | medium | Open, with the whole macro's drawing. | nothing yet |
@@ -90,7 +90,7 @@ is the `.ci/run` named in the README's results section.
 | W3 | Planted faults stop being seen once their blocks are drawn, and the bias's two patches no longer apply after the redraw. | high | caps_unit_density planted again in the layout script (the field's units drawn 35.36 um square, built by `make layout`); bias_resistor_length and bias_resistor_segment_layout made again on the redrawn bias; aac_sense_tap made again on the present cell (still a schematic patch until the regulator is drawn). | the CI run's faults check: caps_unit_density fails startup_time, bias_resistor_length fails loop_gain, bias_resistor_segment_layout fails the bias's LVS, aac_sense_tap fails amplitude_set |
 | W4 | The assembled macro would be checked where it matters least. | medium | Not built: the assembly comes last. | nothing yet |
 | W5 | The drawing work did not fit two issues and drew blocks before their place was known. | medium | Floorplan first, then the field and the core beneath it, then the other four blocks, then the assembly. | docs/floorplan.md, drawn before the other blocks |
-| D4 | The drawn core took 5,863 um^2 against 3,000. | medium | Redrawn beneath the field on diffusion to metal 2: tracks over the rows, metal 1 spines in slots, lone short fingers with their gate contact beside them, rows turned upside down, one resistor bank in the slicer, a 0.3 um ring margin, the slicer's empty resistor row closed; 1,303 + 1,106 + 988 = 3,396 um^2. Three recorded attempts (design log row 79); still 396 um^2 over. | signoff/pending, core_area; the area of each block printed by its configuration (kobrel_*.area_um2), and the slicer's goal of at most 1,000 um^2 |
+| D4 | The drawn core took 5,863 um^2 against 3,000. | medium | Redrawn beneath the field on diffusion to metal 2: tracks over the rows, metal 1 spines in slots, lone short fingers with their gate contact beside them, rows turned upside down, one resistor bank in the slicer, a 0.3 um ring margin, the slicer's empty resistor row closed; 1,303 + 1,101 + 988 = 3,391 um^2. Three recorded attempts (design log row 79); still 391 um^2 over. | signoff/pending, core_area; the area of each block printed by its configuration (kobrel_*.area_um2), and the slicer's goal of at most 1,000 um^2 |
 | D5 | The bias's common-centroid mirrors lay under uneven metal. | medium | No MIM over any block of the core (the field's metal 3 plate lies evenly over all); every track that crosses a matched element is drawn over all of it, dummies included; the beta multiplier in two rows turned about their common centre with every device in both; the PMOS mirror ABBA in one row. | signoff/kobrel_bias.toml (bias_current); the loop-gain and detector mismatch rows in the CI run |
 | D6 | The slicer's tracking resistors were drawn unlike the devices they track, and the squaring unit sat alone. | medium | One bank, one segment each, one direction: XRhp beside XRp2 (18 um each), XRhn beside XRn2 (12 um); the squaring unit's fingers in their own island between the first stage's second and third units, in the NMOS and PMOS groups. | signoff/kobrel_slicer.toml: slicer_trip and the stretch rest-margin rows, with 30 mismatch samples at slow; the rest margin's spread under mismatch is the circuit's and stays open (design log row 81: 7 of 30 samples under 10 mV, one below zero) |
 | D8 | The amplifier's source and VSS wiring was thin. | medium | VDD, VSS and the load's source SL as three tracks over every row with three-via spines; the extraction showed SL, not VSS, as the cause (design log row 78). | a resistance-and-capacitance extraction outside CI: amp_gm 2.374 / 2.640 / 2.192 mS against 2.450 / 2.727 / 2.259 capacitance only (the review's 2.341 at tt) |
