@@ -60,13 +60,15 @@ CRDY RDY 0 50f
 * its res_xhigh_po feedback resistor, where 0.2 us steps end at the 1 us ramp's
 * state (XI and XO 0.704 V); design log row 44 met the same at slow with
 * trapezoidal steps, and the slicer drawn beneath the MIM field met it at slow
-* with 0.2 us steps (row 84).
+* with 0.2 us steps (row 84). The 1 us EN-high ramp takes steps of up to 10 ns: with
+* 20 ns the regulator's VSET, the tap of its res_xhigh_po divider, left for -1.7 kV
+* at VDD 0.87 V at tt (row 89).
 * benches/ramp_post.py rejects a run that leaves the rails or starts off 0 V.
 .control
 set num_threads=1
 save v(VDD) v(CLK) v(RDY) v(XI) v(XO) v(XDUT.IBAMP) v(XDUT.XBIAS.VN) v(XDUT.XBIAS.VP) v(XDUT.XSLICER.input) v(XDUT.VREF) v(XDUT.XAAC.TH) v(XDUT.XAAC.VSET) v(XDUT.XAAC.VB)
 
-tran 5n 41u 0 20n
+tran 5n 41u 0 10n
 wrdata ramp_1us_en_high.txt v(VDD) v(CLK) v(RDY) v(XI) v(XO) v(XDUT.IBAMP) v(XDUT.XBIAS.VN) v(XDUT.XBIAS.VP) v(XDUT.XSLICER.input) v(XDUT.VREF) v(XDUT.XAAC.TH) v(XDUT.XAAC.VSET) v(XDUT.XAAC.VB)
 
 alterparam ramp = 1m

@@ -286,6 +286,10 @@ Vprobe_b2 probe_b2 0 dc 0 ac 0
 
 .control
 set num_threads=1
+* Newton's default reltol of 1e-3 leaves up to 0.6 mV on a port, 0.1 to 0.6 uA
+* in its hold source at the amplifier's 1 to 3 mS, against the hold check's
+* 0.1 uA (design log rows 60 and 89)
+option reltol=1e-4
 op
 echo probe-open-begin
 print all

@@ -423,7 +423,7 @@ cuts towards 200 CPU minutes come with the other four blocks.
 | stability | phase margins of the amplifier's and slicer's self-bias loops, return ratio of the beta multiplier (kobrel/stability.py) | 7 s |
 | pulling | zero-phase frequency from the probe at 1.5 and 1.95 V | 3 s |
 | dcsettle | EN edge from power-down, crystal at rest, 40 us | 72 s |
-| ramp | supply ramps of 1 us and 1 ms (steps of up to 0.1 us with EN high, 0.2 us with EN low), EN high and low, crystal at rest as C0, CLK and RDY on 50 fF each, logic as its gate netlist, gear integration, started damped at 0 V | 282 s |
+| ramp | supply ramps of 1 us (steps of up to 10 ns with EN high, 20 ns with EN low) and 1 ms (0.1 us with EN high, 0.2 us with EN low), EN high and low, crystal at rest as C0, CLK and RDY on 50 fF each, logic as its gate netlist, gear integration, started damped at 0 V | 282 s |
 | top | whole macro with the crystal started at 0.72 mA: qualify (first count shortened), run, EN low, EN high again, 32 us, logic in d_cosim | 355 s |
 | gate | clock gate with CLKEN edges every 0.5 ns through the CLKR cycle | 56 s |
 | pdcurrent | power-down current over 20 us, logic as its gate netlist, 85 C | 36 s |
