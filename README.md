@@ -56,75 +56,81 @@ and RDY (high while CLK is released). Inside the macro:
 The table below gives each measured row at the typical (tt, 1.8 V, 27 C), slow (ss, 1.5 V,
 -40 C, res and cap high) and fast (ff, 1.95 V, 85 C, res and cap low) corners. A range
 spans the temperatures, parameters or mismatch samples that the row runs at that corner.
-Every figure in the table comes from the `.ci/run` of commit 4fee583 on a clean clone with
+Every figure in the table comes from the `.ci/run` of commit de59cc0 on a clean clone with
 an empty HOME and the Debian system Python first on PATH, on an otherwise idle 8-core
-machine (2026-12-27, 42 min 54 s of wall time, 277 CPU-min of user time, exit 0): SIGNOFF
+machine (2026-12-27, 48 min 0 s of wall time, 305 CPU-min of user time, exit 0): SIGNOFF
 PASS on signoff/kobrel.toml, every row met (the spec check's 48 of 48 items, with the
 stretch row supply_pulling beside them), with its five planted faults caught, and SIGNOFF
 PASS on signoff/kobrel_amp.toml, kobrel_bias.toml, kobrel_caps.toml and
-kobrel_slicer.toml. That commit added the amplitude regulator's nodes to the DC-settle and
-ramp benches; every row but dc_settle, dc_settle_hot and startup_ramp reads as in the
-`.ci/run` of 48f5186 (2026-12-26, 72 min 1 s, exit 0, the same checks passed), which made
-the figures of the text around the table where no other run is named.
+kobrel_slicer.toml. Against the `.ci/run` of 4fee583 (2026-12-27, 42 min 54 s, the same
+checks passed), the netlists differ in the gate contacts' npc and the placement that
+follows it (design log row 87), in BIASOK's current ratio, which lowers IBAMP by 1 % (row
+88), and in the loop-gain probe's operating-point tolerance and the 1 us ramp's steps (row
+89). Most rows moved by under 2 %; stability_margin and model_rneg at tt by 2.8 and 3.4 %,
+run_current at tt by 6 % (152.0 to 142.9 uA), the small figures of supply_pulling,
+amplitude_ripple and model_amplitude by more, and the mismatch rows' ranges, since each
+fixed seed now draws other values. The `.ci/run` of 48f5186
+(2026-12-26, 72 min 1 s, exit 0, the same checks passed) made the figures of the text
+around the table where no other run is named.
 The one item still open stands in signoff/pending: the core area. The MIM field, the
 amplifier, the bias and the slicer are simulated as their extracted layouts (capacitance
 only, from `make layout`); the detector, comparator, amplitude regulator, clock gate and
 logic as their schematics, so signoff labels a row "schematic" whenever one of those is in
 its bench, and "configured" where every cell is drawn. The table was printed by `python3
--m kobrel.results` from the build/signoff/kobrel/spec/values.csv of the run of 4fee583.
+-m kobrel.results` from the build/signoff/kobrel/spec/values.csv of the run of de59cc0.
 startup_time is at 1.5 V; model_rneg and model_amplitude at each corner's own supply.
 
 | row | limit | unit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|---|
-| loop_gain | >= 3 |  | 5.788 to 6.083 | 4.579 to 4.75 | 7.402 to 7.895 | schematic |
-| loop_gain_mismatch | >= 3 |  | - | 4.105 to 5.429 | - | schematic |
-| dc_settle | <= 10 | us | 3.31 | 5.411 | 3.041 | schematic |
-| duty_cycle | >= 45, <= 55 | % | 50.46 | 52.16 | 50.28 | schematic |
+| loop_gain | >= 3 |  | 5.758 to 6.052 | 4.556 to 4.715 | 7.363 to 7.84 | schematic |
+| loop_gain_mismatch | >= 3 |  | - | 4.108 to 5.197 | - | schematic |
+| dc_settle | <= 10 | us | 3.343 | 5.462 | 3.075 | schematic |
+| duty_cycle | >= 45, <= 55 | % | 50.64 | 51.91 | 50.28 | schematic |
 | runt_transistor | <= 0 |  | 0 | 0 | 0 | schematic |
 | runt_gate | <= 0 |  | 0 | 0 | 0 | schematic |
 | runt_logic | <= 0 |  | 0 | - | - | configured |
-| pd_current | <= 1 | uA | 0.01536 | 0.002848 | 0.101 | schematic |
-| run_current | <= 400 | uA | 152 | - | - | schematic |
-| startup_time | <= 5 | ms | 1.491 | 2.051 | 1.141 | schematic |
-| model_rneg | <= 5 | % | 1.392 | 1.903 | 1.695 | schematic |
-| startup_ramp | <= 10 | us | 3.05 | 5.29 | 2.68 | schematic |
-| stability_margin | >= 45 | deg | 88.92 | 64.86 | 93.72 | schematic |
-| bias_loop | <= 0.9 |  | 0.5093 | 0.4999 | 0.5215 | schematic |
+| pd_current | <= 1 | uA | 0.01529 | 0.002842 | 0.1003 | schematic |
+| run_current | <= 400 | uA | 142.9 | - | - | schematic |
+| startup_time | <= 5 | ms | 1.503 | 2.07 | 1.148 | schematic |
+| model_rneg | <= 5 | % | 1.345 | 1.903 | 1.687 | schematic |
+| startup_ramp | <= 10 | us | 3.08 | 5.34 | 2.72 | schematic |
+| stability_margin | >= 45 | deg | 86.44 | 63.64 | 93.69 | schematic |
+| bias_loop | <= 0.9 |  | 0.5119 | 0.5026 | 0.524 | schematic |
 | logic_bench | <= 0 |  | 0 | - | - | configured |
 | logic_reset | <= 0 |  | 0 | - | - | configured |
 | flow_violations | <= 0 |  | 0 | - | - | configured |
 | flow_setup_slack | >= 0 | ns | 4.276 | - | - | configured |
 | flow_hold_slack | >= 0 | ns | 0.0853 | - | - | configured |
-| supply_pulling | <= 2 | ppm | 0.0795 | 0.1148 | 0.09338 | schematic |
+| supply_pulling | <= 2 | ppm | 0.0608 | 0.07906 | 0.07836 | schematic |
 | enable_pulse_runts | <= 0 |  | 0 | 0 | 0 | schematic |
 | enable_pulse_early | <= 0 |  | 0 | 0 | 0 | schematic |
 | enable_pulse_restart | >= 1 |  | 1 | 1 | 1 | schematic |
-| model_amplitude | <= 15 | % | 1.818 | 3.14 | 0.07829 | schematic |
-| amplitude_window_1v5 | >= 0.22, <= 0.38 | V | 0.2929 | - | 0.3354 | schematic |
+| model_amplitude | <= 15 | % | 1.8 | 3.131 | 0.01693 | schematic |
+| amplitude_window_1v5 | >= 0.22, <= 0.38 | V | 0.2919 | - | 0.3344 | schematic |
 | detector_rest | <= 0 |  | 0 | 0 | 0 | schematic |
 | detector_rest_mismatch | <= 0 |  | - | 0 | - | schematic |
-| detector_threshold | >= 120, <= 180 | mV | 145.5 | 141.5 | 148.4 | schematic |
-| detector_threshold_mismatch | >= 120, <= 180 | mV | - | 133 to 150.4 | - | schematic |
-| detector_hysteresis | >= 5, <= 20 | % | 8.194 | 7.219 | 9.167 | schematic |
-| slicer_duty_small | >= 45, <= 55 | % | 50.44 | 48.92 | 50.24 | configured |
+| detector_threshold | >= 120, <= 180 | mV | 145.4 | 141.3 | 148.4 | schematic |
+| detector_threshold_mismatch | >= 120, <= 180 | mV | - | 129.6 to 150.5 | - | schematic |
+| detector_hysteresis | >= 5, <= 20 | % | 8.304 | 7.294 | 9.232 | schematic |
+| slicer_duty_small | >= 45, <= 55 | % | 50.44 | 48.96 | 50.16 | configured |
 | slicer_swing | >= 95 | % | 100 | 100 | 100 | configured |
 | top_unqualified_clock | <= 0 |  | 0 | 0 | 0 | schematic |
 | top_ready_again | <= 0 |  | 0 | 0 | 0 | schematic |
 | pd_outputs | <= 0 |  | 0 | 0 | 0 | schematic |
 | ramp_outputs_low | <= 0 |  | 0 | 0 | 0 | schematic |
-| dc_settle_hot | <= 10 | us | - | 3.941 | - | schematic |
-| loop_gain_mismatch_fast | >= 3 |  | - | - | 6.871 to 7.894 | schematic |
-| loop_gain_mismatch_tt | >= 3 |  | 5.398 to 6.556 | - | - | schematic |
-| amplitude_window | >= 0.22, <= 0.38 | V | 0.301 | 0.2557 | 0.346 | schematic |
-| amplitude_set | >= 0.22, <= 0.38 | V | 0.2614 | 0.248 | 0.2757 | schematic |
-| amplitude_window_mismatch | >= 0.22, <= 0.38 | V | - | 0.2285 to 0.2682 | - | schematic |
-| detector_margin | >= 1.3 |  | 2.067 | 1.806 | 2.329 | schematic |
-| drive_level | <= 50 | uW | 21.48 | 17.89 | 24.88 | schematic |
-| xo_min | >= 0 | V | 0.1091 | 0.2385 | 0.03522 | schematic |
-| run_current_regulated | <= 200 | uA | 138.4 | - | - | schematic |
-| amplitude_ripple | <= 1 | % | 0.03773 | 0.001684 | 0.1264 | schematic |
-| regulation_margin | >= 45 | deg | 89.39 | 89.44 | 89.54 | schematic |
-| aac_inner_loop | <= 0.5 |  | 0.3849 | 0.2592 | 0.368 | schematic |
+| dc_settle_hot | <= 10 | us | - | 3.976 | - | schematic |
+| loop_gain_mismatch_fast | >= 3 |  | - | - | 6.912 to 7.706 | schematic |
+| loop_gain_mismatch_tt | >= 3 |  | 5.437 to 6.356 | - | - | schematic |
+| amplitude_window | >= 0.22, <= 0.38 | V | 0.3002 | 0.2549 | 0.345 | schematic |
+| amplitude_set | >= 0.22, <= 0.38 | V | 0.261 | 0.2477 | 0.2752 | schematic |
+| amplitude_window_mismatch | >= 0.22, <= 0.38 | V | - | 0.2281 to 0.2672 | - | schematic |
+| detector_margin | >= 1.3 |  | 2.062 | 1.803 | 2.322 | schematic |
+| drive_level | <= 50 | uW | 21.35 | 17.77 | 24.73 | schematic |
+| xo_min | >= 0 | V | 0.1105 | 0.24 | 0.03583 | schematic |
+| run_current_regulated | <= 200 | uA | 137.3 | - | - | schematic |
+| amplitude_ripple | <= 1 | % | 0.03571 | 0.001522 | 0.1258 | schematic |
+| regulation_margin | >= 45 | deg | 89.39 | 89.42 | 89.53 | schematic |
+| aac_inner_loop | <= 0.5 |  | 0.3785 | 0.2541 | 0.3632 | schematic |
 
 dc_settle and dc_settle_hot judge XI, XO, IBAMP, the bias's VN and VP, the slicer's input,
 VREF, VPK and the amplitude regulator's TH, VSET and VB; startup_ramp judges the same nodes
@@ -149,10 +155,10 @@ multiplier's return ratio was 0.51, 0.50 and 0.52. The running current is bounde
 typical corner only; the same top bench read 94.7 uA at slow and 213.1 uA at fast, 20 us
 after a start near the set amplitude (the settled figures are in the run-mode table
 below). The drawn slicer's Schmitt window (signoff/kobrel_slicer.toml, stretch rows) was
-51.1, 115.6 and 186.9 mV at slow, tt and fast, with its first stage's rest point 19.9 to
-96.3 mV inside either edge; over 30 mismatch samples at slow the upper margin spans -5.4
-to 47.2 mV, 7 of them under the 10 mV that the stretch row asks (design log row 81), the
-lower 17.1 to 58.7 mV. The regulator's inner loop (row aac_inner_loop) takes 0.38, 0.26
+51.0, 115.6 and 187.1 mV at slow, tt and fast, with its first stage's rest point 19.9 to
+96.5 mV inside either edge (run of de59cc0); over 30 mismatch samples at slow the upper
+margin spans -5.7 to 51.7 mV, 9 of them under the 10 mV that the stretch row asks and 3
+below zero (design log row 81), the lower 9.9 to 57.6 mV, one under 10 mV. The regulator's inner loop (row aac_inner_loop) takes 0.38, 0.26
 and 0.37 of the amplifier's own damping at tt, slow and fast: gain margins of 8.3, 11.7
 and 8.7 dB at the ring.
 
@@ -303,7 +309,7 @@ The records of this section and the next (wake-up, model against wake-up, EN fal
 the gate netlist, mismatch over 200 samples, crossings) ran before the regulator was built,
 on the netlists of the commits they name, and were not run again with it: below the
 detector threshold the regulator sources under 1 % of the amplifier's bias current (its
-forced law in the CI run above, at 0.15 V: 0.1 nA at tt, 0.1 uA at fast), so the start
+forced law in the CI run of 48f5186, at 0.15 V: 0.1 nA at tt, 0.1 uA at fast), so the start
 they record is the amplifier's at full current, but their settled amplitudes are
 unregulated.
 
@@ -409,33 +415,34 @@ over corners from the last `make signoff`.
 ## 4. Benches
 
 Each bench prints its figures as `name = number`. The times are wall-clock seconds of one
-run at tt in the `.ci/run` of 4fee583, from the file times of its run folder, where the
+run at tt in the `.ci/run` of de59cc0, from the file times of its run folder, where the
 runs shared the eight cores (the enable bench's two runs at tt, EN low for 130 and 205 ns).
-signoff's spec stage took 1,972 s and its faults stage 498 s of that run's 42 min 54 s (277
-CPU minutes of user time and 3 of system time, as `time` reported). The run of 48f5186,
-whose netlists differ only in the settle benches' saved nodes, took 72 min 1 s (3,184 and
+signoff's spec stage took 2,134 s and its faults stage 612 s of that run's 48 min 0 s (305
+CPU minutes of user time and 3 of system time, as `time` reported; the run of 4fee583 took
+42 min 54 s and 277 CPU minutes; the 28 more were not broken down by bench). The run of
+48f5186, whose netlists differ from 4fee583's only in the settle benches' saved nodes, took 72 min 1 s (3,184 and
 973 s, 456 CPU minutes of user time; design log row 86). Within the 75-minute bound; the
 cuts towards 200 CPU minutes come with the other four blocks.
 
 | bench | what it runs | one run at tt |
 |---|---|---|
 | loopgain | return-ratio probe on the amplifier and feedback networks (kobrel/loopgain.py) | 2 s |
-| stability | phase margins of the amplifier's and slicer's self-bias loops, return ratio of the beta multiplier (kobrel/stability.py) | 7 s |
+| stability | phase margins of the amplifier's and slicer's self-bias loops, return ratio of the beta multiplier (kobrel/stability.py) | 8 s |
 | pulling | zero-phase frequency from the probe at 1.5 and 1.95 V | 3 s |
-| dcsettle | EN edge from power-down, crystal at rest, 40 us | 72 s |
-| ramp | supply ramps of 1 us (steps of up to 10 ns with EN high, 20 ns with EN low) and 1 ms (0.1 us with EN high, 0.2 us with EN low), EN high and low, crystal at rest as C0, CLK and RDY on 50 fF each, logic as its gate netlist, gear integration, started damped at 0 V | 282 s |
-| top | whole macro with the crystal started at 0.72 mA: qualify (first count shortened), run, EN low, EN high again, 32 us, logic in d_cosim | 355 s |
-| gate | clock gate with CLKEN edges every 0.5 ns through the CLKR cycle | 56 s |
-| pdcurrent | power-down current over 20 us, logic as its gate netlist, 85 C | 36 s |
-| detector | real bias, amplifier, peak detector and comparator on a 16 MHz drive swept at 8 and 16 mV/us, extrapolated to zero rate | 48 s |
-| slicer | slicer duty and swing at 75 and 800 mV peak | 156 s |
-| enable | whole macro with the crystal, EN low for 130 or 205 ns just after the qualifying edge (first count shortened), then the whole new count, 84 us | 1,001 and 1,049 s |
-| model | the model fed by block simulations: y-parameters at 1 MHz, DC characteristic and its change with the current into IBAMP, the regulator's forced law, detector threshold, XI's mean time constant; the return-ratio probe as reference, also at the settled current +- 0.1 I_b; .noise with poly-resistor noise stand-ins (benches/model.py model) | 222 s |
-| amplitude | the model's settled amplitude, orbit and noise at the regulated bias (the noise with the regulator's devices live and with its current ideal) against the same network on transistors with the clock gate and a Q / 20 crystal, started near the set amplitude, 70 us (benches/model.py amplitude, benches/regulation.py settled_run) | 719 s |
-| aacset | the regulator's set amplitude: XI forced through 18 pF by a 16 MHz staircase from 0.02 to 0.40 V, no crystal (benches/model.py aacset) | 102 s |
-| aacloop | the regulator's inner loop: XI forced at its set point, a 5 % current step into IBAMP with the loop closed and opened at PG, XI's cycle mean ringing (benches/aacloop.spice, benches/aacloop_post.py) | 61 s |
+| dcsettle | EN edge from power-down, crystal at rest, 40 us | 33 s |
+| ramp | supply ramps of 1 us (steps of up to 10 ns with EN high, 20 ns with EN low) and 1 ms (0.1 us with EN high, 0.2 us with EN low), EN high and low, crystal at rest as C0, CLK and RDY on 50 fF each, logic as its gate netlist, gear integration, started damped at 0 V | 177 s |
+| top | whole macro with the crystal started at 0.72 mA: qualify (first count shortened), run, EN low, EN high again, 32 us, logic in d_cosim | 318 s |
+| gate | clock gate with CLKEN edges every 0.5 ns through the CLKR cycle | 59 s |
+| pdcurrent | power-down current over 20 us, logic as its gate netlist, 85 C | 28 s |
+| detector | real bias, amplifier, peak detector and comparator on a 16 MHz drive swept at 8 and 16 mV/us, extrapolated to zero rate | 55 s |
+| slicer | slicer duty and swing at 75 and 800 mV peak | 196 s |
+| enable | whole macro with the crystal, EN low for 130 or 205 ns just after the qualifying edge (first count shortened), then the whole new count, 84 us | 567 and 614 s |
+| model | the model fed by block simulations: y-parameters at 1 MHz, DC characteristic and its change with the current into IBAMP, the regulator's forced law, detector threshold, XI's mean time constant; the return-ratio probe as reference, also at the settled current +- 0.1 I_b; .noise with poly-resistor noise stand-ins (benches/model.py model) | 229 s |
+| amplitude | the model's settled amplitude, orbit and noise at the regulated bias (the noise with the regulator's devices live and with its current ideal) against the same network on transistors with the clock gate and a Q / 20 crystal, started near the set amplitude, 70 us (benches/model.py amplitude, benches/regulation.py settled_run) | 735 s |
+| aacset | the regulator's set amplitude: XI forced through 18 pF by a 16 MHz staircase from 0.02 to 0.40 V, no crystal (benches/model.py aacset) | 121 s |
+| aacloop | the regulator's inner loop: XI forced at its set point, a 5 % current step into IBAMP with the loop closed and opened at PG, XI's cycle mean ringing (benches/aacloop.spice, benches/aacloop_post.py) | 85 s |
 | logic | Icarus: self-checking bench of kobrel_ctrl around a behavioural analog, clock gate and sequencer, and a reset test (benches/logic.py); no corners | 4 s |
-| flow | the kit's stock OpenROAD flow for kobrel_ctrl on sky130hd, slow and fast corners with a 5 % derate (flow/run.py); no corners | 76 s |
+| flow | the kit's stock OpenROAD flow for kobrel_ctrl on sky130hd, slow and fast corners with a 5 % derate (flow/run.py); no corners | 63 s |
 
 The drawn blocks have their own configurations, each with DRC in Magic and KLayout, LVS in
 netgen and rows on the extracted block at tt, slow and fast: signoff/kobrel_amp.toml

@@ -55,7 +55,7 @@ of the temperature range at every corner, and the start-up time at 1.5 V.
 
 ## 5. Electrical characteristics
 
-From the `.ci/run` of commit 48f5186 (clean clone, empty HOME, 2026-12-26, 72 min 1 s, signoff/kobrel.toml), except the DC-settle and ramp-settle rows of section 6, which come from the `.ci/run` of 4fee583 (2026-12-27, 42 min 54 s, SIGNOFF PASS on every configuration), where the regulator's nodes joined those benches; every other row of the README's table, printed from that run, reads as in the run of 48f5186,
+From the `.ci/run` of commit de59cc0 (clean clone, empty HOME, 2026-12-27, 48 min 0 s, SIGNOFF PASS on every configuration, signoff/kobrel.toml), as is the README's table; sections 6 to 10 name the run of each figure, the `.ci/run` of 48f5186 (2026-12-26, 72 min 1 s) where it is not de59cc0 (the rows of the README's table moved by under 2 % between the two runs but for the ones the README names, design log rows 87 to 89),
 MIM field, amplifier, bias and slicer extracted, the other blocks schematic, logic as RTL in d_cosim
 or as its gate netlist (ramp, pdcurrent). A range spans temperatures, parameters or
 mismatch samples. The small-signal rows are taken at rest, where the regulator carries
@@ -63,29 +63,29 @@ no current; the run mode's settled figures are in section 7.
 
 | characteristic | limit | tt | slow | fast |
 |---|---|---|---|---|
-| loop gain (y-parameter return ratio), 1.5 V, -40 and 85 C | >= 3 | 5.788 to 6.083 | 4.579 to 4.750 | 7.402 to 7.895 |
-| loop gain, 30 mismatch samples, 1.5 V | >= 3 | 5.398 to 6.556 | 4.105 to 5.429 | 6.871 to 7.894 |
-| -Re(Zc) / Rm at f0 | - | 6.1 to 6.3 | 4.8 to 4.9 | 7.7 to 8.1 |
-| -Re(Zc) at f0, model against the probe (model_rneg) | <= 5 % | 1.39 % | 1.90 % | 1.70 % |
-| settled XI amplitude, model against transistors (model_amplitude) | <= 15 % | 1.82 % | 3.14 % | 0.08 % |
-| frequency error of the zero-phase point | - | +1.4 to +1.5 ppm | -11.3 to -11.2 ppm | +15.5 ppm |
-| supply pulling, 1.5 to 1.95 V | <= 2 ppm | 0.080 ppm | 0.115 ppm | 0.093 ppm |
-| duty cycle at CLK | 45 to 55 % | 50.46 % | 52.16 % | 50.28 % |
+| loop gain (y-parameter return ratio), 1.5 V, -40 and 85 C | >= 3 | 5.758 to 6.052 | 4.556 to 4.715 | 7.363 to 7.840 |
+| loop gain, 30 mismatch samples, 1.5 V | >= 3 | 5.437 to 6.356 | 4.108 to 5.197 | 6.912 to 7.706 |
+| -Re(Zc) / Rm at f0 | - | 6.0 to 6.3 | 4.7 to 4.9 | 7.7 to 8.0 |
+| -Re(Zc) at f0, model against the probe (model_rneg) | <= 5 % | 1.35 % | 1.90 % | 1.69 % |
+| settled XI amplitude, model against transistors (model_amplitude) | <= 15 % | 1.80 % | 3.13 % | 0.02 % |
+| frequency error of the zero-phase point | - | +1.4 to +1.5 ppm | -11.3 to -11.2 ppm | +15.4 to +15.5 ppm |
+| supply pulling, 1.5 to 1.95 V | <= 2 ppm | 0.061 ppm | 0.079 ppm | 0.078 ppm |
+| duty cycle at CLK | 45 to 55 % | 50.64 % | 51.91 % | 50.28 % |
 | runt pulses at CLK (enable, qualify, power-down; gate window) | 0 | 0 | 0 | 0 |
-| running current, CLK loaded, top bench 20 us after a start near the set amplitude | <= 400 uA at tt | 152.0 uA | 94.7 uA | 213.1 uA |
-| running current, settled (section 7) | <= 200 uA at tt | 138.4 uA | 112.9 uA | 179.4 uA |
-| power-down current, 85 C | <= 1 uA | 0.0154 uA | 0.0028 uA | 0.101 uA |
+| running current, CLK loaded, top bench 20 us after a start near the set amplitude | <= 400 uA at tt | 142.9 uA | 92.0 uA | 209.6 uA |
+| running current, settled (amplitude bench) | <= 200 uA at tt | 137.3 uA | 112.0 uA | 177.2 uA |
+| power-down current, 85 C | <= 1 uA | 0.0153 uA | 0.0028 uA | 0.100 uA |
 | CLK and RDY in power-down | below 10 % of VDD | yes | yes | yes |
-| detector threshold (XI amplitude) | 120 to 180 mV | 145.5 mV | 141.5 mV | 148.4 mV |
-| detector threshold, 30 mismatch samples | 120 to 180 mV | - | 133.0 to 150.4 mV | - |
-| detector hysteresis | 5 to 20 % | 8.19 % | 7.22 % | 9.17 % |
-| slicer duty at 75 mV on XI | 45 to 55 % | 50.44 % | 48.92 % | 50.24 % |
+| detector threshold (XI amplitude) | 120 to 180 mV | 145.4 mV | 141.3 mV | 148.4 mV |
+| detector threshold, 30 mismatch samples | 120 to 180 mV | - | 129.6 to 150.5 mV | - |
+| detector hysteresis | 5 to 20 % | 8.30 % | 7.29 % | 9.23 % |
+| slicer duty at 75 mV on XI | 45 to 55 % | 50.44 % | 48.96 % | 50.16 % |
 | slicer swing at 75 and 800 mV | >= 95 % | 100 % | 100 % | 100 % |
-| least phase margin of the self-bias loops | >= 45 deg | 88.9 deg | 64.9 deg | 93.7 deg |
-| beta multiplier return ratio | <= 0.9 | 0.509 | 0.500 | 0.522 |
-| regulator's inner loop: share of the amplifier's damping it takes away (aac_inner_loop) | <= 0.5 | 0.385 | 0.259 | 0.368 |
+| least phase margin of the self-bias loops | >= 45 deg | 86.4 deg | 63.6 deg | 93.7 deg |
+| beta multiplier return ratio | <= 0.9 | 0.512 | 0.503 | 0.524 |
+| regulator's inner loop: share of the amplifier's damping it takes away (aac_inner_loop) | <= 0.5 | 0.379 | 0.254 | 0.363 |
 
-The slicer's Schmitt window, referred to its first stage's output, is 115.6 / 51.1 / 186.9 mV at tt / slow / fast (signoff/kobrel_slicer.toml in the same run, extracted); its first stage's rest point lies 19.9 mV or more inside either edge, and 7 of 30 mismatch samples at slow come within 10 mV of the upper edge, one 5.4 mV beyond it (section 12).
+The slicer's Schmitt window, referred to its first stage's output, is 115.6 / 51.0 / 187.1 mV at tt / slow / fast (signoff/kobrel_slicer.toml in the same run, extracted); its first stage's rest point lies 19.9 mV or more inside either edge, and 9 of 30 mismatch samples at slow come within 10 mV of the upper edge, 3 of them beyond it (the furthest 5.7 mV), and one within 10 mV of the lower edge (section 12).
 
 ![Loop gain over corners and mismatch](loopgain_corners.png)
 
@@ -95,11 +95,11 @@ The plot is drawn by `make plots` (benches/loopgain_plot.py) from the same run's
 
 | characteristic | limit | tt | slow | fast | source, run |
 |---|---|---|---|---|---|
-| start-up, EN to qualified clock from a noise-level start (the crystal's thermal noise plus the circuit's, (1 + F Rm / (Rneg - Rm)) kT / Lm; text below), 1.5 V | <= 5 ms | 1.491 ms | 2.051 ms | 1.141 ms | model with the regulator acting, CI run of 48f5186 |
-| the same at the corner's own supply (1.8, 1.5, 1.95 V) | - | 1.373 ms | 2.051 ms | 1.048 ms | model, same run |
-| DC settle from the EN edge, crystal at rest, over XI, XO, IBAMP, the bias's VN and VP, the slicer's input, VREF, VPK and the amplitude regulator's TH, VSET and VB (TH, held at VDD through the regulator's start delay, settles last at every corner) | <= 10 us | 3.31 us | 5.41 us | 3.04 us | extracted, CI run of 4fee583 |
-| DC settle, slow corner at 85 C, the same nodes | <= 10 us | - | 3.94 us | - | same |
-| self-biased blocks settled after a 1 us or 1 ms supply ramp, EN high, over the same nodes but VPK | <= 10 us | 3.05 us | 5.29 us | 2.68 us | logic as its gate netlist, CI run of 4fee583, TH the last node at every corner (the 1.52 us at tt of the CI run of ff20c43 came from a false operating point, XI at 1.1 V with VDD at 0; design log row 56; the ramp deck now starts damped at 0 V, row 67) |
+| start-up, EN to qualified clock from a noise-level start (the crystal's thermal noise plus the circuit's, (1 + F Rm / (Rneg - Rm)) kT / Lm; text below), 1.5 V | <= 5 ms | 1.503 ms | 2.070 ms | 1.148 ms | model with the regulator acting, CI run of de59cc0 |
+| the same at the corner's own supply (1.8, 1.5, 1.95 V) | - | 1.383 ms | 2.070 ms | 1.054 ms | model, same run |
+| DC settle from the EN edge, crystal at rest, over XI, XO, IBAMP, the bias's VN and VP, the slicer's input, VREF, VPK and the amplitude regulator's TH, VSET and VB (TH, held at VDD through the regulator's start delay, settles last at every corner) | <= 10 us | 3.34 us | 5.46 us | 3.08 us | extracted, CI run of de59cc0 |
+| DC settle, slow corner at 85 C, the same nodes | <= 10 us | - | 3.98 us | - | same |
+| self-biased blocks settled after a 1 us or 1 ms supply ramp, EN high, over the same nodes but VPK | <= 10 us | 3.08 us | 5.34 us | 2.72 us | logic as its gate netlist, CI run of de59cc0, TH the last node at every corner (the 1.52 us at tt of the CI run of ff20c43 came from a false operating point, XI at 1.1 V with VDD at 0; design log row 56; the ramp deck now starts damped at 0 V, row 67) |
 | EN to RDY from a 41 / 39 mV start, whole count | - | 224.9 us | 313.1 us | not run | transistors, make wakeup (docs/wakeup.md), without the regulator (not run again with it) |
 | the same, model from the same start | - | 224.4 us | 332.5 us | - | model, make model-wakeup (docs/model_wakeup.md) |
 | EN to DET from the same start | - | 160.7 us | 248.9 us | not run | transistors, make wakeup |
@@ -266,9 +266,9 @@ back part of that, since in Leeson's form the phase noise rises as the power fal
 `make mc200` (docs/mc200.md, commit 1f989fe, before the regulator): loop gain at slow,
 1.5 V, 200 samples at each of -40 and 85 C: 400 of 400 at least 3, none voided, least 3.864
 and 3.990, mean 4.741 and 4.557. The 30-sample rows of sections 5 and 7 hold at every
-sample in the CI run of 48f5186 (loop gain 4.105 to 5.429 at slow, the regulator at
-rest in the network; set amplitude 0.229 to 0.268 V; the slicer's rest margins, a stretch
-row, miss at 7 of 30 samples, section 12). The mismatch run of 200 samples was not run
+sample in the CI run of de59cc0 (loop gain 4.108 to 5.197 at slow, the regulator at
+rest in the network; set amplitude 0.228 to 0.267 V; the slicer's rest margins, a stretch
+row, miss at 9 of 30 samples on the upper edge and one on the lower, section 12). The mismatch run of 200 samples was not run
 again with the drawn field and the redrawn core. Crossings (docs/crossings.md, before
 the regulator): each block's shortest bench at ten crossings of process, supply,
 temperature and passives, 70 runs, every row met; the regulator's rows were not run at the
@@ -294,7 +294,7 @@ The macro's floorplan (floorplan.md) puts C1 and C2, drawn as one MIM field of 2
 strip along the lower edge: 175.1 x 139.4 um, 24,409 um^2 estimated against the 25,000
 um^2 budget. The field and the amplifier, bias and slicer beneath it are drawn by
 layout/kobrel_core.py, each clean in Magic's and KLayout's DRC and matched by netgen (CI
-run of 48f5186), with no hit of the kit's rule licon.15 (`make rules`, which signoff's
+run of de59cc0), with no hit of the kit's rule licon.15 (`make rules`, which signoff's
 DRC does not cover); the detector, comparator, amplitude regulator, clock gate and logic are
 not drawn yet.
 
@@ -317,8 +317,9 @@ The core (amplifier, bias, slicer) takes 3,391 um^2 against its 3,000 um^2 budge
 
 - Core area: 3,391 um^2 against the 3,000 um^2 budget (signoff/pending, core_area), after
   three recorded attempts (design log row 79).
-- The slicer's rest margin under mismatch at slow: 7 of 30 samples under 10 mV and one
-  below zero (stretch rows; the schematic shows the same spread, design log row 81).
+- The slicer's rest margin under mismatch at slow: 9 of 30 samples under 10 mV on the upper
+  edge, 3 of them below zero, and one on the lower (stretch rows, CI run of de59cc0; the
+  schematic shows the same spread, design log row 81).
 - The phase noise is an estimate in Leeson's form on a .noise figure, without flicker noise
   or the peak hold's sampled noise; ngspice has no periodic noise analysis.
 - The detector, comparator, amplitude regulator, clock gate and logic are not drawn; the

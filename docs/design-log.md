@@ -169,4 +169,4 @@ committed.
 | 86 | Recorded: the CI run of 48f5186 took 72 min 1 s, 456 CPU minutes of user time, against 55 min 25 s for 5bbab8e's; every whole-macro transient ran 1.3 to 1.6 times as long (top at tt 581 against 349 s, enable 871 against 679 s, model 330 against 279 s). The set amplitude over 30 mismatch samples at slow moved from 0.236 to 0.2745 V to 0.2285 to 0.2682 V (row 0.22 to 0.38). | Not the netlists: the top bench at tt ran 7 min 12 s on 48f5186's drawings and 7 min 5 s on 6f780ef's, side by side on the same machine; the machine's throughput under eight parallel runs was lower than in 5bbab8e's run. The added work is about 25 CPU minutes (aac_inner_loop and its fault, the slicer's 30 samples, the second noise run). The set amplitude's samples draw other mismatch values now that the extracted bias and amplifier hold their devices in another order, with XCpg and the shorter staircase beside. | The 75-minute bound holds; the cuts towards 200 CPU minutes come with the other four blocks, as planned. | CI runs of 9de53ba and 48f5186; signoff sim top --corner tt on both commits at once |
 | 87 | The kit's rule licon.15 (npc at least 0.1 um past each licon on poly) failed at 17 gate contacts of kobrel_amp, 22 of kobrel_bias and 18 of kobrel_slicer, each at 0.095 um; signoff's KLayout deck (the kit's sky130A_mr.drc) does not hold the rule, so its DRC passed. | Each gate's npc was drawn 0.185 um around the gate's centre, while its licon is set on the 0.01 um grid (Magic drops cuts on odd 5 nm steps): where that moved a cut by 0.005 um, one side's enclosure fell to 0.095. | npc drawn 0.1 um around the cuts as set; a lone short finger's side cut now rounds down onto the grid, so that its npc does not widen the element (rounded up, the amplifier's row of lone fingers grew 0.08 um, 2.3 um^2). The core comes to 1,303 + 1,106 + 988 = 3,396 um^2. `make rules` (layout/licon15.drc in KLayout) checks the rule on every drawn cell in `make check`. | layout/rules.py on the GDS of 44cc556: 17, 22 and 18 hits; after the fix 0 on each cell; signoff run signoff/kobrel_amp, _bias and _slicer.toml --only drc,lvs passed |
 | 88 | The .ci/run of 95ff8ea failed loop_gain_mismatch and amplitude_window_mismatch at slow, 1.5 V, mismatch sample 21: BIASOK sat at 3.7 mV with NOK at 0.72 V, so the amplifier stayed equalised (the probe found no critical point; the regulator's current never reached its set value in aacset). Row 87's layout moved devices in the extracted netlists, so each fixed seed drew other mismatch values. | BIASOK had little margin. Extracted, with NOK held at VDD/2, XMKP's current beat XMKN's by only 1.07 to 1.52 over corners (1.32 at slow), against 1.40 to 2.30 in the schematic; the cause of that gap was not isolated. At slow over 100 mismatch samples the extracted ratio's median was 1.25 and its least 0.98, 2.2 sigma. | XMKN's source on VR, so that it runs at XM2's VGS, and 4.8 um long; XMKP 4 um long. Extracted ratio 2.46 to 4.18 over corners, at slow a median of 3.06 and a least of 2.40 over 100 samples (13 sigma). BIASOK comes 1.13 / 1.51 / 0.89 us after EN at tt / slow / fast (was 1.14 / 1.72 / 0.87). XMKN's current through RB lowers IBAMP by 1 % (10.10 against 10.20 uA at tt). XMS2 moved to the second beta row, and a tap stands between the PMOS mirror and XMKP (Magic's LU.3 failed with XMKP beyond the mirror). Bias 1,101 um^2, core 1,303 + 1,101 + 988 = 3,391 um^2. | scratch decks in build/scratch_biasok (not committed: the extracted bias, NOK forced to VDD/2, seeds 1 to 100); signoff sim signoff/kobrel_bias.toml bias at tt, slow and fast (biasok_delay_us); signoff sim loopgain --corner slow --samples 30 --at vdd=1.5: 30 of 30, least 4.108, NOK at least 1.446 V |
-| 89 | The .ci/run of 110fa6f failed four rows at tt. model_rneg and regulation_margin: the model bench's probe at the settled current + 0.1 I_b stopped, "holding port xo at 0.616784 V moved the operating point (0 V, 1.22e-07 A in the port)" (tt and fast). startup_ramp and ramp_outputs_low: in the 1 us EN-high ramp the regulator's VSET left for -1,683 V at VDD 0.87 V and stayed there, and ramp_post rejected the run. The bias change of row 88 moved both simulations' paths. | Row 60's open item: Newton's default reltol of 1e-3 leaves up to 0.6 mV on a port, which at the amplifier's 1 to 3 mS is 0.1 to 0.6 uA in the hold source, against the hold check's 0.1 uA. And the false solution of rows 44, 56 and 84, here on VSET, the tap of the regulator's res_xhigh_po divider: with steps of up to 20 ns ngspice left through the resistor model's voltage coefficient. | The probe's operating points run at reltol 1e-4 (kobrel/loopgain.py): 0.1 nA in the port of that deck; the hold check stays at 0.1 uA. The 1 us EN-high ramp takes steps of up to 10 ns: VSET stays at 0.879 V with 10 or 5 ns steps. | the CI run of 110fa6f; its tt probe deck rerun at reltol 1e-3 (122 nA) and 1e-4 (0.1 nA); the first 3 us of its ramp deck at 20, 10 and 5 ns steps; signoff sim loopgain --samples 30 --at vdd=1.5 at slow, tt and fast (30 of 30 each, least 4.108, 5.437, 6.912; no gmin or source stepping); signoff sim model and ramp at the corners listed in the closing note |
+| 89 | The .ci/run of 110fa6f failed four rows at tt. model_rneg and regulation_margin: the model bench's probe at the settled current + 0.1 I_b stopped, "holding port xo at 0.616784 V moved the operating point (0 V, 1.22e-07 A in the port)" (tt and fast). startup_ramp and ramp_outputs_low: in the 1 us EN-high ramp the regulator's VSET left for -1,683 V at VDD 0.87 V and stayed there, and ramp_post rejected the run. The bias change of row 88 moved both simulations' paths. | Row 60's open item: Newton's default reltol of 1e-3 leaves up to 0.6 mV on a port, which at the amplifier's 1 to 3 mS is 0.1 to 0.6 uA in the hold source, against the hold check's 0.1 uA. And the false solution of rows 44, 56 and 84, here on VSET, the tap of the regulator's res_xhigh_po divider: with steps of up to 20 ns ngspice left through the resistor model's voltage coefficient. | The probe's operating points run at reltol 1e-4 (kobrel/loopgain.py): 0.1 nA in the port of that deck; the hold check stays at 0.1 uA. The 1 us EN-high ramp takes steps of up to 10 ns: VSET stays at 0.879 V with 10 or 5 ns steps. | the CI run of 110fa6f; its tt probe deck rerun at reltol 1e-3 (122 nA) and 1e-4 (0.1 nA); the first 3 us of its ramp deck at 20, 10 and 5 ns steps; signoff sim loopgain --samples 30 --at vdd=1.5 at slow, tt and fast (30 of 30 each, least 4.108, 5.437, 6.912; no gmin or source stepping); signoff sim model at tt and fast and ramp at tt, slow and fast (startup_ramp 3.08 / 5.34 / 2.72 us); the .ci/run of de59cc0: 48 of 48 rows met, SIGNOFF PASS on every configuration |

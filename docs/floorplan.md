@@ -13,7 +13,7 @@ are estimates until they are drawn, and are dashed.
 ## 1. Regions
 
 The macro's regions are listed below, with their layers and sizes. Sizes of drawn cells are
-their bounding boxes as `make layout` prints them and signoff's CELL.area_um2 reads them (commit 48f5186).
+their bounding boxes as `make layout` prints them and signoff's CELL.area_um2 reads them (commit de59cc0).
 
 | region | what | layers | size |
 |---|---|---|---|

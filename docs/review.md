@@ -92,7 +92,7 @@ is the `.ci/run` named in the README's results section.
 | W5 | The drawing work did not fit two issues and drew blocks before their place was known. | medium | Floorplan first, then the field and the core beneath it, then the other four blocks, then the assembly. | docs/floorplan.md, drawn before the other blocks |
 | D4 | The drawn core took 5,863 um^2 against 3,000. | medium | Redrawn beneath the field on diffusion to metal 2: tracks over the rows, metal 1 spines in slots, lone short fingers with their gate contact beside them, rows turned upside down, one resistor bank in the slicer, a 0.3 um ring margin, the slicer's empty resistor row closed; 1,303 + 1,101 + 988 = 3,391 um^2. Three recorded attempts (design log row 79); still 391 um^2 over. | signoff/pending, core_area; the area of each block printed by its configuration (kobrel_*.area_um2), and the slicer's goal of at most 1,000 um^2 |
 | D5 | The bias's common-centroid mirrors lay under uneven metal. | medium | No MIM over any block of the core (the field's metal 3 plate lies evenly over all); every track that crosses a matched element is drawn over all of it, dummies included; the beta multiplier in two rows turned about their common centre with every device in both; the PMOS mirror ABBA in one row. | signoff/kobrel_bias.toml (bias_current); the loop-gain and detector mismatch rows in the CI run |
-| D6 | The slicer's tracking resistors were drawn unlike the devices they track, and the squaring unit sat alone. | medium | One bank, one segment each, one direction: XRhp beside XRp2 (18 um each), XRhn beside XRn2 (12 um); the squaring unit's fingers in their own island between the first stage's second and third units, in the NMOS and PMOS groups. | signoff/kobrel_slicer.toml: slicer_trip and the stretch rest-margin rows, with 30 mismatch samples at slow; the rest margin's spread under mismatch is the circuit's and stays open (design log row 81: 7 of 30 samples under 10 mV, one below zero) |
+| D6 | The slicer's tracking resistors were drawn unlike the devices they track, and the squaring unit sat alone. | medium | One bank, one segment each, one direction: XRhp beside XRp2 (18 um each), XRhn beside XRn2 (12 um); the squaring unit's fingers in their own island between the first stage's second and third units, in the NMOS and PMOS groups. | signoff/kobrel_slicer.toml: slicer_trip and the stretch rest-margin rows, with 30 mismatch samples at slow; the rest margin's spread under mismatch is the circuit's and stays open (design log row 81; in the CI run of de59cc0 9 of 30 samples under 10 mV on the upper edge, 3 below zero, and one on the lower) |
 | D8 | The amplifier's source and VSS wiring was thin. | medium | VDD, VSS and the load's source SL as three tracks over every row with three-via spines; the extraction showed SL, not VSS, as the cause (design log row 78). | a resistance-and-capacitance extraction outside CI: amp_gm 2.374 / 2.640 / 2.192 mS against 2.450 / 2.727 / 2.259 capacitance only (the review's 2.341 at tt) |
 
 ## 7. Reading of the documents
@@ -105,4 +105,4 @@ is the `.ci/run` named in the README's results section.
 
 | id | failing case | severity | fix | covered by |
 |---|---|---|---|---|
-| K1 | licon.15: npc 0.095 um, not 0.1, past gate licons in kobrel_amp (17), kobrel_bias (22) and kobrel_slicer (18); signoff's KLayout deck lacks the rule. | medium | Each gate's npc is drawn from its cut as set on the grid; a lone short finger's cut lies on the grid at most 0.245 um past the diffusion. | `make rules` in `make check`: 0 hits on each drawn cell; tests/test_rules.py plants 0.095 um and missing npc |
+| K1 | licon.15: npc 0.095 um, not 0.1, past gate licons in kobrel_amp (17), kobrel_bias (22) and kobrel_slicer (18); signoff's KLayout deck lacks the rule. | medium | Each gate's npc is drawn from its cut as set on the grid; a lone short finger's cut lies on the grid at most 0.245 um past the diffusion. | `make rules` in `make check`: 0 hits on each drawn cell in the CI run of de59cc0; tests/test_rules.py plants 0.095 um and missing npc |
